@@ -1,0 +1,138 @@
+{#- Setup or hold of one constrained pin of a flip-flop, for one clock slew and every data slew.
+    The clock edge stores the constrained pin. Before the trial a fast clock edge stores the
+    opposite value, so the timed output always moves at the trial's clock edge. #}
+{% extends "base.sp.j2" %}
+{% import "bisection.sp.j2" as bisection %}
+{% import "stimulus.sp.j2" as stimulus %}
+{% block control %}
+* plan
+let vdd = {{ corner.vdd }}
+let half = vdd / 2
+let clock_ramp = {{ '%.6e' % (clock_slew / 0.8) }}
+let data_ramps = vector({{ data_slews | length + 1 }})
+{% for slew in data_slews %}
+let data_ramps[{{ loop.index0 }}] = {{ '%.6e' % (slew / 0.8) }}
+{% endfor %}
+let settle = {{ '%.6e' % settle }}
+
+* The storing clock edge and its fall are fast, and the trial starts once they are over.
+let init_rise = 20e-12
+let init_fall = 140e-12
+let fast = 10e-12
+let ready = 200e-12
+
+{% for edge in edges %}
+{% set low, high = ('0', 'vdd') %}
+{% set old, new = ((low, high) if edge == 'rise' else (high, low)) %}
+{% if kind == 'setup' %}
+{% set prior, captured = (old, new) %}
+{% else %}
+{% set prior, captured = (new, old) %}
+{% endif %}
+{% set output_high = (captured == high) == (sense == 'direct') %}
+{% set output_edge = 'rise' if output_high else 'fall' %}
+{% macro trial() %}
+* schedule the edges
+let data_ramp = data_ramps[point]
+{% if kind == 'setup' %}
+let clock_mid = ready + clock_ramp / 2
+if ready + data_ramp / 2 + t gt clock_mid
+  let clock_mid = ready + data_ramp / 2 + t
+end
+let finish = clock_mid + clock_ramp / 2
+if clock_mid - t + data_ramp / 2 gt finish
+  let finish = clock_mid - t + data_ramp / 2
+end
+{% else %}
+let lead = 300e-12
+if data_ramp + 50e-12 - t gt lead
+  let lead = data_ramp + 50e-12 - t
+end
+let clock_mid = ready + clock_ramp / 2
+if ready + data_ramp / 2 + lead gt clock_mid
+  let clock_mid = ready + data_ramp / 2 + lead
+end
+let finish = clock_mid + clock_ramp / 2
+if clock_mid + t + data_ramp / 2 gt finish
+  let finish = clock_mid + t + data_ramp / 2
+end
+{% endif %}
+let finish = finish + settle
+let late_time = finish - 5e-12
+let clock_start = clock_mid - clock_ramp / 2
+
+* set the stimulus
+{{ stimulus.pwl(related, [('0', '0'), ('init_rise', '0'), ('init_rise + fast', 'vdd'), ('init_fall', 'vdd'),
+                          ('init_fall + fast', '0'), ('clock_start', '0'), ('clock_start + clock_ramp', 'vdd')]) }}
+{% if kind == 'setup' %}
+{{ stimulus.pwl(pin, [('0', prior), ('clock_mid - t - data_ramp / 2', prior), ('clock_mid - t + data_ramp / 2', captured)]) }}
+{% else %}
+{{ stimulus.pwl(pin, [('0', prior), ('clock_mid - lead - data_ramp / 2', prior), ('clock_mid - lead + data_ramp / 2', captured),
+                      ('clock_mid + t - data_ramp / 2', captured), ('clock_mid + t + data_ramp / 2', prior)]) }}
+{% endif %}
+
+* simulate
+tran {{ '%.3e' % max_step }} $&finish 0 {{ '%.3e' % max_step }}
+meas tran late find v({{ output | lower }}) at=$&late_time
+{% for other, level in standing %}
+meas tran standing_{{ other | lower }}_high max v({{ other | lower }}) from=$&ready to=$&late_time
+meas tran standing_{{ other | lower }}_low min v({{ other | lower }}) from=$&ready to=$&late_time
+{% endfor %}
+let trial_delay = -1
+let trial_stored = {{ 'late gt half' if output_high else 'late lt half' }}
+if trial_stored
+  meas tran trial_delay trig at=$&clock_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&clock_start
+end
+
+* judge the trial
+setplot const
+let stored = tran1.trial_stored
+let delay = tran1.trial_delay
+let standing_ok = 1
+{% for other, level in standing %}
+if tran1.standing_{{ other | lower }}_high - {{ level }} gt 0.1 * vdd or {{ level }} - tran1.standing_{{ other | lower }}_low gt 0.1 * vdd
+  let standing_ok = 0
+end
+{% endfor %}
+destroy all
+{% endmacro %}
+
+* {{ kind }} with the {{ edge }} data edge
+* reference with the data edge {{ '%.0f' % (reference_time * 1e12) }} ps from the clock
+let point = 0
+let t = {{ '%.6e' % reference_time }}
+{{ trial() }}
+let {{ kind }}_{{ edge }}_reference = -1
+if stored and standing_ok and delay gt 0
+  let {{ kind }}_{{ edge }}_reference = delay
+end
+print {{ kind }}_{{ edge }}_reference
+let reference = {{ kind }}_{{ edge }}_reference
+
+{% macro judge() %}
+* The value is stored, no standing output moved, and the delay is within 10% of the reference.
+let ok = 0
+if reference gt 0 and stored and standing_ok and delay gt 0
+  if abs(delay - reference) le 0.1 * reference
+    let ok = 1
+  end
+end
+{% endmacro %}
+{% if sweep %}
+* sweep the first data slew
+{% for time in sweep %}
+let t = {{ '%.6e' % time }}
+{{ trial() }}
+{{ judge() }}
+let {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }} = ok
+print {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }}
+{% endfor %}
+{% else %}
+{% call bisection.row(kind ~ '_' ~ edge, data_slews | length, first, neighbour, widest, most_halvings, most_widenings, starts[edge] if starts else none) %}
+{{ trial() }}
+{{ judge() }}
+{% endcall %}
+{% endif %}
+
+{% endfor %}
+{% endblock %}

@@ -1,0 +1,93 @@
+{#- Clock to output of a flip-flop, for one clock slew and every load and side state.
+    A fast clock edge first stores 0. The first timed edge then stores 1 and the second stores 0,
+    each with the data edge well before the clock, so one transient gives both output edges. #}
+{% extends "base.sp.j2" %}
+{% import "stimulus.sp.j2" as stimulus %}
+{% block control %}
+* plan
+let vdd = {{ corner.vdd }}
+let half = vdd / 2
+let lower = {{ '%.6e' % (thresholds.slew_lower_threshold_pct_rise / 100) }} * vdd
+let upper = {{ '%.6e' % (thresholds.slew_upper_threshold_pct_rise / 100) }} * vdd
+let clock_ramp = {{ '%.6e' % (clock_slew / 0.8) }}
+let data_ramp = {{ '%.6e' % (data_slew / 0.8) }}
+let loads = vector({{ loads | length + 1 }})
+{% for load in loads %}
+let loads[{{ loop.index0 }}] = {{ '%.6e' % load }}
+{% endfor %}
+let settles = vector({{ loads | length + 1 }})
+{% for settle in settles %}
+let settles[{{ loop.index0 }}] = {{ '%.6e' % settle }}
+{% endfor %}
+let init_rise = 20e-12
+let init_fall = 140e-12
+let fast = 10e-12
+let ready = 200e-12
+let lead = {{ '%.6e' % lead }}
+
+{% for state in states %}
+* side state {{ state.name }}
+{% for pin, level in state.held.items() %}
+{{ stimulus.pwl(pin, [('0', 'vdd' if level else '0'), ('1e-9', 'vdd' if level else '0')]) }}
+{% endfor %}
+{% set first_edge = 'rise' if state.sense == 'direct' else 'fall' %}
+{% set second_edge = 'fall' if state.sense == 'direct' else 'rise' %}
+let point = 0
+while point lt {{ loads | length }}
+
+  * schedule the edges
+  let settle = settles[point]
+  let first_data = ready + data_ramp / 2
+  let first_clock = ready + clock_ramp / 2
+  if first_data + lead gt first_clock
+    let first_clock = first_data + lead
+  end
+  let clock_fall = first_clock + settle
+  let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
+  let second_clock = clock_fall + clock_ramp + 50e-12 + clock_ramp / 2
+  if second_data + lead gt second_clock
+    let second_clock = second_data + lead
+  end
+  let finish = second_clock + settle
+  let first_start = first_clock - clock_ramp / 2
+  let second_start = second_clock - clock_ramp / 2
+
+  * set the stimulus
+  alter cload_{{ output | lower }} = loads[point]
+{{ stimulus.pwl(related, [('0', '0'), ('init_rise', '0'), ('init_rise + fast', 'vdd'), ('init_fall', 'vdd'),
+                          ('init_fall + fast', '0'), ('first_start', '0'), ('first_start + clock_ramp', 'vdd'),
+                          ('clock_fall', 'vdd'), ('clock_fall + clock_ramp', '0'), ('second_start', '0'),
+                          ('second_start + clock_ramp', 'vdd')]) | indent(2, true) }}
+{{ stimulus.pwl(state.stores, [('0', '0'), ('first_data - data_ramp / 2', '0'), ('first_data + data_ramp / 2', 'vdd'),
+                               ('second_data - data_ramp / 2', 'vdd'), ('second_data + data_ramp / 2', '0')]) | indent(2, true) }}
+
+  * simulate
+  tran {{ '%.3e' % max_step }} $&finish 0 {{ '%.3e' % max_step }}
+  meas tran first_delay trig at=$&first_clock targ v({{ output | lower }}) val=$&half {{ first_edge }}=1 td=$&first_start
+  meas tran first_slew trig v({{ output | lower }}) val=$&{{ 'lower' if first_edge == 'rise' else 'upper' }} {{ first_edge }}=1 td=$&first_start targ v({{ output | lower }}) val=$&{{ 'upper' if first_edge == 'rise' else 'lower' }} {{ first_edge }}=1 td=$&first_start
+  meas tran second_delay trig at=$&second_clock targ v({{ output | lower }}) val=$&half {{ second_edge }}=1 td=$&second_start
+  meas tran second_slew trig v({{ output | lower }}) val=$&{{ 'lower' if second_edge == 'rise' else 'upper' }} {{ second_edge }}=1 td=$&second_start targ v({{ output | lower }}) val=$&{{ 'upper' if second_edge == 'rise' else 'lower' }} {{ second_edge }}=1 td=$&second_start
+
+  * keep the results
+  setplot const
+{% for index in range(loads | length) %}
+  if point eq {{ index }}
+    let cell_{{ first_edge }}_{{ state.name }}_{{ index }} = tran1.first_delay
+    let {{ first_edge }}_transition_{{ state.name }}_{{ index }} = tran1.first_slew / {{ slew_derate }}
+    let cell_{{ second_edge }}_{{ state.name }}_{{ index }} = tran1.second_delay
+    let {{ second_edge }}_transition_{{ state.name }}_{{ index }} = tran1.second_slew / {{ slew_derate }}
+  end
+{% endfor %}
+  destroy all
+  let point = point + 1
+end
+
+* report the side state
+{% for index in range(loads | length) %}
+{% for table in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition') %}
+print {{ table }}_{{ state.name }}_{{ index }}
+{% endfor %}
+{% endfor %}
+
+{% endfor %}
+{% endblock %}

@@ -1,0 +1,473 @@
+Design review
+=============
+
+The plan of wearsheet has had two reviews, and this page is the project's own
+record of both. For each case you find what failed, the fix that the design
+took, the test or run that covers it, and whether the part is built yet. A
+part that is not built yet stands on the pending list under the key given here,
+and its row leaves the list only when the part is built and its test passes.
+When you build one of these parts, start from its row, because the rule written
+there is what its test must show.
+
+The first review and its numbers are described in *Design review of the
+architecture*, and the design that it changed in *wearsheet architecture*. The
+second review is issue 4 of the project. Its cases were found by reading the
+plan, and the probes in `Probes of the second review`_ are the shortest
+simulations that show them.
+
+
+First review
+------------
+
+The failing cases below are stated in the project's terms. Their numbers come
+from the review's own runs, which were not repeated for this page. A row that is
+built names the code that holds the fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 27 27 20 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - high
+     - A bisection that starts from the 500 ps bracket is 0.49 ps wide after 10
+       halvings. A rule that failed every entry not narrowed to 0.25 ps would
+       have failed every setup and hold entry and left every cell out of the
+       library.
+     - The bisection runs in the deck's control loop, as the macro in
+       ``decks/bisection.sp.j2`` that ``decks/constraint.sp.j2`` calls for
+       each table row. It stops when the bracket is 0.5 ps wide or less, after
+       at most 12 halvings. A bracket that does not straddle the boundary is
+       widened at most four times, each time doubling on the side that missed.
+       Every later point of a row starts from its neighbour's entry plus and
+       minus 16 ps. The entry is the passing end of the bracket.
+     - ``tests/test_bisection.py`` renders the same macro around a stub trial
+       whose boundary is known and runs it in ngspice. It checks entries
+       within 0.5 ps above the boundary, the short neighbour bracket (8
+       trials), widening on either side, a boundary beyond four widenings, and
+       brackets of 2048 ps and 2049 ps on either side of the twelfth halving.
+     - Built.
+   * - R2
+     - high
+     - At the failing end of a setup bracket the output never crosses, so the
+       clock-to-output measure fails. ngspice prints an error line for it and
+       still exits 0. A runner that took every error line as a failed job
+       would have stopped the run at the first bisection.
+     - In the constraint deck, pass and fail come from a ``find`` of the
+       output at a late time, which always succeeds, and from the largest
+       excursion of each standing output. The clock-to-output delay is
+       measured only in a trial that stored the new value.
+       ``wearsheet/runner.py`` reads the log as well as the exit status. A
+       failed measure that the job declares may fail is an outcome, and any
+       other failed measure or error line fails the try.
+     - ``tests/test_runner.py`` on captured ngspice logs in
+       ``tests/cases/runner/``. A declared failed measure is read as an
+       outcome, and an undeclared one, a missing value and a garbled number
+       each fail.
+     - Built. The plan passes no standing output yet, and DFFHQNx1, with its
+       one output, needs none.
+   * - R3
+     - high
+     - The CI budget counted one data edge, no bracket checks and no reference
+       run, at 0.3 s a transient. Recounted, CI needed 140 to 210
+       core-minutes, which is 70 to 105 minutes on 2 cores.
+     - CI runs one fixed sample, DFFHQNx1 at tt, through every step. The costs
+       are restated from measured transients (0.45 s a constraint transient,
+       0.5 s a delay transient), and the budget is 71 core-minutes.
+     - The CI time on 2 cores (``taskset -c 0,1``) is written in the run's
+       report under ``reports/``, and the report names the run.
+     - Built as the CI flow, which names DFFHQNx1 at tt alone. No run report
+       is in ``reports/`` yet, so this page states no CI time.
+   * - R4
+     - high
+     - With duty 0.5 on both transistor types, a swapped chi gives every PMOS
+       ``-S/2`` and every NMOS ``+S``. CLK to QN alternates pull-up and
+       pull-down stages, so the two changes mostly cancel (under 5% at ``S``
+       of 50 to 100 mV) and the fault is not reliably caught.
+     - The stress card uses the ``nbti_half`` workload (PMOS duty 0.5, NMOS
+       duty 0) and sets ``S`` near 100 mV. Each planted fault names the item
+       that it must fail.
+     - A direct run of each faulted shift vector in the CI report, showing
+       that its item moves by at least twice its bound, and signoff's
+       ``faults`` check.
+     - Not built yet, pending rows ``spec:fault:chi_swapped``,
+       ``spec:fault:pmos_sign`` and ``spec:fault:no_relaxation``.
+   * - R5
+     - high
+     - A degree-2 polynomial ridge on 26 raw inputs (378 features), trained on
+       about 17 independent directions, missed held-out trap vectors by 15%
+       (true +22.9%, predicted +4.2%), and still by 7.5% with 100 trap
+       vectors. Leave-one-out validation let the rows of one sample validate
+       each other.
+     - Training uses designed vectors (one transistor at a time at ``S`` and
+       ``S/2``, then uniform vectors), at least three for each transistor.
+       The features are the loss of gate drive and its products with the
+       index logarithms. Alpha is chosen by ``GroupKFold`` over samples, and
+       each release report carries a learning curve.
+     - The held-out gate in CI, which takes the worst error over held-out
+       trap and reaction-diffusion vectors at grid points the fit never saw.
+       Case 1 of the second review adds to its rule.
+     - Not built yet, pending rows ``spec:fit:regression`` and
+       ``spec:gate:holdout``.
+   * - R6
+     - high
+     - Trap samples drawn at 0.63 V or 0.77 V in CI have no fresh table at
+       their supply. Two thirds of them could form no target, and the
+       held-out gate could not run.
+     - CI draws every aged sample at 0.70 V. A release builds fresh tables at
+       all three supplies before any aged sample.
+     - A check in the sampler that refuses an aged sample with no fresh table
+       at its supply, tested with a missing one.
+     - Not built yet, pending row ``spec:sample:supply_check``.
+   * - R7
+     - high
+     - ICGx1's trap-based and stress libraries would have been judged in CI by
+       a fit trained only on reaction-diffusion vectors, which span 3 of its
+       26 directions.
+     - ICGx1 leaves the CI sample and is characterised in a release with its
+       own trap and design samples. CI tests its Liberty writer on a
+       committed table set.
+     - The release report of ICGx1 and the writer test in CI.
+     - Not built yet, pending row ``spec:cell:ICGx1_ASAP7_75t_R``.
+   * - R8
+     - medium
+     - The reference design has a latch path, but CI builds no latch, so the
+       timed-path and SDF checks could not run on it.
+     - A path is timed only where every cell on it is built. CI times the
+       flip-flop path and a release times all three.
+     - ``wearsheet check paths`` in CI on the flip-flop path.
+     - Not built yet, pending row ``spec:gate:timed_paths``.
+   * - R9
+     - medium
+     - The kit's netlist carries extracted R and C, but signoff's
+       ``reference`` check holds every ASAP7 netlist to the plain bound of
+       25%. A kit median of 15% would have passed, against the
+       specification's 10% for extracted netlists.
+     - A locked ``[[goal]]`` of 10% on ``kit_median_error_tt_plain_pct`` in
+       ``signoff/wearsheet.limits.toml``, which the CI configuration
+       ``signoff/wearsheet.toml`` includes. The release limits add the same
+       goal at ss and ff.
+     - signoff's ``goals`` check, in every run of the CI configuration.
+     - Built.
+   * - R10
+     - medium
+     - The release was sized at several hours. Recounted with the cost of each
+       sample, it needs 12 to 17 hours on 8 cores.
+     - A release runs one cell at a time (``make release CELL=...``), each
+       within a working session, and its report gathers the cell runs.
+     - Release reports, each naming its run.
+     - Not built yet, pending row ``spec:release:one_cell_runs``.
+
+The two tests that cover the built rows were run for this page with
+``pytest -s tests/test_bisection.py tests/test_runner.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Test file
+     - Tests
+     - Passed
+   * - ``tests/test_bisection.py``
+     - 6
+     - 6
+   * - ``tests/test_runner.py``
+     - 29
+     - 29
+
+signoff was not run for this page. ``signoff validate`` reads the CI
+configuration and its locked limits without an error.
+
+
+Second review
+-------------
+
+Each case was found by reading the plan. Where the part exists in the kit, the
+shortest simulation that shows the case was run at tt, 0.70 V and 25 C, and its
+numbers are in `Probes of the second review`_. None of the three parts is built
+yet, so each row records the rule that the part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 27 15
+
+   * - Case
+     - What was run and seen
+     - Rule for the build
+     - Status
+   * - 1\. Aged setup and hold are trained at one slew pair, so their slew
+       dependence is arbitrary.
+     - Every constraint row of the aged training is at index pair (3,3),
+       40 ps on both axes. There a transistor's ``u`` and its products with
+       the index logarithms and their squares are proportional, so after
+       ``StandardScaler`` they are one column and ridge gives them equal
+       weights. A numpy and scikit-learn script without ngspice shows it. The
+       156 features of 26 transistors reduce to 52 distinct columns. With a
+       target that is the same at every slew pair, the predicted change is
+       scaled by 0.451 at (0,0) and 1.804 at (6,6), whatever the vector,
+       while the held-out pairs (2,4) and (4,2) see 1.014. A target of 6 ps
+       on every row is fitted by the intercept alone and shows nothing.
+     - Uniform design samples also measure every constraint at (0,3), (6,3),
+       (3,0) and (3,6), and the held-out pairs gain (1,1) and (5,5). With the
+       four extra pairs the same script predicts every pair within 0.3%.
+     - Not built yet, rule recorded, pending row
+       ``spec:review2:constraint_slew_training``.
+   * - 2\. The setup criterion lets a disabled clock gate emit a runt pulse,
+       and does not fit latches.
+     - ICGx1 was enabled with CLK low, then ENA fell near the rising CLK edge.
+       Where ENA falls 34.5792 ps before CLK, GCLK rises to 0.379 V (54% of
+       the supply) and is back at 0 V at the late time, so a final-level test
+       alone accepts a runt pulse. Runts of 26%, 17% and 12% follow at
+       0.0001 ps steps. The constraint deck, written for flip-flops, also
+       asks every setup trial for a clock-to-output delay, which a disabled
+       gate never gives. In DHLx1, Q
+       followed a D edge 500 ps before the closing CLK edge with a D-to-Q
+       delay of 35.8 ps (rise) and 38.9 ps (fall), and no Q edge followed the
+       closing edge, so the push-out reference does not exist.
+     - The 10% standing-output limit applies to setup as well as hold. No
+       delay is needed where the new value causes no output edge. Latches
+       judge the push-out on the D-to-Q delay.
+     - Not built yet, rule recorded, pending row
+       ``spec:review2:setup_runt_and_latch``.
+   * - 3\. One-cell release runs never time the clock-gate and latch paths.
+     - Nothing was simulated, because the release is not built. A path is
+       timed only where every cell on it is in the written library. The
+       clock-gate path needs ICGx1 and a flip-flop, and the latch path needs
+       DHLx1 and DLLx1, so a run that builds one cell can time neither.
+     - After the cell runs, their tables are joined into one library for each
+       corner, the path gate runs on it, and the release fails if any of the
+       three paths is not timed.
+     - Not built yet, rule recorded, pending row
+       ``spec:review2:joined_release_paths``.
+
+
+Probes of the second review
+---------------------------
+
+The probe scripts and their waveforms are kept out of the repository. The
+ngspice probes load the kit's TT card and a netlist written by
+``wearsheet.kit.setup``, with the options of the project's decks. The maximum
+step is 1 ps instead of the decks' 10 ps, so that short pulses are resolved.
+Inputs are straight ramps of 20 ps slew (25 ps full ramp), and the output load
+is 2.88 fF. ngspice warned of a singular matrix at the start of each transient
+and resolved it by gmin stepping.
+
+Constraint fit at one slew pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The script draws 65 made-up samples of 26 signed drive losses, uniform between
+0 and 0.25, with every second transistor negative as a PMOS would be. Each
+transistor gives the architecture's six features, ``u``, ``u ln s1``,
+``u ln s2``, ``u (ln s1)^2``, ``u (ln s2)^2`` and ``u^2``, with slews in ps. The
+fit is ``StandardScaler`` and ``RidgeCV``, with alpha chosen by ``GroupKFold``
+over samples. The target is 6 ps times the sample's total drive loss over the
+training mean, the same at every slew pair, and the prediction is taken for 20
+further vectors whose true change averages 6.191 ps. The ratio was the same for
+all 20 vectors, and equals ``(1 + l1 + l2 + l1^2 + l2^2) / 5`` with
+``l = ln s / ln 40``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 14 22
+
+   * - Index pair
+     - Slews (ps)
+     - Trained at (3,3), predicted (ps)
+     - Ratio to true
+     - Ratio with the rule's four extra pairs
+   * - (0,0)
+     - 5, 5
+     - 2.790
+     - 0.451
+     - 0.998 to 1.002
+   * - (1,1)
+     - 10, 10
+     - 3.749
+     - 0.606
+     - 0.999 to 1.001
+   * - (3,3)
+     - 40, 40
+     - 6.191
+     - 1.000
+     - 1.000
+   * - (5,5)
+     - 160, 160
+     - 9.333
+     - 1.507
+     - 0.998 to 1.001
+   * - (6,6)
+     - 320, 320
+     - 11.166
+     - 1.804
+     - 0.997 to 1.002
+   * - (2,4)
+     - 20, 80
+     - 6.278
+     - 1.014
+     - 1.000
+   * - (4,2)
+     - 80, 20
+     - 6.278
+     - 1.014
+     - 1.000
+
+The held-out pairs (2,4) and (4,2) see an error of 1.4% of the change, so the
+3 ps bound of the held-out gate would catch it only for a change above 200 ps.
+At (1,1) and (5,5) the error is 39% and 51%, which the bound catches once the
+change is above about 8 ps and 6 ps. This is why the rule adds those pairs. The
+last column refits with the first 24 samples, standing for the uniform design
+samples, also at (0,3), (6,3), (3,0) and (3,6), 161 rows in all.
+
+Clock gate disabled near the clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ports of ICGx1_ASAP7_75t_R follow the kit's ``.subckt`` line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30
+
+   * - Port
+     - Drive in the probe
+   * - VSS
+     - 0 V
+   * - VDD
+     - 0.70 V
+   * - ENA
+     - high from the start, falling once at the swept time
+   * - SE
+     - 0 V
+   * - CLK
+     - low, rising once with its 50% point at 312.5 ps
+   * - GCLK
+     - 2.88 fF, largest value taken from 250 ps to the end, final level taken
+       395 ps after the CLK edge
+
+The time is from the 50% point of the ENA fall to the 50% point of the CLK rise,
+positive when ENA falls first. A sweep from -40 ps to +40 ps in 5 ps steps found
+the boundary between 30 ps and 35 ps, and finer sweeps found it between
+34.5791 ps and 34.5792 ps. One ngspice process ran each sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 18
+
+   * - ENA before CLK (ps)
+     - Largest GCLK (V)
+     - Share of supply
+     - Final GCLK (V)
+     - CLK to GCLK at 50% (ps)
+   * - ENA held high
+     - 0.700
+     - 100%
+     - 0.700
+     - 26.4
+   * - -40 to 20
+     - 0.700
+     - 100%
+     - 0.700
+     - 26.3 to 26.4
+   * - 25
+     - 0.700
+     - 100%
+     - 0.700
+     - 27.5
+   * - 30
+     - 0.700
+     - 100%
+     - 0.700
+     - 39.6
+   * - 34.55
+     - 0.700
+     - 100%
+     - 0.700
+     - 102.3
+   * - 34.5791
+     - 0.700
+     - 100%
+     - 0.700
+     - 168.1
+   * - 34.5792
+     - 0.379
+     - 54.1%
+     - 0.000
+     - 185.1, then back to 0 V
+   * - 34.5793
+     - 0.185
+     - 26.4%
+     - 0.000
+     - none
+   * - 34.5794
+     - 0.121
+     - 17.3%
+     - 0.000
+     - none
+   * - 34.5795
+     - 0.087
+     - 12.4%
+     - 0.000
+     - none
+   * - 34.5796
+     - 0.066
+     - 9.4%
+     - 0.000
+     - none
+   * - 34.58
+     - 0.030
+     - 4.2%
+     - 0.000
+     - none
+   * - 35
+     - 0.001
+     - 0.2%
+     - 0.000
+     - none
+   * - 40
+     - 0.001
+     - 0.1%
+     - 0.000
+     - none
+
+Every trial that ended disabled would pass a final-level test. With the 10%
+standing-output limit, trials up to 34.5795 ps fail and the entry lies where the
+excursion is below 10%. The window of runts above 10% is about 0.0004 ps wide at
+a 1 ps maximum step, so a bisection to 0.5 ps rarely lands in it, but only the
+excursion limit keeps it out. How the window's width depends on the step was not
+studied.
+
+Latch transparent at the data edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DHLx1_ASAP7_75t_R (ports VSS, VDD, CLK, D, Q) had CLK rise at 100 ps and fall
+with its 50% point at 1200 ps. D moved with its 50% point at 700 ps, 500 ps
+before the closing edge, as the push-out reference places it. One ngspice
+process ran both data edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 22 22
+
+   * - D edge
+     - Q at 50% (ps)
+     - D to Q (ps)
+     - Q edge before the closing CLK edge (ps)
+     - Q edge after the closing CLK edge
+   * - rise
+     - 735.8
+     - 35.8
+     - 464.2
+     - none
+   * - fall
+     - 738.9
+     - 38.9
+     - 461.1
+     - none
+
+The clock-to-output measure from the closing edge failed on both edges, because
+Q had moved long before it. A push-out judged on that delay has no reference,
+which is why the rule judges a latch's setup on its D-to-Q delay.

@@ -1,0 +1,87 @@
+"""Run report"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from wearsheet.write import report
+
+CASES = Path(__file__).resolve().parent / "cases" / "report"
+FLOW = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt"]}
+
+
+def test_kit_error_sense():
+    print("report: an entry above the kit is a positive error, in % for delays and ps for constraints")
+    delays, constraints = report.kit_errors(CASES / "reference.tt.csv")
+    assert delays == [pytest.approx(10.0), pytest.approx(-10.0)]
+    assert constraints == [pytest.approx(-3.0)]
+
+
+def test_kit_error_missing_or_garbled(tmp_path):
+    print("report: a missing, empty or garbled comparison fails")
+    with pytest.raises(report.ReportError):
+        report.kit_errors(tmp_path / "reference.tt.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
+    with pytest.raises(report.ReportError):
+        report.kit_errors(empty)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text((CASES / "reference.tt.csv").read_text().replace(",110,", ",fast,"))
+    with pytest.raises(report.ReportError):
+        report.kit_errors(garbled)
+
+
+def test_histogram_edges():
+    print("report: each error falls in the bin that starts at or below it")
+    rows = dict(report.histogram_rows([-3.0, -2.0, 0.0, 1.99, 2.0, 25.0], [-2, 0, 2]))
+    assert rows == {"below -2": 1, "-2 to 0": 1, "0 to 2": 2, "2 and above": 2}
+
+
+@pytest.mark.parametrize("values", [[[3.0, -4.0], [1.0, None]], [[-4.0, 3.0], [None, 1.0]]])
+def test_constraint_range_both_orders(values):
+    print(f"report: least and greatest of {values}, skipping empty entries")
+    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": values,
+                               "fall_constraint": [[2.0]]}]}
+    rows = report.constraint_ranges(tables)
+    assert rows[0] == ("D", "setup_rising", "rise", -4.0, 3.0)
+
+
+def build_folder(tmp_path, run="ci-test", figures=None):
+    build = tmp_path / "build"
+    (build / "runs" / run).mkdir(parents=True)
+    summary = {"run": run, "cells": [{"cell": FLOW["cells"][0], "corner": "tt", "core_seconds": 600, "jobs": 28,
+                                      "failed": 0}], "jobs": {}}
+    (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
+    folder = build / "signoff" / "wearsheet"
+    (folder / "models").mkdir(parents=True)
+    signoff = {"verdict": "PASS", "figures": figures if figures is not None else {"kit_median_error_tt_plain_pct": 4.0},
+               "checks": {"arcs": {"status": "pass", "items": []}}}
+    (folder / "report.json").write_text(json.dumps(signoff))
+    (folder / "models" / "reference.tt.csv").write_text((CASES / "reference.tt.csv").read_text())
+    (build / "tables" / "tt").mkdir(parents=True)
+    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": [[1.0]],
+                               "fall_constraint": [[2.0]]}]}
+    (build / "tables" / "tt" / f"{FLOW['cells'][0]}.json").write_text(json.dumps(tables))
+    return build
+
+
+def test_report_names_its_run(tmp_path):
+    print("report: the report names its run and states the kit median and the core-minutes")
+    build = build_folder(tmp_path)
+    path = report.write_report(FLOW, "ci-test", build, tmp_path / "reports", wall_seconds=120)
+    text = path.read_text()
+    assert "# Run ci-test" in text and "4.00%" in text and "10.0 core-minutes" in text and "2.0 minutes" in text
+
+
+def test_report_refuses_another_run_or_missing_figure(tmp_path):
+    print("report: a summary of another run, a missing signoff report or a missing median fails")
+    build = build_folder(tmp_path)
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-other", build, tmp_path / "reports")
+    build = build_folder(tmp_path / "second", figures={})
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+    (build / "signoff" / "wearsheet" / "report.json").unlink()
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")

@@ -1,0 +1,298 @@
+"""Tests of the job runner"""
+
+import json
+import re
+from dataclasses import asdict
+from pathlib import Path
+
+import pytest
+
+from wearsheet.runner import Job, JobError, RunError, parse_log, run_jobs
+
+CASES = Path(__file__).parent / "cases" / "runner"
+
+# Each .out file is the output of "ngspice -b deck.sp" for the deck of the same
+# name, run in a folder holding the runner's .spiceinit. Its exit status:
+STATUS = {
+    "rc_measures": 0,
+    "rc_timestep": 1,
+    "rc_nokit": 1,
+    "rc_no_vector": 0,
+    "rc_error_node": 0,
+}
+
+
+def captured(name):
+    return (CASES / f"{name}.out").read_text()
+
+
+def deck(name):
+    return (CASES / f"{name}.sp").read_text()
+
+
+def failure(text, expects, may_fail, returncode):
+    with pytest.raises(JobError) as caught:
+        parse_log(text, expects, may_fail, returncode)
+    print(f"  fails: {caught.value}")
+    return str(caught.value)
+
+
+def test_declared_failed_measure_is_an_outcome():
+    print("a failed measure named in may_fail is an outcome, and d1 printed twice with one number is read once")
+    values = parse_log(captured("rc_measures"), ["d1", "level"], ["d0"], STATUS["rc_measures"])
+    assert values == {"d1": 6.935673e-10, "level": 6.633473e-01}
+
+
+def test_undeclared_failed_measure_fails():
+    print("a failed measure not named in may_fail fails the try, also when a near name is declared")
+    for may_fail in ([], ["d", "d00", "level"]):
+        reason = failure(captured("rc_measures"), ["d1", "level"], may_fail, STATUS["rc_measures"])
+        assert "measure d0 failed" in reason
+
+
+def test_missing_value_fails():
+    print("an expected name that is never printed fails the try")
+    reason = failure(captured("rc_measures"), ["d1", "level", "swing"], ["d0"], STATUS["rc_measures"])
+    assert "swing" in reason
+
+
+def test_garbled_file_fails():
+    print("a garbled number in a log fails the try")
+    # rc_garbled.out is a copy of rc_measures.out with the level edited to 6.63.3473e-01
+    reason = failure(captured("rc_garbled"), ["d1", "level"], ["d0"], STATUS["rc_measures"])
+    assert "level" in reason and "6.63.3473e-01" in reason
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "-inf", "1.2.3e-10", "high", "6.6e-01V", "1e999", ""])
+def test_garbled_number_fails(garbled):
+    print(f"a level printed as '{garbled}' fails the try")
+    text = captured("rc_measures").replace("6.633473e-01", garbled)
+    reason = failure(text, ["d1", "level"], ["d0"], STATUS["rc_measures"])
+    assert "level" in reason
+
+
+@pytest.mark.parametrize("where", ["before", "after"])
+def test_value_printed_twice_with_different_numbers_fails(where):
+    print(f"d1 printed again with another number {where} the first print fails the try")
+    text = captured("rc_measures")
+    extra = "d1 = 7.000000e-10\n"
+    text = extra + text if where == "before" else text + extra
+    reason = failure(text, ["d1", "level"], ["d0"], STATUS["rc_measures"])
+    assert "d1 printed twice" in reason
+
+
+def test_value_in_another_case_is_read():
+    print("a name asked for in upper case is read from ngspice's lower-case print")
+    values = parse_log(captured("rc_measures"), ["D1"], ["d0"], STATUS["rc_measures"])
+    assert values == {"D1": 6.935673e-10}
+
+
+def test_nonzero_exit_fails():
+    print("a run that exits non-zero fails the try, with and without an error line in its log")
+    reason = failure(captured("rc_nokit"), [], [], STATUS["rc_nokit"])
+    assert "nokit" in reason
+
+    reason = failure(captured("rc_measures"), ["d1", "level"], ["d0"], 1)
+    assert "status 1" in reason
+
+    reason = failure(captured("rc_measures"), ["d1", "level"], ["d0"], -9)
+    assert "signal 9" in reason
+
+
+def test_timestep_too_small_fails():
+    print("a 'Timestep too small' log fails the try although d1 was printed and level may fail")
+    # The run exited 1. Status 0 is passed as well, so that the log alone must fail it.
+    for returncode in (STATUS["rc_timestep"], 0):
+        reason = failure(captured("rc_timestep"), ["d1"], ["level"], returncode)
+        assert "Timestep too small" in reason
+
+
+def test_no_such_vector_fails():
+    print("'Error: no such vector' fails the try although its measure may fail")
+    reason = failure(captured("rc_no_vector"), ["d1"], ["d0"], STATUS["rc_no_vector"])
+    assert "no such vector" in reason
+
+
+def test_error_in_node_names_is_no_error():
+    print("nodes named error and error_node are read as values, not taken for errors")
+    expects = ["d1", "v(error)[500]", "v(error_node)[500]"]
+    values = parse_log(captured("rc_error_node"), expects, [], STATUS["rc_error_node"])
+    assert values == {"d1": 2.225068e-09, "v(error)[500]": 5.824710e-01, "v(error_node)[500]": 5.098534e-01}
+
+
+def show(capsys, text):
+    # print past the capture that reads the progress lines
+    with capsys.disabled():
+        print(text, end="" if text.endswith("\n") else "\n")
+
+
+def stub_job(name="stub"):
+    return Job(
+        name=name,
+        label=f"stub {name}",
+        deck="* first deck\n",
+        retry_deck="* retry deck\n",
+        expects=["d1", "level"],
+        may_fail=["d0"],
+    )
+
+
+def test_retry_gives_values(tmp_path, monkeypatch, capsys):
+    show(capsys, "a job that fails once and passes on deck_retry.sp returns values with retried=True, in an emptied folder")
+    monkeypatch.setenv("WEARSHEET_NGSPICE", str(CASES / "ngspice_retry"))
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    folder = tmp_path / "runs" / "test-retry" / "stub"
+
+    # leave values of another run in the folder
+    folder.mkdir(parents=True)
+    (folder / "values.json").write_text('{"values": {"d1": 1.0}, "seconds": 0.0, "retried": false}\n')
+    (folder / "stale.txt").write_text("another run\n")
+
+    results = run_jobs([stub_job()], "test-retry", workers=1, build=tmp_path)
+    result = results["stub"]
+    assert result.retried
+    assert result.values == {"d1": 6.935673e-10, "level": 6.633473e-01}
+
+    # check the folder
+    assert not (folder / "stale.txt").exists()
+    assert json.loads((folder / "values.json").read_text()) == asdict(result)
+    assert (folder / "deck.sp").read_text() == "* first deck\n"
+    assert (folder / "deck_retry.sp").read_text() == "* retry deck\n"
+    assert "Timestep too small" in (folder / "deck.log").read_text()
+    assert (folder / "deck_retry.log").read_text() == captured("rc_measures")
+    assert (folder / ".spiceinit").read_text() == (
+        "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+    )
+
+    out = capsys.readouterr().out
+    show(capsys, out)
+    assert out == "[1/1] stub stub ok after retry\n"
+
+
+def test_second_failure_ends_run(tmp_path, monkeypatch, capsys):
+    show(capsys, "a job that fails on both decks raises RunError naming its folder")
+    monkeypatch.setenv("WEARSHEET_NGSPICE", str(CASES / "ngspice_fails"))
+    folder = tmp_path / "runs" / "test-fails" / "stub"
+
+    with pytest.raises(RunError) as caught:
+        run_jobs([stub_job()], "test-fails", workers=1, build=tmp_path)
+    show(capsys, f"  raises: {caught.value}")
+    assert str(folder) in str(caught.value)
+    assert "deck.log: doAnalyses: TRAN:  Timestep too small" in str(caught.value)
+    assert "deck_retry.log: doAnalyses: TRAN:  Timestep too small" in str(caught.value)
+    assert not (folder / "values.json").exists()
+
+    out = capsys.readouterr().out
+    show(capsys, out)
+    assert re.fullmatch(rf"\[1/1\] stub stub failed: deck\.log: .* \({re.escape(str(folder))}\)\n", out)
+
+
+def test_run_end_cancels_jobs_not_started(tmp_path, monkeypatch, capsys):
+    show(capsys, "the first job to fail twice ends the run, and the last of 20 queued jobs never starts")
+    monkeypatch.setenv("WEARSHEET_NGSPICE", str(CASES / "ngspice_fails"))
+    jobs = [stub_job(f"stub{index}") for index in range(20)]
+
+    with pytest.raises(RunError) as caught:
+        run_jobs(jobs, "test-cancel", workers=1, build=tmp_path)
+    assert "stub0" in str(caught.value)
+    assert not (tmp_path / "runs" / "test-cancel" / "stub19").exists()
+
+    out = capsys.readouterr().out
+    show(capsys, out)
+    assert out.count("\n") == 1
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("a missing ngspice fails the run with its name")
+    monkeypatch.setenv("WEARSHEET_NGSPICE", "nokit")
+
+    with pytest.raises(RunError) as caught:
+        run_jobs([stub_job()], "test-missing", workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert "cannot start nokit" in str(caught.value)
+
+
+@pytest.mark.parametrize("run, name", [("test-names", "../escape"), ("test-names", ".hidden"), ("../escape", "stub")])
+def test_name_outside_run_is_refused(tmp_path, run, name):
+    print(f"run '{run}' with job '{name}' is refused before anything is emptied")
+    with pytest.raises(ValueError) as caught:
+        run_jobs([stub_job(name)], run, workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_duplicate_name_is_refused(tmp_path):
+    print("two jobs with one name are refused")
+    with pytest.raises(ValueError) as caught:
+        run_jobs([stub_job(), stub_job()], "test-names", workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert "used twice" in str(caught.value)
+
+
+def rc_job(ohms):
+    text = deck("rc_measures").replace("R1 in out 1k", f"R1 in out {ohms}")
+    retry = text.replace(".control", ".options method=gear\n.control").replace("tran 10p 5n", "tran 10p 5n 0 2.5p")
+    return Job(
+        name=f"rc_{ohms}",
+        label=f"RC step through {ohms} ohm",
+        deck=text,
+        retry_deck=retry,
+        expects=["d1", "level"],
+        may_fail=["d0"],
+    )
+
+
+def test_real_run(tmp_path, monkeypatch, capsys):
+    show(capsys, "two RC decks run in real ngspice with 2 workers write values.json and one progress line each")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    jobs = [rc_job("1k"), rc_job("2k")]
+
+    results = run_jobs(jobs, "test-real", workers=2, build=tmp_path)
+
+    # check each folder
+    for job in jobs:
+        folder = tmp_path / "runs" / "test-real" / job.name
+        result = results[job.name]
+        assert not result.retried
+        assert result.seconds > 0
+        assert json.loads((folder / "values.json").read_text()) == asdict(result)
+        assert (folder / "deck.sp").read_text() == job.deck
+        assert not (folder / "deck_retry.sp").exists()
+        assert "Error: measure  d0" in (folder / "deck.log").read_text()
+        assert 0 < result.values["level"] < 0.7
+
+    # The delay through twice the resistance is longer.
+    assert results["rc_2k"].values["d1"] > results["rc_1k"].values["d1"]
+
+    out = capsys.readouterr().out
+    show(capsys, out)
+    lines = out.splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("[1/2] ") and lines[1].startswith("[2/2] ")
+    assert {line[len("[1/2] "):] for line in lines} == {f"{job.label} ok" for job in jobs}
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    print("a PDK_ROOT without the OSDI model fails the job in real ngspice")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+
+    with pytest.raises(RunError) as caught:
+        run_jobs([rc_job("1k")], "test-nokit", workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert "nokit/asap7/models/osdi/bsimcmg.osdi" in str(caught.value)
+
+
+def test_given_executor_is_used_and_left_open(tmp_path, monkeypatch, capsys):
+    show(capsys, "a given concurrent.futures executor runs the jobs and is left open for its owner")
+    from concurrent.futures import ThreadPoolExecutor
+
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results = run_jobs([rc_job("1k")], "test-executor", build=tmp_path, executor=executor)
+        assert 0 < results["rc_1k"].values["level"] < 0.7
+
+        # still open afterwards
+        assert executor.submit(lambda: 3).result() == 3

@@ -1,0 +1,139 @@
+"""Fresh tables from measured values"""
+
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from wearsheet import tables
+from wearsheet.plan import midpoints
+
+PICO = 1e-12
+
+
+def bilinear_fine(axis_1, axis_2, bend=None):
+    """A table on the fine grid, linear in each axis, with corners that all differ"""
+    fine_1, fine_2 = midpoints(axis_1), midpoints(axis_2)
+    table = [[10 + 0.5 * x + 3 * y + 0.01 * x * y for y in fine_2] for x in fine_1]
+    if bend:
+        axis, index, amount = bend
+        if axis == 0:
+            table[index] = [value + amount for value in table[index]]
+        else:
+            for row in table:
+                row[index] += amount
+    return table
+
+
+def test_refine_keeps_only_base_points_for_a_bilinear_table():
+    print("refine: a table linear in each axis needs no midpoint, off the grid in both axes")
+    table = bilinear_fine([5, 10, 20, 40], [1, 2, 4])
+    assert tables.refine([table]) == [[0, 2, 4, 6], [0, 2, 4]]
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_refine_adds_the_last_interval_midpoint(axis):
+    print(f"refine: a bend in the last interval of axis {axis + 1} adds that midpoint and no other")
+    base_1, base_2 = [5, 10, 20, 40], [1, 2, 4]
+    last = 2 * (len(base_1) - 1) - 1 if axis == 0 else 2 * (len(base_2) - 1) - 1
+    table = bilinear_fine(base_1, base_2, bend=(axis, last, 5.0))
+    kept = tables.refine([table])
+    expected = [[0, 2, 4, 6], [0, 2, 4]]
+    expected[axis] = sorted(expected[axis] + [last])
+    assert kept == expected
+
+
+def test_refine_bound_just_past_the_limit():
+    print("refine: a midpoint 0.99 ps off stays out, 1.01 ps off comes in, on a table under 40 ps")
+    low = bilinear_fine([5, 10], [1, 2])
+    high = bilinear_fine([5, 10], [1, 2])
+    for row in low:
+        row[1] += 0.99
+    for row in high:
+        row[1] += 1.01
+    assert tables.refine([low]) == [[0, 2], [0, 2]]
+    assert tables.refine([high]) == [[0, 2], [0, 1, 2]]
+
+
+def results_of(values_by_job):
+    return {job: SimpleNamespace(values=values) for job, values in values_by_job.items()}
+
+
+def test_constraint_statuses():
+    print("constraints: a failed entry is left empty with its reason, a good one is read in ps")
+    values = {"setup_rise_reference": 7e-11, "setup_fall_reference": 7e-11,
+              "setup_rise_0_status": 0, "setup_rise_0": 12.5e-12, "setup_rise_1_status": 1,
+              "setup_fall_0_status": 2, "setup_fall_1_status": 0, "setup_fall_1": -3e-12}
+    entry, failed = tables.constraint_arc("D", "CLK", "setup_rising", [5, 10], [40], results_of({"job": values}),
+                                          lambda index: "job")
+    assert entry["rise_constraint"] == [[pytest.approx(12.5)], [None]]
+    assert entry["fall_constraint"] == [[None], [pytest.approx(-3.0)]]
+    reasons = sorted(item["reason"] for item in failed)
+    assert reasons == ["the bracket did not straddle after four widenings",
+                       "the bracket was wider than 0.5 ps after twelve halvings"]
+
+
+def test_constraint_reference_failed():
+    print("constraints: a row whose reference trial did not store fails every entry of the row")
+    values = {"hold_rise_reference": -1, "hold_fall_reference": 7e-11, "hold_rise_0_status": 0, "hold_rise_0": 1e-12,
+              "hold_fall_0_status": 0, "hold_fall_0": 2e-12}
+    entry, failed = tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of({"job": values}),
+                                          lambda index: "job")
+    assert entry["rise_constraint"] == [[None]]
+    assert len(failed) == 1 and "reference" in failed[0]["reason"]
+
+
+def test_missing_value_fails():
+    print("constraints: a missing value is an error, never a default")
+    values = {"setup_rise_reference": 7e-11, "setup_fall_reference": 7e-11, "setup_rise_0_status": 0}
+    with pytest.raises(tables.TableError):
+        tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results_of({"job": values}), lambda index: "job")
+
+
+@pytest.mark.parametrize("first, second", [(0.5e-15, 0.4e-15), (0.4e-15, 0.5e-15)])
+def test_capacitance_takes_the_worst_state(first, second):
+    print(f"capacitance: the greater of {first:g} and {second:g} F is kept, in fF")
+    entries = [dict(pin="D"), dict(pin="D")]
+    values = {"capacitance_d_rise_0": first, "capacitance_d_fall_0": 0.3e-15,
+              "capacitance_d_rise_1": second, "capacitance_d_fall_1": 0.2e-15}
+    pins = tables.capacitance(entries, values)
+    assert pins["D"]["rise"] == pytest.approx(0.5)
+    assert pins["D"]["fall"] == pytest.approx(0.3)
+
+
+def test_capacitance_not_positive_fails():
+    print("capacitance: a charge of the wrong sign is an error")
+    values = {"capacitance_d_rise_0": -0.5e-15, "capacitance_d_fall_0": 0.3e-15}
+    with pytest.raises(tables.TableError):
+        tables.capacitance([dict(pin="D")], values)
+
+
+def test_delay_arc_reads_ps_on_the_kept_grid():
+    print("delays: values are read in ps and cut to the refined grid")
+    slews, loads = midpoints([5, 10]), midpoints([1, 2])
+    base = bilinear_fine([5, 10], [1, 2])
+    values = {}
+    for row, slew in enumerate(slews):
+        for column in range(len(loads)):
+            for table in tables.DELAY_TABLES:
+                values[f"{table}_data_{column}"] = base[row][column] * PICO
+        values_by_job = values.copy()
+        results = results_of({f"job{row}": values_by_job})
+        if row == 0:
+            all_results = results
+        else:
+            all_results.update(results)
+    arc = dict(related="CLK", output="QN", timing_type="rising_edge", timing_sense="non_unate")
+    entry = tables.delay_arc(arc, ["data"], slews, loads, all_results, lambda index: f"job{index}")
+    assert entry["index_1"] == [5, 10] and entry["index_2"] == [1, 2]
+    assert numpy.allclose(entry["states"][0]["cell_rise"], [[base[0][0], base[0][2]], [base[2][0], base[2][2]]])
+
+
+def test_refine_percent_bound_just_past_the_limit():
+    print("refine: on a table near 200 ps, a midpoint 2.4% off stays out and 2.6% off comes in")
+    for share, expected in ((0.024, [0, 2]), (0.026, [0, 1, 2])):
+        table = [[200.0, 0.0, 210.0], [205.0, 0.0, 216.0], [211.0, 0.0, 223.0]]
+        for row in table:
+            middle = (row[0] + row[2]) / 2
+            row[1] = middle / (1 - share)
+        assert tables.refine([table]) == [[0, 2], expected]

@@ -1,0 +1,1 @@
+"""Aged timing models for the ASAP7 sequential cells"""

@@ -1,0 +1,68 @@
+"""Cell descriptions"""
+
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+
+KINDS = {"flip-flop", "latch", "clock-gate"}
+SENSES = {"direct", "inverted"}
+
+
+class CellError(Exception):
+    pass
+
+
+def load_cell(name, folder=CELLS):
+    path = Path(folder) / f"{name}.toml"
+    if not path.is_file():
+        raise CellError(f"{path}: no description of cell {name}")
+
+    # read the description
+    try:
+        with open(path, "rb") as handle:
+            cell = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+
+    check_cell(cell, path)
+    return cell
+
+
+def check_cell(cell, path):
+    # check the fields each step reads
+    for key in ("name", "kind", "clock", "pins", "storage", "state", "delay", "constraint", "capacitance"):
+        if key not in cell:
+            raise CellError(f"{path}: missing '{key}'")
+    if cell["kind"] not in KINDS:
+        raise CellError(f"{path}: unknown kind '{cell['kind']}'")
+
+    # check every name against the pins
+    pins = cell["pins"]
+    states = {state["name"] for state in cell["state"]}
+    for state in cell["state"]:
+        for pin in [state["stores"], *state["held"], *state["outputs"]]:
+            if pin not in pins:
+                raise CellError(f"{path}: state {state['name']} names unknown pin {pin}")
+        for sense in state["outputs"].values():
+            if sense not in SENSES:
+                raise CellError(f"{path}: state {state['name']} has unknown sense '{sense}'")
+    for arc in cell["delay"] + cell["constraint"]:
+        for pin in (arc.get("pin"), arc["related"], arc["output"]):
+            if pin is not None and pin not in pins:
+                raise CellError(f"{path}: arc names unknown pin {pin}")
+        for state in arc["states"]:
+            if state not in states:
+                raise CellError(f"{path}: arc names unknown state {state}")
+    for entry in cell["capacitance"]:
+        if entry["pin"] not in pins:
+            raise CellError(f"{path}: capacitance of unknown pin {entry['pin']}")
+
+
+def inputs(cell):
+    return [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
+
+
+def outputs(cell):
+    return [pin for pin, entry in cell["pins"].items() if entry["direction"] == "output"]

@@ -1,0 +1,245 @@
+"""Job runner"""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+NGSPICE = "WEARSHEET_NGSPICE"
+KIT = "/opt/pdk"
+
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.+-]*")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+VALUE = re.compile(r"\s*(\S+)\s*=\s*(\S+)")
+
+# ngspice reports a failed measure in one of these forms, each naming the measure.
+FAILED_MEASURE = (
+    re.compile(r"\s*Error: measure\s+(\S+)"),
+    re.compile(r"\s*meas\s+\S+\s+(\S+)\s.*\bfailed!\s*$"),
+    re.compile(r"\s*measure\s+'([^']*)'\s+failed"),
+)
+
+# ngspice writes its messages capitalised at the start of a line, and node and
+# vector names in lower case, so a node called "error" is not taken for one.
+TROUBLE = re.compile(
+    r"^\s*(?:Error|ERROR|Fatal|FATAL)\b"
+    r"|^\s*(?:error|fatal error)[:,]"
+    r"|^\s*doAnalyses:"
+    r"|(?i:timestep too small)"
+    r"|solution failed"
+    r"|simulation(?:\(s\)|s)? aborted"
+    r"|load aborted"
+)
+
+
+@dataclass
+class Job:
+    name: str
+    label: str
+    deck: str
+    retry_deck: str
+    expects: list[str]
+    may_fail: list[str] = ()
+    optional: list[str] = ()
+
+
+@dataclass
+class Result:
+    values: dict[str, float]
+    seconds: float
+    retried: bool
+
+
+class JobError(Exception):
+    pass
+
+
+class RunError(Exception):
+    def __init__(self, folder, reason):
+        super().__init__(folder, reason)
+        self.folder = folder
+        self.reason = reason
+
+    def __str__(self):
+        return f"{self.folder}: {self.reason}"
+
+
+def run_jobs(jobs, run, workers=None, build=Path("build"), executor=None):
+    jobs = list(jobs)
+    check_names(run, jobs)
+    folders = {job.name: Path(build) / "runs" / run / job.name for job in jobs}
+    results = {}
+    if not jobs:
+        return results
+
+    # Any concurrent.futures executor serves, such as a dask.distributed client; the default is a local pool.
+    workers = os.cpu_count() if workers is None else workers
+    own = executor is None
+    if own:
+        executor = ProcessPoolExecutor(max_workers=workers)
+
+    # run every job, ending the run at the first that fails twice
+    try:
+        futures = {executor.submit(run_job, job, folders[job.name]): job for job in jobs}
+        for count, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            folder = folders[job.name]
+            try:
+                result = future.result()
+            except Exception as error:
+                reason = str(error) if isinstance(error, JobError) else f"{type(error).__name__}: {error}"
+                print(f"[{count}/{len(jobs)}] {job.label} failed: {reason} ({folder})", flush=True)
+                for other in futures:
+                    other.cancel()
+                raise RunError(folder, reason) from error
+
+            results[job.name] = result
+            outcome = "ok after retry" if result.retried else "ok"
+            print(f"[{count}/{len(jobs)}] {job.label} {outcome}", flush=True)
+    finally:
+        if own:
+            executor.shutdown(wait=True, cancel_futures=True)
+
+    return results
+
+
+def check_names(run, jobs):
+    # Job folders are emptied before use, so a name must stay inside its run.
+    for name in [run, *(job.name for job in jobs)]:
+        if not NAME.fullmatch(name):
+            raise ValueError(f"'{name}' is not a folder name")
+
+    # check that names are unique
+    seen = set()
+    for job in jobs:
+        if job.name in seen:
+            raise ValueError(f"job name '{job.name}' is used twice")
+        seen.add(job.name)
+
+
+def run_job(job, folder):
+    # empty the folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+
+    # first try, then the retry deck
+    seconds = 0.0
+    reasons = []
+    for stem, deck in (("deck", job.deck), ("deck_retry", job.retry_deck)):
+        (folder / f"{stem}.sp").write_text(deck)
+        try:
+            returncode, used = run_ngspice(folder, stem)
+            seconds += used
+            text = (folder / f"{stem}.log").read_text(errors="replace")
+            values = parse_log(text, job.expects, job.may_fail, returncode, job.optional)
+        except JobError as error:
+            reasons.append(f"{stem}.log: {error}")
+            continue
+
+        # keep the values
+        result = Result(values, seconds, retried=stem == "deck_retry")
+        (folder / "values.json").write_text(json.dumps(asdict(result), indent=2) + "\n")
+        return result
+
+    raise JobError("; ".join(reasons))
+
+
+def spiceinit():
+    kit = os.environ.get("PDK_ROOT") or KIT
+    return f"set num_threads=1\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def ngspice_command():
+    command = os.environ.get(NGSPICE) or "ngspice"
+
+    # A path is taken from where the run started, not from the job folder.
+    if os.sep in command:
+        command = str(Path(command).resolve())
+    return command
+
+
+def run_ngspice(folder, stem):
+    command = ngspice_command()
+    with open(folder / f"{stem}.log", "wb") as log:
+        try:
+            process = subprocess.Popen(
+                [command, "-b", f"{stem}.sp"],
+                cwd=folder,
+                stdin=subprocess.DEVNULL,
+                stdout=log,
+                stderr=subprocess.STDOUT,
+            )
+        except OSError as error:
+            raise JobError(f"cannot start {command}: {error.strerror}") from None
+
+        # wait4 gives the CPU time of this child alone
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def parse_log(text, expects, may_fail, returncode, optional=()):
+    lines = text.splitlines()
+    declared = {name.lower() for name in may_fail}
+
+    # check every line for trouble
+    for line in lines:
+        failed = failed_measure(line)
+        if failed is not None:
+            if failed.lower() in declared:
+                continue
+            raise JobError(f"measure {failed} failed and is not declared may-fail: {line.strip()}")
+        if TROUBLE.search(line):
+            raise JobError(line.strip())
+
+    # check the exit status
+    if returncode < 0:
+        raise JobError(f"ngspice ended by signal {-returncode}")
+    if returncode != 0:
+        raise JobError(f"ngspice exited with status {returncode}")
+
+    # Names are compared in lower case, as ngspice prints measure and vector names.
+    wanted = {name.lower(): name for name in [*expects, *optional]}
+    values = {}
+    printed = {}
+    for line in lines:
+        match = VALUE.match(line)
+        if match is None or match[1].lower() not in wanted:
+            continue
+        name, text_number = wanted[match[1].lower()], match[2]
+        number = parse_number(name, text_number)
+        if name in values and values[name] != number:
+            raise JobError(f"{name} printed twice with different numbers: {printed[name]} and {text_number}")
+        values[name] = number
+        printed[name] = text_number
+
+    # check that nothing is missing
+    missing = [name for name in expects if name not in values]
+    if missing:
+        raise JobError(f"no value printed for {', '.join(missing)}")
+    return values
+
+
+def failed_measure(line):
+    for pattern in FAILED_MEASURE:
+        match = pattern.match(line)
+        if match is not None:
+            return match[1]
+    return None
+
+
+def parse_number(name, text):
+    if not NUMBER.fullmatch(text):
+        raise JobError(f"value of {name} does not parse: '{text}'")
+    number = float(text)
+    if not math.isfinite(number):
+        raise JobError(f"value of {name} is not finite: '{text}'")
+    return number

@@ -1,0 +1,128 @@
+"""Fresh tables from measured values"""
+
+import json
+import os
+from pathlib import Path
+
+import numpy
+
+PICO = 1e-12
+FEMTO = 1e-15
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# Half of signoff's bound between grid points, so the table's own error leaves room for the simulator's.
+INTERPOLATION_PERCENT = 2.5
+INTERPOLATION_PS = 1.0
+
+
+class TableError(Exception):
+    pass
+
+
+def value(values, name, job):
+    if name not in values:
+        raise TableError(f"job {job} has no value {name}")
+    return values[name]
+
+
+def interpolation_misses(fine, axis):
+    """Intervals of the base grid on one axis where the midpoint misses linear interpolation"""
+    table = numpy.moveaxis(numpy.asarray(fine, dtype=float), axis, 0)
+    misses = []
+    for interval in range((table.shape[0] - 1) // 2):
+        low, middle, high = table[2 * interval], table[2 * interval + 1], table[2 * interval + 2]
+        error = numpy.abs(middle - (low + high) / 2)
+        bound = numpy.maximum(INTERPOLATION_PERCENT / 100 * numpy.abs(middle), INTERPOLATION_PS)
+        misses.append(bool(numpy.any(error > bound)))
+    return misses
+
+
+def refine(fine_tables):
+    """Fine-grid indices to keep: every base point, and the midpoint of each interval that needs it"""
+    kept = []
+    for axis in (0, 1):
+        size = numpy.asarray(fine_tables[0]).shape[axis]
+        needed = [False] * ((size - 1) // 2)
+        for table in fine_tables:
+            needed = [a or b for a, b in zip(needed, interpolation_misses(table, axis))]
+        indices = [2 * interval for interval in range(len(needed) + 1)]
+        indices += [2 * interval + 1 for interval, need in enumerate(needed) if need]
+        kept.append(sorted(indices))
+    return kept
+
+
+def delay_arc(arc, states, fine_slews, fine_loads, results, job_of):
+    """Delay and slew tables of one arc on the refined grid, one set a side state, in ps"""
+    fine = {}
+    for state in states:
+        for table in DELAY_TABLES:
+            rows = []
+            for index in range(len(fine_slews)):
+                job = job_of(index)
+                values = results[job].values
+                rows.append([value(values, f"{table}_{state}_{point}", job) / PICO for point in range(len(fine_loads))])
+            fine[(state, table)] = rows
+
+    # keep the midpoints that interpolation needs
+    kept_slews, kept_loads = refine(list(fine.values()))
+    entry = dict(related=arc["related"], output=arc["output"], timing_type=arc["timing_type"],
+                 timing_sense=arc["timing_sense"], when=arc.get("when", ""),
+                 index_1=[fine_slews[index] for index in kept_slews],
+                 index_2=[fine_loads[index] for index in kept_loads], states=[])
+    for state in states:
+        tables = {table: [[fine[(state, table)][row][column] for column in kept_loads] for row in kept_slews]
+                  for table in DELAY_TABLES}
+        entry["states"].append(dict(name=state, **tables))
+    return entry
+
+
+def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of):
+    """Constraint tables of one pin, rows over the data slew and columns over the clock slew, in ps"""
+    kind = timing_type.split("_")[0]
+    entry = dict(pin=pin, related=related, timing_type=timing_type, index_1=list(data_slews),
+                 index_2=list(clock_slews))
+    failed = []
+    for edge in ("rise", "fall"):
+        table = [[None] * len(clock_slews) for _ in data_slews]
+        for column in range(len(clock_slews)):
+            job = job_of(column)
+            values = results[job].values
+            reference = value(values, f"{kind}_{edge}_reference", job)
+            for row in range(len(data_slews)):
+                status = value(values, f"{kind}_{edge}_{row}_status", job)
+                where = f"{timing_type} {pin} {edge} at data slew {data_slews[row]:g} ps, clock slew {clock_slews[column]:g} ps"
+                if reference <= 0:
+                    failed.append(dict(entry=where, reason="the reference trial did not store the value"))
+                elif status == 1:
+                    failed.append(dict(entry=where, reason="the bracket did not straddle after four widenings"))
+                elif status == 2:
+                    failed.append(dict(entry=where, reason="the bracket was wider than 0.5 ps after twelve halvings"))
+                elif status != 0:
+                    failed.append(dict(entry=where, reason=f"unknown status {status:g}"))
+                else:
+                    table[row][column] = value(values, f"{kind}_{edge}_{row}", job) / PICO
+        entry[f"{edge}_constraint"] = table
+    return entry, failed
+
+
+def capacitance(entries, values):
+    """Rise and fall capacitance of each pin in fF, the worst of the states tried"""
+    pins = {}
+    for index, entry in enumerate(entries):
+        for edge in ("rise", "fall"):
+            name = f"capacitance_{entry['pin']}_{edge}_{index}".lower()
+            measured = value(values, name, "capacitance") / FEMTO
+            if measured <= 0:
+                raise TableError(f"capacitance {name} is not positive: {measured:g} fF")
+            pin = pins.setdefault(entry["pin"], {})
+            pin[edge] = max(pin.get(edge, 0.0), measured)
+    return pins
+
+
+def write_tables(tables, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".partial")
+    temporary.write_text(json.dumps(tables, indent=1) + "\n")
+    os.replace(temporary, path)
