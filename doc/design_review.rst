@@ -163,25 +163,7 @@ built names the code that holds the fix and the test that covers it.
      - Release reports, each naming its run.
      - Not built yet, pending row ``spec:release:one_cell_runs``.
 
-The two tests that cover the built rows were run for this page with
-``pytest -s tests/test_bisection.py tests/test_runner.py``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 15 15
-
-   * - Test file
-     - Tests
-     - Passed
-   * - ``tests/test_bisection.py``
-     - 6
-     - 6
-   * - ``tests/test_runner.py``
-     - 29
-     - 29
-
-signoff was not run for this page. ``signoff validate`` reads the CI
-configuration and its locked limits without an error.
+The tests named above run in every CI run, as part of ``make test``.
 
 
 Second review

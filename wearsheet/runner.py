@@ -77,8 +77,9 @@ def run_jobs(jobs, run, workers=None, build=Path("build"), executor=None):
     if not jobs:
         return results
 
-    # Any concurrent.futures executor serves, such as a dask.distributed client; the default is a local pool.
-    workers = os.cpu_count() if workers is None else workers
+    # Any concurrent.futures executor serves, such as a dask.distributed client. The default is a local pool
+    # of one worker a core that this process may use, which under taskset is fewer than os.cpu_count().
+    workers = len(os.sched_getaffinity(0)) if workers is None else workers
     own = executor is None
     if own:
         executor = ProcessPoolExecutor(max_workers=workers)

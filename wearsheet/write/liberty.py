@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from wearsheet.cells import inputs
+from wearsheet.kit import THRESHOLDS, UNITS
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -21,13 +22,6 @@ EDGES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 # template kind by first variable
 KINDS = {"input_net_transition": "delay", "constrained_pin_transition": "constraint"}
 
-UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
-THRESHOLDS = (
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-)
 PIN_ATTRIBUTES = (
     "function", "state_function", "internal_node", "nextstate_type",
     "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin",
