@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt) {
-  /* Written by wearsheet for run dev-1. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run ci-9f9fffc. The tables come from wearsheet's own ngspice runs. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -91,7 +91,7 @@ library (asap7_seq_R_tt) {
             "11.4609, 9.99609, 8.04297, 5.11328, 1.19531, -3.67578, -10.5117", \
             "13.4609, 11.9961, 10.043, 7.11328, 3.19531, -1.92578, -8.51172", \
             "17.4609, 15.9961, 13.293, 10.3633, 6.69531, 1.32422, -5.51172", \
-            "22.7109, 21.2461, 18.543, 14.8633, 10.6953, 5.57422, -1.01172", \
+            "22.7109, 21.2461, 18.543, 15.1133, 10.6953, 5.57422, -1.01172", \
             "30.7109, 29.2461, 26.293, 21.8633, 17.1953, 11.0742, 3.73828", \
             "41.7109, 39.7461, 36.543, 31.8633, 25.6953, 19.0742, 10.7383" \
           );
@@ -132,7 +132,7 @@ library (asap7_seq_R_tt) {
           values ( \
             "11.4258, 12.8906, 15.8203, 21.1914, 29.4922, 40.7227, 55.3711", \
             "9.92578, 11.3906, 14.3203, 19.6914, 27.9922, 39.2227, 54.3711", \
-            "7.42578, 8.89062, 12.3203, 17.6914, 25.9922, 37.4727, 52.6211", \
+            "7.42578, 8.89062, 11.8203, 17.6914, 25.9922, 37.4727, 52.6211", \
             "4.92578, 6.39062, 9.32031, 15.1914, 23.9922, 35.2227, 50.3711", \
             "1.42578, 2.89062, 5.82031, 12.1914, 20.7422, 32.7227, 48.3711", \
             "-3.82422, -2.60938, 0.320312, 6.69141, 16.7422, 29.7227, 45.8711", \
@@ -155,52 +155,52 @@ library (asap7_seq_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9379, 53.9976, 62.2416, 75.9227, 100.255, 147.179, 240.496", \
-            "50.3899, 55.454, 63.6954, 77.3796, 101.707, 148.637, 241.949", \
-            "53.3856, 58.4574, 66.6887, 80.3706, 104.701, 151.633, 244.95", \
-            "59.038, 64.0946, 72.3318, 86.0196, 110.332, 157.275, 250.576", \
-            "67.7468, 72.8035, 81.0591, 94.742, 119.057, 166.011, 259.303", \
-            "80.0856, 85.1591, 93.4011, 107.096, 131.383, 178.32, 271.652", \
-            "97.2471, 102.327, 110.562, 124.267, 148.594, 195.501, 288.839" \
+            "48.9287, 53.9972, 62.2273, 75.9134, 100.234, 147.134, 239.899", \
+            "50.3811, 55.4501, 63.69, 77.395, 101.721, 148.602, 241.426", \
+            "53.3825, 58.4533, 66.6862, 80.3603, 104.698, 151.602, 244.545", \
+            "59.0008, 64.0936, 72.3343, 85.9998, 110.314, 157.255, 250.33", \
+            "67.7543, 72.8256, 81.0636, 94.7456, 119.058, 166.004, 259.231", \
+            "80.0911, 85.1746, 93.4013, 107.087, 131.374, 178.331, 271.622", \
+            "97.2471, 102.327, 110.562, 124.275, 148.544, 195.501, 288.839" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5742, 25.613, 38.3308, 62.7289, 111.333, 210.786, 413.115", \
-            "18.5206, 25.6596, 38.2593, 62.7374, 111.333, 210.792, 413.117", \
-            "18.5131, 25.5736, 38.6309, 62.7097, 111.328, 210.794, 413.117", \
-            "18.5034, 25.5893, 38.6296, 62.7353, 111.317, 210.792, 413.081", \
-            "18.5841, 25.6968, 38.6075, 62.7946, 111.318, 210.789, 413.077", \
-            "18.5837, 25.7049, 38.5114, 62.7876, 111.244, 210.753, 413.091", \
-            "18.5434, 25.6905, 38.6445, 62.8041, 111.293, 210.815, 413.098" \
+            "18.5298, 25.5839, 38.5858, 62.8013, 111.329, 210.797, 413.124", \
+            "18.5254, 25.6687, 38.4611, 62.7265, 111.316, 210.797, 413.129", \
+            "18.5101, 25.6842, 38.4712, 62.7807, 111.328, 210.797, 413.102", \
+            "18.5394, 25.6513, 38.1792, 62.8017, 111.257, 210.746, 413.103", \
+            "18.5112, 25.7883, 38.2826, 62.8262, 111.315, 210.789, 413.12", \
+            "18.5833, 25.6204, 38.5118, 62.7383, 111.289, 210.745, 413.109", \
+            "18.5434, 25.691, 38.6445, 62.4817, 111.187, 210.815, 413.098" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1913, 53.7108, 62.4316, 75.4092, 97.0616, 137.135, 215.904", \
-            "49.6507, 55.1834, 63.891, 76.8847, 98.5408, 138.612, 217.378", \
-            "52.6843, 58.2066, 66.9127, 79.9076, 101.538, 141.628, 220.383", \
-            "58.4054, 63.9264, 72.6261, 85.6446, 107.239, 147.359, 226.12", \
-            "67.3319, 72.8558, 81.5565, 94.565, 116.184, 156.283, 235.07", \
-            "80.0296, 85.536, 94.237, 107.257, 128.958, 168.983, 247.789", \
-            "97.8764, 103.362, 112.043, 125.073, 146.752, 186.823, 265.617" \
+            "48.1799, 53.7106, 62.4311, 75.4086, 97.0711, 137.135, 215.901", \
+            "49.6487, 55.19, 63.9003, 76.883, 98.5411, 138.606, 217.37", \
+            "52.6866, 58.1964, 66.9104, 79.911, 101.52, 141.597, 220.392", \
+            "58.3685, 63.9112, 72.6062, 85.6299, 107.227, 147.342, 226.11", \
+            "67.3332, 72.855, 81.5413, 94.5617, 116.186, 156.293, 235.057", \
+            "80.0296, 85.5507, 94.2504, 107.257, 128.958, 168.983, 247.789", \
+            "97.8764, 103.372, 112.052, 125.074, 146.752, 186.823, 265.617" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.7638, 26.2638, 36.5114, 55.4278, 92.5795, 169.058, 326.406", \
-            "19.8249, 26.2007, 36.4513, 55.2762, 92.494, 169.101, 326.388", \
-            "19.7723, 26.2853, 36.5482, 55.4931, 92.7901, 169.046, 326.457", \
-            "19.8643, 26.252, 36.5774, 55.2695, 92.7212, 169.097, 326.45", \
-            "19.8871, 26.3664, 36.6273, 55.3222, 92.6452, 169.075, 326.37", \
-            "19.9485, 26.3092, 36.5971, 55.5931, 92.52, 169.099, 326.496", \
-            "20.0106, 26.3142, 36.6371, 55.6233, 92.633, 169.091, 326.399" \
+            "19.8054, 26.2557, 36.5124, 55.4484, 92.4787, 169.056, 326.414", \
+            "19.8289, 26.2828, 36.4663, 55.2781, 92.467, 169.024, 326.459", \
+            "19.8277, 26.2352, 36.525, 55.3073, 92.6538, 168.939, 326.455", \
+            "19.8559, 26.1826, 36.5117, 55.2684, 92.6402, 169.121, 326.434", \
+            "19.9611, 26.1777, 36.5864, 55.3262, 92.588, 169.061, 326.448", \
+            "19.9485, 26.3017, 36.6032, 55.5929, 92.5199, 169.099, 326.496", \
+            "20.0106, 26.4444, 36.6655, 55.6232, 92.633, 169.091, 326.399" \
           );
         }
       }
