@@ -1,5 +1,6 @@
 """Kit reading"""
 
+import functools
 import json
 import os
 import re
@@ -232,8 +233,9 @@ def read_header(corner):
 
 # Netlist and layout reading
 
-def subckt_blocks(path, cell):
-    # One pass keeps the cell and every PM_ block, since the instances are known only at the cell.
+@functools.lru_cache(maxsize=4)
+def subckt_blocks(path, stamp):
+    """Every .subckt block of a netlist, read once for each version of the file"""
     blocks = {}
     name = None
     with open(path) as handle:
@@ -246,16 +248,13 @@ def subckt_blocks(path, cell):
                 if name is not None:
                     raise KitError(f"{path}: .subckt {fields[1]} opens inside {name}")
                 name = fields[1]
-                keep = name == cell or name.startswith("PM_")
-                if keep and name in blocks:
+                if name in blocks:
                     raise KitError(f"{path}: {name} is defined twice")
                 lines = [line]
             elif name is not None:
-                if keep:
-                    lines.append(line)
+                lines.append(line)
                 if keyword == ".ends":
-                    if keep:
-                        blocks[name] = lines
+                    blocks[name] = lines
                     name = None
     if name is not None:
         raise KitError(f"{path}: {name} has no .ends")
@@ -278,7 +277,8 @@ def read_subckt(cell):
     path = kit_files()["netlist"]
     require_file(path)
     try:
-        blocks = subckt_blocks(path, cell)
+        status = os.stat(path)
+        blocks = subckt_blocks(path, (status.st_mtime_ns, status.st_size))
     except (OSError, UnicodeDecodeError, netlist.NetlistError) as error:
         raise KitError(f"{path}: {error}") from None
     if cell not in blocks:
