@@ -84,8 +84,11 @@ built names the code that holds the fix and the test that covers it.
      - Built as the CI flow, which names DFFHQNx1 at tt alone. Run
        ci-9f9fffc took 9.2 minutes from the start of ``.ci/run`` to its report
        on 2 cores, and its fresh tables took 14.4 core-minutes, against the
-       16 of the budget. The ageing stages are not built yet, so this time
-       covers only the fresh part of the budget.
+       16 of the budget. The same work took 19.1 core-minutes and 12.3
+       minutes in run ci-76c8eea on the same machine, so the budget is not met
+       in every run, and it stands on the pending list as
+       ``spec:budget:fresh_core_minutes``. The ageing stages are not built
+       yet, so these times cover only the fresh part of the budget.
    * - R4
      - high
      - With duty 0.5 on both transistor types, a swapped chi gives every PMOS
