@@ -10,10 +10,10 @@ import jinja2
 
 from wearsheet.cells import inputs
 from wearsheet.kit import THRESHOLDS, UNITS
+from wearsheet.tables import DELAY_TABLES
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 # delay and its transition

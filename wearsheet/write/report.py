@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from wearsheet import kit  # noqa: E402
+from wearsheet.tables import DELAY_TABLES  # noqa: E402
 
-DELAY_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 BUDGET_CORE_MINUTES = 16
 BINS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
