@@ -10,7 +10,7 @@ DATASHEET_RUN ?= datasheet-$(COMMIT)
 JOBS ?=
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: install datasheet test unit flow checks signoff report pending
+.PHONY: install datasheet test unit flow counts checks signoff report pending
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -24,6 +24,7 @@ install: $(BIN)/wearsheet
 # main job on the built-in default
 datasheet: install
 	$(BIN)/wearsheet datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
+	$(MAKE) counts RUN=$(DATASHEET_RUN)
 	signoff run signoff/wearsheet.toml
 	$(BIN)/wearsheet report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
@@ -36,7 +37,13 @@ unit:
 flow:
 	$(BIN)/wearsheet datasheet --flow $(FLOW) --run $(RUN) $(JOBS_OPTION)
 
-checks:
+# transient budget and the committed sample
+counts:
+	$(BIN)/wearsheet check budget --summary build/runs/$(RUN)/summary.json --out build/checks/budget.json
+	$(BIN)/wearsheet check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
+		--out build/checks/sample.json
+
+checks: counts
 	WEARSHEET_RUN=$(RUN) $(BIN)/pytest -s -p no:cacheprovider tests/flow
 
 pending:

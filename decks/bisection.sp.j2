@@ -1,130 +1,205 @@
-{#- Bisection of one table row in the control loop.
-    The caller's block runs one trial at time t and sets ok to 1 or 0.
+{#- Bisection of one constraint table in the control loop, column by column.
+    A column is one clock slew and its points are the data slews, in order.
+    The caller's block runs one trial at time t for the current column and point and sets ok to 1 or 0.
+    Called with 'reference' it runs the column's reference trial instead and sets reference.
     A larger t is the safer side, so the passing end lies above the failing end.
     A bracket that does not straddle doubles on the side that missed, and the
-    end already tried becomes the other end, since its outcome is known and need not be run again. #}
-{% macro row(name, count, first, neighbour, widest, most_halvings, most_widenings, starts=none) %}
-* {{ name }} row
-* A vector of length one is a scalar that ngspice will not index, so each row vector has a spare place.
-let {{ name }}_entry = vector({{ count + 1 }})
-let {{ name }}_status = vector({{ count + 1 }})
+    end already tried becomes the other end, since its outcome is known and need not be run again.
+    Entries are kept column by column in flat vectors, at column * count + point. #}
+{% macro table(name, columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts=none) %}
+* {{ name }} table
+* A vector of length one is a scalar that ngspice will not index, so each vector has a spare place.
+* vector(n) holds 0 to n - 1, so every place is written before it is read.
+let {{ name }}_entry = vector({{ columns * count + 1 }})
+let {{ name }}_status = vector({{ columns * count + 1 }})
+let {{ name }}_trials = vector({{ columns * count + 1 }})
+let {{ name }}_reference = vector({{ columns + 1 }})
 {% if starts %}
-let {{ name }}_start = vector({{ count + 1 }})
-{% for value in starts %}
-let {{ name }}_start[{{ loop.index0 }}] = {{ '%.6e' % value }}
+let {{ name }}_start = vector({{ columns * count + 1 }})
+{% for column_starts in starts %}
+{% set column = loop.index0 %}
+{% for value in column_starts %}
+let {{ name }}_start[{{ column * count + loop.index0 }}] = {{ '%.6e' % value }}
 {% endfor %}
-
+{% endfor %}
 {% endif %}
-let point = 0
-let previous_ok = 0
-while point lt {{ count }}
 
-  * start the bracket
-{% if starts %}
-  let t_pass = {{ name }}_start[point] + {{ '%.6e' % neighbour }}
-  let t_fail = {{ name }}_start[point] - {{ '%.6e' % neighbour }}
-{% else %}
-  let t_pass = {{ '%.6e' % first[1] }}
-  let t_fail = {{ '%.6e' % first[0] }}
-  if previous_ok eq 1
-    let t_pass = {{ name }}_entry[point - 1] + {{ '%.6e' % neighbour }}
-    let t_fail = {{ name }}_entry[point - 1] - {{ '%.6e' % neighbour }}
+let column = 0
+while column lt {{ columns }}
+
+  * run the reference trial
+  let point = 0
+{{ caller('reference') | indent(2, true) }}
+  let {{ name }}_reference[column] = reference
+
+  * A column whose reference stored nothing has no delay to compare, so its points are not searched.
+  let point = 0
+  if reference le 0
+    while point lt {{ count }}
+      let {{ name }}_status[column * {{ count }} + point] = 3
+      let {{ name }}_trials[column * {{ count }} + point] = 0
+      let point = point + 1
+    end
   end
-{% endif %}
-  let span = t_pass - t_fail
-  let phase = 1
-  let failing_known = 0
-  let widenings = 0
-  let halvings = 0
-  let status = -1
 
-  while status lt 0
+  while point lt {{ count }}
+    let here = column * {{ count }} + point
 
-    * pick the trial time
-    let t = (t_pass + t_fail) / 2
-    if phase eq 1
-      let t = t_pass
-    end
-    if phase eq 2
-      let t = t_fail
-    end
-
-    * run the trial
-{{ caller() | indent(4, true) }}
-
-    * check the passing end
-    if phase eq 1
-      if ok eq 1
-        let phase = 2
-        if failing_known eq 1
-          let phase = 3
+    * predict the boundary
+    let known = 0
+    let centre = 0
+    let reach = {{ '%.6e' % seeded }}
+{% if starts %}
+    let centre = {{ name }}_start[here]
+    let known = 1
+{% else %}
+    if column eq 0
+      * along the first column from the entries before
+      if point ge 1
+        if {{ name }}_status[here - 1] eq 0
+          let centre = {{ name }}_entry[here - 1]
+          let reach = {{ '%.6e' % neighbour }}
+          let known = 1
         end
-      else
-        if widenings eq {{ most_widenings }}
-          let status = 1
-        else
-          let t_fail = t_pass
-          let t_pass = t_pass + span
-          let span = 2 * span
-          let failing_known = 1
-          let widenings = widenings + 1
+      end
+      if point ge 2
+        if {{ name }}_status[here - 1] eq 0 and {{ name }}_status[here - 2] eq 0
+          let centre = 2 * {{ name }}_entry[here - 1] - {{ name }}_entry[here - 2]
+          let reach = {{ '%.6e' % seeded }}
         end
       end
     else
-      * check the failing end
+      * from the same point of the column before
+      if {{ name }}_status[here - {{ count }}] eq 0
+        let centre = {{ name }}_entry[here - {{ count }}]
+        let known = 1
+      end
+      if point eq 0 and column ge 2
+        if {{ name }}_status[here - {{ count }}] eq 0 and {{ name }}_status[here - {{ 2 * count }}] eq 0
+          let centre = 2 * {{ name }}_entry[here - {{ count }}] - {{ name }}_entry[here - {{ 2 * count }}]
+        end
+      end
+
+      * The column before gives the step from the point before.
+      if point ge 1
+        if {{ name }}_status[here - {{ count }}] eq 0 and {{ name }}_status[here - 1] eq 0
+          if {{ name }}_status[here - {{ count + 1 }}] eq 0
+            let centre = {{ name }}_entry[here - {{ count }}] + {{ name }}_entry[here - 1] - {{ name }}_entry[here - {{ count + 1 }}]
+          end
+        end
+      end
+    end
+{% endif %}
+
+    * start the bracket
+    let t_pass = {{ '%.6e' % first[1] }}
+    let t_fail = {{ '%.6e' % first[0] }}
+    if known eq 1
+      let t_pass = centre + reach
+      let t_fail = centre - reach
+    end
+    let span = t_pass - t_fail
+    let phase = 1
+    let failing_known = 0
+    let widenings = 0
+    let halvings = 0
+    let trials = 0
+    let status = -1
+
+    while status lt 0
+
+      * pick the trial time
+      let t = (t_pass + t_fail) / 2
+      if phase eq 1
+        let t = t_pass
+      end
       if phase eq 2
-        if ok eq 0
-          let phase = 3
+        let t = t_fail
+      end
+
+      * run the trial
+{{ caller('trial') | indent(6, true) }}
+      let trials = trials + 1
+
+      * check the passing end
+      if phase eq 1
+        if ok eq 1
+          let phase = 2
+          if failing_known eq 1
+            let phase = 3
+          end
         else
           if widenings eq {{ most_widenings }}
             let status = 1
           else
-            let t_pass = t_fail
-            let t_fail = t_fail - span
+            let t_fail = t_pass
+            let t_pass = t_pass + span
             let span = 2 * span
+            let failing_known = 1
             let widenings = widenings + 1
           end
         end
       else
-        * halve the bracket
-        if ok eq 1
-          let t_pass = t
+        * check the failing end
+        if phase eq 2
+          if ok eq 0
+            let phase = 3
+          else
+            if widenings eq {{ most_widenings }}
+              let status = 1
+            else
+              let t_pass = t_fail
+              let t_fail = t_fail - span
+              let span = 2 * span
+              let widenings = widenings + 1
+            end
+          end
         else
-          let t_fail = t
+          * halve the bracket
+          if ok eq 1
+            let t_pass = t
+          else
+            let t_fail = t
+          end
+          let halvings = halvings + 1
         end
-        let halvings = halvings + 1
+      end
+
+      * stop when narrow
+      if phase eq 3 and status lt 0
+        if t_pass - t_fail le {{ '%.6e' % widest }}
+          let status = 0
+        else
+          if halvings eq {{ most_halvings }}
+            let status = 2
+          end
+        end
       end
     end
 
-    * stop when narrow
-    if phase eq 3 and status lt 0
-      if t_pass - t_fail le {{ '%.6e' % widest }}
-        let status = 0
-      else
-        if halvings eq {{ most_halvings }}
-          let status = 2
-        end
-      end
-    end
+    * keep the passing end
+    let {{ name }}_entry[here] = t_pass
+    let {{ name }}_status[here] = status
+    let {{ name }}_trials[here] = trials
+    let point = point + 1
   end
-
-  * keep the passing end
-  let {{ name }}_entry[point] = t_pass
-  let {{ name }}_status[point] = status
-  let previous_ok = 0
-  if status eq 0
-    let previous_ok = 1
-  end
-  let point = point + 1
+  let column = column + 1
 end
 
-* report the row
+* report the table
+{% for column in range(columns) %}
+let {{ name }}_reference_{{ column }} = {{ name }}_reference[{{ column }}]
+print {{ name }}_reference_{{ column }}
 {% for index in range(count) %}
-let {{ name }}_{{ index }}_status = {{ name }}_status[{{ index }}]
-print {{ name }}_{{ index }}_status
-if {{ name }}_{{ index }}_status eq 0
-  let {{ name }}_{{ index }} = {{ name }}_entry[{{ index }}]
-  print {{ name }}_{{ index }}
+{% set entry = name ~ '_' ~ index ~ '_' ~ column %}
+let {{ entry }}_status = {{ name }}_status[{{ column * count + index }}]
+print {{ entry }}_status
+let {{ entry }}_trials = {{ name }}_trials[{{ column * count + index }}]
+print {{ entry }}_trials
+if {{ entry }}_status eq 0
+  let {{ entry }} = {{ name }}_entry[{{ column * count + index }}]
+  print {{ entry }}
 end
+{% endfor %}
 {% endfor %}
 {% endmacro %}

@@ -20,7 +20,7 @@ let finish = fall_start + width
 {{ stimulus.pwl(entry.pin, [('0', '0'), ('20e-12', '0'), ('20e-12 + ramp', 'vdd'), ('20e-12 + width', 'vdd'),
                             ('20e-12 + width + ramp', '0'), ('rise_start', '0'), ('rise_start + ramp', 'vdd'),
                             ('fall_start', 'vdd'), ('fall_start + ramp', '0')]) }}
-tran {{ '%.3e' % max_step }} $&finish 0 {{ '%.3e' % max_step }}
+{{ stimulus.transient(max_step, 'finish') }}
 
 * Charge leaves the source as negative current, so the sign is turned.
 let rise_end = rise_start + ramp + settle

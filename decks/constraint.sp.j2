@@ -1,6 +1,7 @@
-{#- Setup or hold of one constrained pin of a flip-flop, for one clock slew and every data slew.
+{#- Setup or hold of one constrained pin of a flip-flop for one data edge, over every clock slew and data slew.
     The clock edge stores the constrained pin. Before the trial a fast clock edge stores the
-    opposite value, so the timed output always moves at the trial's clock edge. #}
+    opposite value, so the timed output always moves at the trial's clock edge.
+    The clock slews run in order, so each column of the table is seeded from the one before. #}
 {% extends "base.sp.j2" %}
 {% import "bisection.sp.j2" as bisection %}
 {% import "stimulus.sp.j2" as stimulus %}
@@ -8,7 +9,10 @@
 * plan
 let vdd = {{ corner.vdd }}
 let half = vdd / 2
-let clock_ramp = {{ '%.6e' % (clock_slew / 0.8) }}
+let clock_ramps = vector({{ clock_slews | length + 1 }})
+{% for slew in clock_slews %}
+let clock_ramps[{{ loop.index0 }}] = {{ '%.6e' % (slew / 0.8) }}
+{% endfor %}
 let data_ramps = vector({{ data_slews | length + 1 }})
 {% for slew in data_slews %}
 let data_ramps[{{ loop.index0 }}] = {{ '%.6e' % (slew / 0.8) }}
@@ -21,7 +25,6 @@ let init_fall = 140e-12
 let fast = 10e-12
 let ready = 200e-12
 
-{% for edge in edges %}
 {% set low, high = ('0', 'vdd') %}
 {% set old, new = ((low, high) if edge == 'rise' else (high, low)) %}
 {% if kind == 'setup' %}
@@ -33,6 +36,7 @@ let ready = 200e-12
 {% set output_edge = 'rise' if output_high else 'fall' %}
 {% macro trial() %}
 * schedule the edges
+let clock_ramp = clock_ramps[column]
 let data_ramp = data_ramps[point]
 {% if kind == 'setup' %}
 let clock_mid = ready + clock_ramp / 2
@@ -72,7 +76,7 @@ let clock_start = clock_mid - clock_ramp / 2
 {% endif %}
 
 * simulate
-tran {{ '%.3e' % max_step }} $&finish 0 {{ '%.3e' % max_step }}
+{{ stimulus.transient(max_step, 'finish') }}
 meas tran late find v({{ output | lower }}) at=$&late_time
 {% for other, level in standing %}
 meas tran standing_{{ other | lower }}_high max v({{ other | lower }}) from=$&ready to=$&late_time
@@ -96,19 +100,15 @@ end
 {% endfor %}
 destroy all
 {% endmacro %}
-
-* {{ kind }} with the {{ edge }} data edge
+{% macro reference_trial() %}
 * reference with the data edge {{ '%.0f' % (reference_time * 1e12) }} ps from the clock
-let point = 0
 let t = {{ '%.6e' % reference_time }}
 {{ trial() }}
-let {{ kind }}_{{ edge }}_reference = -1
+let reference = -1
 if stored and standing_ok and delay gt 0
-  let {{ kind }}_{{ edge }}_reference = delay
+  let reference = delay
 end
-print {{ kind }}_{{ edge }}_reference
-let reference = {{ kind }}_{{ edge }}_reference
-
+{% endmacro %}
 {% macro judge() %}
 * The value is stored, no standing output moved, and the delay is within 10% of the reference.
 let ok = 0
@@ -118,8 +118,15 @@ if reference gt 0 and stored and standing_ok and delay gt 0
   end
 end
 {% endmacro %}
+
+* {{ kind }} with the {{ edge }} data edge
 {% if sweep %}
-* sweep the first data slew
+* sweep the first data slew at the first clock slew
+let column = 0
+let point = 0
+{{ reference_trial() }}
+let {{ kind }}_{{ edge }}_reference_0 = reference
+print {{ kind }}_{{ edge }}_reference_0
 {% for time in sweep %}
 let t = {{ '%.6e' % time }}
 {{ trial() }}
@@ -128,11 +135,14 @@ let {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }} = ok
 print {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }}
 {% endfor %}
 {% else %}
-{% call bisection.row(kind ~ '_' ~ edge, data_slews | length, first, neighbour, widest, most_halvings, most_widenings, starts[edge] if starts else none) %}
+{% call(step) bisection.table(kind ~ '_' ~ edge, clock_slews | length, data_slews | length, first, neighbour, seeded,
+                              widest, most_halvings, most_widenings, starts) %}
+{% if step == 'reference' %}
+{{ reference_trial() }}
+{% else %}
 {{ trial() }}
 {{ judge() }}
+{% endif %}
 {% endcall %}
 {% endif %}
-
-{% endfor %}
 {% endblock %}

@@ -62,7 +62,7 @@ while point lt {{ loads | length }}
                                ('second_data - data_ramp / 2', 'vdd'), ('second_data + data_ramp / 2', '0')]) | indent(2, true) }}
 
   * simulate
-  tran {{ '%.3e' % max_step }} $&finish 0 {{ '%.3e' % max_step }}
+{{ stimulus.transient(max_step, 'finish') | indent(2, true) }}
   meas tran first_delay trig at=$&first_clock targ v({{ output | lower }}) val=$&half {{ first_edge }}=1 td=$&first_start
   meas tran first_slew trig v({{ output | lower }}) val=$&{{ 'lower' if first_edge == 'rise' else 'upper' }} {{ first_edge }}=1 td=$&first_start targ v({{ output | lower }}) val=$&{{ 'upper' if first_edge == 'rise' else 'lower' }} {{ first_edge }}=1 td=$&first_start
   meas tran second_delay trig at=$&second_clock targ v({{ output | lower }}) val=$&half {{ second_edge }}=1 td=$&second_start

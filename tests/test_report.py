@@ -47,12 +47,29 @@ def test_constraint_range_both_orders(values):
     assert rows[0] == ("D", "setup_rising", "rise", -4.0, 3.0)
 
 
+KINDS = {"setup": {"jobs": 2, "entries": 98, "transients": 532, "core_seconds": 159.6, "yardstick_seconds": 0.2,
+                   "greatest": 12},
+         "delay": {"jobs": 13, "entries": 169, "transients": 182, "core_seconds": 91.0, "yardstick_seconds": 0.25,
+                   "greatest": 1}}
+
+
 def build_folder(tmp_path, run="ci-test", figures=None):
     build = tmp_path / "build"
     (build / "runs" / run).mkdir(parents=True)
     summary = {"run": run, "cells": [{"cell": FLOW["cells"][0], "corner": "tt", "core_seconds": 600, "jobs": 28,
-                                      "failed": 0}], "jobs": {}}
+                                      "failed": 0, "kinds": KINDS}],
+               "jobs": {"one": {"retried": True}, "two": {"retried": False}}}
     (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
+    (build / "checks").mkdir()
+    budget = {"check": "budget", "verdict": "pass", "bound": 6.0,
+              "rows": [{"cell": FLOW["cells"][0], "corner": "tt", "transients": 1061, "entries": 196,
+                        "greatest": 12, "mean": 1061 / 196, "met": True}]}
+    (build / "checks" / "budget.json").write_text(json.dumps(budget))
+    sample = {"check": "sample", "verdict": "pass", "bound_ps": 0.5, "committed": "models/asap7_seq_R_tt.lib",
+              "greatest": {"cell": FLOW["cells"][0], "pin": "D", "related_pin": "CLK", "timing_type": "hold_rising",
+                           "when": None, "table": "fall_constraint", "move_ps": 0.4414, "index_1": 40.0,
+                           "index_2": 80.0, "built": 1.0, "committed": 1.4414}}
+    (build / "checks" / "sample.json").write_text(json.dumps(sample))
     folder = build / "signoff" / "wearsheet"
     (folder / "models").mkdir(parents=True)
     signoff = {"verdict": "PASS", "figures": figures if figures is not None else {"kit_median_error_tt_plain_pct": 4.0},
@@ -67,11 +84,35 @@ def build_folder(tmp_path, run="ci-test", figures=None):
 
 
 def test_report_names_its_run(tmp_path):
-    print("report: the report names its run and states the kit median and the core-minutes")
+    print("report: the report names its run and states the kit median, the counts and the move against the sample")
     build = build_folder(tmp_path)
     path = report.write_report(FLOW, "ci-test", build, tmp_path / "reports", wall_seconds=120)
     text = path.read_text()
     assert "# Run ci-test" in text and "4.00%" in text and "10.0 core-minutes" in text and "2.0 minutes" in text
+    assert "5.41 on the mean over the four tables (budget 6), greatest 12, met" in text
+    assert "| Jobs rerun with gear after a failed try | 1 of 2 |" in text
+    assert "greatest move 0.441 ps, at hold_rising fall_constraint of D at (40, 80) ps" in text
+
+
+def test_transient_figures_by_hand(tmp_path):
+    print("report: 532 setup transients for 98 entries are 5.43 an entry, and 159.6 s over 532 transients "
+          "of a 0.2 s yardstick is 1.50")
+    build = build_folder(tmp_path)
+    text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
+    assert "| DFFHQNx1_ASAP7_75t_R | tt | setup | 2 | 98 | 532 | 5.43 | 12 | 2.7 | 200 | 1.50 |" in text
+    assert "| DFFHQNx1_ASAP7_75t_R | tt | delay and slew | 13 | 169 | 182 | 1.08 | 1 | 1.5 | 250 | 2.00 |" in text
+
+
+@pytest.mark.parametrize("name", ["budget.json", "sample.json"])
+def test_report_refuses_missing_check(tmp_path, name):
+    print(f"report: a missing or empty {name} fails")
+    build = build_folder(tmp_path)
+    (build / "checks" / name).unlink()
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+    (build / "checks" / name).write_text("{}")
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
 
 
 def test_report_refuses_another_run_or_missing_figure(tmp_path):

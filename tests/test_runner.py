@@ -7,12 +7,22 @@ from pathlib import Path
 
 import pytest
 
-from wearsheet.runner import Job, JobError, RunError, parse_log, run_jobs
+from wearsheet.runner import (
+    NODESET,
+    OPERATING_POINT_WRITTEN,
+    Job,
+    JobError,
+    RunError,
+    parse_job_log,
+    parse_log,
+    run_jobs,
+    write_nodeset,
+)
 
 CASES = Path(__file__).parent / "cases" / "runner"
 
 # Each .out file is the output of "ngspice -b deck.sp" for the deck of the same
-# name, run in a folder holding the runner's .spiceinit. Its exit status:
+# name, run as deck.sp in a folder holding the runner's .spiceinit. Its exit status:
 STATUS = {
     "rc_measures": 0,
     "rc_timestep": 1,
@@ -120,6 +130,61 @@ def test_error_in_node_names_is_no_error():
     assert values == {"d1": 2.225068e-09, "v(error)[500]": 5.824710e-01, "v(error_node)[500]": 5.098534e-01}
 
 
+COUNTER = "transients = 1.000000e+00"
+YARDSTICK = "Total analysis time (seconds) = 0.00238137"
+
+
+def job_failure(text):
+    with pytest.raises(JobError) as caught:
+        parse_job_log(text, stub_job(), STATUS["rc_measures"])
+    print(f"  fails: {caught.value}")
+    return str(caught.value)
+
+
+def test_counter_and_yardstick_are_read():
+    print("a main deck's log gives its values, its count of transients and its yardstick seconds")
+    values, transients, yardstick = parse_job_log(captured("rc_measures"), stub_job(), STATUS["rc_measures"])
+    assert values == {"d1": 6.935673e-10, "level": 6.633473e-01}
+    assert transients == 1
+    assert yardstick == 0.00238137
+
+    # ngspice prints larger counts in the same form
+    text = captured("rc_measures").replace(COUNTER, "transients = 2.410000e+02")
+    assert parse_job_log(text, stub_job(), STATUS["rc_measures"])[1] == 241
+
+
+def test_missing_counter_fails():
+    print("a log without the transients count fails the try")
+    reason = job_failure(captured("rc_measures").replace(COUNTER, ""))
+    assert "no transients count" in reason
+
+
+@pytest.mark.parametrize("garbled", ["2.500000e+00", "-1.000000e+00", "2.4.1e+02", "nan", "many"])
+def test_garbled_counter_fails(garbled):
+    print(f"a transients count printed as '{garbled}' fails the try")
+    reason = job_failure(captured("rc_measures").replace(COUNTER, f"transients = {garbled}"))
+    assert "transients" in reason and garbled in reason
+
+
+def test_missing_yardstick_fails():
+    print("a log without the 'Total analysis time' line fails the try")
+    reason = job_failure(captured("rc_measures").replace(YARDSTICK, ""))
+    assert "no 'Total analysis time' line" in reason
+
+
+def test_two_yardsticks_fail():
+    print("a log with two 'Total analysis time' lines fails the try")
+    reason = job_failure(captured("rc_measures").replace(YARDSTICK, f"{YARDSTICK}\n{YARDSTICK}"))
+    assert "2 'Total analysis time' lines" in reason
+
+
+@pytest.mark.parametrize("garbled", ["0.0023.8137", "", "-0.00238137", "inf"])
+def test_garbled_yardstick_fails(garbled):
+    print(f"a yardstick time printed as '{garbled}' fails the try")
+    reason = job_failure(captured("rc_measures").replace(YARDSTICK, f"Total analysis time (seconds) = {garbled}"))
+    assert "yardstick time" in reason
+
+
 def show(capsys, text):
     # print past the capture that reads the progress lines
     with capsys.disabled():
@@ -145,13 +210,16 @@ def test_retry_gives_values(tmp_path, monkeypatch, capsys):
 
     # leave values of another run in the folder
     folder.mkdir(parents=True)
-    (folder / "values.json").write_text('{"values": {"d1": 1.0}, "seconds": 0.0, "retried": false}\n')
+    (folder / "values.json").write_text('{"values": {"d1": 1.0}, "seconds": 0.0, "retried": false, '
+                                        '"transients": 1, "yardstick_seconds": 0.001}\n')
     (folder / "stale.txt").write_text("another run\n")
 
     results = run_jobs([stub_job()], "test-retry", workers=1, build=tmp_path)
     result = results["stub"]
     assert result.retried
     assert result.values == {"d1": 6.935673e-10, "level": 6.633473e-01}
+    assert result.transients == 1
+    assert result.yardstick_seconds == 0.00238137
 
     # check the folder
     assert not (folder / "stale.txt").exists()
@@ -261,6 +329,8 @@ def test_real_run(tmp_path, monkeypatch, capsys):
         assert not (folder / "deck_retry.sp").exists()
         assert "Error: measure  d0" in (folder / "deck.log").read_text()
         assert 0 < result.values["level"] < 0.7
+        assert result.transients == 1
+        assert result.yardstick_seconds > 0
 
     # The delay through twice the resistance is longer.
     assert results["rc_2k"].values["d1"] > results["rc_1k"].values["d1"]
@@ -296,3 +366,105 @@ def test_given_executor_is_used_and_left_open(tmp_path, monkeypatch, capsys):
 
         # still open afterwards
         assert executor.submit(lambda: 3).result() == 3
+
+
+def test_real_transient_count(tmp_path, monkeypatch):
+    print("a deck that runs the yardstick and two more transients in real ngspice reports 3 transients")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    text = deck("rc_transients")
+    job = Job(name="rc_three", label="RC step three times", deck=text, retry_deck=text, expects=["d1", "d2"])
+
+    result = run_jobs([job], "test-count", workers=1, build=tmp_path)["rc_three"]
+    print(f"  transients {result.transients}, yardstick {result.yardstick_seconds} s")
+    assert result.transients == 3
+    assert result.yardstick_seconds > 0
+    assert "transients" not in result.values
+
+    # The delay through 2k is longer.
+    assert result.values["d2"] > result.values["d1"]
+
+
+def nodeset_job(operating_point):
+    text = deck("rc_nodeset")
+    return Job(
+        name="rc_nodeset",
+        label="RC divider from its operating point",
+        deck=text,
+        retry_deck=text,
+        expects=["level", "fall"],
+        operating_point=operating_point,
+    )
+
+
+def test_operating_point_gives_nodesets(tmp_path, monkeypatch):
+    print("an operating-point deck in real ngspice writes nodeset.sp, and the deck that includes it gives values")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "runs" / "test-prelude" / "rc_nodeset"
+    job = nodeset_job(deck("rc_operating_point"))
+
+    result = run_jobs([job], "test-prelude", workers=1, build=tmp_path)["rc_nodeset"]
+    nodesets = [line for line in (folder / NODESET).read_text().splitlines() if not line.startswith("*")]
+    print(f"  {NODESET}: {nodesets}")
+    assert nodesets == [".nodeset v(in) = 0.7", ".nodeset v(mid) = 0.525"]
+
+    # check the main run
+    assert (folder / "operating_point.sp").read_text() == job.operating_point
+    assert "Node data saved" in (folder / "operating_point.log").read_text()
+    assert not result.retried
+    assert result.seconds > 0
+    assert result.transients == 1
+    assert result.values["level"] == pytest.approx(0.525)
+    assert result.values["fall"] > 0
+    assert json.loads((folder / "values.json").read_text()) == asdict(result)
+
+
+def test_failed_operating_point_ends_job(tmp_path, monkeypatch):
+    print("an operating-point deck that fails in real ngspice ends the job before deck.sp is run")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "runs" / "test-prelude" / "rc_nodeset"
+
+    with pytest.raises(RunError) as caught:
+        run_jobs([nodeset_job(deck("rc_nokit"))], "test-prelude", workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert "operating_point.log: Error: Could not find include file nokit" in str(caught.value)
+    assert not (folder / NODESET).exists()
+    assert not (folder / "deck.sp").exists()
+    assert not (folder / "deck.log").exists()
+
+
+def test_nodeset_keeps_hierarchical_names(tmp_path):
+    print("wrnodev lines with dotted and percent node names become .nodeset lines")
+    (tmp_path / OPERATING_POINT_WRITTEN).write_text(
+        "* Recorded at simulation time: 0\n\n.ic v(in) = 0.7\n.ic v(xdut.x_pm%mid.25) = 0.525\n"
+    )
+    write_nodeset(tmp_path)
+    text = (tmp_path / NODESET).read_text()
+    assert ".nodeset v(in) = 0.7\n.nodeset v(xdut.x_pm%mid.25) = 0.525\n" in text
+    assert "* Recorded at simulation time: 0\n" in text
+
+
+@pytest.mark.parametrize(
+    "text, said",
+    [
+        (".ic v(in) = 0.7\n.ic v(mid) 0.525\n", "line 2 is not an .ic line"),
+        (".ic v(in) = 0.7\n.ic v(mid) = high\n", "line 2: value of v(mid) does not parse"),
+        (".ic v(in) = 1e999\n", "line 1: value of v(in) is not finite"),
+        ("", "holds no .ic line"),
+        ("* Recorded at simulation time: 0\n", "holds no .ic line"),
+        (None, "was not written"),
+    ],
+)
+def test_bad_operating_point_file_fails(tmp_path, text, said):
+    shown = "a missing file" if text is None else repr(text)
+    print(f"{OPERATING_POINT_WRITTEN} holding {shown} is refused")
+    if text is not None:
+        (tmp_path / OPERATING_POINT_WRITTEN).write_text(text)
+
+    with pytest.raises(JobError) as caught:
+        write_nodeset(tmp_path)
+    print(f"  fails: {caught.value}")
+    assert str(caught.value).startswith(OPERATING_POINT_WRITTEN) and said in str(caught.value)
+    assert not (tmp_path / NODESET).exists()

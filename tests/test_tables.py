@@ -60,34 +60,71 @@ def results_of(values_by_job):
 
 
 def test_constraint_statuses():
-    print("constraints: a failed entry is left empty with its reason, a good one is read in ps")
-    values = {"setup_rise_reference": 7e-11, "setup_fall_reference": 7e-11,
-              "setup_rise_0_status": 0, "setup_rise_0": 12.5e-12, "setup_rise_1_status": 1,
-              "setup_fall_0_status": 2, "setup_fall_1_status": 0, "setup_fall_1": -3e-12}
-    entry, failed = tables.constraint_arc("D", "CLK", "setup_rising", [5, 10], [40], results_of({"job": values}),
-                                          lambda index: "job")
+    print("constraints: a failed entry is left empty with its reason, a good one is read in ps, each from its edge's job")
+    rise = {"setup_rise_reference_0": 7e-11, "setup_rise_0_0_status": 0, "setup_rise_0_0": 12.5e-12,
+            "setup_rise_1_0_status": 1, "setup_rise_0_0_trials": 5, "setup_rise_1_0_trials": 9}
+    fall = {"setup_fall_reference_0": 7e-11, "setup_fall_0_0_status": 2, "setup_fall_1_0_status": 0,
+            "setup_fall_1_0": -3e-12, "setup_fall_0_0_trials": 14, "setup_fall_1_0_trials": 5}
+    entry, failed = tables.constraint_arc("D", "CLK", "setup_rising", [5, 10], [40],
+                                          results_of({"rise job": rise, "fall job": fall}), lambda edge: f"{edge} job")
     assert entry["rise_constraint"] == [[pytest.approx(12.5)], [None]]
     assert entry["fall_constraint"] == [[None], [pytest.approx(-3.0)]]
+    assert entry["trials"] == {"rise": [[5], [9]], "fall": [[14], [5]]}
     reasons = sorted(item["reason"] for item in failed)
     assert reasons == ["the bracket did not straddle after four widenings",
                        "the bracket was wider than 0.5 ps after twelve halvings"]
 
 
 def test_constraint_reference_failed():
-    print("constraints: a row whose reference trial did not store fails every entry of the row")
-    values = {"hold_rise_reference": -1, "hold_fall_reference": 7e-11, "hold_rise_0_status": 0, "hold_rise_0": 1e-12,
-              "hold_fall_0_status": 0, "hold_fall_0": 2e-12}
+    print("constraints: status 3 marks a column whose reference trial stored nothing, and a value there is an error")
+    values = {"hold_rise_reference_0": -1, "hold_fall_reference_0": 7e-11, "hold_rise_0_0_status": 3,
+              "hold_rise_0_0_trials": 0, "hold_fall_0_0_status": 0, "hold_fall_0_0": 2e-12, "hold_fall_0_0_trials": 5}
     entry, failed = tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of({"job": values}),
-                                          lambda index: "job")
+                                          lambda edge: "job")
     assert entry["rise_constraint"] == [[None]]
     assert len(failed) == 1 and "reference" in failed[0]["reason"]
+    values.update({"hold_rise_0_0_status": 0, "hold_rise_0_0": 1e-12})
+    with pytest.raises(tables.TableError):
+        tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of({"job": values}), lambda edge: "job")
 
 
 def test_missing_value_fails():
-    print("constraints: a missing value is an error, never a default")
-    values = {"setup_rise_reference": 7e-11, "setup_fall_reference": 7e-11, "setup_rise_0_status": 0}
+    print("constraints: a missing value or trial count is an error, never a default")
+    values = {"setup_rise_reference_0": 7e-11, "setup_fall_reference_0": 7e-11, "setup_rise_0_0_status": 0,
+              "setup_rise_0_0_trials": 5}
     with pytest.raises(tables.TableError):
-        tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results_of({"job": values}), lambda index: "job")
+        tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results_of({"job": values}), lambda edge: "job")
+    values = {"setup_rise_reference_0": 7e-11, "setup_rise_0_0_status": 0, "setup_rise_0_0": 1e-12}
+    with pytest.raises(tables.TableError):
+        tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results_of({"job": values}), lambda edge: "job")
+
+
+def counted_job(name, kind, entries):
+    return SimpleNamespace(name=name, kind=kind, entries=entries)
+
+
+def counted_result(transients, seconds, yardstick):
+    return SimpleNamespace(transients=transients, seconds=seconds, yardstick_seconds=yardstick)
+
+
+@pytest.mark.parametrize("order", [(5, 12), (12, 5)])
+def test_transient_counts(order):
+    print(f"counts: setup trials {order} in either order give greatest 12, and the kinds add their jobs up")
+    jobs = [counted_job("rise", "setup", 2), counted_job("fall", "setup", 2), counted_job("delay", "delay", 13)]
+    results = {"rise": counted_result(12, 3.0, 0.2), "fall": counted_result(14, 4.0, 0.4),
+               "delay": counted_result(14, 7.0, 0.3)}
+    constraints = [{"timing_type": "setup_rising", "trials": {"rise": [[order[0]], [5]], "fall": [[order[1]], [6]]}}]
+    kinds = tables.transient_counts(jobs, results, {"constraints": constraints})
+    assert kinds["setup"] == dict(jobs=2, entries=4, transients=26, core_seconds=7.0,
+                                  yardstick_seconds=pytest.approx(0.3), greatest=12)
+    assert kinds["delay"]["greatest"] == 1 and kinds["delay"]["transients"] == 14
+
+
+def test_transient_counts_need_trials():
+    print("counts: a setup job with no trial counts in its tables is an error")
+    jobs = [counted_job("rise", "setup", 2)]
+    with pytest.raises(tables.TableError):
+        tables.transient_counts(jobs, {"rise": counted_result(12, 3.0, 0.2)}, {"constraints": []})
 
 
 @pytest.mark.parametrize("first, second", [(0.5e-15, 0.4e-15), (0.4e-15, 0.5e-15)])

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from wearsheet import kit, plan, runner, tables
+from wearsheet.check import budget, sample
 from wearsheet.cells import CellError, load_cell
 from wearsheet.write.liberty import LibertyError, write_library
 from wearsheet.write.report import ReportError, write_report
@@ -92,19 +93,28 @@ def characterise(arguments):
     results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
 
     # gather the tables
-    summary = {"run": arguments.run, "cells": []}
+    summary = {"run": arguments.run, "cells": [], "jobs": {}}
     for setting, description, fine_slews, fine_loads, delay, constraint, capacitance in plans:
         cell, corner = setting.cell, setting.corner.name
         entry = assemble(setting, description, fine_slews, fine_loads, delay, constraint, capacitance, results,
                          arguments.run)
         path = tables_path(build, corner, cell["name"])
         tables.write_tables(entry, path)
-        seconds = sum(results[job.name].seconds for job in delay + constraint + [capacitance])
+        cell_jobs = delay + constraint + [capacitance]
+        seconds = sum(results[job.name].seconds for job in cell_jobs)
+        kinds = tables.transient_counts(cell_jobs, results, entry)
         summary["cells"].append(dict(cell=cell["name"], corner=corner, core_seconds=seconds,
-                                     jobs=len(delay) + len(constraint) + 1, failed=len(entry["failed"])))
+                                     jobs=len(cell_jobs), failed=len(entry["failed"]), kinds=kinds))
         print(f"{cell['name']} at {corner}: {seconds / 60:.1f} core-minutes, "
               f"{len(entry['failed'])} failed entries, tables in {path}", flush=True)
-    summary["jobs"] = {job.name: results[job.name].seconds for job in jobs}
+        for kind, count in kinds.items():
+            print(f"  {kind}: {count['transients']} transients for {count['entries']} entries, "
+                  f"{count['transients'] / count['entries']:.2f} an entry, greatest {count['greatest']}", flush=True)
+    for job in jobs:
+        result = results[job.name]
+        summary["jobs"][job.name] = dict(kind=job.kind, entries=job.entries, seconds=result.seconds,
+                                         transients=result.transients, yardstick_seconds=result.yardstick_seconds,
+                                         retried=result.retried)
     path = build / "runs" / arguments.run / "summary.json"
     path.write_text(json.dumps(summary, indent=1) + "\n")
     return 0
@@ -127,10 +137,10 @@ def assemble(setting, description, fine_slews, fine_loads, delay, constraint, ca
     jobs = iter(constraint)
     for arc in cell["constraint"]:
         for timing_type in arc["types"]:
-            arc_jobs = [next(jobs).name for _ in setting.grid.constraint_clock]
+            edge_jobs = {edge: next(jobs).name for edge in ("rise", "fall")}
             table, failed = tables.constraint_arc(arc["pin"], arc["related"], timing_type,
                                                   setting.grid.constraint_data, setting.grid.constraint_clock,
-                                                  results, lambda index: arc_jobs[index])
+                                                  results, edge_jobs.__getitem__)
             entry["constraints"].append(table)
             entry["failed"] += failed
 
@@ -170,6 +180,13 @@ def datasheet(arguments):
     return 0
 
 
+CHECKS = {"sample": sample.main, "budget": budget.main}
+
+
+def check(arguments):
+    return CHECKS[arguments.name](arguments.rest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wearsheet", description="Fresh and aged timing models for ASAP7 sequential cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -191,6 +208,11 @@ def main(argv=None):
     command.add_argument("--started", type=float, default=None, help="start of the CI job, in seconds since the epoch")
     command = add("datasheet", datasheet, "characterise and write the Liberty files")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+
+    command = commands.add_parser("check", help="run one of the project's own checks: " + ", ".join(CHECKS))
+    command.add_argument("name", choices=sorted(CHECKS))
+    command.add_argument("rest", nargs=argparse.REMAINDER, help="the check's own arguments")
+    command.set_defaults(function=check)
 
     arguments = parser.parse_args(argv)
     try:

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from wearsheet import cells as cell_descriptions
+from wearsheet import runner
 from wearsheet.decks import render
 from wearsheet.runner import Job
 
@@ -12,6 +13,10 @@ FEMTO = 1e-15
 # bisection rules of the architecture
 FIRST_BRACKET = (-200 * PICO, 300 * PICO)
 NEIGHBOUR = 16 * PICO
+
+# A bracket of twice 1.9 ps is 0.475 ps wide after three halvings. Widths such as 4 ps land exactly
+# on 0.5 ps, and rounding then costs a fourth halving in about a quarter of the entries.
+SEEDED = 1.9 * PICO
 WIDEST = 0.5 * PICO
 MOST_HALVINGS = 12
 MOST_WIDENINGS = 4
@@ -60,26 +65,31 @@ def states_of(cell, names):
     return [states[name] for name in names]
 
 
-def common(setting, title, method, max_step):
+def common(setting, title, method, max_step, levels=None, nodeset=None):
     cell = setting.cell
     return dict(
         title=title,
         corner=dict(card=str(setting.corner.card), vdd=setting.corner.vdd, temp=setting.corner.temperature),
         netlist=str(setting.netlist),
         cell=cell["name"],
+        clock=cell["clock"],
         ports=setting.ports,
         inputs=cell_descriptions.inputs(cell),
         outputs=cell_descriptions.outputs(cell),
         method=method,
         max_step=max_step,
+        levels=levels or {},
+        nodeset=nodeset,
     )
 
 
-def deck_pair(template, setting, title, **parameters):
-    """The deck and its retry, which runs gear at a quarter of the step"""
-    normal = render(template, **common(setting, title, "trap", MAX_STEP), **parameters)
-    retry = render(template, **common(setting, title, "gear", MAX_STEP / 4), **parameters)
-    return normal, retry
+def job_decks(template, setting, title, levels, **parameters):
+    """The deck, its retry at gear and a quarter of the step, and the operating point at the first trial's levels"""
+    normal = render(template, **common(setting, title, "trap", MAX_STEP, levels, runner.NODESET), **parameters)
+    retry = render(template, **common(setting, title, "gear", MAX_STEP / 4, levels, runner.NODESET), **parameters)
+    operating_point = render("operating_point.sp.j2", **common(setting, title, "trap", MAX_STEP, levels),
+                             written=runner.OPERATING_POINT_WRITTEN, **parameters)
+    return dict(deck=normal, retry_deck=retry, operating_point=operating_point)
 
 
 def delay_jobs(setting, slews=None, loads=None):
@@ -92,10 +102,13 @@ def delay_jobs(setting, slews=None, loads=None):
     for arc in cell["delay"]:
         states = [dict(name=state["name"].lower(), held=state["held"], stores=state["stores"],
                        sense=state["outputs"][arc["output"]]) for state in states_of(cell, arc["states"])]
+
+        # The first side state's held pins and a low data pin start the first trial.
+        levels = {**states[0]["held"], states[0]["stores"]: 0}
         for index, slew in enumerate(slews):
             title = f"{cell['name']} {arc['related']} to {arc['output']} at {setting.corner.name}, clock slew {slew:g} ps"
-            deck, retry = deck_pair(
-                "delay.sp.j2", setting, title, load=loads[0] * FEMTO,
+            decks = job_decks(
+                "delay.sp.j2", setting, title, levels, load=loads[0] * FEMTO,
                 clock_slew=slew * PICO, data_slew=DATA_SLEW, loads=[load * FEMTO for load in loads],
                 settles=[settle_time(slew, load) for load in loads],
                 thresholds=setting.header["thresholds"], slew_derate=setting.header["slew_derate_from_library"],
@@ -104,7 +117,7 @@ def delay_jobs(setting, slews=None, loads=None):
                        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
             jobs.append(Job(name=f"{setting.corner.name}_{short}_delay_{arc['related']}_{arc['output']}_slew{index}".lower(),
                             label=f"{short} {setting.corner.name} delay {arc['related']} to {arc['output']} slew {slew:g} ps",
-                            deck=deck, retry_deck=retry, expects=expects))
+                            expects=expects, kind="delay", entries=len(loads) * len(states), **decks))
     return jobs
 
 
@@ -113,41 +126,51 @@ def settle_time(slew, load):
     return (150 + 12 * load + 0.5 * slew / 0.8) * PICO
 
 
-def constraint_parameters(setting, arc, kind, clock_slew, data_slews):
+def constraint_parameters(setting, arc, kind, edge, clock_slews, data_slews):
     (state,) = states_of(setting.cell, arc["states"])
-    return dict(load=setting.grid.constraint_load * FEMTO, clock_slew=clock_slew * PICO,
-                data_slews=[slew * PICO for slew in data_slews], settle=CONSTRAINT_SETTLE, kind=kind,
+    return dict(load=setting.grid.constraint_load * FEMTO, clock_slews=[slew * PICO for slew in clock_slews],
+                data_slews=[slew * PICO for slew in data_slews], settle=CONSTRAINT_SETTLE, kind=kind, edge=edge,
                 related=arc["related"], pin=arc["pin"], output=arc["output"],
                 sense=state["outputs"][arc["output"]], standing=[], reference_time=REFERENCE_TIME,
-                first=FIRST_BRACKET, neighbour=NEIGHBOUR, widest=WIDEST, most_halvings=MOST_HALVINGS,
+                first=FIRST_BRACKET, neighbour=NEIGHBOUR, seeded=SEEDED, widest=WIDEST, most_halvings=MOST_HALVINGS,
                 most_widenings=MOST_WIDENINGS)
 
 
+def constraint_levels(arc, kind, edge):
+    """Levels at the start of a trial: the clock low, and the data pin at the value it holds before its edge"""
+    rises = edge == "rise"
+    prior = (0 if rises else 1) if kind == "setup" else (1 if rises else 0)
+    return {arc["related"]: 0, arc["pin"]: prior}
+
+
+def column_starts(table):
+    """Starts in the deck's order, column by column, from a table of rows over the data slew, in ps"""
+    return [[row[column] * PICO for row in table] for column in range(len(table[0]))]
+
+
 def constraint_jobs(setting):
-    """One job for each constrained pin, kind and clock slew, over every data slew and both data edges"""
+    """One job for each constrained pin, kind and data edge, over every clock slew and data slew"""
     cell, grid = setting.cell, setting.grid
     short = cell["name"].split("_")[0]
+    rows, columns = len(grid.constraint_data), len(grid.constraint_clock)
     jobs = []
     for arc in cell["constraint"]:
         for timing_type in arc["types"]:
             kind = timing_type.split("_")[0]
-            for index, clock_slew in enumerate(grid.constraint_clock):
-                starts = setting.starts.get((arc["pin"], timing_type, index))
-                title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, "
-                         f"clock slew {clock_slew:g} ps")
-                parameters = constraint_parameters(setting, arc, kind, clock_slew, grid.constraint_data)
-                deck, retry = deck_pair(
-                    "constraint.sp.j2", setting, title, edges=["rise", "fall"], sweep=None,
-                    starts={edge: [value * PICO for value in values] for edge, values in starts.items()} if starts else None,
-                    **parameters)
-                count = len(grid.constraint_data)
-                expects = [f"{kind}_{edge}_reference" for edge in ("rise", "fall")]
-                expects += [f"{kind}_{edge}_{point}_status" for edge in ("rise", "fall") for point in range(count)]
-                optional = [f"{kind}_{edge}_{point}" for edge in ("rise", "fall") for point in range(count)]
-                jobs.append(Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_clock{index}".lower(),
-                                label=f"{short} {setting.corner.name} {kind} {arc['pin']} clock slew {clock_slew:g} ps",
-                                deck=deck, retry_deck=retry, expects=expects, optional=optional,
-                                may_fail=["trial_delay"]))
+            for edge in ("rise", "fall"):
+                starts = setting.starts.get((arc["pin"], timing_type, edge))
+                title = f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, {edge} data edge"
+                parameters = constraint_parameters(setting, arc, kind, edge, grid.constraint_clock, grid.constraint_data)
+                decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, kind, edge), sweep=None,
+                                  starts=column_starts(starts) if starts else None, **parameters)
+                expects = [f"{kind}_{edge}_reference_{column}" for column in range(columns)]
+                expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
+                            for point in range(rows) for what in ("status", "trials")]
+                optional = [f"{kind}_{edge}_{point}_{column}" for column in range(columns) for point in range(rows)]
+                jobs.append(Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_{edge}".lower(),
+                                label=f"{short} {setting.corner.name} {kind} {arc['pin']} {edge}",
+                                expects=expects, optional=optional, may_fail=["trial_delay"], kind=kind,
+                                entries=rows * columns, **decks))
     return jobs
 
 
@@ -158,13 +181,13 @@ def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times):
     kind = timing_type.split("_")[0]
     title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, "
              f"sweep at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps")
-    parameters = constraint_parameters(setting, arc, kind, clock_slew, [data_slew])
-    deck, retry = deck_pair("constraint.sp.j2", setting, title, edges=[edge], starts=None,
-                            sweep=[time * PICO for time in times], **parameters)
-    expects = [f"{kind}_{edge}_reference"] + [f"{kind}_{edge}_sweep_{index}" for index in range(len(times))]
+    parameters = constraint_parameters(setting, arc, kind, edge, [clock_slew], [data_slew])
+    decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, kind, edge), starts=None,
+                      sweep=[time * PICO for time in times], **parameters)
+    expects = [f"{kind}_{edge}_reference_0"] + [f"{kind}_{edge}_sweep_{index}" for index in range(len(times))]
     return Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_{edge}_sweep".lower(),
-               label=f"{short} {setting.corner.name} {kind} {arc['pin']} {edge} sweep", deck=deck,
-               retry_deck=retry, expects=expects, may_fail=["trial_delay"])
+               label=f"{short} {setting.corner.name} {kind} {arc['pin']} {edge} sweep", expects=expects,
+               may_fail=["trial_delay"], kind="sweep", entries=len(times), **decks)
 
 
 def capacitance_entries(cell):
@@ -181,9 +204,10 @@ def capacitance_job(setting):
     short = cell["name"].split("_")[0]
     entries = capacitance_entries(cell)
     title = f"{cell['name']} pin capacitance at {setting.corner.name}"
-    deck, retry = deck_pair("capacitance.sp.j2", setting, title, load=0.0, slew=CAPACITANCE_SLEW,
-                            width=300 * PICO, settle=50 * PICO, entries=entries)
+    levels = {**entries[0]["held"], entries[0]["pin"]: 0}
+    decks = job_decks("capacitance.sp.j2", setting, title, levels, load=0.0, slew=CAPACITANCE_SLEW,
+                      width=300 * PICO, settle=50 * PICO, entries=entries)
     expects = [f"capacitance_{entry['pin']}_{edge}_{index}".lower() for index, entry in enumerate(entries)
                for edge in ("rise", "fall")]
-    return Job(name=f"{setting.corner.name}_{short}_capacitance".lower(), label=f"{short} {setting.corner.name} pin capacitance", deck=deck,
-               retry_deck=retry, expects=expects)
+    return Job(name=f"{setting.corner.name}_{short}_capacitance".lower(), label=f"{short} {setting.corner.name} pin capacitance",
+               expects=expects, kind="capacitance", entries=len(entries), **decks)

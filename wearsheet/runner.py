@@ -13,9 +13,20 @@ from pathlib import Path
 NGSPICE = "WEARSHEET_NGSPICE"
 KIT = "/opt/pdk"
 
+OPERATING_POINT_DECK = "operating_point.sp"
+OPERATING_POINT_WRITTEN = "operating_point.ic"
+NODESET = "nodeset.sp"
+COUNTER = "transients"
+
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.+-]*")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 VALUE = re.compile(r"\s*(\S+)\s*=\s*(\S+)")
+
+# ngspice's "rusage time" after the yardstick transient prints this line.
+YARDSTICK = re.compile(r"\s*Total analysis time \(seconds\)\s*=\s*(.*?)\s*")
+
+# wrnodev writes one of these for each node
+INITIAL_CONDITION = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*")
 
 # ngspice reports a failed measure in one of these forms, each naming the measure.
 FAILED_MEASURE = (
@@ -46,6 +57,11 @@ class Job:
     expects: list[str]
     may_fail: list[str] = ()
     optional: list[str] = ()
+    operating_point: str | None = None
+
+    # bookkeeping for the report: the table kind and how many entries the job measures
+    kind: str = ""
+    entries: int = 0
 
 
 @dataclass
@@ -53,6 +69,8 @@ class Result:
     values: dict[str, float]
     seconds: float
     retried: bool
+    transients: int
+    yardstick_seconds: float
 
 
 class JobError(Exception):
@@ -130,8 +148,12 @@ def run_job(job, folder):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
 
-    # first try, then the retry deck
+    # operating point first, when given
     seconds = 0.0
+    if job.operating_point is not None:
+        seconds += run_operating_point(job, folder)
+
+    # first try, then the retry deck
     reasons = []
     for stem, deck in (("deck", job.deck), ("deck_retry", job.retry_deck)):
         (folder / f"{stem}.sp").write_text(deck)
@@ -139,17 +161,69 @@ def run_job(job, folder):
             returncode, used = run_ngspice(folder, stem)
             seconds += used
             text = (folder / f"{stem}.log").read_text(errors="replace")
-            values = parse_log(text, job.expects, job.may_fail, returncode, job.optional)
+            values, transients, yardstick = parse_job_log(text, job, returncode)
         except JobError as error:
             reasons.append(f"{stem}.log: {error}")
             continue
 
         # keep the values
-        result = Result(values, seconds, retried=stem == "deck_retry")
+        retried = stem == "deck_retry"
+        result = Result(values, seconds, retried, transients=transients, yardstick_seconds=yardstick)
         (folder / "values.json").write_text(json.dumps(asdict(result), indent=2) + "\n")
         return result
 
     raise JobError("; ".join(reasons))
+
+
+def run_operating_point(job, folder):
+    (folder / OPERATING_POINT_DECK).write_text(job.operating_point)
+    stem = Path(OPERATING_POINT_DECK).stem
+
+    # run it once, without a retry
+    try:
+        returncode, seconds = run_ngspice(folder, stem)
+        text = (folder / f"{stem}.log").read_text(errors="replace")
+        parse_log(text, [], [], returncode)
+    except JobError as error:
+        raise JobError(f"{stem}.log: {error}") from None
+
+    write_nodeset(folder)
+    return seconds
+
+
+def write_nodeset(folder):
+    source = folder / OPERATING_POINT_WRITTEN
+    try:
+        text = source.read_text(errors="replace")
+    except FileNotFoundError:
+        raise JobError(f"{OPERATING_POINT_WRITTEN} was not written") from None
+
+    # turn each initial condition into a nodeset
+    lines = [f"* Nodesets from {OPERATING_POINT_WRITTEN}"]
+    nodes = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("*"):
+            lines.append(line)
+            continue
+
+        where = f"{OPERATING_POINT_WRITTEN} line {number}"
+        match = INITIAL_CONDITION.fullmatch(line)
+        if match is None:
+            raise JobError(f"{where} is not an .ic line: '{line}'")
+        node, value = match[1], match[2]
+        try:
+            parse_number(f"v({node})", value)
+        except JobError as error:
+            raise JobError(f"{where}: {error}") from None
+        lines.append(f".nodeset v({node}) = {value}")
+        nodes += 1
+
+    # check that some node was set
+    if nodes == 0:
+        raise JobError(f"{OPERATING_POINT_WRITTEN} holds no .ic line")
+    (folder / NODESET).write_text("\n".join(lines) + "\n")
 
 
 def spiceinit():
@@ -227,6 +301,40 @@ def parse_log(text, expects, may_fail, returncode, optional=()):
     if missing:
         raise JobError(f"no value printed for {', '.join(missing)}")
     return values
+
+
+def parse_job_log(text, job, returncode):
+    values = parse_log(text, job.expects, job.may_fail, returncode, job.optional)
+    lines = text.splitlines()
+    return values, transient_count(lines), yardstick_seconds(lines)
+
+
+def transient_count(lines):
+    printed = [match[2] for match in map(VALUE.match, lines) if match is not None and match[1].lower() == COUNTER]
+    if not printed:
+        raise JobError(f"no {COUNTER} count printed")
+    if len(printed) > 1:
+        raise JobError(f"{COUNTER} count printed {len(printed)} times")
+
+    # ngspice prints the count as a float, such as 2.410000e+02
+    number = parse_number(COUNTER, printed[0])
+    if number < 0 or not number.is_integer():
+        raise JobError(f"{COUNTER} count is not a whole non-negative number: '{printed[0]}'")
+    return int(number)
+
+
+def yardstick_seconds(lines):
+    printed = [match[1] for match in map(YARDSTICK.fullmatch, lines) if match is not None]
+    if not printed:
+        raise JobError("no 'Total analysis time' line for the yardstick transient")
+    if len(printed) > 1:
+        raise JobError(f"{len(printed)} 'Total analysis time' lines where the yardstick transient gives one")
+
+    # check the time
+    seconds = parse_number("yardstick time", printed[0])
+    if seconds < 0:
+        raise JobError(f"yardstick time is negative: '{printed[0]}'")
+    return seconds
 
 
 def failed_measure(line):

@@ -77,32 +77,42 @@ def delay_arc(arc, states, fine_slews, fine_loads, results, job_of):
     return entry
 
 
+STATUS_REASONS = {
+    1: "the bracket did not straddle after four widenings",
+    2: "the bracket was wider than 0.5 ps after twelve halvings",
+    3: "the reference trial did not store the value",
+}
+
+
 def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of):
-    """Constraint tables of one pin, rows over the data slew and columns over the clock slew, in ps"""
+    """Constraint tables of one pin, rows over the data slew and columns over the clock slew, in ps
+
+    job_of gives the job of each data edge, which holds every clock slew."""
     kind = timing_type.split("_")[0]
     entry = dict(pin=pin, related=related, timing_type=timing_type, index_1=list(data_slews),
-                 index_2=list(clock_slews))
+                 index_2=list(clock_slews), trials={})
     failed = []
     for edge in ("rise", "fall"):
+        job = job_of(edge)
+        values = results[job].values
         table = [[None] * len(clock_slews) for _ in data_slews]
+        trials = [[None] * len(clock_slews) for _ in data_slews]
         for column in range(len(clock_slews)):
-            job = job_of(column)
-            values = results[job].values
-            reference = value(values, f"{kind}_{edge}_reference", job)
+            reference = value(values, f"{kind}_{edge}_reference_{column}", job)
             for row in range(len(data_slews)):
-                status = value(values, f"{kind}_{edge}_{row}_status", job)
+                name = f"{kind}_{edge}_{row}_{column}"
+                status = value(values, f"{name}_status", job)
+                trials[row][column] = round(value(values, f"{name}_trials", job))
                 where = f"{timing_type} {pin} {edge} at data slew {data_slews[row]:g} ps, clock slew {clock_slews[column]:g} ps"
-                if reference <= 0:
-                    failed.append(dict(entry=where, reason="the reference trial did not store the value"))
-                elif status == 1:
-                    failed.append(dict(entry=where, reason="the bracket did not straddle after four widenings"))
-                elif status == 2:
-                    failed.append(dict(entry=where, reason="the bracket was wider than 0.5 ps after twelve halvings"))
-                elif status != 0:
-                    failed.append(dict(entry=where, reason=f"unknown status {status:g}"))
+                if status == 0 and reference <= 0:
+                    raise TableError(f"job {job} gives {name} although its reference stored nothing")
+                if status != 0:
+                    reason = STATUS_REASONS.get(status, f"unknown status {status:g}")
+                    failed.append(dict(entry=where, reason=reason))
                 else:
-                    table[row][column] = value(values, f"{kind}_{edge}_{row}", job) / PICO
+                    table[row][column] = value(values, name, job) / PICO
         entry[f"{edge}_constraint"] = table
+        entry["trials"][edge] = trials
     return entry, failed
 
 
@@ -126,3 +136,38 @@ def write_tables(tables, path):
     temporary = path.with_name(path.name + ".partial")
     temporary.write_text(json.dumps(tables, indent=1) + "\n")
     os.replace(temporary, path)
+
+
+def transient_counts(jobs, results, tables):
+    """Transients of each table kind from the decks' own counters
+
+    The mean counts every transient of the kind's jobs, the yardstick and the reference trials among them.
+    The greatest is the most trials that one setup or hold entry took. A delay point or a capacitance
+    state is one transient by the decks' construction."""
+    kinds = {}
+    for job in jobs:
+        result = results[job.name]
+        count = kinds.setdefault(job.kind, dict(jobs=0, entries=0, transients=0, core_seconds=0.0,
+                                                 yardstick_seconds=[], greatest=None))
+        count["jobs"] += 1
+        count["entries"] += job.entries
+        count["transients"] += result.transients
+        count["core_seconds"] += result.seconds
+        count["yardstick_seconds"].append(result.yardstick_seconds)
+
+    # greatest trials of one entry
+    for entry in tables["constraints"]:
+        kind = entry["timing_type"].split("_")[0]
+        for edge_trials in entry["trials"].values():
+            most = max(trial for row in edge_trials for trial in row)
+            kinds[kind]["greatest"] = most if kinds[kind]["greatest"] is None else max(kinds[kind]["greatest"], most)
+    for kind, count in kinds.items():
+        if count["greatest"] is None:
+            if kind in ("setup", "hold"):
+                raise TableError(f"no trial counts of {kind}")
+            count["greatest"] = 1
+
+    # median yardstick
+    for count in kinds.values():
+        count["yardstick_seconds"] = float(numpy.median(count["yardstick_seconds"]))
+    return kinds

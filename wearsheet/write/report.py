@@ -14,7 +14,7 @@ from wearsheet import kit  # noqa: E402
 from wearsheet.tables import DELAY_TABLES  # noqa: E402
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
-BUDGET_CORE_MINUTES = 16
+KIND_NAMES = {"setup": "setup", "hold": "hold", "delay": "delay and slew", "capacitance": "pin capacitance"}
 BINS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 
 
@@ -108,6 +108,24 @@ def arc_rows(signoff):
     return rows
 
 
+def budget_rows(budget):
+    rows = budget.get("rows")
+    if budget.get("check") != "budget" or not rows:
+        raise ReportError("the budget check wrote no rows")
+    return rows
+
+
+def move_text(moves):
+    """The greatest move of a setup or hold entry against the committed sample"""
+    greatest = moves.get("greatest")
+    if moves.get("check") != "sample" or greatest is None:
+        raise ReportError("the sample check compared no table")
+    where = (f"{greatest['timing_type']} {greatest['table']} of {greatest['pin']} at "
+             f"({greatest['index_1']:g}, {greatest['index_2']:g}) ps")
+    return (f"greatest move {greatest['move_ps']:.3f} ps, at {where}, against `{moves['committed']}` "
+            f"(bound {moves['bound_ps']:g} ps), {moves['verdict']}")
+
+
 def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
     build, reports = Path(build), Path(reports)
     signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
@@ -126,12 +144,20 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
               f"Every figure below comes from run {run}.", ""]
 
     # what was run
+    budget = read_json(build / "checks" / "budget.json")
+    moves = read_json(build / "checks" / "sample.json")
     lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
     for entry in summary["cells"]:
-        minutes = entry["core_seconds"] / 60
         lines.append(f"| Fresh tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
-                     f"{minutes:.1f} core-minutes from the runner's job times (budget {BUDGET_CORE_MINUTES}), "
+                     f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
                      f"{entry['failed']} failed entries |")
+    retried = sum(1 for job in summary["jobs"].values() if job["retried"])
+    lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
+    for row in budget_rows(budget):
+        lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
+                     f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
+                     f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")
+    lines.append(f"| Setup and hold against the committed sample | {move_text(moves)} |")
     lines.append(f"| signoff | {signoff['verdict']} |")
     if wall_seconds is not None:
         cores = len(os.sched_getaffinity(0))
@@ -139,6 +165,25 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
                      "`.ci/run` to this report |")
     else:
         lines.append("| CI wall time | not measured in this run |")
+    lines.append("")
+
+    # transients of each table kind
+    lines += ["## Transients", "",
+              "Each deck counts its own transients, and the runner reads the count. The mean counts every "
+              "transient of a kind's jobs, the yardstick and reference trials among them. The greatest is the "
+              "most trials that one setup or hold entry took, and a delay point or capacitance state is one "
+              "transient. The yardstick is the same short clock pulse at the start of every job, and the last "
+              "column divides the core time of a transient by it, so that runs on a loaded machine compare.", "",
+              "| Cell | Corner | Table kind | Jobs | Entries | Transients | Mean an entry | Greatest | "
+              "Core-minutes | Yardstick (ms) | Transient over yardstick |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for entry in summary["cells"]:
+        for kind, count in entry["kinds"].items():
+            ratio = count["core_seconds"] / count["transients"] / count["yardstick_seconds"]
+            lines.append(f"| {entry['cell']} | {entry['corner']} | {KIND_NAMES.get(kind, kind)} | {count['jobs']} | "
+                         f"{count['entries']} | {count['transients']} | {count['transients'] / count['entries']:.2f} | "
+                         f"{count['greatest']} | {count['core_seconds'] / 60:.1f} | "
+                         f"{1000 * count['yardstick_seconds']:.0f} | {ratio:.2f} |")
     lines.append("")
 
     # signoff checks
