@@ -291,27 +291,16 @@ def test_other_time_unit_fails(tmp_path):
 # Files
 
 @pytest.mark.parametrize("side", ["built", "committed"])
-def test_missing_file_fails(tmp_path, side):
-    print(f"sample: a missing {side} file fails, naming it")
-    missing = tmp_path / "missing.lib"
-    files = {"built": COMMITTED, "committed": COMMITTED, side: missing}
+@pytest.mark.parametrize("kind, words", [("missing", "no such file"), ("garbled", "does not parse")])
+def test_missing_or_garbled_file_fails(tmp_path, side, kind, words):
+    print(f"sample: a {kind} {side} file fails, naming it")
+    bad = tmp_path / "missing.lib" if kind == "missing" else CASES / "garbled.lib"
+    files = {"built": COMMITTED, "committed": COMMITTED, side: bad}
     code, lines, report = run(tmp_path, files["built"], files["committed"])
 
-    assert_failed(code, lines, report, f"{missing}: no such file")
+    assert_failed(code, lines, report, f"{bad}: {words}")
     assert report["greatest"] is None
-    assert str(missing) in lines[-1]
-
-
-@pytest.mark.parametrize("side", ["built", "committed"])
-def test_garbled_file_fails(tmp_path, side):
-    print(f"sample: a garbled {side} file fails, naming it")
-    garbled = CASES / "garbled.lib"
-    files = {"built": COMMITTED, "committed": COMMITTED, side: garbled}
-    code, lines, report = run(tmp_path, files["built"], files["committed"])
-
-    assert_failed(code, lines, report, f"{garbled}: does not parse")
-    assert report["greatest"] is None
-    assert str(garbled) in lines[-1]
+    assert str(bad) in lines[-1]
 
 
 @pytest.mark.parametrize("side", ["built", "both"])
