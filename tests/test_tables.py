@@ -56,7 +56,13 @@ def test_refine_bound_just_past_the_limit():
 
 
 def results_of(values_by_job):
-    return {job: SimpleNamespace(values=values) for job, values in values_by_job.items()}
+    """Results whose transient count is the yardstick, one reference a column and the trials"""
+    results = {}
+    for job, values in values_by_job.items():
+        columns = sum(1 for name in values if "_reference_" in name)
+        trials = sum(value for name, value in values.items() if name.endswith("_trials"))
+        results[job] = SimpleNamespace(values=values, transients=1 + columns + trials)
+    return results
 
 
 def test_constraint_statuses():
@@ -77,15 +83,17 @@ def test_constraint_statuses():
 
 def test_constraint_reference_failed():
     print("constraints: status 3 marks a column whose reference trial stored nothing, and a value there is an error")
-    values = {"hold_rise_reference_0": -1, "hold_fall_reference_0": 7e-11, "hold_rise_0_0_status": 3,
-              "hold_rise_0_0_trials": 0, "hold_fall_0_0_status": 0, "hold_fall_0_0": 2e-12, "hold_fall_0_0_trials": 5}
-    entry, failed = tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of({"job": values}),
-                                          lambda edge: "job")
+    rise = {"hold_rise_reference_0": -1, "hold_rise_0_0_status": 3, "hold_rise_0_0_trials": 0}
+    fall = {"hold_fall_reference_0": 7e-11, "hold_fall_0_0_status": 0, "hold_fall_0_0": 2e-12,
+            "hold_fall_0_0_trials": 5}
+    jobs = {"rise job": rise, "fall job": fall}
+    entry, failed = tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of(jobs),
+                                          lambda edge: f"{edge} job")
     assert entry["rise_constraint"] == [[None]]
     assert len(failed) == 1 and "reference" in failed[0]["reason"]
-    values.update({"hold_rise_0_0_status": 0, "hold_rise_0_0": 1e-12})
+    rise.update({"hold_rise_0_0_status": 0, "hold_rise_0_0": 1e-12})
     with pytest.raises(tables.TableError):
-        tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of({"job": values}), lambda edge: "job")
+        tables.constraint_arc("D", "CLK", "hold_rising", [5], [40], results_of(jobs), lambda edge: f"{edge} job")
 
 
 def test_missing_value_fails():
@@ -97,6 +105,22 @@ def test_missing_value_fails():
     values = {"setup_rise_reference_0": 7e-11, "setup_rise_0_0_status": 0, "setup_rise_0_0": 1e-12}
     with pytest.raises(tables.TableError):
         tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results_of({"job": values}), lambda edge: "job")
+
+
+def test_transient_count_against_trials():
+    print("constraints: a deck whose counter differs by one from its yardstick, references and trials is an error")
+    values = {"setup_rise_reference_0": 7e-11, "setup_rise_0_0_status": 0, "setup_rise_0_0": 1e-12,
+              "setup_rise_0_0_trials": 5, "setup_fall_reference_0": 7e-11, "setup_fall_0_0_status": 0,
+              "setup_fall_0_0": 2e-12, "setup_fall_0_0_trials": 6}
+    results = {f"{edge} job": SimpleNamespace(values=values, transients=count)
+               for edge, count in (("rise", 7), ("fall", 8))}
+    entry, _ = tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results, lambda edge: f"{edge} job")
+    assert entry["trials"] == {"rise": [[5]], "fall": [[6]]}
+    for edge, count in (("rise", 8), ("fall", 7)):
+        results[f"{edge} job"].transients = count
+        with pytest.raises(tables.TableError):
+            tables.constraint_arc("D", "CLK", "setup_rising", [5], [40], results, lambda edge: f"{edge} job")
+        results[f"{edge} job"].transients = 7 if edge == "rise" else 8
 
 
 def counted_job(name, kind, entries):

@@ -113,6 +113,12 @@ def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, 
                     table[row][column] = value(values, name, job) / PICO
         entry[f"{edge}_constraint"] = table
         entry["trials"][edge] = trials
+
+        # The deck's counter holds the yardstick, one reference a clock slew and every trial.
+        counted = 1 + len(clock_slews) + sum(sum(row) for row in trials)
+        if results[job].transients != counted:
+            raise TableError(f"job {job} counted {results[job].transients} transients, but its yardstick, "
+                             f"references and trials make {counted}")
     return entry, failed
 
 
