@@ -25,14 +25,9 @@ let init_fall = 140e-12
 let fast = 10e-12
 let ready = 200e-12
 
-{% set low, high = ('0', 'vdd') %}
-{% set old, new = ((low, high) if edge == 'rise' else (high, low)) %}
-{% if kind == 'setup' %}
-{% set prior, captured = (old, new) %}
-{% else %}
-{% set prior, captured = (new, old) %}
-{% endif %}
-{% set output_high = (captured == high) == (sense == 'direct') %}
+{#- The plan gives the data pin's level before its edge, and the trial's clock edge stores the other. #}
+{% set prior, captured = (('vdd', '0') if levels[pin] else ('0', 'vdd')) %}
+{% set output_high = (captured == 'vdd') == (sense == 'direct') %}
 {% set output_edge = 'rise' if output_high else 'fall' %}
 {% macro trial() %}
 * schedule the edges
