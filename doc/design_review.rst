@@ -82,8 +82,8 @@ built names the code that holds the fix and the test that covers it.
      - The CI time on 2 cores (``taskset -c 0,1``) is written in the run's
        report under ``reports/``, and the report names the run.
      - Built as the CI flow, which names DFFHQNx1 at tt alone. The same
-       fresh work took from 12.1 to 19.1 core-minutes in four runs on this
-       shared machine, so the fresh budget is now a count of transients, at
+       fresh work took from 12.1 core-minutes (run ci-bb2327a) to 19.1
+       (run ci-76c8eea) on this shared machine, so the fresh budget is now a count of transients, at
        most 6 a setup or hold entry on the mean over the four tables, held by
        ``wearsheet check budget`` in every CI run. Run ci-c579897 counted 5.41
        an entry after the change of finding T1, took 5.7 core-minutes for its

@@ -50,6 +50,6 @@ The cell descriptions in `cells/` give the pins, the Liberty function and storag
 | Setup and hold entries against the committed sample `models/asap7_seq_R_tt.lib` | 0.5 ps at every entry | `wearsheet check sample` |
 | Transients a setup or hold entry of DFFHQNx1 at tt, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
 
-The budget is a count of transients and not a time, because the same work took from 12 to 19 core-minutes on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
+The budget is a count of transients and not a time, because the same work took from 12.1 core-minutes in run ci-bb2327a to 19.1 in run ci-76c8eea on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
 
 The report of each CI run under `reports/` gives the figures of that run.
