@@ -10,7 +10,10 @@ DATASHEET_RUN ?= datasheet-$(COMMIT)
 JOBS ?=
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: install datasheet test unit flow counts checks signoff report pending
+# The package runs from this tree, so a patched copy of the project runs its own code.
+WEARSHEET := PYTHONPATH=$(CURDIR) $(BIN)/python -m wearsheet.cli
+
+.PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -23,24 +26,37 @@ install: $(BIN)/wearsheet
 
 # main job on the built-in default
 datasheet: install
-	$(BIN)/wearsheet datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
-	$(MAKE) counts RUN=$(DATASHEET_RUN)
+	$(WEARSHEET) datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
+	$(MAKE) stress counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	signoff run signoff/wearsheet.toml
-	$(BIN)/wearsheet report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
+	$(MAKE) faults RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
+	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
 # tests and the CI flow
-test: install unit flow checks pending signoff report
+test: install unit flow stress checks pending signoff faults report
 
 unit:
 	$(BIN)/pytest -s -p no:cacheprovider tests --ignore=tests/flow
 
 flow:
-	$(BIN)/wearsheet datasheet --flow $(FLOW) --run $(RUN) $(JOBS_OPTION)
+	$(WEARSHEET) datasheet --flow $(FLOW) --run $(RUN) $(JOBS_OPTION)
+
+# stress corner: signoff's hand-shift netlist, the product path's library, the faults' shifts run directly
+stress: stress-netlist stress-lib stress-faults
+
+stress-netlist:
+	$(WEARSHEET) stress-netlist --flow $(FLOW)
+
+stress-lib:
+	$(WEARSHEET) stress-lib --flow $(FLOW) --run $(RUN)-stress $(JOBS_OPTION)
+
+stress-faults:
+	$(WEARSHEET) stress-faults --flow $(FLOW) --run $(RUN)-faults $(JOBS_OPTION)
 
 # transient budget and the committed sample
 counts:
-	$(BIN)/wearsheet check budget --summary build/runs/$(RUN)/summary.json --out build/checks/budget.json
-	$(BIN)/wearsheet check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
+	$(WEARSHEET) check budget --summary build/runs/$(RUN)/summary.json --out build/checks/budget.json
+	$(WEARSHEET) check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
 		--out build/checks/sample.json
 
 checks: counts
@@ -53,5 +69,10 @@ pending:
 signoff:
 	signoff run signoff/wearsheet.toml
 
+# each planted fault's named item moved by twice its bound in a direct run
+faults:
+	$(WEARSHEET) check faults --config signoff/wearsheet.toml --signoff build/signoff/wearsheet/report.json \
+		--direct build/checks/stress_faults.json --tables build/tables/tt_stress --out build/checks/faults.json
+
 report:
-	$(BIN)/wearsheet report --flow $(FLOW) --run $(RUN) $(if $(WEARSHEET_STARTED),--started $(WEARSHEET_STARTED),)
+	$(WEARSHEET) report --flow $(FLOW) --run $(RUN) $(if $(WEARSHEET_STARTED),--started $(WEARSHEET_STARTED),)

@@ -6,6 +6,49 @@
     A bracket that does not straddle doubles on the side that missed, and the
     end already tried becomes the other end, since its outcome is known and need not be run again.
     Entries are kept column by column in flat vectors, at column * count + point. #}
+{#- Prediction of one entry from the entries of the same table already found, in values.
+    Along the first column it is the line through the two points before, and at a later column the same
+    point of the column before plus the step that the point before made between the two columns.
+    It sets centre, and known where a neighbour was found. #}
+{% macro predict(values, status, count, neighbour, seeded) %}
+    if column eq 0
+      * along the first column from the entries before
+      if point ge 1
+        if {{ status }}[here - 1] eq 0
+          let centre = {{ values }}[here - 1]
+          let reach = {{ '%.6e' % neighbour }}
+          let known = 1
+        end
+      end
+      if point ge 2
+        if {{ status }}[here - 1] eq 0 and {{ status }}[here - 2] eq 0
+          let centre = 2 * {{ values }}[here - 1] - {{ values }}[here - 2]
+          let reach = {{ '%.6e' % seeded }}
+        end
+      end
+    else
+      * from the same point of the column before
+      if {{ status }}[here - {{ count }}] eq 0
+        let centre = {{ values }}[here - {{ count }}]
+        let known = 1
+      end
+      if point eq 0 and column ge 2
+        if {{ status }}[here - {{ count }}] eq 0 and {{ status }}[here - {{ 2 * count }}] eq 0
+          let centre = 2 * {{ values }}[here - {{ count }}] - {{ values }}[here - {{ 2 * count }}]
+        end
+      end
+
+      * The column before gives the step from the point before.
+      if point ge 1
+        if {{ status }}[here - {{ count }}] eq 0 and {{ status }}[here - 1] eq 0
+          if {{ status }}[here - {{ count + 1 }}] eq 0
+            let centre = {{ values }}[here - {{ count }}] + {{ values }}[here - 1] - {{ values }}[here - {{ count + 1 }}]
+          end
+        end
+      end
+    end
+{% endmacro %}
+
 {% macro table(name, columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts=none) %}
 * {{ name }} table
 * A vector of length one is a scalar that ngspice will not index, so each vector has a spare place.
@@ -16,6 +59,7 @@ let {{ name }}_trials = vector({{ columns * count + 1 }})
 let {{ name }}_reference = vector({{ columns + 1 }})
 {% if starts %}
 let {{ name }}_start = vector({{ columns * count + 1 }})
+let {{ name }}_change = vector({{ columns * count + 1 }})
 {% for column_starts in starts %}
 {% set column = loop.index0 %}
 {% for value in column_starts %}
@@ -50,45 +94,12 @@ while column lt {{ columns }}
     let centre = 0
     let reach = {{ '%.6e' % seeded }}
 {% if starts %}
-    let centre = {{ name }}_start[here]
+{{ predict(name ~ "_change", name ~ "_status", count, seeded, seeded) }}
+    * An aged entry is its fresh start plus a change predicted from the changes already found.
+    let centre = {{ name }}_start[here] + centre
     let known = 1
 {% else %}
-    if column eq 0
-      * along the first column from the entries before
-      if point ge 1
-        if {{ name }}_status[here - 1] eq 0
-          let centre = {{ name }}_entry[here - 1]
-          let reach = {{ '%.6e' % neighbour }}
-          let known = 1
-        end
-      end
-      if point ge 2
-        if {{ name }}_status[here - 1] eq 0 and {{ name }}_status[here - 2] eq 0
-          let centre = 2 * {{ name }}_entry[here - 1] - {{ name }}_entry[here - 2]
-          let reach = {{ '%.6e' % seeded }}
-        end
-      end
-    else
-      * from the same point of the column before
-      if {{ name }}_status[here - {{ count }}] eq 0
-        let centre = {{ name }}_entry[here - {{ count }}]
-        let known = 1
-      end
-      if point eq 0 and column ge 2
-        if {{ name }}_status[here - {{ count }}] eq 0 and {{ name }}_status[here - {{ 2 * count }}] eq 0
-          let centre = 2 * {{ name }}_entry[here - {{ count }}] - {{ name }}_entry[here - {{ 2 * count }}]
-        end
-      end
-
-      * The column before gives the step from the point before.
-      if point ge 1
-        if {{ name }}_status[here - {{ count }}] eq 0 and {{ name }}_status[here - 1] eq 0
-          if {{ name }}_status[here - {{ count + 1 }}] eq 0
-            let centre = {{ name }}_entry[here - {{ count }}] + {{ name }}_entry[here - 1] - {{ name }}_entry[here - {{ count + 1 }}]
-          end
-        end
-      end
-    end
+{{ predict(name ~ "_entry", name ~ "_status", count, neighbour, seeded) }}
 {% endif %}
 
     * start the bracket
@@ -179,6 +190,9 @@ while column lt {{ columns }}
 
     * keep the passing end
     let {{ name }}_entry[here] = t_pass
+{% if starts %}
+    let {{ name }}_change[here] = t_pass - {{ name }}_start[here]
+{% endif %}
     let {{ name }}_status[here] = status
     let {{ name }}_trials[here] = trials
     let point = point + 1

@@ -35,34 +35,65 @@ let lead = {{ '%.6e' % lead }}
 let point = 0
 while point lt {{ loads | length }}
 
-  * schedule the edges
+  * The settle time doubles until both output edges have reached their rails, so a slow corner or a
+  * weakened cell gets the room it needs. A point that is still short after the last doubling fails its measures.
   let settle = settles[point]
-  let first_data = ready + data_ramp / 2
-  let first_clock = ready + clock_ramp / 2
-  if first_data + lead gt first_clock
-    let first_clock = first_data + lead
-  end
-  let clock_fall = first_clock + settle
-  let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
-  let second_clock = clock_fall + clock_ramp + 50e-12 + clock_ramp / 2
-  if second_data + lead gt second_clock
-    let second_clock = second_data + lead
-  end
-  let finish = second_clock + settle
-  let first_start = first_clock - clock_ramp / 2
-  let second_start = second_clock - clock_ramp / 2
+  let doublings = 0
+  let complete = 0
+  while complete eq 0
 
-  * set the stimulus
-  alter cload_{{ output | lower }} = loads[point]
+    * schedule the edges
+    let first_data = ready + data_ramp / 2
+    let first_clock = ready + clock_ramp / 2
+    if first_data + lead gt first_clock
+      let first_clock = first_data + lead
+    end
+    let clock_fall = first_clock + settle
+    let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
+    let second_clock = clock_fall + clock_ramp + 50e-12 + clock_ramp / 2
+    if second_data + lead gt second_clock
+      let second_clock = second_data + lead
+    end
+    let finish = second_clock + settle
+    let first_start = first_clock - clock_ramp / 2
+    let second_start = second_clock - clock_ramp / 2
+
+    * set the stimulus
+    alter cload_{{ output | lower }} = loads[point]
 {{ stimulus.pwl(related, [('0', '0'), ('init_rise', '0'), ('init_rise + fast', 'vdd'), ('init_fall', 'vdd'),
                           ('init_fall + fast', '0'), ('first_start', '0'), ('first_start + clock_ramp', 'vdd'),
                           ('clock_fall', 'vdd'), ('clock_fall + clock_ramp', '0'), ('second_start', '0'),
-                          ('second_start + clock_ramp', 'vdd')]) | indent(2, true) }}
+                          ('second_start + clock_ramp', 'vdd')]) | indent(4, true) }}
 {{ stimulus.pwl(state.stores, [('0', '0'), ('first_data - data_ramp / 2', '0'), ('first_data + data_ramp / 2', 'vdd'),
-                               ('second_data - data_ramp / 2', 'vdd'), ('second_data + data_ramp / 2', '0')]) | indent(2, true) }}
+                               ('second_data - data_ramp / 2', 'vdd'), ('second_data + data_ramp / 2', '0')]) | indent(4, true) }}
 
-  * simulate
-{{ stimulus.transient(max_step, 'finish') | indent(2, true) }}
+    * simulate
+{{ stimulus.transient(max_step, 'finish') | indent(4, true) }}
+
+    * check both edges reached their rails
+    meas tran first_level find v({{ output | lower }}) at=$&second_start
+    let last = finish - 2e-12
+    meas tran second_level find v({{ output | lower }}) at=$&last
+{% set first_rail = 'vdd' if first_edge == 'rise' else '0' %}
+{% set second_rail = 'vdd' if second_edge == 'rise' else '0' %}
+    setplot const
+    let complete = 1
+    if abs(tran1.first_level - {{ first_rail }}) gt {{ '%.3f' % settled_share }} * vdd or abs(tran1.second_level - {{ second_rail }}) gt {{ '%.3f' % settled_share }} * vdd
+      let complete = 0
+    end
+
+    * double the settle time
+    if complete eq 0 and doublings lt {{ most_doublings }}
+      destroy all
+      let settle = 2 * settle
+      let doublings = doublings + 1
+    else
+      let complete = 1
+    end
+  end
+
+  * measure both edges
+  setplot tran1
   meas tran first_delay trig at=$&first_clock targ v({{ output | lower }}) val=$&half {{ first_edge }}=1 td=$&first_start
   meas tran first_slew trig v({{ output | lower }}) val=$&{{ 'lower' if first_edge == 'rise' else 'upper' }} {{ first_edge }}=1 td=$&first_start targ v({{ output | lower }}) val=$&{{ 'upper' if first_edge == 'rise' else 'lower' }} {{ first_edge }}=1 td=$&first_start
   meas tran second_delay trig at=$&second_clock targ v({{ output | lower }}) val=$&half {{ second_edge }}=1 td=$&second_start
@@ -76,6 +107,7 @@ while point lt {{ loads | length }}
     let {{ first_edge }}_transition_{{ state.name }}_{{ index }} = tran1.first_slew / {{ slew_derate }}
     let cell_{{ second_edge }}_{{ state.name }}_{{ index }} = tran1.second_delay
     let {{ second_edge }}_transition_{{ state.name }}_{{ index }} = tran1.second_slew / {{ slew_derate }}
+    let doublings_{{ state.name }}_{{ index }} = doublings
   end
 {% endfor %}
   destroy all
@@ -84,7 +116,7 @@ end
 
 * report the side state
 {% for index in range(loads | length) %}
-{% for table in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition') %}
+{% for table in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition', 'doublings') %}
 print {{ table }}_{{ state.name }}_{{ index }}
 {% endfor %}
 {% endfor %}

@@ -102,8 +102,16 @@ built names the code that holds the fix and the test that covers it.
      - A direct run of each faulted shift vector in the CI report, showing
        that its item moves by at least twice its bound, and signoff's
        ``faults`` check.
-     - Not built yet, pending rows ``spec:fault:chi_swapped``,
-       ``spec:fault:pmos_sign`` and ``spec:fault:no_relaxation``.
+     - Built. ``cards/stress.toml`` holds the ``nbti_half`` workload and an
+       ``S`` of 99.95 mV, worked out by hand in
+       ``tests/cases/stress_shifts.toml``. The three patches under
+       ``tests/faults/`` are ``[[fault]]`` entries of
+       ``signoff/wearsheet.toml``, each narrowed to one CLK to QN item at
+       ``tt_stress``. ``wearsheet stress-faults`` runs each fault's shifts
+       directly, and ``wearsheet check faults`` holds each named item to a
+       move of at least twice its bound. ``tests/test_ageing.py`` applies
+       each patch to a copy and checks that the model then gives the fault's
+       hand-worked shifts.
    * - R5
      - high
      - A degree-2 polynomial ridge on 26 raw inputs (378 features), trained on
@@ -240,9 +248,9 @@ Review of the changes after the first build
 
 The changes after the first build had a review of their own, described in
 *Design review of the architecture*, section *Review of the changes made after
-the first build*. Its finding T1 is built. Its findings T2 to T5 belong to
-parts that are not built yet, ageing, the release and SDFHx1, and their rules
-stand in the architecture.
+the first build*. Its findings T1 and T4 are built. Its findings T2, T3 and T5
+belong to parts that are not built yet, the aged samples, the release and
+SDFHx1, and their rules stand in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +293,24 @@ stand in the architecture.
      - Built. The report of each CI run under ``reports/`` gives its count,
        its greatest trials for one entry and its greatest move against the
        committed sample.
+   * - T4
+     - high
+     - signoff simulates ``build/netlist/tt_stress/CELL.sp``. A stress build
+       that wrote its product-path netlist there would move the netlist and
+       the table together under a faulted model, so no fault would be
+       caught. At ``S`` near 100 mV the stress corner is also 20 to 30%
+       slower than the kit, beyond the plain bound.
+     - ``wearsheet stress-netlist`` writes signoff's netlist from the shifts
+       worked out by hand in ``tests/cases/stress_shifts.toml``.
+       ``make stress-lib`` takes the product path (stress card, ``nbti_half``,
+       model) and writes its netlist under ``build/stress/``, never on
+       signoff's path. ``tt_stress`` carries ``unlike_kit``.
+     - ``tests/flow/test_stress_fault.py`` applies the chi-swap patch to a
+       copy, runs ``make stress-lib`` there, and checks that
+       ``build/netlist/tt_stress/`` stays byte-identical while the CLK to QN
+       table at (20 ps, 2.88 fF) moves by more than signoff's bound. signoff's
+       ``faults`` check catches each of the three planted faults.
+     - Built.
 
 
 Probes of the second review

@@ -110,6 +110,18 @@ def test_starts_give_the_bracket(tmp_path):
         assert [trials for _, _, trials in column] == [5] * 3
 
 
+def test_starts_follow_the_change(tmp_path):
+    print("bisection: aged entries 12 to 16 ps from their fresh starts take 5 trials each once the change is known")
+    columns = [[10.0, 20.0, 30.0], [11.0, 21.0, 31.0]]
+    starts = [[value - 12.0 - point - column for point, value in enumerate(values)] for column, values in enumerate(columns)]
+    table = run_stub(tmp_path, columns, starts=starts)
+    for boundaries, column in zip(columns, table):
+        assert all(within(boundary, entry) for boundary, entry in zip(boundaries, entries(column)))
+    trials = [trials for column in table for _, _, trials in column]
+    print(f"  trials {trials}")
+    assert trials[0] > 5 and trials[1:] == [5] * 5
+
+
 def test_widened_bracket(tmp_path):
     print("bisection: a bracket that does not straddle is widened on the side that missed, in both directions")
     (column,) = run_stub(tmp_path, [[350.0, 120.0]])

@@ -60,6 +60,10 @@ def build_folder(tmp_path, run="ci-test", figures=None):
                                       "failed": 0, "kinds": KINDS}],
                "jobs": {"one": {"retried": True}, "two": {"retried": False}}}
     (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
+    stress = {"run": f"{run}-stress", "cells": [{"cell": FLOW["cells"][0], "corner": "tt_stress", "core_seconds": 90,
+                                                 "jobs": 14, "failed": 0, "kinds": {}}], "jobs": {}}
+    (build / "runs" / f"{run}-stress").mkdir(parents=True)
+    (build / "runs" / f"{run}-stress" / "summary.json").write_text(json.dumps(stress))
     (build / "checks").mkdir()
     budget = {"check": "budget", "verdict": "pass", "bound": 6.0,
               "rows": [{"cell": FLOW["cells"][0], "corner": "tt", "transients": 1061, "entries": 196,
@@ -70,6 +74,11 @@ def build_folder(tmp_path, run="ci-test", figures=None):
                            "when": None, "table": "fall_constraint", "move_ps": 0.4414, "index_1": 40.0,
                            "index_2": 80.0, "built": 1.0, "committed": 1.4414}}
     (build / "checks" / "sample.json").write_text(json.dumps(sample))
+    faults = {"check": "faults", "verdict": "pass",
+              "faults": [{"name": "chi_swapped", "item": "DFFHQNx1_ASAP7_75t_R/tt_stress/delay/CLK-QN/rise",
+                        "slew_ps": 80.0, "load_ff": 46.08, "table_ps": 300.0, "faulted_ps": 260.0, "move_ps": 40.0,
+                        "bound_ps": 15.0, "ratio": 40 / 15, "met": True}]}
+    (build / "checks" / "faults.json").write_text(json.dumps(faults))
     folder = build / "signoff" / "wearsheet"
     (folder / "models").mkdir(parents=True)
     signoff = {"verdict": "PASS", "figures": figures if figures is not None else {"kit_median_error_tt_plain_pct": 4.0},
@@ -91,7 +100,10 @@ def test_report_names_its_run(tmp_path):
     assert "# Run ci-test" in text and "4.00%" in text and "10.0 core-minutes" in text and "2.0 minutes" in text
     assert "5.41 on the mean over the four tables (budget 6), greatest 12, met" in text
     assert "| Jobs rerun with gear after a failed try | 1 of 2 |" in text
+    assert "| Stress library of DFFHQNx1_ASAP7_75t_R at tt_stress, run ci-test-stress | 14 ngspice jobs, 1.5 core-minutes" in text
     assert "greatest move 0.441 ps, at hold_rising fall_constraint of D at (40, 80) ps" in text
+    assert "| chi_swapped | DFFHQNx1_ASAP7_75t_R/tt_stress/delay/CLK-QN/rise | 80 ps, 46.08 fF | 300.00 | 260.00 | " \
+           "40.00 | 15.00 | 2.67 | yes |" in text
 
 
 def test_transient_figures_by_hand(tmp_path):
@@ -103,7 +115,7 @@ def test_transient_figures_by_hand(tmp_path):
     assert "| DFFHQNx1_ASAP7_75t_R | tt | delay and slew | 13 | 169 | 182 | 1.08 | 1 | 1.5 | 250 | 2.00 |" in text
 
 
-@pytest.mark.parametrize("name", ["budget.json", "sample.json"])
+@pytest.mark.parametrize("name", ["budget.json", "sample.json", "faults.json"])
 def test_report_refuses_missing_check(tmp_path, name):
     print(f"report: a missing or empty {name} fails")
     build = build_folder(tmp_path)

@@ -127,8 +127,9 @@ def counted_job(name, kind, entries):
     return SimpleNamespace(name=name, kind=kind, entries=entries)
 
 
-def counted_result(transients, seconds, yardstick):
-    return SimpleNamespace(transients=transients, seconds=seconds, yardstick_seconds=yardstick)
+def counted_result(transients, seconds, yardstick, doublings=None):
+    values = {f"doublings_data_{point}": value for point, value in enumerate(doublings or [])}
+    return SimpleNamespace(transients=transients, seconds=seconds, yardstick_seconds=yardstick, values=values)
 
 
 @pytest.mark.parametrize("order", [(5, 12), (12, 5)])
@@ -136,12 +137,31 @@ def test_transient_counts(order):
     print(f"counts: setup trials {order} in either order give greatest 12, and the kinds add their jobs up")
     jobs = [counted_job("rise", "setup", 2), counted_job("fall", "setup", 2), counted_job("delay", "delay", 13)]
     results = {"rise": counted_result(12, 3.0, 0.2), "fall": counted_result(14, 4.0, 0.4),
-               "delay": counted_result(14, 7.0, 0.3)}
+               "delay": counted_result(14, 7.0, 0.3, [0] * 13)}
     constraints = [{"timing_type": "setup_rising", "trials": {"rise": [[order[0]], [5]], "fall": [[order[1]], [6]]}}]
     kinds = tables.transient_counts(jobs, results, {"constraints": constraints})
     assert kinds["setup"] == dict(jobs=2, entries=4, transients=26, core_seconds=7.0,
                                   yardstick_seconds=pytest.approx(0.3), greatest=12)
     assert kinds["delay"]["greatest"] == 1 and kinds["delay"]["transients"] == 14
+
+
+@pytest.mark.parametrize("doublings", [[0, 2, 1], [1, 2, 0]])
+def test_delay_point_doublings(doublings):
+    print(f"counts: delay points with settle doublings {doublings} take 3 at most, and the counter must add up")
+    jobs = [counted_job("delay", "delay", 3), counted_job("other", "delay", 3)]
+    results = {"delay": counted_result(7, 2.0, 0.3, doublings), "other": counted_result(4, 1.0, 0.3, [0, 0, 0])}
+    kinds = tables.transient_counts(jobs, results, {"constraints": []})
+    assert kinds["delay"]["greatest"] == 3 and kinds["delay"]["transients"] == 11
+    results["delay"].transients = 6
+    with pytest.raises(tables.TableError):
+        tables.transient_counts(jobs, results, {"constraints": []})
+
+
+def test_delay_point_doublings_missing():
+    print("counts: a delay job that gives fewer doubling counts than points is an error")
+    jobs = [counted_job("delay", "delay", 3)]
+    with pytest.raises(tables.TableError):
+        tables.transient_counts(jobs, {"delay": counted_result(3, 1.0, 0.3, [0, 0])}, {"constraints": []})
 
 
 def test_transient_counts_need_trials():

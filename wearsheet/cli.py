@@ -1,16 +1,17 @@
 """wearsheet command"""
 
 import argparse
+import dataclasses
 import json
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from wearsheet import kit, plan, runner, tables
-from wearsheet.check import budget, sample
+from wearsheet import ageing, corners, kit, plan, runner, tables, workload
+from wearsheet.check import budget, faults, sample
 from wearsheet.cells import CellError, load_cell
-from wearsheet.write.liberty import LibertyError, write_library
+from wearsheet.write.liberty import LibertyError, slowest, write_library
 from wearsheet.write.report import ReportError, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,65 +57,122 @@ def built_setting(cell_name, corner_name, build):
     constraint = header["templates"]["constraint_template_7x7"]
     grid = plan.Grid(slews=delay["index_1"], loads=delay["index_2"],
                      constraint_data=constraint["index_1"], constraint_clock=constraint["index_2"])
-    setting = plan.Setting(cell=load_cell(cell_name), corner=kit.corner(corner_name), header=header,
+    setting = plan.Setting(cell=load_cell(cell_name), corner=corners.lookup(corner_name), header=header,
                            ports=description["ports"], netlist=netlist_path.resolve(), grid=grid)
     return setting, description
 
 
-def settings(flow, build):
-    """Set up every cell at every corner of the flow"""
-    found = []
-    for corner_name in flow["corners"]:
-        for cell_name in flow["cells"]:
-            print(f"setting up {cell_name} at {corner_name}", flush=True)
-            kit.setup(cell_name, corner_name, build)
-            found.append(built_setting(cell_name, corner_name, build))
-    return found
+def planned(setting, description, constraints=True):
+    """Every job of one cell at one corner"""
+    fine_slews = plan.midpoints(setting.grid.slews)
+    fine_loads = plan.midpoints(setting.grid.loads)
+    delay = plan.delay_jobs(setting, fine_slews, fine_loads)
+    constraint = plan.constraint_jobs(setting) if constraints else []
+    capacitance = plan.capacitance_job(setting)
+    return dict(setting=setting, description=description, fine_slews=fine_slews, fine_loads=fine_loads, delay=delay,
+                constraint=constraint, capacitance=capacitance)
+
+
+def jobs_of(plans):
+    return [job for entry in plans for job in entry["constraint"] + entry["delay"] + [entry["capacitance"]]]
+
+
+def gather(plans, results, run, build, summary):
+    """Write the tables of each planned cell and add its counts to the summary"""
+    for entry in plans:
+        setting = entry["setting"]
+        cell, corner = setting.cell, setting.corner.name
+        tables_entry = assemble(setting, entry["description"], entry["fine_slews"], entry["fine_loads"], entry["delay"],
+                                entry["constraint"], entry["capacitance"], results, run)
+        path = tables_path(build, corner, cell["name"])
+        tables.write_tables(tables_entry, path)
+        cell_jobs = entry["delay"] + entry["constraint"] + [entry["capacitance"]]
+        seconds = sum(results[job.name].seconds for job in cell_jobs)
+        kinds = tables.transient_counts(cell_jobs, results, tables_entry)
+        summary["cells"].append(dict(cell=cell["name"], corner=corner, core_seconds=seconds,
+                                     jobs=len(cell_jobs), failed=len(tables_entry["failed"]), kinds=kinds))
+        print(f"{cell['name']} at {corner}: {seconds / 60:.1f} core-minutes, "
+              f"{len(tables_entry['failed'])} failed entries, tables in {path}", flush=True)
+        for kind, count in kinds.items():
+            print(f"  {kind}: {count['transients']} transients for {count['entries']} entries, "
+                  f"{count['transients'] / count['entries']:.2f} an entry, greatest {count['greatest']}", flush=True)
+        for job in cell_jobs:
+            result = results[job.name]
+            summary["jobs"][job.name] = dict(kind=job.kind, entries=job.entries, seconds=result.seconds,
+                                             transients=result.transients,
+                                             yardstick_seconds=result.yardstick_seconds, retried=result.retried)
+
+
+def fresh_starts(build, base, cell):
+    """Starts of an aged bisection from the fresh tables at its base corner, where every entry was measured"""
+    path = tables_path(build, base, cell)
+    if not path.is_file():
+        return {}
+    fresh = json.loads(path.read_text())
+    starts = {}
+    for entry in fresh["constraints"]:
+        for edge in ("rise", "fall"):
+            table = entry[f"{edge}_constraint"]
+            if all(value is not None for row in table for value in row):
+                starts[(entry["pin"], entry["timing_type"], edge)] = table
+    return starts
 
 
 def characterise(arguments):
     flow = load_flow(arguments.flow)
     build = Path(arguments.build)
-    found = settings(flow, build)
+    chosen = ageing.check_corners(flow["corners"])
+    fresh = [corner for corner in chosen if not corners.is_aged(corner)]
+    aged = [corner for corner in chosen if corners.is_aged(corner)]
+    cards = {corner.name: ageing.card_of(corner) for corner in aged}
 
-    # plan every job
-    jobs, plans = [], []
-    for setting, description in found:
-        fine_slews = plan.midpoints(setting.grid.slews)
-        fine_loads = plan.midpoints(setting.grid.loads)
-        delay = plan.delay_jobs(setting, fine_slews, fine_loads)
-        constraint = plan.constraint_jobs(setting)
-        capacitance = plan.capacitance_job(setting)
-        jobs += constraint + delay + [capacitance]
-        plans.append((setting, description, fine_slews, fine_loads, delay, constraint, capacitance))
+    # set up the fresh corners and the base of each aged one
+    bases = list(dict.fromkeys([corner.name for corner in fresh] + [corner.base.name for corner in aged]))
+    for base in bases:
+        for cell_name in flow["cells"]:
+            print(f"setting up {cell_name} at {base}", flush=True)
+            kit.setup(cell_name, base, build)
 
-    # run them
+    # plan the fresh tables and the states of each aged base
+    plans = [planned(*built_setting(cell_name, corner.name, build)) for corner in fresh for cell_name in flow["cells"]]
+    states_jobs = {}
+    for base in dict.fromkeys(corner.base.name for corner in aged):
+        for cell_name in flow["cells"]:
+            setting, _ = built_setting(cell_name, base, build)
+            states_jobs[(cell_name, base)] = workload.states_job(setting)
+    summary = {"run": arguments.run, "cells": [], "jobs": {}}
+
+    # run the fresh tables and the states
+    jobs = jobs_of(plans) + list(states_jobs.values())
     print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
     results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
-
-    # gather the tables
-    summary = {"run": arguments.run, "cells": [], "jobs": {}}
-    for setting, description, fine_slews, fine_loads, delay, constraint, capacitance in plans:
-        cell, corner = setting.cell, setting.corner.name
-        entry = assemble(setting, description, fine_slews, fine_loads, delay, constraint, capacitance, results,
-                         arguments.run)
-        path = tables_path(build, corner, cell["name"])
-        tables.write_tables(entry, path)
-        cell_jobs = delay + constraint + [capacitance]
-        seconds = sum(results[job.name].seconds for job in cell_jobs)
-        kinds = tables.transient_counts(cell_jobs, results, entry)
-        summary["cells"].append(dict(cell=cell["name"], corner=corner, core_seconds=seconds,
-                                     jobs=len(cell_jobs), failed=len(entry["failed"]), kinds=kinds))
-        print(f"{cell['name']} at {corner}: {seconds / 60:.1f} core-minutes, "
-              f"{len(entry['failed'])} failed entries, tables in {path}", flush=True)
-        for kind, count in kinds.items():
-            print(f"  {kind}: {count['transients']} transients for {count['entries']} entries, "
-                  f"{count['transients'] / count['entries']:.2f} an entry, greatest {count['greatest']}", flush=True)
-    for job in jobs:
+    gather(plans, results, arguments.run, build, summary)
+    for job in states_jobs.values():
         result = results[job.name]
         summary["jobs"][job.name] = dict(kind=job.kind, entries=job.entries, seconds=result.seconds,
                                          transients=result.transients, yardstick_seconds=result.yardstick_seconds,
                                          retried=result.retried)
+
+    # write the aged netlists
+    plans = []
+    for corner in aged:
+        for cell_name in flow["cells"]:
+            job = states_jobs[(cell_name, corner.base.name)]
+            states = workload.read_states(job, results[job.name].values)
+            ageing.setup_aged(cell_name, corner, build, states, cards[corner.name])
+            setting, description = built_setting(cell_name, corner.name, build)
+            setting.starts = fresh_starts(build, corner.base.name, cell_name)
+            print(f"set up {cell_name} at {corner.name}, aged bisections start from "
+                  f"{len(setting.starts)} fresh tables", flush=True)
+            plans.append(planned(setting, description))
+
+    # run the aged tables
+    if plans:
+        jobs = jobs_of(plans)
+        print(f"running {len(jobs)} aged jobs of run {arguments.run}", flush=True)
+        results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
+        gather(plans, results, arguments.run, build, summary)
+
     path = build / "runs" / arguments.run / "summary.json"
     path.write_text(json.dumps(summary, indent=1) + "\n")
     return 0
@@ -154,16 +212,117 @@ def liberty(arguments):
     flow = load_flow(arguments.flow)
     build = Path(arguments.build)
     for corner_name in flow["corners"]:
-        corner = kit.corner(corner_name)
+        corner = corners.lookup(corner_name)
         cells = [load_cell(name) for name in flow["cells"]]
         found = [tables_path(build, corner_name, name) for name in flow["cells"]]
         description = json.loads((build / "kit" / corner_name / f"{flow['cells'][0]}.json").read_text())
         path = library_path(build, corner_name)
         left_out = write_library(dict(name=corner_name, vdd=corner.vdd, temp=corner.temperature,
-                                      process=corner.process), description["header"], found, cells, path)
+                                      process=corner.process, ageing=ageing.describe(corner)),
+                                 description["header"], found, cells, path)
         for entry in left_out:
             print(f"left out of {path}: {entry['cell']}: {entry['reason']}", flush=True)
         print(f"wrote {path}", flush=True)
+    return 0
+
+
+def without_constraints(setting, description):
+    # The stress library holds the delay arc and the pin capacitances alone.
+    setting.cell = dict(setting.cell, constraint=[])
+    return setting, description
+
+
+def stress_netlist(arguments):
+    flow = load_flow(arguments.flow)
+    build = Path(arguments.build)
+    shifts, _ = ageing.hand_shifts()
+    for cell_name in flow["cells"]:
+        paths = ageing.stress_netlist(cell_name, build, shifts)
+        print(f"wrote {paths['netlist']} from the hand-worked shifts {ageing.STRESS_SHIFTS.name} "
+              f"(PMOS {shifts['pmos'] * 1000:.2f} mV, NMOS {shifts['nmos'] * 1000:.2f} mV)", flush=True)
+    return 0
+
+
+def stress_lib(arguments):
+    """The stress library by the product path: card, workload, model, netlist under build/stress, direct tables"""
+    flow = load_flow(arguments.flow)
+    build = Path(arguments.build)
+    corner = corners.lookup(corners.STRESS)
+
+    # write the product netlists
+    plans = []
+    for cell_name in flow["cells"]:
+        root, paths = ageing.stress_product(cell_name, build)
+        print(f"wrote {paths['netlist']} from {ageing.STRESS_CARD.name} by the product path", flush=True)
+        plans.append(planned(*without_constraints(*built_setting(cell_name, corner.name, root)), constraints=False))
+
+    # measure the delay arc and the capacitances
+    jobs = jobs_of(plans)
+    print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
+    results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
+    summary = {"run": arguments.run, "cells": [], "jobs": {}}
+    gather(plans, results, arguments.run, build, summary)
+    path = build / "runs" / arguments.run / "summary.json"
+    path.write_text(json.dumps(summary, indent=1) + "\n")
+
+    # write the library
+    description = json.loads((build / "stress" / "kit" / corner.name / f"{flow['cells'][0]}.json").read_text())
+    cells = [entry["setting"].cell for entry in plans]
+    found = [tables_path(build, corner.name, name) for name in flow["cells"]]
+    path = library_path(build, corner.name)
+    left_out = write_library(dict(name=corner.name, vdd=corner.vdd, temp=corner.temperature, process=corner.process,
+                                  ageing=ageing.describe(corner)), description["header"], found, cells, path)
+    for entry in left_out:
+        print(f"left out of {path}: {entry['cell']}: {entry['reason']}", flush=True)
+    print(f"wrote {path}, the delay arcs and pin capacitances of the stress corner", flush=True)
+    return 0
+
+
+def stress_faults(arguments):
+    """Direct runs of each planted fault's hand-worked shifts, on the base grid of the delay arcs"""
+    flow = load_flow(arguments.flow)
+    build = Path(arguments.build)
+    corner = corners.lookup(corners.STRESS)
+    _, faults = ageing.hand_shifts()
+    if not faults:
+        raise ageing.AgeingError(f"{ageing.STRESS_SHIFTS}: no [faults] shifts")
+
+    # write each fault's netlist and plan its delay jobs
+    jobs, planned_faults = [], []
+    for cell_name in flow["cells"]:
+        for name, shifts in faults.items():
+            root = build / "stress" / "faults" / name
+            base = json.loads((build / "kit" / corners.STRESS_BASE / f"{cell_name}.json").read_text())
+            kit.setup(cell_name, corner.name, root, settings=corner, shifts=ageing.by_type(base["transistors"], shifts))
+            setting, _ = without_constraints(*built_setting(cell_name, corner.name, root))
+            delay = [dataclasses.replace(job, name=f"{name}_{job.name}", label=f"{name} {job.label}")
+                     for job in plan.delay_jobs(setting)]
+            jobs += delay
+            planned_faults.append((cell_name, name, shifts, setting, delay))
+
+    # run them
+    print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
+    results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
+
+    # gather the base-grid tables
+    found = {}
+    for cell_name, name, shifts, setting, delay in planned_faults:
+        arcs = iter(delay)
+        for arc in setting.cell["delay"]:
+            arc_jobs = [next(arcs).name for _ in setting.grid.slews]
+            states = [state.lower() for state in arc["states"]]
+            entry = dict(related=arc["related"], output=arc["output"], shifts=shifts,
+                         index_1=setting.grid.slews, index_2=setting.grid.loads)
+            measured = [dict(name=state, **{table: [[tables.value(results[job].values, f"{table}_{state}_{point}", job)
+                                                      / tables.PICO for point in range(len(setting.grid.loads))]
+                                                     for job in arc_jobs] for table in tables.DELAY_TABLES})
+                        for state in states]
+            entry.update(slowest(measured))
+            found.setdefault(cell_name, {}).setdefault(name, []).append(entry)
+    path = build / "checks" / "stress_faults.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(dict(run=arguments.run, corner=corner.name, cells=found), indent=1) + "\n")
+    print(f"wrote {path}", flush=True)
     return 0
 
 
@@ -180,7 +339,7 @@ def datasheet(arguments):
     return 0
 
 
-CHECKS = {"sample": sample.main, "budget": budget.main}
+CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main}
 
 
 def check(arguments):
@@ -209,6 +368,12 @@ def main(argv=None):
     command = add("datasheet", datasheet, "characterise and write the Liberty files")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
 
+    add("stress-netlist", stress_netlist, "write signoff's stress netlist from the hand-worked shifts", run=False)
+    command = add("stress-lib", stress_lib, "write the stress library by the product path")
+    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+    command = add("stress-faults", stress_faults, "run the planted faults' shifts directly")
+    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+
     command = commands.add_parser("check", help="run one of the project's own checks: " + ", ".join(CHECKS))
     command.add_argument("name", choices=sorted(CHECKS))
     command.add_argument("rest", nargs=argparse.REMAINDER, help="the check's own arguments")
@@ -217,7 +382,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (kit.KitError, CellError, FlowError, runner.RunError, tables.TableError, ReportError, LibertyError) as error:
+    except (kit.KitError, CellError, FlowError, runner.RunError, tables.TableError, ReportError, LibertyError,
+            ageing.AgeingError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)
         return 1
 

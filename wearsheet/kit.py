@@ -362,14 +362,19 @@ def write_files(contents):
         raise
 
 
-def setup(cell, corner, build=Path("build")):
-    if corner not in CORNERS:
-        raise unknown_corner(corner)
-    settings = CORNERS[corner]
+def setup(cell, corner, build=Path("build"), settings=None, shifts=None):
+    """Write the cell's netlist and description at a corner
+
+    An aged corner passes its settings, whose base corner gives the header, and the shift of each transistor."""
+    if settings is None:
+        if corner not in CORNERS:
+            raise unknown_corner(corner)
+        settings = CORNERS[corner]
+    base = getattr(settings, "base", settings)
     files = kit_files()
 
     # read everything first
-    header = read_header(corner)
+    header = read_header(base.name)
     subckt = read_subckt(cell)
     area = read_area(cell)
     require_file(settings.card)
@@ -377,7 +382,7 @@ def setup(cell, corner, build=Path("build")):
     try:
         ports = netlist.ports(subckt, cell)
         devices = netlist.transistors(subckt)
-        fresh = netlist.rewrite(subckt, source=files["netlist"].name)
+        written = netlist.rewrite(subckt, shifts=shifts, source=files["netlist"].name)
     except netlist.NetlistError as error:
         raise KitError(f"{files['netlist']}: {cell}: {error}") from None
 
@@ -391,6 +396,7 @@ def setup(cell, corner, build=Path("build")):
         "ports": ports,
         "transistors": devices,
         "header": header,
+        "shifts": {device["name"]: float((shifts or {}).get(device["name"], 0.0)) for device in devices},
     }
 
     # write both files
@@ -399,5 +405,5 @@ def setup(cell, corner, build=Path("build")):
         "netlist": build / "netlist" / corner / f"{cell}.sp",
         "kit": build / "kit" / corner / f"{cell}.json",
     }
-    write_files({paths["netlist"]: fresh, paths["kit"]: json.dumps(description, indent=2) + "\n"})
+    write_files({paths["netlist"]: written, paths["kit"]: json.dumps(description, indent=2) + "\n"})
     return paths

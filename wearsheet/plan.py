@@ -29,6 +29,11 @@ LEAD = 300 * PICO
 CONSTRAINT_SETTLE = 200 * PICO
 CAPACITANCE_SLEW = 20 * PICO
 
+# An output edge has settled within 2% of the swing from its rail, and the settle time of a delay point
+# doubles at most three times to get there.
+SETTLED_SHARE = 0.02
+MOST_DOUBLINGS = 3
+
 
 @dataclass
 class Grid:
@@ -110,11 +115,12 @@ def delay_jobs(setting, slews=None, loads=None):
             decks = job_decks(
                 "delay.sp.j2", setting, title, levels, load=loads[0] * FEMTO,
                 clock_slew=slew * PICO, data_slew=DATA_SLEW, loads=[load * FEMTO for load in loads],
-                settles=[settle_time(slew, load) for load in loads],
+                settles=[settle_time(slew, load) for load in loads], settled_share=SETTLED_SHARE,
+                most_doublings=MOST_DOUBLINGS,
                 thresholds=setting.header["thresholds"], slew_derate=setting.header["slew_derate_from_library"],
                 lead=LEAD, states=states, related=arc["related"], output=arc["output"])
             expects = [f"{table}_{state['name']}_{point}" for state in states for point in range(len(loads))
-                       for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+                       for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "doublings")]
             jobs.append(Job(name=f"{setting.corner.name}_{short}_delay_{arc['related']}_{arc['output']}_slew{index}".lower(),
                             label=f"{short} {setting.corner.name} delay {arc['related']} to {arc['output']} slew {slew:g} ps",
                             expects=expects, kind="delay", entries=len(loads) * len(states), **decks))

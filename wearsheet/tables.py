@@ -148,8 +148,8 @@ def transient_counts(jobs, results, tables):
     """Transients of each table kind from the decks' own counters
 
     The mean counts every transient of the kind's jobs, the yardstick and the reference trials among them.
-    The greatest is the most trials that one setup or hold entry took. A delay point or a capacitance
-    state is one transient by the decks' construction."""
+    The greatest is the most trials that one setup or hold entry took, or the most transients of one delay
+    point, whose settle time may double. A capacitance state is one transient by the deck's construction."""
     kinds = {}
     for job in jobs:
         result = results[job.name]
@@ -160,6 +160,20 @@ def transient_counts(jobs, results, tables):
         count["transients"] += result.transients
         count["core_seconds"] += result.seconds
         count["yardstick_seconds"].append(result.yardstick_seconds)
+
+    # A delay point takes one transient and one more for each doubling of its settle time.
+    for job in jobs:
+        if job.kind != "delay":
+            continue
+        values = results[job.name].values
+        doublings = [round(value) for name, value in values.items() if name.startswith("doublings_")]
+        if len(doublings) != job.entries:
+            raise TableError(f"job {job.name} gives {len(doublings)} doubling counts for {job.entries} points")
+        if results[job.name].transients != 1 + job.entries + sum(doublings):
+            raise TableError(f"job {job.name} counted {results[job.name].transients} transients, but its yardstick, "
+                             f"points and doublings make {1 + job.entries + sum(doublings)}")
+        most = 1 + max(doublings)
+        kinds["delay"]["greatest"] = max(kinds["delay"]["greatest"] or 1, most)
 
     # greatest trials of one entry
     for entry in tables["constraints"]:

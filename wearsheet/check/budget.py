@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-# the specification's budget for fresh constraint tables, reference trials included
+# the specification's budget for constraint tables, fresh and aged, reference trials included
 CONSTRAINT_TRANSIENTS_PER_ENTRY = 6.0
 CONSTRAINT_KINDS = ("setup", "hold")
 

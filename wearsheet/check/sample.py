@@ -1,6 +1,5 @@
 """Setup and hold tables against the committed sample"""
 
-import argparse
 import json
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -8,6 +7,7 @@ from typing import NamedTuple
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+from wearsheet.check.arguments import CheckArguments
 from wearsheet.kit import text_of
 
 # Every setup and hold entry is the passing end of a bisection bracket no wider than this.
@@ -36,12 +36,6 @@ class Table(NamedTuple):
     index_1: list
     index_2: list
     values: list
-
-
-class Arguments(argparse.ArgumentParser):
-    # A wrong argument is a failed check, not an exit from inside the wearsheet command.
-    def error(self, message):
-        raise SampleError(f"{self.prog}: {message}")
 
 
 def label(key):
@@ -278,8 +272,8 @@ def plain(row):
 # Command
 
 def main(argv=None):
-    parser = Arguments(prog="wearsheet check sample",
-                       description="compare the setup and hold tables of a new run with the committed sample")
+    parser = CheckArguments(prog="wearsheet check sample", failure=SampleError,
+                            description="compare the setup and hold tables of a new run with the committed sample")
     parser.add_argument("--built", required=True, help="Liberty file of the new run")
     parser.add_argument("--committed", required=True, help="committed sample Liberty file")
     parser.add_argument("--out", required=True, help="JSON verdict to write")

@@ -10,12 +10,17 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from wearsheet import kit  # noqa: E402
+from wearsheet import ageing, bti, corners, workload  # noqa: E402
 from wearsheet.tables import DELAY_TABLES  # noqa: E402
+from wearsheet.write import plots  # noqa: E402
+from wearsheet.write.liberty import slowest  # noqa: E402
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 KIND_NAMES = {"setup": "setup", "hold": "hold", "delay": "delay and slew", "capacitance": "pin capacitance"}
 BINS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
+
+# the operating point of specify values, index 2 on both axes
+SPECIFY_POINT = (20.0, 2.88)
 
 
 class ReportError(Exception):
@@ -108,10 +113,11 @@ def arc_rows(signoff):
     return rows
 
 
-def budget_rows(budget):
-    rows = budget.get("rows")
-    if budget.get("check") != "budget" or not rows:
-        raise ReportError("the budget check wrote no rows")
+def own_rows(verdict, check, key):
+    """The rows that one of the project's checks wrote"""
+    rows = verdict.get(key)
+    if verdict.get("check") != check or not rows:
+        raise ReportError(f"the {check} check wrote no rows")
     return rows
 
 
@@ -126,6 +132,111 @@ def move_text(moves):
             f"(bound {moves['bound_ps']:g} ps), {moves['verdict']}")
 
 
+def value_at(tables, related, output, table, slew, load):
+    """One Liberty value of a delay arc, the slowest side state's, at a grid point"""
+    for entry in tables["delays"]:
+        if entry["related"] == related and entry["output"] == output:
+            if slew not in entry["index_1"] or load not in entry["index_2"]:
+                raise ReportError(f"{tables['cell']} at {tables['corner']}: ({slew:g} ps, {load:g} fF) is not a grid point")
+            picked = slowest(entry["states"])
+            return picked[table][entry["index_1"].index(slew)][entry["index_2"].index(load)]
+    raise ReportError(f"{tables['cell']} at {tables['corner']}: no arc {related} to {output}")
+
+
+def shift_rows(record):
+    """Least and greatest shift of each device type at an aged corner, in mV"""
+    rows = []
+    for kind in ("pmos", "nmos"):
+        devices = [device for device in record["transistors"] if device["type"] == kind]
+        if not devices:
+            raise ReportError(f"{record['cell']} at {record['corner']['name']}: no {kind} in the shift record")
+        least = min(devices, key=lambda device: abs(device["shift"]))
+        greatest = max(devices, key=lambda device: abs(device["shift"]))
+        rows.append((kind.upper(), least, greatest))
+    return rows
+
+
+def ageing_lines(flow, run, build):
+    """Shifts and CLK to QN change of each aged corner, the stress library and the planted faults"""
+    aged = [name for name in flow["corners"] if corners.is_aged(corners.lookup(name))]
+    lines = ["## Ageing", "",
+             "The parameters of the BTI card `cards/bti.toml` and of the stress card `cards/stress.toml` are "
+             "assumptions, not fitted to silicon. The prefactors were set so that the worst preset at tt shifts a "
+             "stressed PMOS by 30 to 80 mV at 1e8 s with both models, where the reference paper's sense amplifier "
+             "slows by about 7% (Comparative Analysis of RD and Atomistic Trap-Based BTI models on SRAM Sense "
+             "Amplifier, Section IV.A). Each aged table below was measured directly on the aged netlist, "
+             "with the same decks as the fresh corner.", ""]
+
+    # shifts of each aged corner
+    lines += ["| Cell | Corner | Type | Least shift (mV) | Greatest shift (mV) |", "| --- | --- | --- | --- | --- |"]
+    for name in aged:
+        for cell in flow["cells"]:
+            record = read_json(build / "ageing" / name / f"{cell}.json")
+            for kind, least, greatest in shift_rows(record):
+                lines.append(f"| {cell} | {name} | {kind} | {1000 * least['shift'] + 0.0:.2f} ({least['name']}, duty "
+                             f"{least['duty']:.3f}) | {1000 * greatest['shift'] + 0.0:.2f} ({greatest['name']}, duty "
+                             f"{greatest['duty']:.3f}) |")
+    lines.append("")
+
+    # clock to output, fresh and aged
+    slew, load = SPECIFY_POINT
+    lines += [f"CLK to QN at clock slew {slew:g} ps and load {load:g} fF, fresh and aged:", "",
+              "| Cell | Corner | Rise (ps) | Change | Fall (ps) | Change |", "| --- | --- | --- | --- | --- | --- |"]
+    for cell in flow["cells"]:
+        fresh_corners = {corners.lookup(name).base.name for name in aged}
+        for base in sorted(fresh_corners):
+            fresh = read_json(build / "tables" / base / f"{cell}.json")
+            rise = value_at(fresh, "CLK", "QN", "cell_rise", slew, load)
+            fall = value_at(fresh, "CLK", "QN", "cell_fall", slew, load)
+            lines.append(f"| {cell} | {base} | {rise:.2f} | fresh | {fall:.2f} | fresh |")
+            for name in aged:
+                if corners.lookup(name).base.name != base:
+                    continue
+                tables = read_json(build / "tables" / name / f"{cell}.json")
+                aged_rise = value_at(tables, "CLK", "QN", "cell_rise", slew, load)
+                aged_fall = value_at(tables, "CLK", "QN", "cell_fall", slew, load)
+                lines.append(f"| {cell} | {name} | {aged_rise:.2f} | {100 * (aged_rise / rise - 1):+.2f}% | "
+                             f"{aged_fall:.2f} | {100 * (aged_fall / fall - 1):+.2f}% |")
+    lines.append("")
+
+    # shift against lifetime
+    for cell in flow["cells"]:
+        for base in sorted({corners.lookup(name).base.name for name in aged}):
+            plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
+            try:
+                curves = plots.shift_plot(cell, base, run, build, plot)
+            except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
+                raise ReportError(str(error)) from None
+            lines += [f"Greatest shift of {cell} at {base} and 1e8 s for each model and preset, from the models "
+                      f"alone and the duty factors of this run's states (the plot against lifetime is `{plot}`):", "",
+                      "| Model | Preset | PMOS (mV) | NMOS (mV) |", "| --- | --- | --- | --- |"]
+            for model in plots.MODELS:
+                for name in plots.PRESETS:
+                    lines.append(f"| {ageing.MODEL_NAMES[model]} | {name} | {curves[(model, name, 'pmos')][-1]:.2f} | "
+                                 f"{curves[(model, name, 'nmos')][-1]:.2f} |")
+            lines.append("")
+
+    # stress library and faults
+    faults = read_json(build / "checks" / "faults.json")
+    lines += ["## Stress library and planted faults", "",
+              "The `tt_stress` library comes from the product path (stress card, workload nbti_half, "
+              "reaction-diffusion model, netlist under `build/stress/`). Until the regression exists, "
+              "`make stress-lib` characterises that netlist directly, and the library holds the CLK to QN arc "
+              "and the pin capacitances only, no setup or hold. signoff simulates a netlist written from the "
+              "shifts worked out by hand in `tests/cases/stress_shifts.toml`, so a fault in the model moves the "
+              "table and not that netlist.", "",
+              "Each planted fault's named item, from the fault-free table and from a direct run of the shifts "
+              "that the fault gives (worked out by hand), must move by at least twice its bound:", "",
+              "| Fault | Item | Point | Table (ps) | With the fault (ps) | Move (ps) | Bound (ps) | Move over bound | "
+              "Met |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in own_rows(faults, "faults", "faults"):
+        lines.append(f"| {row['name']} | {row['item']} | {row['slew_ps']:g} ps, {row['load_ff']:g} fF | "
+                     f"{row['table_ps']:.2f} | {row['faulted_ps']:.2f} | {row['move_ps']:.2f} | {row['bound_ps']:.2f} | "
+                     f"{row['ratio']:.2f} | {'yes' if row['met'] else 'no'} |")
+    lines.append("")
+    return lines
+
+
 def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
     build, reports = Path(build), Path(reports)
     signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
@@ -138,25 +249,30 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
 
     # design of the run
     cells = ", ".join(flow["cells"])
-    corners = ", ".join(flow["corners"])
-    lines += [f"Run {run} characterised {cells} fresh at {corners} with ngspice and the kit's BSIM-CMG cards, "
-              "wrote the Liberty file and ran `signoff run signoff/wearsheet.toml` on it. "
-              f"Every figure below comes from run {run}.", ""]
+    corner_names = ", ".join(flow["corners"])
+    lines += [f"Run {run} characterised {cells} at {corner_names} with ngspice and the kit's BSIM-CMG cards, "
+              "built the stress library of the planted-fault checks, wrote the Liberty files and ran "
+              f"`signoff run signoff/wearsheet.toml` on them. Every figure below comes from run {run}.", ""]
 
     # what was run
     budget = read_json(build / "checks" / "budget.json")
     moves = read_json(build / "checks" / "sample.json")
     lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
     for entry in summary["cells"]:
-        lines.append(f"| Fresh tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
+        what = "Aged" if corners.is_aged(corners.lookup(entry["corner"])) else "Fresh"
+        lines.append(f"| {what} tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
                      f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
                      f"{entry['failed']} failed entries |")
     retried = sum(1 for job in summary["jobs"].values() if job["retried"])
     lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
-    for row in budget_rows(budget):
+    for row in own_rows(budget, "budget", "rows"):
         lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
                      f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
                      f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")
+    stress = read_json(build / "runs" / f"{run}-stress" / "summary.json")
+    for entry in stress["cells"]:
+        lines.append(f"| Stress library of {entry['cell']} at {entry['corner']}, run {stress['run']} | {entry['jobs']} "
+                     f"ngspice jobs, {entry['core_seconds'] / 60:.1f} core-minutes, {entry['failed']} failed entries |")
     lines.append(f"| Setup and hold against the committed sample | {move_text(moves)} |")
     lines.append(f"| signoff | {signoff['verdict']} |")
     if wall_seconds is not None:
@@ -171,7 +287,8 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines += ["## Transients", "",
               "Each deck counts its own transients, and the runner reads the count. The mean counts every "
               "transient of a kind's jobs, the yardstick and reference trials among them. The greatest is the "
-              "most trials that one setup or hold entry took, and a delay point or capacitance state is one "
+              "most trials that one setup or hold entry took, or the most transients of one delay point, whose "
+              "settle time doubles until both output edges reach their rails. A capacitance state is one "
               "transient. The yardstick is the same short clock pulse at the start of every job, and the last "
               "column divides the core time of a transient by it, so that runs on a loaded machine compare.", "",
               "| Cell | Corner | Table kind | Jobs | Entries | Transients | Mean an entry | Greatest | "
@@ -195,7 +312,7 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines += ["## Error against the kit", "", "| Corner | Median error of delays and slews | Bound |",
               "| --- | --- | --- |"]
     for corner in flow["corners"]:
-        if not kit.corner(corner).kit_tables:
+        if not corners.lookup(corner).kit_tables:
             lines.append(f"| {corner} | the kit has no tables at this corner | none |")
             continue
         figure = f"kit_median_error_{corner}_plain_pct"
@@ -204,7 +321,7 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
         lines.append(f"| {corner} | {figures[figure]:.2f}% | 10% |")
     lines.append("")
     for corner in flow["corners"]:
-        if not kit.corner(corner).kit_tables:
+        if not corners.lookup(corner).kit_tables:
             continue
         delays, constraints = kit_errors(signoff_folder / "models" / f"reference.{corner}.csv")
         plot = build / "plots" / f"kit_error_{corner}.png"
@@ -221,19 +338,23 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines.append("")
 
     # setup and hold
-    lines += ["## Setup and hold", "", "| Pin | Table | Data edge | Least (ps) | Greatest (ps) |",
-              "| --- | --- | --- | --- | --- |"]
+    lines += ["## Setup and hold", "", "| Corner | Pin | Table | Data edge | Least (ps) | Greatest (ps) |",
+              "| --- | --- | --- | --- | --- | --- |"]
     for corner in flow["corners"]:
         for cell in flow["cells"]:
             tables = read_json(build / "tables" / corner / f"{cell}.json")
             for pin, timing_type, edge, least, greatest in constraint_ranges(tables):
-                lines.append(f"| {pin} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
+                lines.append(f"| {corner} | {pin} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
     lines += ["", "Setup and hold are compared only roughly by signoff. One entry of each is held to a "
               "0.1 ps sweep and the capacitance of D to a small-signal integral by `tests/flow`.", ""]
 
+    # ageing
+    lines += ageing_lines(flow, run, build)
+
     # not run
-    lines += ["## Not run", "", "Ageing, the other cells and corners, SDF, Verilog and the timed paths are not "
-              "built yet. Each stands in `signoff/pending` with its reason.", ""]
+    lines += ["## Not run", "", "The regression, the held-out gate, the other presets, lifetimes and supplies, the "
+              "other cells and corners, SDF, Verilog and the timed paths are not built yet. Each stands in "
+              "`signoff/pending` with its reason.", ""]
 
     reports.mkdir(parents=True, exist_ok=True)
     path = reports / f"{run}.md"

@@ -12,6 +12,9 @@
 {% endmacro %}
 library ({{ name }}) {
   /* Written by wearsheet for run {{ runs }}. The tables come from wearsheet's own ngspice runs. */
+{% if corner.get('ageing') %}
+  /* {{ corner.ageing }} */
+{% endif %}
 {% if kit_file %}
   /* Units, thresholds and index grids follow the kit header {{ kit_file }}. */
 {% endif %}

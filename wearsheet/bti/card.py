@@ -1,0 +1,268 @@
+"""BTI parameter cards"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+# expected unit of each parameter
+REACTION_DIFFUSION = {
+    "N0": "cm^-2",
+    "kf0": "s^-1",
+    "E0": "MV/cm",
+    "kr": "cm^3 s^-1",
+    "kH": "cm^3 s^-1",
+    "kH2": "s^-1",
+    "DH2": "cm^2 s^-1",
+    "EA": "eV",
+    "Tox": "nm",
+    "kappa": "1",
+    "m": "1",
+    "xi": "1",
+    "chi_nbti": "1",
+    "chi_pbti": "1",
+    "vth0_pmos": "V",
+    "vth0_nmos": "V",
+}
+TRAPS = {
+    "traps_per_fin": "1",
+    "eta_pmos": "V",
+    "eta_nmos": "V",
+    "log10_tau_c_low": "log10(s)",
+    "log10_tau_c_high": "log10(s)",
+    "log10_tau_e_low": "log10(s)",
+    "log10_tau_e_high": "log10(s)",
+    "gamma": "V^-1",
+    "vdd_nominal": "V",
+    "ea_capture": "eV",
+    "ea_emission": "eV",
+    "temperature_reference": "degC",
+    "seed": "1",
+}
+WORKLOAD = {"pmos_duty": "1", "nmos_duty": "1"}
+STRESS = {"lifetime": "s"}
+SECTIONS = {"reaction_diffusion": REACTION_DIFFUSION, "traps": TRAPS}
+STRESS_SECTIONS = {"workload": WORKLOAD, "stress": STRESS}
+
+# plain strings beside the parameters
+NAMES = {"workload": ("name",), "stress": ("model",)}
+MODELS = ("reaction_diffusion", "traps")
+
+# lower limits of the values
+POSITIVE = {
+    "N0", "kf0", "E0", "kr", "kH", "kH2", "DH2", "Tox", "kappa", "chi_nbti", "chi_pbti",
+    "vth0_pmos", "vth0_nmos", "traps_per_fin", "eta_pmos", "eta_nmos", "vdd_nominal", "lifetime",
+}
+NON_NEGATIVE = {"EA", "m", "xi", "gamma", "ea_capture", "ea_emission", "seed"}
+SHARES = {"pmos_duty", "nmos_duty"}
+BOUNDS = (("log10_tau_c_low", "log10_tau_c_high"), ("log10_tau_e_low", "log10_tau_e_high"))
+
+# third-of-supply check
+SUPPLIES = (0.63, 0.70, 0.77)
+CHECK_TEMPERATURE = 25.0
+CHECK_LIFETIME = 1e8
+MILLI = 1e3
+
+
+class CardError(Exception):
+    pass
+
+
+class BtiError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Card:
+    path: Path
+    reaction_diffusion: dict
+    traps: dict
+    workload: dict | None = None
+    stress: dict | None = None
+
+
+def load_card(path):
+    path = Path(path)
+
+    # read the file
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CardError(f"{path}: cannot read the card ({error.strerror})") from None
+    try:
+        document = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CardError(f"{path}: not a TOML card ({error})") from None
+
+    # check the sections
+    known = {**SECTIONS, **STRESS_SECTIONS}
+    for section in document:
+        if section not in known:
+            raise CardError(f"{path}: unknown section '{section}', the sections are {', '.join(known)}")
+    for section in SECTIONS:
+        if section not in document:
+            raise CardError(f"{path}: missing section [{section}]")
+    present = [section for section in STRESS_SECTIONS if section in document]
+    if present and len(present) != len(STRESS_SECTIONS):
+        missing = next(section for section in STRESS_SECTIONS if section not in document)
+        raise CardError(f"{path}: [{present[0]}] needs [{missing}] beside it")
+
+    # read every section
+    values = {section: read_section(path, section, document[section], known[section]) for section in document}
+    card = Card(path, values["reaction_diffusion"], values["traps"], values.get("workload"), values.get("stress"))
+
+    check_relations(card)
+    check_third_of_supply(card)
+    return card
+
+
+def read_section(path, section, table, expected):
+    if not isinstance(table, dict):
+        raise CardError(f"{path}: [{section}] is not a table")
+    names = NAMES.get(section, ())
+
+    # refuse unknown and missing parameters
+    for name in table:
+        if name not in expected and name not in names:
+            raise CardError(f"{path}: unknown parameter {section}.{name}")
+    for name in (*names, *expected):
+        if name not in table:
+            raise CardError(f"{path}: missing parameter {section}.{name}")
+
+    # read the values
+    values = {}
+    for name in names:
+        values[name] = read_name(path, section, name, table[name])
+    for name, unit in expected.items():
+        values[name] = read_parameter(path, section, name, table[name], unit)
+    return values
+
+
+def read_name(path, section, name, value):
+    if not isinstance(value, str) or not value.strip():
+        raise CardError(f"{path}: {section}.{name} must be a non-empty string, got {value!r}")
+    if section == "stress" and value not in MODELS:
+        raise CardError(f"{path}: {section}.{name} is '{value}', the models are {', '.join(MODELS)}")
+    return value
+
+
+def read_parameter(path, section, name, entry, unit):
+    key = f"{section}.{name}"
+
+    # check the form
+    if not isinstance(entry, dict):
+        raise CardError(f"{path}: {key} must be a table of value, unit and meaning")
+    for field in entry:
+        if field not in ("value", "unit", "meaning"):
+            raise CardError(f"{path}: {key} has an unknown field '{field}'")
+    for field in ("value", "unit", "meaning"):
+        if field not in entry:
+            raise CardError(f"{path}: {key} has no {field}")
+    meaning = entry["meaning"]
+    if not isinstance(meaning, str) or not meaning.strip():
+        raise CardError(f"{path}: {key} has an empty meaning")
+    if entry["unit"] != unit:
+        raise CardError(f"{path}: {key} is in '{entry['unit']}', expected '{unit}'")
+
+    # check the value
+    value = entry["value"]
+    if name == "seed":
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise CardError(f"{path}: {key} must be an integer, got {value!r}")
+    elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CardError(f"{path}: {key} must be a finite number, got {value!r}")
+    else:
+        value = float(value)
+
+    # check its range
+    if name in POSITIVE and not value > 0:
+        raise CardError(f"{path}: {key} must be above zero, got {value}")
+    if name in NON_NEGATIVE and value < 0:
+        raise CardError(f"{path}: {key} must not be negative, got {value}")
+    if name in SHARES and not 0 <= value <= 1:
+        raise CardError(f"{path}: {key} must lie in [0, 1], got {value}")
+    return value
+
+
+def check_relations(card):
+    traps = card.traps
+
+    # order the time-constant bounds
+    for low, high in BOUNDS:
+        if traps[low] > traps[high]:
+            raise CardError(f"{card.path}: traps.{low} ({traps[low]}) is above traps.{high} ({traps[high]})")
+
+    # A capture energy below the emission energy would let a hotter cell hold fewer traps.
+    if traps["ea_capture"] < traps["ea_emission"]:
+        raise CardError(
+            f"{card.path}: traps.ea_capture ({traps['ea_capture']} eV) is below traps.ea_emission "
+            f"({traps['ea_emission']} eV), so a hotter cell would hold fewer traps"
+        )
+
+
+def check_third_of_supply(card):
+    # The model imports this module, so it is imported here.
+    from wearsheet.bti import reaction_diffusion
+
+    types = (("a PMOS", True, "eta_pmos"), ("an NMOS", False, "eta_nmos"))
+    pmos = numpy.array([True, False])
+    for vdd in SUPPLIES:
+        bound = vdd / 3
+        condition = f"at {vdd:.2f} V, {CHECK_TEMPERATURE:g} C, duty 1 and 1e8 s"
+
+        # reaction-diffusion shift of each type
+        shifts = reaction_diffusion.shift(card, pmos, numpy.ones(2), numpy.array([CHECK_LIFETIME]),
+                                          vdd, CHECK_TEMPERATURE)[0]
+        for (kind, _, _), value in zip(types, shifts):
+            if not abs(value) <= bound:
+                raise CardError(
+                    f"{card.path}: reaction_diffusion.kf0 gives {kind} shift of {abs(value) * MILLI:.2f} mV "
+                    f"{condition}, beyond a third of the supply ({bound * MILLI:.2f} mV)"
+                )
+
+        # trap shift with every trap occupied
+        for kind, _, name in types:
+            value = card.traps["traps_per_fin"] * card.traps[name]
+            if not value <= bound:
+                raise CardError(
+                    f"{card.path}: traps.{name} gives {kind} shift of {value * MILLI:.2f} mV with every trap "
+                    f"occupied {condition}, beyond a third of the supply ({bound * MILLI:.2f} mV)"
+                )
+
+
+def transistors(pmos, duty, nfin=None):
+    """The transistor arrays, checked"""
+    pmos = numpy.asarray(pmos)
+    if pmos.ndim != 1 or pmos.dtype != bool:
+        raise BtiError("pmos must be a 1-D boolean array over transistors")
+
+    # check the duties
+    duty = numpy.asarray(duty, dtype=float)
+    if duty.shape != pmos.shape:
+        raise BtiError(f"duty has shape {duty.shape}, the transistors {pmos.shape}")
+    outside = ~((duty >= 0) & (duty <= 1))
+    if outside.any():
+        raise BtiError(f"duty {duty[outside][0]} of transistor {int(numpy.argmax(outside))} is outside [0, 1]")
+    if nfin is None:
+        return pmos, duty
+
+    # check the fin counts
+    nfin = numpy.asarray(nfin)
+    if nfin.shape != pmos.shape or not numpy.issubdtype(nfin.dtype, numpy.integer):
+        raise BtiError(f"nfin must be an integer array of shape {pmos.shape}")
+    if (nfin < 1).any():
+        raise BtiError(f"nfin {nfin[nfin < 1][0]} of transistor {int(numpy.argmax(nfin < 1))} is below 1")
+    return pmos, duty, nfin
+
+
+def lifetimes(lifetime):
+    """The lifetimes in s, checked"""
+    lifetime = numpy.asarray(lifetime, dtype=float)
+    if lifetime.ndim != 1 or lifetime.size == 0:
+        raise BtiError("lifetime must be a 1-D array with at least one lifetime")
+    refused = ~(numpy.isfinite(lifetime) & (lifetime > 0))
+    if refused.any():
+        raise BtiError(f"lifetime {lifetime[refused][0]:g} s is refused, a lifetime must be finite and above zero")
+    return lifetime

@@ -1,13 +1,15 @@
 # wearsheet
 
-wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It is built to give you fresh and end-of-life timing, because the kit ships no ageing data. Today it measures fresh tables of DFFHQNx1_ASAP7_75t_R at the typical corner. Ageing, the other cells and corners, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
+
+Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. The regression that predicts aged tables for any lifetime and workload, the other cells and corners, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
-| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), writes `build/lib/asap7_seq_R_tt.lib`, runs signoff on it and writes a report and a histogram under `build/` |
-| `make test` | runs the unit tests, the CI flow, the transient budget and the comparison with the committed sample, the second simulations of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml` and writes `reports/RUN.md` |
+| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt and aged at `tt_rd_worst_1e8` and `tt_traps_worst_1e8`), builds the stress library, writes one Liberty file a corner under `build/lib/`, runs signoff on them and writes a report and plots under `build/` |
+| `make test` | runs the unit tests, the CI flow, the stress library and the planted faults' direct runs, the transient budget and the comparison with the committed sample, the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
 CI calls `.ci/run`, which checks the tools, installs and runs `make test`.
 
@@ -30,14 +32,32 @@ For each cell and corner, `wearsheet characterise` takes the cell's `.subckt` fr
 | Deck | Job | Measures |
 | --- | --- | --- |
 | `delay.sp.j2` | one arc and clock slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` at every load and side state |
+| `states.sp.j2` | one cell | the gate, drain and source volts of every transistor in every state, for the duty factors |
 | `constraint.sp.j2` | one pin, kind and data edge | setup or hold at every clock slew and data slew, by bisection in the control loop |
 | `capacitance.sp.j2` | one cell | pin capacitance as charge over swing, the worst of the states tried |
 
-A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and an entry is always the passing end of a bracket of 0.5 ps or less. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial.
+A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and an entry is always the passing end of a bracket of 0.5 ps or less. An aged table starts every entry from the fresh entry at that point, moved by the change from fresh that the same prediction gives from the aged entries already found. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial.
 
-Delays are measured on the kit's grid and on the midpoint of every interval. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the library, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
+Delays are measured on the kit's grid and on the midpoint of every interval. Both output edges of a point come from one transient, and its settle time doubles, at most three times, until each edge has come within 2% of the swing of its rail, so that a slow corner or a weakened cell gets the room it needs. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the library, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
 
 The cell descriptions in `cells/` give the pins, the Liberty function and storage group, the side states and the arcs. The flows in `flows/` list the cells and corners of a run.
+
+## Ageing
+
+An aged corner is named by its fresh corner, its model, its workload and its lifetime in seconds, such as `tt_rd_worst_1e8` or `tt_traps_mid_1e3`.
+
+| Part | Values |
+| --- | --- |
+| Fresh corner | `tt`, `ss`, `ff`, `tt_0p63`, `tt_0p77` |
+| Model | `rd` (reaction-diffusion, equations 1 to 3 of the reference paper) or `traps` (trap-based Monte Carlo, the mean shift of each transistor over 50 samples) |
+| Workload | `best`, `mid` or `worst`, computed from the reference paper's instruction and read mixes |
+| Lifetime | a number of seconds above zero |
+
+For each aged corner the flow first runs `decks/states.sp.j2`, which drives the cell through every state and reads the gate and source of every transistor. A PMOS is stressed in a state when its gate is more than half the supply below its source, an NMOS when its gate is that far above. `wearsheet/workload.py` turns the states and the workload into a duty factor a transistor, `wearsheet/bti/` turns the duty factor, lifetime, supply and temperature into a signed shift (PMOS negative, NMOS positive), and the aged netlist `build/netlist/CORNER/CELL.sp` carries each shift on the transistor's gate source. The aged tables come from the same decks as the fresh ones, and each aged bisection starts from the fresh entry. `build/ageing/CORNER/CELL.json` records each transistor's duty factor and shift.
+
+All physical parameters are in `cards/bti.toml`, each with its unit and meaning. They are assumptions, not fitted to silicon. The prefactors are set so that the worst workload at tt shifts a stressed PMOS by 30 to 80 mV at 1e8 s with both models. A card with a missing parameter, a wrong unit, a value that is not a number or shifts beyond a third of the supply is refused with the parameter's name.
+
+The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the CLK to QN arc and the pin capacitances characterised directly). Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it.
 
 ## Figures
 
@@ -48,7 +68,11 @@ The cell descriptions in `cells/` give the pins, the Liberty function and storag
 | One setup and one hold entry against a 0.1 ps sweep | 0.5 ps | `tests/flow` |
 | Capacitance of D against small-signal capacitance over the swing | 5% | `tests/flow` |
 | Setup and hold entries against the committed sample `models/asap7_seq_R_tt.lib` | 0.5 ps at every entry | `wearsheet check sample` |
-| Transients a setup or hold entry of DFFHQNx1 at tt, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
+| Transients a setup or hold entry of DFFHQNx1 at each corner, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
+| Aged delays and slews at and between grid points, both models and the stress corner | 5% or 2 ps | signoff `arcs` |
+| Each planted fault's named item, fault-free table against a direct run of the fault's shifts | moves by twice its bound | `wearsheet check faults` |
+| Each planted fault in a copy of the project | its named item fails | signoff `faults` |
+| The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib` against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
 
 The budget is a count of transients and not a time, because the same work took from 12.1 core-minutes in run ci-bb2327a to 19.1 in run ci-76c8eea on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
 
