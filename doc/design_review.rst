@@ -88,8 +88,11 @@ built names the code that holds the fix and the test that covers it.
        ``wearsheet check budget`` in every CI run. Run ci-c579897 counted 5.41
        an entry after the change of finding T1, took 5.7 core-minutes for its
        fresh tables and 4.6 minutes from the start of ``.ci/run`` to its
-       report on 2 cores. The ageing stages are not built yet, so these
-       figures cover only the fresh part of the budget.
+       report on 2 cores. Run ci-ce2d17c added the two aged corners, measured
+       directly, and the stress library with its three planted faults. It took
+       26.1 minutes from the start of ``.ci/run`` to its report on 2 cores,
+       with 9.6 core-minutes for the fresh tables and 10.8 and 10.4 for the
+       aged ones. The aged samples and the regression are not built yet.
    * - R4
      - high
      - With duty 0.5 on both transistor types, a swapped chi gives every PMOS
@@ -289,7 +292,14 @@ SDFHx1, and their rules stand in the architecture.
        for the line through the two entries before, and 5.38 for the built
        prediction. ``wearsheet check budget`` holds every CI run to 6
        transients an entry, and ``wearsheet check sample`` holds every entry
-       within 0.5 ps of the committed sample.
+       within 0.5 ps of the committed sample. An aged entry starts from its
+       fresh entry plus the change from fresh that the same prediction gives
+       from the aged entries already found. Started from the fresh entry
+       alone, with changes of up to 27 ps from fresh, the aged tables took
+       6.4 to 6.6 transients an entry (run dev1, a run of the flow in the
+       working tree). With the predicted change run ci-ce2d17c counted 5.18
+       and 5.19, and ``tests/test_bisection.py`` checks a stub whose entries
+       lie 12 to 16 ps from their starts.
      - Built. The report of each CI run under ``reports/`` gives its count,
        its greatest trials for one entry and its greatest move against the
        committed sample.

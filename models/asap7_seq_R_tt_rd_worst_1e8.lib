@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt_rd_worst_1e8) {
-  /* Written by wearsheet for run dev3. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run ci-ce2d17c. The tables come from wearsheet's own ngspice runs. */
   /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst, lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
