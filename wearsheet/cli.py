@@ -290,9 +290,9 @@ def stress_faults(arguments):
     # write each fault's netlist and plan its delay jobs
     jobs, planned_faults = [], []
     for cell_name in flow["cells"]:
+        base = json.loads((build / "kit" / corners.STRESS_BASE / f"{cell_name}.json").read_text())
         for name, shifts in faults.items():
             root = build / "stress" / "faults" / name
-            base = json.loads((build / "kit" / corners.STRESS_BASE / f"{cell_name}.json").read_text())
             kit.setup(cell_name, corner.name, root, settings=corner, shifts=ageing.by_type(base["transistors"], shifts))
             setting, _ = without_constraints(*built_setting(cell_name, corner.name, root))
             delay = [dataclasses.replace(job, name=f"{name}_{job.name}", label=f"{name} {job.label}")
