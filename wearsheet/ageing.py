@@ -62,10 +62,8 @@ def shifts_of(corner, cell, devices, states, card):
     return duties, shifts
 
 
-def setup_aged(cell, corner, build, states, card):
+def setup_aged(cell, corner, build, devices, states, card):
     """Write the aged netlist and description of a cell, and the record of its duties and shifts"""
-    description = json.loads((Path(build) / "kit" / corner.base.name / f"{cell}.json").read_text())
-    devices = description["transistors"]
     duties, shifts = shifts_of(corner, cell, devices, states, card)
     paths = kit.setup(cell, corner.name, build, settings=corner, shifts=shifts)
     record = dict(cell=cell, corner=corner.as_dict(), card=str(card_path(corner)),

@@ -159,7 +159,7 @@ def characterise(arguments):
         for cell_name in flow["cells"]:
             job = states_jobs[(cell_name, corner.base.name)]
             states = workload.read_states(job, results[job.name].values)
-            ageing.setup_aged(cell_name, corner, build, states, cards[corner.name])
+            ageing.setup_aged(cell_name, corner, build, job.devices, states, cards[corner.name])
             setting, description = built_setting(cell_name, corner.name, build)
             setting.starts = fresh_starts(build, corner.base.name, cell_name)
             print(f"set up {cell_name} at {corner.name}, aged bisections start from "

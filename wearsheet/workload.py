@@ -243,9 +243,10 @@ def probes_of(devices, ports):
 
 
 def value_names(states, devices):
+    nets = nets_of(devices)
     names = []
     for index in range(len(states)):
-        for net in nets_of(devices):
+        for net in nets:
             names += [f"state{index}_{net}_early", f"state{index}_{net}"]
     return names
 

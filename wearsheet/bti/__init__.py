@@ -5,11 +5,10 @@ import math
 import numpy
 
 from wearsheet.bti import reaction_diffusion, traps
-from wearsheet.bti.card import BtiError, CardError, load_card
+from wearsheet.bti.card import MODELS, BtiError, CardError, load_card
 
 __all__ = ["BtiError", "CardError", "load_card", "shifts"]
 
-MODELS = ("reaction_diffusion", "traps")
 TYPES = ("pmos", "nmos")
 
 
