@@ -13,7 +13,8 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS),)
 # The package runs from this tree, so a patched copy of the project runs its own code.
 WEARSHEET := PYTHONPATH=$(CURDIR) $(BIN)/python -m wearsheet.cli
 
-.PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending
+.PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending \
+	release latch-lib
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -33,7 +34,7 @@ datasheet: install
 	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
 # tests and the CI flow
-test: install unit flow stress checks pending signoff faults report
+test: install unit flow stress latch-lib checks pending signoff faults report
 
 unit:
 	$(BIN)/pytest -s -p no:cacheprovider tests --ignore=tests/flow
@@ -52,6 +53,12 @@ stress-lib:
 
 stress-faults:
 	$(WEARSHEET) stress-faults --flow $(FLOW) --run $(RUN)-faults $(JOBS_OPTION)
+
+# The latch writer in CI: DHLx1's Liberty at tt rebuilt from the table set of its release run.
+LATCH_TABLES = tests/cases/liberty/DHLx1_ASAP7_75t_R.json
+
+latch-lib:
+	$(WEARSHEET) rebuild --tables $(LATCH_TABLES) --corner tt --out build/rebuilt/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib
 
 # transient budget and the committed sample
 counts:
@@ -76,3 +83,15 @@ faults:
 
 report:
 	$(WEARSHEET) report --flow $(FLOW) --run $(RUN) $(if $(WEARSHEET_STARTED),--started $(WEARSHEET_STARTED),)
+
+# one cell of a release at tt, ss and ff, signed off and reported: make release CELL=DHLx1_ASAP7_75t_R
+RELEASE_RUN = release-$(CELL)-$(COMMIT)
+RELEASE_BUILD = build/release/$(CELL)
+
+release: install
+	@test -n "$(CELL)" || { echo "make release CELL=NAME, with NAME a cell of flows/release.toml"; exit 1; }
+	$(WEARSHEET) datasheet --flow flows/release.toml --cells $(CELL) --build $(RELEASE_BUILD) --run $(RELEASE_RUN) $(JOBS_OPTION)
+	signoff run signoff/release.toml -D cell=$(CELL) > $(RELEASE_BUILD)/signoff.txt; status=$$?; \
+		cat $(RELEASE_BUILD)/signoff.txt; \
+		$(WEARSHEET) release-report --flow flows/release.toml --cells $(CELL) --build $(RELEASE_BUILD) \
+			--run $(RELEASE_RUN) --signoff build/signoff/release && exit $$status

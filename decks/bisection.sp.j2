@@ -1,7 +1,8 @@
 {#- Bisection of one constraint table in the control loop, column by column.
     A column is one clock slew and its points are the data slews, in order.
     The caller's block runs one trial at time t for the current column and point and sets ok to 1 or 0.
-    Called with 'reference' it runs the column's reference trial instead and sets reference.
+    Called with 'reference' it runs the column's reference trial instead and sets reference. With each_point
+    the reference is run again at every point, for a cell whose reference delay follows the data slew.
     A larger t is the safer side, so the passing end lies above the failing end.
     A bracket that does not straddle doubles on the side that missed, and the
     end already tried becomes the other end, since its outcome is known and need not be run again.
@@ -49,14 +50,15 @@
     end
 {% endmacro %}
 
-{% macro table(name, columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts=none) %}
+{% macro table(name, columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts=none,
+               each_point=false) %}
 * {{ name }} table
 * A vector of length one is a scalar that ngspice will not index, so each vector has a spare place.
 * vector(n) holds 0 to n - 1, so every place is written before it is read.
 let {{ name }}_entry = vector({{ columns * count + 1 }})
 let {{ name }}_status = vector({{ columns * count + 1 }})
 let {{ name }}_trials = vector({{ columns * count + 1 }})
-let {{ name }}_reference = vector({{ columns + 1 }})
+let {{ name }}_reference = vector({{ (columns * count if each_point else columns) + 1 }})
 {% if starts %}
 let {{ name }}_start = vector({{ columns * count + 1 }})
 let {{ name }}_change = vector({{ columns * count + 1 }})
@@ -71,6 +73,7 @@ let {{ name }}_start[{{ column * count + loop.index0 }}] = {{ '%.6e' % value }}
 let column = 0
 while column lt {{ columns }}
 
+{% if not each_point %}
   * run the reference trial
   let point = 0
 {{ caller('reference') | indent(2, true) }}
@@ -86,8 +89,17 @@ while column lt {{ columns }}
     end
   end
 
+{% else %}
+  let point = 0
+{% endif %}
   while point lt {{ count }}
     let here = column * {{ count }} + point
+{% if each_point %}
+
+    * run the point's reference trial
+{{ caller('reference') | indent(4, true) }}
+    let {{ name }}_reference[here] = reference
+{% endif %}
 
     * predict the boundary
     let known = 0
@@ -116,6 +128,13 @@ while column lt {{ columns }}
     let halvings = 0
     let trials = 0
     let status = -1
+{% if each_point %}
+
+    * A point whose reference stored nothing has no delay to compare, so it is not searched.
+    if reference le 0
+      let status = 3
+    end
+{% endif %}
 
     while status lt 0
 
@@ -202,10 +221,16 @@ end
 
 * report the table
 {% for column in range(columns) %}
+{% if not each_point %}
 let {{ name }}_reference_{{ column }} = {{ name }}_reference[{{ column }}]
 print {{ name }}_reference_{{ column }}
+{% endif %}
 {% for index in range(count) %}
 {% set entry = name ~ '_' ~ index ~ '_' ~ column %}
+{% if each_point %}
+let {{ name }}_reference_{{ index }}_{{ column }} = {{ name }}_reference[{{ column * count + index }}]
+print {{ name }}_reference_{{ index }}_{{ column }}
+{% endif %}
 let {{ entry }}_status = {{ name }}_status[{{ column * count + index }}]
 print {{ entry }}_status
 let {{ entry }}_trials = {{ name }}_trials[{{ column * count + index }}]

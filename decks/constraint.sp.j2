@@ -1,6 +1,10 @@
-{#- Setup or hold of one constrained pin of a flip-flop for one data edge, over every clock slew and data slew.
-    The clock edge stores the constrained pin. Before the trial a fast clock edge stores the
-    opposite value, so the timed output always moves at the trial's clock edge.
+{#- Setup or hold of one constrained pin for one data edge, over every clock slew and data slew.
+    In a flip-flop the clock edge stores the constrained pin. Before the trial a fast clock edge stores the
+    opposite value, so the timed output always moves at the trial's clock edge, and the trial is judged
+    on the clock-to-output delay.
+    In a latch the clock edge closes the latch, which is open before it, so the output follows the data pin
+    and the trial is judged on the data-to-output delay of the edge that is to be stored. A hold trial
+    also fails when the output moves by more than 10% of the swing after the data pin moves back.
     The clock slews run in order, so each column of the table is seeded from the one before. #}
 {% extends "base.sp.j2" %}
 {% import "bisection.sp.j2" as bisection %}
@@ -29,6 +33,7 @@ let ready = 200e-12
 {% set prior, captured = (('vdd', '0') if levels[pin] else ('0', 'vdd')) %}
 {% set output_high = (captured == 'vdd') == (sense == 'direct') %}
 {% set output_edge = 'rise' if output_high else 'fall' %}
+{% set idle_level, active_level = ('0', 'vdd') if clock_edge == 'rise' else ('vdd', '0') %}
 {% macro trial() %}
 * schedule the edges
 let clock_ramp = clock_ramps[column]
@@ -59,10 +64,19 @@ end
 let finish = finish + settle
 let late_time = finish - 5e-12
 let clock_start = clock_mid - clock_ramp / 2
+{% if latch %}
+{% if kind == 'setup' %}
+let data_mid = clock_mid - t
+{% else %}
+let data_mid = clock_mid - lead
+let back_start = clock_mid + t - data_ramp / 2
+{% endif %}
+{% endif %}
 
 * set the stimulus
-{{ stimulus.pwl(related, [('0', '0'), ('init_rise', '0'), ('init_rise + fast', 'vdd'), ('init_fall', 'vdd'),
-                          ('init_fall + fast', '0'), ('clock_start', '0'), ('clock_start + clock_ramp', 'vdd')]) }}
+{{ stimulus.pwl(related, [('0', idle_level), ('init_rise', idle_level), ('init_rise + fast', active_level),
+                          ('init_fall', active_level), ('init_fall + fast', idle_level), ('clock_start', idle_level),
+                          ('clock_start + clock_ramp', active_level)]) }}
 {% if kind == 'setup' %}
 {{ stimulus.pwl(pin, [('0', prior), ('clock_mid - t - data_ramp / 2', prior), ('clock_mid - t + data_ramp / 2', captured)]) }}
 {% else %}
@@ -77,10 +91,19 @@ meas tran late find v({{ output | lower }}) at=$&late_time
 meas tran standing_{{ other | lower }}_high max v({{ other | lower }}) from=$&ready to=$&late_time
 meas tran standing_{{ other | lower }}_low min v({{ other | lower }}) from=$&ready to=$&late_time
 {% endfor %}
+{% if latch and kind == 'hold' %}
+meas tran back_high max v({{ output | lower }}) from=$&back_start to=$&late_time
+meas tran back_low min v({{ output | lower }}) from=$&back_start to=$&late_time
+{% endif %}
 let trial_delay = -1
 let trial_stored = {{ 'late gt half' if output_high else 'late lt half' }}
 if trial_stored
+{% if latch %}
+  let data_start = data_mid - data_ramp / 2
+  meas tran trial_delay trig at=$&data_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&data_start
+{% else %}
   meas tran trial_delay trig at=$&clock_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&clock_start
+{% endif %}
 end
 
 * judge the trial
@@ -93,6 +116,16 @@ if tran1.standing_{{ other | lower }}_high - {{ level }} gt 0.1 * vdd or {{ leve
   let standing_ok = 0
 end
 {% endfor %}
+{% if latch and kind == 'hold' %}
+* The output stays within 10% of the swing of its rail once the data pin moves back.
+{% if output_high %}
+if vdd - tran1.back_low gt 0.1 * vdd
+{% else %}
+if tran1.back_high gt 0.1 * vdd
+{% endif %}
+  let standing_ok = 0
+end
+{% endif %}
 destroy all
 {% endmacro %}
 {% macro reference_trial() %}
@@ -131,7 +164,7 @@ print {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }}
 {% endfor %}
 {% else %}
 {% call(step) bisection.table(kind ~ '_' ~ edge, clock_slews | length, data_slews | length, first, neighbour, seeded,
-                              widest, most_halvings, most_widenings, starts) %}
+                              widest, most_halvings, most_widenings, starts, each_point=latch) %}
 {% if step == 'reference' %}
 {{ reference_trial() }}
 {% else %}

@@ -1,6 +1,10 @@
-{#- Clock to output of a flip-flop, for one clock slew and every load and side state.
-    A fast clock edge first stores 0. The first timed edge then stores 1 and the second stores 0,
-    each with the data edge well before the clock, so one transient gives both output edges. #}
+{#- Related pin to output, for one related slew and every load and side state, in one of three sequences.
+    flip-flop: a fast clock edge first stores 0. The first timed edge then stores 1 and the second stores 0,
+    each with the data edge well before the clock, so one transient gives both output edges.
+    latch: the latch starts open with the data pin low and closes. The first opening edge then passes a 1
+    and the second a 0, each set while the latch was closed.
+    transparent: the latch is held open and the related pin is the data pin, which rises and then falls.
+    The related pin idles at level idle between its timed edges. #}
 {% extends "base.sp.j2" %}
 {% import "stimulus.sp.j2" as stimulus %}
 {% block control %}
@@ -25,6 +29,7 @@ let fast = 10e-12
 let ready = 200e-12
 let lead = {{ '%.6e' % lead }}
 
+{% set idle_level, active_level = ('vdd', '0') if idle else ('0', 'vdd') %}
 {% for state in states %}
 * side state {{ state.name }}
 {% for pin, level in state.held.items() %}
@@ -43,29 +48,49 @@ while point lt {{ loads | length }}
   while complete eq 0
 
     * schedule the edges
+{% if sequence == 'transparent' %}
+    let first_clock = ready + clock_ramp / 2
+    let second_clock = first_clock + settle + clock_ramp / 2
+{% else %}
     let first_data = ready + data_ramp / 2
     let first_clock = ready + clock_ramp / 2
     if first_data + lead gt first_clock
       let first_clock = first_data + lead
     end
     let clock_fall = first_clock + settle
+{% if sequence == 'latch' %}
+    * The data pin moves again once the latch has closed, clear of its hold time.
+    let second_data = clock_fall + clock_ramp + 100e-12 + data_ramp / 2
+{% else %}
     let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
+{% endif %}
     let second_clock = clock_fall + clock_ramp + 50e-12 + clock_ramp / 2
     if second_data + lead gt second_clock
       let second_clock = second_data + lead
     end
+{% endif %}
     let finish = second_clock + settle
     let first_start = first_clock - clock_ramp / 2
     let second_start = second_clock - clock_ramp / 2
 
     * set the stimulus
     alter cload_{{ output | lower }} = loads[point]
-{{ stimulus.pwl(related, [('0', '0'), ('init_rise', '0'), ('init_rise + fast', 'vdd'), ('init_fall', 'vdd'),
-                          ('init_fall + fast', '0'), ('first_start', '0'), ('first_start + clock_ramp', 'vdd'),
-                          ('clock_fall', 'vdd'), ('clock_fall + clock_ramp', '0'), ('second_start', '0'),
-                          ('second_start + clock_ramp', 'vdd')]) | indent(4, true) }}
+{% if sequence == 'transparent' %}
+{{ stimulus.pwl(related, [('0', '0'), ('first_start', '0'), ('first_start + clock_ramp', 'vdd'), ('second_start', 'vdd'),
+                          ('second_start + clock_ramp', '0')]) | indent(4, true) }}
+{% else %}
+{% if sequence == 'latch' %}
+{% set opening = [('0', active_level), ('init_fall', active_level), ('init_fall + fast', idle_level)] %}
+{% else %}
+{% set opening = [('0', idle_level), ('init_rise', idle_level), ('init_rise + fast', active_level),
+                  ('init_fall', active_level), ('init_fall + fast', idle_level)] %}
+{% endif %}
+{{ stimulus.pwl(related, opening + [('first_start', idle_level), ('first_start + clock_ramp', active_level),
+                                    ('clock_fall', active_level), ('clock_fall + clock_ramp', idle_level),
+                                    ('second_start', idle_level), ('second_start + clock_ramp', active_level)]) | indent(4, true) }}
 {{ stimulus.pwl(state.stores, [('0', '0'), ('first_data - data_ramp / 2', '0'), ('first_data + data_ramp / 2', 'vdd'),
                                ('second_data - data_ramp / 2', 'vdd'), ('second_data + data_ramp / 2', '0')]) | indent(4, true) }}
+{% endif %}
 
     * simulate
 {{ stimulus.transient(max_step, 'finish') | indent(4, true) }}

@@ -60,3 +60,85 @@ def test_aged_starts_only_from_complete_fresh_tables(tmp_path):
     assert sorted(starts) == [("D", "hold_rising", "fall"), ("D", "hold_rising", "rise"), ("D", "setup_rising", "rise")]
     assert starts[("D", "setup_rising", "rise")] == [[1.0, 2.0], [3.0, 4.0]]
     assert fresh_starts(tmp_path, "ss", "CELL") == {}
+
+
+# cells of a flow
+
+ROOT = Path(__file__).resolve().parents[1]
+RELEASE = ROOT / "flows" / "release.toml"
+LIBERTY_CASE = ROOT / "tests" / "cases" / "liberty" / "DFFHQNx1_ASAP7_75t_R.json"
+
+
+def test_load_flow_narrows_to_named_cells():
+    print("command: a flow narrowed to two of its cells keeps those in the order given and every corner")
+    from wearsheet.cli import load_flow
+    whole = load_flow(RELEASE)
+    assert len(whole["cells"]) == 4
+    narrowed = load_flow(RELEASE, ["DLLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"])
+    assert narrowed["cells"] == ["DLLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]
+    assert narrowed["corners"] == whole["corners"]
+
+
+@pytest.mark.parametrize("flow, cell", [(RELEASE, "NOCELLx1_ASAP7_75t_R"), (ROOT / "flows" / "ci.toml", "DHLx1_ASAP7_75t_R")])
+def test_load_flow_refuses_a_cell_not_in_the_flow(flow, cell):
+    print(f"command: narrowing {flow.name} to {cell} fails naming the cell and the flow")
+    from wearsheet.cli import FlowError, load_flow
+    with pytest.raises(FlowError) as raised:
+        load_flow(flow, ["DFFHQNx1_ASAP7_75t_R", cell])
+    assert str(raised.value).startswith(f"{flow}: ")
+    assert f"cells {cell} are not in the flow" in str(raised.value)
+
+
+def test_load_flow_refuses_a_cell_named_twice():
+    print("command: narrowing the release flow to one cell named twice fails, so no cell runs twice")
+    from wearsheet.cli import FlowError, load_flow
+    with pytest.raises(FlowError, match="named twice"):
+        load_flow(RELEASE, ["DHLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"])
+
+
+def test_cells_option_fails_cleanly(tmp_path, capsys):
+    print("command: characterise with --cells naming a cell outside the flow ends with a message naming it, exit 1")
+    build = tmp_path / "build"
+    status = main(["characterise", "--flow", str(ROOT / "flows" / "ci.toml"), "--cells", "DLLx1_ASAP7_75t_R",
+                   "--build", str(build), "--run", "test-bad"])
+    assert status == 1
+    assert "DLLx1_ASAP7_75t_R" in capsys.readouterr().err
+    assert not build.exists()
+
+
+# rebuild
+
+def test_rebuild_writes_library(tmp_path):
+    print("command: rebuild writes the tt library of the DFFHQNx1 case tables")
+    out = tmp_path / "asap7_seq_R_tt.lib"
+    assert main(["rebuild", "--tables", str(LIBERTY_CASE), "--corner", "tt", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.startswith("library (asap7_seq_R_tt) {") and "cell (DFFHQNx1_ASAP7_75t_R)" in text
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "left out", "corner"])
+def test_rebuild_bad_input_fails_cleanly(tmp_path, capsys, case):
+    print(f"command: rebuild of a {case} tables file ends with a message on stderr, exit 1 and no library")
+    tables = tmp_path / "DFFHQNx1_ASAP7_75t_R.json"
+    corner = "tt"
+    if case == "missing":
+        words = [f"{tables}: [Errno 2] No such file"]
+    elif case == "garbled":
+        tables.write_text(LIBERTY_CASE.read_text()[:-40])
+        words = [f"{tables}: Expecting"]
+    elif case == "left out":
+        failing = json.loads(LIBERTY_CASE.read_text())
+        failing["failed"] = [{"entry": "hold_rising D fall (6,0)", "reason": "bracket did not straddle"}]
+        tables.write_text(json.dumps(failing))
+        words = ["DFFHQNx1_ASAP7_75t_R", "bracket did not straddle"]
+    else:
+        tables.write_text(LIBERTY_CASE.read_text())
+        corner = "nokit"
+        words = ["unknown corner 'nokit'"]
+    out = tmp_path / "out" / "asap7_seq_R_tt.lib"
+    status = main(["rebuild", "--tables", str(tables), "--corner", corner, "--out", str(out)])
+    error = capsys.readouterr().err
+    assert status == 1
+    for word in words:
+        assert word in error
+    assert not out.parent.exists()

@@ -509,3 +509,36 @@ def test_existing_library_is_replaced(tmp_path):
     write_library(TT, HEADER, [CASES / f"{CELL}.json"], {CELL: load_cell(CELL)}, path)
     assert path.read_text().startswith("library (asap7_seq_R_tt) {")
     assert [found.name for found in tmp_path.iterdir()] == [path.name]
+
+
+# load factor
+
+X3 = "DFFHQNx3_ASAP7_75t_R"
+
+
+def scaled_tables(cell, factor):
+    # The x1 case under another cell's name, with its load index scaled. Only the index is checked here.
+    tables = case_tables()
+    tables["cell"] = cell
+    for entry in tables["delays"]:
+        entry["index_2"] = [load * factor for load in entry["index_2"]]
+    return tables
+
+
+def test_scaled_load_index_passes(tmp_path):
+    print("checks DFFHQNx3 tables whose load index is the header's times two pass and are written with that index")
+    path = tmp_path / "asap7_seq_R_tt.lib"
+    assert write_library(TT, HEADER, [scaled_tables(X3, 2)], [load_cell(X3)], path) == []
+    output = group(group(parse(path), "cell", X3), "pin", "QN")
+    loads = [load * 2 for load in HEADER["templates"]["delay_template_7x7"]["index_2"]]
+    assert group(timing(output, "rising_edge"), "cell_rise").get_array("index_2").tolist() == [pytest.approx(loads)]
+    assert float(output["max_capacitance"]) == pytest.approx(92.16)
+    assert read_with_sta(path, tmp_path) == [X3]
+
+
+@pytest.mark.parametrize("cell, factor, missing", [(X3, 1, "[92.16]"), (CELL, 2, "[0.72]")])
+def test_unscaled_load_index_fails(tmp_path, cell, factor, missing):
+    print(f"checks {cell} tables with the header's loads times {factor} fail, lacking the cell's kit points {missing}")
+    with pytest.raises(LibertyError, match=re.escape(f"index_2 lacks the kit grid points {missing}")):
+        write_library(TT, HEADER, [scaled_tables(cell, factor)], [load_cell(cell)], tmp_path / "asap7_seq_R_tt.lib")
+    assert list(tmp_path.iterdir()) == []

@@ -218,3 +218,75 @@ def test_refine_percent_bound_just_past_the_limit():
             middle = (row[0] + row[2]) / 2
             row[1] = middle / (1 - share)
         assert tables.refine([table]) == [[0, 2], expected]
+
+
+def latch_jobs():
+    """Both edges' jobs of a latch's setup on a 2x2 grid, with a reference trial an entry"""
+    rise = {"setup_rise_reference_0_0": 70e-12, "setup_rise_reference_1_0": 74e-12,
+            "setup_rise_reference_0_1": -1, "setup_rise_reference_1_1": 81e-12,
+            "setup_rise_0_0_status": 0, "setup_rise_0_0": 12.5e-12, "setup_rise_0_0_trials": 5,
+            "setup_rise_1_0_status": 0, "setup_rise_1_0": 10e-12, "setup_rise_1_0_trials": 6,
+            "setup_rise_0_1_status": 3, "setup_rise_0_1_trials": 0,
+            "setup_rise_1_1_status": 0, "setup_rise_1_1": 15e-12, "setup_rise_1_1_trials": 7}
+    fall = {"setup_fall_reference_0_0": 66e-12, "setup_fall_reference_1_0": 69e-12,
+            "setup_fall_reference_0_1": 71e-12, "setup_fall_reference_1_1": 77e-12,
+            "setup_fall_0_0_status": 0, "setup_fall_0_0": 8e-12, "setup_fall_0_0_trials": 5,
+            "setup_fall_1_0_status": 0, "setup_fall_1_0": 6.5e-12, "setup_fall_1_0_trials": 4,
+            "setup_fall_0_1_status": 0, "setup_fall_0_1": 11e-12, "setup_fall_0_1_trials": 6,
+            "setup_fall_1_1_status": 0, "setup_fall_1_1": 9.5e-12, "setup_fall_1_1_trials": 5}
+    return {"rise job": rise, "fall job": fall}
+
+
+def latch_arc(results):
+    return tables.constraint_arc("D", "CLK", "setup_falling", [5, 10], [20, 40], results, lambda edge: f"{edge} job",
+                                 each_point=True)
+
+
+def test_constraint_reference_each_point():
+    print("constraints: a latch's entries each take their own reference, and one that stored nothing fails that entry alone")
+    entry, failed = latch_arc(results_of(latch_jobs()))
+    assert entry["rise_constraint"] == [[pytest.approx(12.5), None], [pytest.approx(10.0), pytest.approx(15.0)]]
+    assert entry["fall_constraint"] == [[pytest.approx(8.0), pytest.approx(11.0)], [pytest.approx(6.5), pytest.approx(9.5)]]
+    assert entry["trials"] == {"rise": [[5, 0], [6, 7]], "fall": [[5, 6], [4, 5]]}
+    assert failed == [{"entry": "setup_falling D rise at data slew 5 ps, clock slew 40 ps",
+                       "reason": "the reference trial did not store the value"}]
+
+
+def test_constraint_value_without_its_own_reference_fails():
+    print("constraints: a latch entry with a value whose own reference stored nothing is an error, "
+          "though the other references of its column stored")
+    jobs = latch_jobs()
+    jobs["rise job"].update({"setup_rise_0_1_status": 0, "setup_rise_0_1": 14e-12, "setup_rise_0_1_trials": 5})
+    with pytest.raises(tables.TableError, match="setup_rise_0_1 although its reference stored nothing"):
+        latch_arc(results_of(jobs))
+
+
+def test_constraint_reference_each_point_missing():
+    print("constraints: a latch job without the reference of one entry, or read as one reference a column, is an error")
+    jobs = latch_jobs()
+    del jobs["fall job"]["setup_fall_reference_1_1"]
+    with pytest.raises(tables.TableError, match="has no value setup_fall_reference_1_1"):
+        latch_arc(results_of(jobs))
+    with pytest.raises(tables.TableError, match="has no value setup_rise_reference_0"):
+        tables.constraint_arc("D", "CLK", "setup_falling", [5, 10], [20, 40], results_of(latch_jobs()),
+                              lambda edge: f"{edge} job")
+
+
+@pytest.mark.parametrize("job, change", [("rise job", 1), ("rise job", -1), ("fall job", 1), ("fall job", -1)])
+def test_transient_count_each_point(job, change):
+    print(f"constraints: a latch's {job} counting {change:+d} transient against its yardstick, four references "
+          "and trials is an error")
+    results = results_of(latch_jobs())
+    assert results["rise job"].transients == 1 + 4 + 18 and results["fall job"].transients == 1 + 4 + 20
+    latch_arc(results)
+    results[job].transients += change
+    with pytest.raises(tables.TableError, match="counted"):
+        latch_arc(results)
+
+
+def test_transient_count_each_point_not_one_a_column():
+    print("constraints: a latch job whose counter holds one reference a clock slew is an error")
+    results = results_of(latch_jobs())
+    results["rise job"].transients = 1 + 2 + 18
+    with pytest.raises(tables.TableError, match="counted 21 transients"):
+        latch_arc(results)

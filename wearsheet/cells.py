@@ -1,5 +1,6 @@
 """Cell descriptions"""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -8,6 +9,11 @@ CELLS = ROOT / "cells"
 
 KINDS = {"flip-flop", "latch", "clock-gate"}
 SENSES = {"direct", "inverted"}
+DELAY_TYPES = {"rising_edge", "falling_edge", "combinational"}
+CONSTRAINT_TYPES = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}
+
+# storage pins that each group must name
+STORAGE_PINS = {"ff": ("clocked_on",), "latch": ("enable", "data_in")}
 
 
 class CellError(Exception):
@@ -59,9 +65,37 @@ def check_cell(cell, path):
         if entry["pin"] not in pins:
             raise CellError(f"{path}: capacitance of unknown pin {entry['pin']}")
 
+    # check the timing types
+    for arc in cell["delay"]:
+        if arc.get("timing_type") not in DELAY_TYPES:
+            raise CellError(f"{path}: delay {arc['related']} to {arc['output']} has unknown timing type "
+                            f"'{arc.get('timing_type')}'")
+    for arc in cell["constraint"]:
+        for timing_type in arc["types"]:
+            if timing_type not in CONSTRAINT_TYPES:
+                raise CellError(f"{path}: constraint of {arc['pin']} has unknown timing type '{timing_type}'")
+
+    # check the storage group names its pins
+    storage = cell["storage"]
+    for key in STORAGE_PINS.get(storage.get("group"), ()):
+        if key not in storage:
+            raise CellError(f"{path}: {storage['group']} group has no '{key}'")
+        if not isinstance(storage[key], str) or storage[key].lstrip("!") not in pins:
+            raise CellError(f"{path}: {storage['group']} {key} names unknown pin {storage[key]}")
+
+    # check the load factor
+    factor = cell.get("load_factor", 1)
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+        raise CellError(f"{path}: load_factor {factor!r} is not a positive number")
+
 
 def inputs(cell):
     return [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
+
+
+def load_factor(cell):
+    """Factor on the header's load index, for a cell that drives more than the header's grid"""
+    return cell.get("load_factor", 1)
 
 
 def outputs(cell):

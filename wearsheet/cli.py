@@ -10,9 +10,9 @@ from pathlib import Path
 
 from wearsheet import ageing, corners, kit, plan, runner, tables, workload
 from wearsheet.check import budget, faults, sample
-from wearsheet.cells import CellError, load_cell
-from wearsheet.write.liberty import LibertyError, slowest, write_library
-from wearsheet.write.report import ReportError, write_report
+from wearsheet.cells import CellError, load_cell, load_factor
+from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
+from wearsheet.write.report import ReportError, write_release_report, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,7 +21,8 @@ class FlowError(Exception):
     pass
 
 
-def load_flow(path):
+def load_flow(path, cells=None):
+    """Read a run configuration, narrowed to the named cells if given"""
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"{path}: no such flow")
@@ -33,6 +34,15 @@ def load_flow(path):
     for key in ("cells", "corners"):
         if not flow.get(key):
             raise FlowError(f"{path}: missing '{key}'")
+
+    # narrow to the named cells
+    if cells:
+        if len(set(cells)) != len(cells):
+            raise FlowError(f"{path}: a cell is named twice in {', '.join(cells)}")
+        unknown = [cell for cell in cells if cell not in flow["cells"]]
+        if unknown:
+            raise FlowError(f"{path}: cells {', '.join(unknown)} are not in the flow, which has {', '.join(flow['cells'])}")
+        flow["cells"] = list(cells)
     return flow
 
 
@@ -55,9 +65,11 @@ def built_setting(cell_name, corner_name, build):
     header = description["header"]
     delay = header["templates"]["delay_template_7x7"]
     constraint = header["templates"]["constraint_template_7x7"]
-    grid = plan.Grid(slews=delay["index_1"], loads=delay["index_2"],
+    cell = load_cell(cell_name)
+    factor = load_factor(cell)
+    grid = plan.Grid(slews=delay["index_1"], loads=[load * factor for load in delay["index_2"]],
                      constraint_data=constraint["index_1"], constraint_clock=constraint["index_2"])
-    setting = plan.Setting(cell=load_cell(cell_name), corner=corners.lookup(corner_name), header=header,
+    setting = plan.Setting(cell=cell, corner=corners.lookup(corner_name), header=header,
                            ports=description["ports"], netlist=netlist_path.resolve(), grid=grid)
     return setting, description
 
@@ -119,7 +131,7 @@ def fresh_starts(build, base, cell):
 
 
 def characterise(arguments):
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     chosen = ageing.check_corners(flow["corners"])
     fresh = [corner for corner in chosen if not corners.is_aged(corner)]
@@ -198,7 +210,7 @@ def assemble(setting, description, fine_slews, fine_loads, delay, constraint, ca
             edge_jobs = {edge: next(jobs).name for edge in ("rise", "fall")}
             table, failed = tables.constraint_arc(arc["pin"], arc["related"], timing_type,
                                                   setting.grid.constraint_data, setting.grid.constraint_clock,
-                                                  results, edge_jobs.__getitem__)
+                                                  results, edge_jobs.__getitem__, each_point=cell["kind"] == "latch")
             entry["constraints"].append(table)
             entry["failed"] += failed
 
@@ -209,7 +221,7 @@ def assemble(setting, description, fine_slews, fine_loads, delay, constraint, ca
 
 
 def liberty(arguments):
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     for corner_name in flow["corners"]:
         corner = corners.lookup(corner_name)
@@ -226,6 +238,22 @@ def liberty(arguments):
     return 0
 
 
+def rebuild(arguments):
+    """Write one corner's Liberty from a committed tables file, with the kit header of that corner"""
+    corner = corners.lookup(arguments.corner)
+    tables_entry = read_tables(arguments.tables)
+    cell = load_cell(str(tables_entry.get("cell", "")))
+    header = kit.read_header(corner.name)
+    path = Path(arguments.out)
+    try:
+        write_library(dict(name=corner.name, vdd=corner.vdd, temp=corner.temperature, process=corner.process,
+                           ageing=ageing.describe(corner)), header, [tables_entry], [cell], path)
+    except LibertyError as error:
+        raise FlowError(f"{arguments.tables}: {error}") from None
+    print(f"wrote {path} from {arguments.tables}", flush=True)
+    return 0
+
+
 def without_constraints(setting, description):
     # The stress library holds the delay arc and the pin capacitances alone.
     setting.cell = dict(setting.cell, constraint=[])
@@ -233,7 +261,7 @@ def without_constraints(setting, description):
 
 
 def stress_netlist(arguments):
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     shifts, _ = ageing.hand_shifts()
     for cell_name in flow["cells"]:
@@ -245,7 +273,7 @@ def stress_netlist(arguments):
 
 def stress_lib(arguments):
     """The stress library by the product path: card, workload, model, netlist under build/stress, direct tables"""
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     corner = corners.lookup(corners.STRESS)
 
@@ -280,7 +308,7 @@ def stress_lib(arguments):
 
 def stress_faults(arguments):
     """Direct runs of each planted fault's hand-worked shifts, on the base grid of the delay arcs"""
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     corner = corners.lookup(corners.STRESS)
     _, faults = ageing.hand_shifts()
@@ -327,9 +355,17 @@ def stress_faults(arguments):
 
 
 def report(arguments):
-    flow = load_flow(arguments.flow)
+    flow = load_flow(arguments.flow, arguments.cells)
     wall_seconds = time.time() - arguments.started if arguments.started else None
     write_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), wall_seconds)
+    return 0
+
+
+def release_report(arguments):
+    flow = load_flow(arguments.flow, arguments.cells)
+    if len(flow["cells"]) != 1:
+        raise FlowError(f"a release report covers one cell, not {len(flow['cells'])}: give --cells NAME")
+    write_release_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), Path(arguments.signoff))
     return 0
 
 
@@ -354,6 +390,8 @@ def main(argv=None):
         command = commands.add_parser(name, help=help_text)
         command.add_argument("--flow", default=str(ROOT / "flows" / "default.toml"), help="run configuration")
         command.add_argument("--build", default="build", help="build folder")
+        command.add_argument("--cells", type=lambda text: text.split(","), default=None,
+                             help="comma-separated cells of the flow to run, default all")
         if run:
             command.add_argument("--run", required=True, help="name of the run, e.g. ci-1a2b3c4")
         command.set_defaults(function=function)
@@ -365,8 +403,17 @@ def main(argv=None):
     command = add("report", report, "write the run's report and plots")
     command.add_argument("--reports", default="reports", help="report folder")
     command.add_argument("--started", type=float, default=None, help="start of the CI job, in seconds since the epoch")
+    command = add("release-report", release_report, "write the report of one cell's release run")
+    command.add_argument("--reports", default="reports", help="report folder")
+    command.add_argument("--signoff", required=True, help="signoff's output folder of the release run")
     command = add("datasheet", datasheet, "characterise and write the Liberty files")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+
+    command = commands.add_parser("rebuild", help="write one corner's Liberty from a committed tables file")
+    command.add_argument("--tables", required=True, help="tables file of one cell")
+    command.add_argument("--corner", required=True, help="corner of the tables")
+    command.add_argument("--out", required=True, help="Liberty file to write")
+    command.set_defaults(function=rebuild)
 
     add("stress-netlist", stress_netlist, "write signoff's stress netlist from the hand-worked shifts", run=False)
     command = add("stress-lib", stress_lib, "write the stress library by the product path")

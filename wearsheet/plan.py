@@ -97,8 +97,19 @@ def job_decks(template, setting, title, levels, **parameters):
     return dict(deck=normal, retry_deck=retry, operating_point=operating_point)
 
 
+def delay_sequence(cell, arc):
+    """The delay deck's sequence of an arc, and the level of its related pin between edges
+
+    A flip-flop's clock edge stores the data pin. A latch's opening edge passes data that changed while
+    it was closed, and its combinational arc moves the data pin through the open latch."""
+    if arc["timing_type"] == "combinational":
+        return "transparent", 0
+    idle = 0 if arc["timing_type"] == "rising_edge" else 1
+    return ("latch" if cell["kind"] == "latch" else "flip-flop"), idle
+
+
 def delay_jobs(setting, slews=None, loads=None):
-    """One job for each arc and clock slew, over every load and side state"""
+    """One job for each arc and related slew, over every load and side state"""
     cell, grid = setting.cell, setting.grid
     slews = slews or grid.slews
     loads = loads or grid.loads
@@ -107,13 +118,17 @@ def delay_jobs(setting, slews=None, loads=None):
     for arc in cell["delay"]:
         states = [dict(name=state["name"].lower(), held=state["held"], stores=state["stores"],
                        sense=state["outputs"][arc["output"]]) for state in states_of(cell, arc["states"])]
+        sequence, idle = delay_sequence(cell, arc)
 
-        # The first side state's held pins and a low data pin start the first trial.
+        # The first side state's held pins and a low data pin start the first trial. A latch starts open,
+        # so that its operating point has one solution.
         levels = {**states[0]["held"], states[0]["stores"]: 0}
+        if sequence == "latch":
+            levels[arc["related"]] = 1 - idle
         for index, slew in enumerate(slews):
-            title = f"{cell['name']} {arc['related']} to {arc['output']} at {setting.corner.name}, clock slew {slew:g} ps"
+            title = f"{cell['name']} {arc['related']} to {arc['output']} at {setting.corner.name}, {arc['related']} slew {slew:g} ps"
             decks = job_decks(
-                "delay.sp.j2", setting, title, levels, load=loads[0] * FEMTO,
+                "delay.sp.j2", setting, title, levels, sequence=sequence, idle=idle, load=loads[0] * FEMTO,
                 clock_slew=slew * PICO, data_slew=DATA_SLEW, loads=[load * FEMTO for load in loads],
                 settles=[settle_time(slew, load) for load in loads], settled_share=SETTLED_SHARE,
                 most_doublings=MOST_DOUBLINGS,
@@ -132,21 +147,29 @@ def settle_time(slew, load):
     return (150 + 12 * load + 0.5 * slew / 0.8) * PICO
 
 
-def constraint_parameters(setting, arc, kind, edge, clock_slews, data_slews):
+def clock_edge(timing_type):
+    """The related pin's edge of a constraint, rise or fall"""
+    return "rise" if timing_type.endswith("_rising") else "fall"
+
+
+def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews):
     (state,) = states_of(setting.cell, arc["states"])
+    kind = timing_type.split("_")[0]
     return dict(load=setting.grid.constraint_load * FEMTO, clock_slews=[slew * PICO for slew in clock_slews],
                 data_slews=[slew * PICO for slew in data_slews], settle=CONSTRAINT_SETTLE, kind=kind, edge=edge,
+                clock_edge=clock_edge(timing_type), latch=setting.cell["kind"] == "latch",
                 related=arc["related"], pin=arc["pin"], output=arc["output"],
                 sense=state["outputs"][arc["output"]], standing=[], reference_time=REFERENCE_TIME,
                 first=FIRST_BRACKET, neighbour=NEIGHBOUR, seeded=SEEDED, widest=WIDEST, most_halvings=MOST_HALVINGS,
                 most_widenings=MOST_WIDENINGS)
 
 
-def constraint_levels(arc, kind, edge):
-    """Levels at the start of a trial: the clock low, and the data pin at the value it holds before its edge"""
+def constraint_levels(arc, timing_type, edge):
+    """Levels at the start of a trial: the clock before its edge, and the data pin at the value it holds before its edge"""
+    kind = timing_type.split("_")[0]
     rises = edge == "rise"
     prior = (0 if rises else 1) if kind == "setup" else (1 if rises else 0)
-    return {arc["related"]: 0, arc["pin"]: prior}
+    return {arc["related"]: 0 if clock_edge(timing_type) == "rise" else 1, arc["pin"]: prior}
 
 
 def column_starts(table):
@@ -166,10 +189,11 @@ def constraint_jobs(setting):
             for edge in ("rise", "fall"):
                 starts = setting.starts.get((arc["pin"], timing_type, edge))
                 title = f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, {edge} data edge"
-                parameters = constraint_parameters(setting, arc, kind, edge, grid.constraint_clock, grid.constraint_data)
-                decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, kind, edge), sweep=None,
+                parameters = constraint_parameters(setting, arc, timing_type, edge, grid.constraint_clock,
+                                                   grid.constraint_data)
+                decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge), sweep=None,
                                   starts=column_starts(starts) if starts else None, **parameters)
-                expects = [f"{kind}_{edge}_reference_{column}" for column in range(columns)]
+                expects = references(kind, edge, rows, columns, cell["kind"] == "latch")
                 expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
                             for point in range(rows) for what in ("status", "trials")]
                 optional = [f"{kind}_{edge}_{point}_{column}" for column in range(columns) for point in range(rows)]
@@ -180,6 +204,13 @@ def constraint_jobs(setting):
     return jobs
 
 
+def references(kind, edge, rows, columns, each_point):
+    """Reference values of a constraint job: one a clock slew, or one an entry where the reference follows the data slew"""
+    if each_point:
+        return [f"{kind}_{edge}_reference_{point}_{column}" for column in range(columns) for point in range(rows)]
+    return [f"{kind}_{edge}_reference_{column}" for column in range(columns)]
+
+
 def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times):
     """Trials at fixed times, for a second look at one constraint entry"""
     cell = setting.cell
@@ -187,8 +218,8 @@ def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times):
     kind = timing_type.split("_")[0]
     title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, "
              f"sweep at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps")
-    parameters = constraint_parameters(setting, arc, kind, edge, [clock_slew], [data_slew])
-    decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, kind, edge), starts=None,
+    parameters = constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew])
+    decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge), starts=None,
                       sweep=[time * PICO for time in times], **parameters)
     expects = [f"{kind}_{edge}_reference_0"] + [f"{kind}_{edge}_sweep_{index}" for index in range(len(times))]
     return Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_{edge}_sweep".lower(),

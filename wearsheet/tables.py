@@ -84,10 +84,11 @@ STATUS_REASONS = {
 }
 
 
-def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of):
+def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of, each_point=False):
     """Constraint tables of one pin, rows over the data slew and columns over the clock slew, in ps
 
-    job_of gives the job of each data edge, which holds every clock slew."""
+    job_of gives the job of each data edge, which holds every clock slew. With each_point the job ran a
+    reference trial for every entry, as a latch's does, and otherwise one for each clock slew."""
     kind = timing_type.split("_")[0]
     entry = dict(pin=pin, related=related, timing_type=timing_type, index_1=list(data_slews),
                  index_2=list(clock_slews), trials={})
@@ -98,8 +99,11 @@ def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, 
         table = [[None] * len(clock_slews) for _ in data_slews]
         trials = [[None] * len(clock_slews) for _ in data_slews]
         for column in range(len(clock_slews)):
-            reference = value(values, f"{kind}_{edge}_reference_{column}", job)
+            if not each_point:
+                reference = value(values, f"{kind}_{edge}_reference_{column}", job)
             for row in range(len(data_slews)):
+                if each_point:
+                    reference = value(values, f"{kind}_{edge}_reference_{row}_{column}", job)
                 name = f"{kind}_{edge}_{row}_{column}"
                 status = value(values, f"{name}_status", job)
                 trials[row][column] = round(value(values, f"{name}_trials", job))
@@ -114,8 +118,9 @@ def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, 
         entry[f"{edge}_constraint"] = table
         entry["trials"][edge] = trials
 
-        # The deck's counter holds the yardstick, one reference a clock slew and every trial.
-        counted = 1 + len(clock_slews) + sum(sum(row) for row in trials)
+        # The deck's counter holds the yardstick, the reference trials and every trial.
+        references = len(clock_slews) * (len(data_slews) if each_point else 1)
+        counted = 1 + references + sum(sum(row) for row in trials)
         if results[job].transients != counted:
             raise TableError(f"job {job} counted {results[job].transients} transients, but its yardstick, "
                              f"references and trials make {counted}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from wearsheet.cells import inputs
+from wearsheet.cells import inputs, load_factor
 from wearsheet.kit import THRESHOLDS, UNITS
 from wearsheet.tables import DELAY_TABLES
 
@@ -69,7 +69,8 @@ def write_library(corner, header, tables_list, cells, path):
         else:
             kept.append(tables_by_cell[name])
     if not kept:
-        raise LibertyError(f"every cell at {corner['name']} was left out, no library written to {path}")
+        reasons = "; ".join(f"{entry['cell']}: {entry['reason']}" for entry in left_out)
+        raise LibertyError(f"every cell at {corner['name']} was left out, no library written to {path} ({reasons})")
 
     # render and replace
     context = library_context(corner, header, kept, descriptions, templates, path)
@@ -204,7 +205,7 @@ def check_tables(tables, corner, descriptions, templates):
             raise LibertyError(f"{where}: timing_sense {sense} does not fit the description")
         if not isinstance(entry.get("when", ""), str):
             raise LibertyError(f"{where}: when {entry['when']!r} is not a condition")
-        check_index(entry, templates["delay"], where)
+        check_index(entry, scaled(templates["delay"], load_factor(description)), where)
         states = entry.get("states")
         if not isinstance(states, list) or not states or not all(isinstance(state, Mapping) for state in states):
             raise LibertyError(f"{where}: no list of side states")
@@ -265,6 +266,11 @@ def check_index(entry, template, where):
         missing = [value for value in template[axis] if not any(math.isclose(value, point) for point in index)]
         if missing:
             raise LibertyError(f"{where}: {axis} lacks the kit grid points {missing}")
+
+
+def scaled(template, factor):
+    """The delay template with its load index scaled by the cell's factor"""
+    return dict(template, index_2=[value * factor for value in template["index_2"]])
 
 
 def check_table(table, entry, where):

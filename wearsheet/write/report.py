@@ -237,51 +237,10 @@ def ageing_lines(flow, run, build):
     return lines
 
 
-def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
-    build, reports = Path(build), Path(reports)
-    signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
-    summary = read_json(build / "runs" / run / "summary.json")
-    signoff = read_json(signoff_folder / "report.json")
-    if summary.get("run") != run:
-        raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+def table_lines(flow, summary, signoff, signoff_folder, run, build):
+    """Transients, signoff's checks, the error against the kit, the arcs and the constraint ranges of a run"""
     figures = signoff.get("figures", {})
-    lines = [f"# Run {run}", ""]
-
-    # design of the run
-    cells = ", ".join(flow["cells"])
-    corner_names = ", ".join(flow["corners"])
-    lines += [f"Run {run} characterised {cells} at {corner_names} with ngspice and the kit's BSIM-CMG cards, "
-              "built the stress library of the planted-fault checks, wrote the Liberty files and ran "
-              f"`signoff run signoff/wearsheet.toml` on them. Every figure below comes from run {run}.", ""]
-
-    # what was run
-    budget = read_json(build / "checks" / "budget.json")
-    moves = read_json(build / "checks" / "sample.json")
-    lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
-    for entry in summary["cells"]:
-        what = "Aged" if corners.is_aged(corners.lookup(entry["corner"])) else "Fresh"
-        lines.append(f"| {what} tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
-                     f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
-                     f"{entry['failed']} failed entries |")
-    retried = sum(1 for job in summary["jobs"].values() if job["retried"])
-    lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
-    for row in own_rows(budget, "budget", "rows"):
-        lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
-                     f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
-                     f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")
-    stress = read_json(build / "runs" / f"{run}-stress" / "summary.json")
-    for entry in stress["cells"]:
-        lines.append(f"| Stress library of {entry['cell']} at {entry['corner']}, run {stress['run']} | {entry['jobs']} "
-                     f"ngspice jobs, {entry['core_seconds'] / 60:.1f} core-minutes, {entry['failed']} failed entries |")
-    lines.append(f"| Setup and hold against the committed sample | {move_text(moves)} |")
-    lines.append(f"| signoff | {signoff['verdict']} |")
-    if wall_seconds is not None:
-        cores = len(os.sched_getaffinity(0))
-        lines.append(f"| CI wall time | {wall_seconds / 60:.1f} minutes on {cores} cores, from the start of "
-                     "`.ci/run` to this report |")
-    else:
-        lines.append("| CI wall time | not measured in this run |")
-    lines.append("")
+    lines = []
 
     # transients of each table kind
     lines += ["## Transients", "",
@@ -345,7 +304,57 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
             tables = read_json(build / "tables" / corner / f"{cell}.json")
             for pin, timing_type, edge, least, greatest in constraint_ranges(tables):
                 lines.append(f"| {corner} | {pin} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
-    lines += ["", "Setup and hold are compared only roughly by signoff. One entry of each is held to a "
+    lines.append("")
+    return lines
+
+
+def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
+    build, reports = Path(build), Path(reports)
+    signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
+    summary = read_json(build / "runs" / run / "summary.json")
+    signoff = read_json(signoff_folder / "report.json")
+    if summary.get("run") != run:
+        raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+    lines = [f"# Run {run}", ""]
+
+    # design of the run
+    cells = ", ".join(flow["cells"])
+    corner_names = ", ".join(flow["corners"])
+    lines += [f"Run {run} characterised {cells} at {corner_names} with ngspice and the kit's BSIM-CMG cards, "
+              "built the stress library of the planted-fault checks, wrote the Liberty files and ran "
+              f"`signoff run signoff/wearsheet.toml` on them. Every figure below comes from run {run}.", ""]
+
+    # what was run
+    budget = read_json(build / "checks" / "budget.json")
+    moves = read_json(build / "checks" / "sample.json")
+    lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
+    for entry in summary["cells"]:
+        what = "Aged" if corners.is_aged(corners.lookup(entry["corner"])) else "Fresh"
+        lines.append(f"| {what} tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
+                     f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
+                     f"{entry['failed']} failed entries |")
+    retried = sum(1 for job in summary["jobs"].values() if job["retried"])
+    lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
+    for row in own_rows(budget, "budget", "rows"):
+        lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
+                     f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
+                     f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")
+    stress = read_json(build / "runs" / f"{run}-stress" / "summary.json")
+    for entry in stress["cells"]:
+        lines.append(f"| Stress library of {entry['cell']} at {entry['corner']}, run {stress['run']} | {entry['jobs']} "
+                     f"ngspice jobs, {entry['core_seconds'] / 60:.1f} core-minutes, {entry['failed']} failed entries |")
+    lines.append(f"| Setup and hold against the committed sample | {move_text(moves)} |")
+    lines.append(f"| signoff | {signoff['verdict']} |")
+    if wall_seconds is not None:
+        cores = len(os.sched_getaffinity(0))
+        lines.append(f"| CI wall time | {wall_seconds / 60:.1f} minutes on {cores} cores, from the start of "
+                     "`.ci/run` to this report |")
+    else:
+        lines.append("| CI wall time | not measured in this run |")
+    lines.append("")
+
+    lines += table_lines(flow, summary, signoff, signoff_folder, run, build)
+    lines += ["Setup and hold are compared only roughly by signoff. One entry of each is held to a "
               "0.1 ps sweep and the capacitance of D to a small-signal integral by `tests/flow`.", ""]
 
     # ageing
@@ -355,6 +364,47 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines += ["## Not run", "", "The regression, the held-out gate, the other presets, lifetimes and supplies, the "
               "other cells and corners, SDF, Verilog and the timed paths are not built yet. Each stands in "
               "`signoff/pending` with its reason.", ""]
+
+    reports.mkdir(parents=True, exist_ok=True)
+    path = reports / f"{run}.md"
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def write_release_report(flow, run, build, reports, signoff_folder):
+    """The report of one cell's release run at the kit corners"""
+    build, reports, signoff_folder = Path(build), Path(reports), Path(signoff_folder)
+    summary = read_json(build / "runs" / run / "summary.json")
+    signoff = read_json(signoff_folder / "report.json")
+    if summary.get("run") != run:
+        raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+    cells = ", ".join(flow["cells"])
+    corner_names = ", ".join(flow["corners"])
+    lines = [f"# Release run {run}", "",
+             f"Run {run} characterised {cells} fresh at {corner_names} with ngspice and the kit's BSIM-CMG cards, "
+             f"wrote one Liberty file a corner under `{build / 'lib'}` and ran `signoff run signoff/release.toml "
+             f"-D cell={flow['cells'][0]}` on them. Every figure below comes from run {run}.", ""]
+
+    # what was run
+    lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
+    for entry in summary["cells"]:
+        lines.append(f"| Fresh tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
+                     f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
+                     f"{entry['failed']} failed entries |")
+    retried = sum(1 for job in summary["jobs"].values() if job["retried"])
+    lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
+    lines.append(f"| signoff | {signoff['verdict']} |")
+    lines.append("")
+
+    lines += table_lines(flow, summary, signoff, signoff_folder, run, build)
+    lines += ["Setup and hold are compared only roughly by signoff, which checks that the cell works at each "
+              "value and is disturbed 30% short of it.", ""]
+
+    # not run
+    lines += ["## Not run", "", "A release run characterises the fresh tables of one cell. Its aged samples and "
+              "libraries, the supplies without kit tables, SDF, Verilog and the timed paths are not built yet. "
+              "Each stands in `signoff/pending` with its reason.", ""]
 
     reports.mkdir(parents=True, exist_ok=True)
     path = reports / f"{run}.md"

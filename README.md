@@ -2,7 +2,7 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. The regression that predicts aged tables for any lifetime and workload, the other cells and corners, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. A release run characterises one cell fresh at tt, ss and ff, and DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1 have passed signoff that way. The regression that predicts aged tables for any lifetime and workload, the clock gate and the scan flip-flop, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
@@ -12,6 +12,14 @@ On a fresh machine you need two commands.
 | `make test` | runs the unit tests, the CI flow, the stress library and the planted faults' direct runs, the transient budget and the comparison with the committed sample, the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
 CI calls `.ci/run`, which checks the tools, installs and runs `make test`.
+
+A release runs one cell at a time, because a cell at three corners takes about half an hour of ngspice time on one core.
+
+| Command | What it does |
+| --- | --- |
+| `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss and ff under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
+
+The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three corners, so a release of tt alone fails. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it.
 
 ## Tools you need
 
@@ -31,7 +39,7 @@ For each cell and corner, `wearsheet characterise` takes the cell's `.subckt` fr
 
 | Deck | Job | Measures |
 | --- | --- | --- |
-| `delay.sp.j2` | one arc and clock slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` at every load and side state |
+| `delay.sp.j2` | one arc and related pin slew | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` at every load and side state |
 | `states.sp.j2` | one cell | the gate, drain and source volts of every transistor in every state, for the duty factors |
 | `constraint.sp.j2` | one pin, kind and data edge | setup or hold at every clock slew and data slew, by bisection in the control loop |
 | `capacitance.sp.j2` | one cell | pin capacitance as charge over swing, the worst of the states tried |
@@ -41,6 +49,14 @@ A constraint deck runs the clock slews in order, and each entry's bracket starts
 Delays are measured on the kit's grid and on the midpoint of every interval. Both output edges of a point come from one transient, and its settle time doubles, at most three times, until each edge has come within 2% of the swing of its rail, so that a slow corner or a weakened cell gets the room it needs. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the library, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
 
 The cell descriptions in `cells/` give the pins, the Liberty function and storage group, the side states and the arcs. The flows in `flows/` list the cells and corners of a run.
+
+## Latches
+
+A latch is timed on three arcs. The opening edge (CLK rising for DHLx1, falling for DLLx1) is timed from CLK to Q after D changed while the latch was closed, and the delay deck stores a 1 and then a 0 that way in one transient. The transparent arc from D to Q (`combinational`, positive unate) holds the latch open and moves D up and then down. Setup and hold of D are to the closing edge (`setup_falling` and `hold_falling` for DHLx1, `setup_rising` and `hold_rising` for DLLx1).
+
+In a latch Q follows D while it is open, so the closing edge causes no output edge to time. A setup or hold trial is judged on the D to Q delay of the data edge that is to be stored instead. It passes when Q takes (setup) or keeps (hold) the right value and that delay is within 10% of the delay with the data edge 500 ps before the closing edge. A hold trial also fails when Q moves by more than 10% of the swing from its rail once D moves back. Because the D to Q delay follows the data slew, a latch's constraint deck runs its reference trial at every entry, where a flip-flop's runs one a clock slew.
+
+DFFHQNx3 drives about three times the load of DFFHQNx1, and the kit's own tables of it span twice the header's loads. Its description sets `load_factor = 2`, which multiplies the header's load index.
 
 ## Ageing
 
