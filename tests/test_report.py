@@ -138,3 +138,44 @@ def test_report_refuses_another_run_or_missing_figure(tmp_path):
     (build / "signoff" / "wearsheet" / "report.json").unlink()
     with pytest.raises(report.ReportError):
         report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+
+
+RELEASE = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt", "ss"]}
+RELEASE_FIGURES = {"kit_median_error_tt_plain_pct": 4.0, "kit_median_error_ss_plain_pct": 6.5}
+
+
+def release_folder(tmp_path, figures=RELEASE_FIGURES):
+    """The CI folder of build_folder with an ss corner added to the tables and signoff's comparison"""
+    build = build_folder(tmp_path, run="release-test", figures=figures)
+    (build / "tables" / "ss").mkdir()
+    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": [[-3.0, 7.5]],
+                               "fall_constraint": [[2.0, 2.5]]}]}
+    (build / "tables" / "ss" / f"{RELEASE['cells'][0]}.json").write_text(json.dumps(tables))
+    folder = build / "signoff" / "wearsheet"
+    (folder / "models" / "reference.ss.csv").write_text((CASES / "reference.tt.csv").read_text())
+    return build, folder
+
+
+def test_release_report_names_its_run(tmp_path):
+    print("report: a release report names its run and gives each corner's kit median, constraint ranges and counts")
+    build, folder = release_folder(tmp_path)
+    path = report.write_release_report(RELEASE, "release-test", build, tmp_path / "reports", folder)
+    text = path.read_text()
+    assert path.name == "release-test.md" and "# Release run release-test" in text
+    assert "| tt | 4.00% | 10% |" in text and "| ss | 6.50% | 10% |" in text
+    assert "| ss | D | setup_rising | rise | -3.0 | 7.5 |" in text
+    assert "| DFFHQNx1_ASAP7_75t_R | tt | setup | 2 | 98 | 532 | 5.43 | 12 | 2.7 | 200 | 1.50 |" in text
+    assert "10.0 core-minutes" in text and "| signoff | PASS |" in text
+
+
+def test_release_report_refuses_a_missing_corner_or_run(tmp_path):
+    print("report: a release report without the ss median, of another run, or without signoff's report fails")
+    build, folder = release_folder(tmp_path, figures={"kit_median_error_tt_plain_pct": 4.0})
+    with pytest.raises(report.ReportError, match="kit_median_error_ss_plain_pct"):
+        report.write_release_report(RELEASE, "release-test", build, tmp_path / "reports", folder)
+    build, folder = release_folder(tmp_path / "second")
+    with pytest.raises(report.ReportError):
+        report.write_release_report(RELEASE, "release-other", build, tmp_path / "reports", folder)
+    (folder / "report.json").unlink()
+    with pytest.raises(report.ReportError):
+        report.write_release_report(RELEASE, "release-test", build, tmp_path / "reports", folder)

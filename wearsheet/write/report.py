@@ -308,13 +308,27 @@ def table_lines(flow, summary, signoff, signoff_folder, run, build):
     return lines
 
 
-def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
-    build, reports = Path(build), Path(reports)
-    signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
+def run_records(build, run, signoff_folder):
+    """The run's summary and signoff's report of it"""
     summary = read_json(build / "runs" / run / "summary.json")
     signoff = read_json(signoff_folder / "report.json")
     if summary.get("run") != run:
         raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+    return summary, signoff
+
+
+def save_report(lines, reports, run):
+    reports.mkdir(parents=True, exist_ok=True)
+    path = reports / f"{run}.md"
+    path.write_text("\n".join(lines))
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=None):
+    build, reports = Path(build), Path(reports)
+    signoff_folder = Path(signoff_folder or build / "signoff" / "wearsheet")
+    summary, signoff = run_records(build, run, signoff_folder)
     lines = [f"# Run {run}", ""]
 
     # design of the run
@@ -365,20 +379,13 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
               "other cells and corners, SDF, Verilog and the timed paths are not built yet. Each stands in "
               "`signoff/pending` with its reason.", ""]
 
-    reports.mkdir(parents=True, exist_ok=True)
-    path = reports / f"{run}.md"
-    path.write_text("\n".join(lines))
-    print(f"wrote {path}", flush=True)
-    return path
+    return save_report(lines, reports, run)
 
 
 def write_release_report(flow, run, build, reports, signoff_folder):
     """The report of one cell's release run at the kit corners"""
     build, reports, signoff_folder = Path(build), Path(reports), Path(signoff_folder)
-    summary = read_json(build / "runs" / run / "summary.json")
-    signoff = read_json(signoff_folder / "report.json")
-    if summary.get("run") != run:
-        raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+    summary, signoff = run_records(build, run, signoff_folder)
     cells = ", ".join(flow["cells"])
     corner_names = ", ".join(flow["corners"])
     lines = [f"# Release run {run}", "",
@@ -406,8 +413,4 @@ def write_release_report(flow, run, build, reports, signoff_folder):
               "libraries, the supplies without kit tables, SDF, Verilog and the timed paths are not built yet. "
               "Each stands in `signoff/pending` with its reason.", ""]
 
-    reports.mkdir(parents=True, exist_ok=True)
-    path = reports / f"{run}.md"
-    path.write_text("\n".join(lines))
-    print(f"wrote {path}", flush=True)
-    return path
+    return save_report(lines, reports, run)
