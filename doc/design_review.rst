@@ -179,7 +179,10 @@ built names the code that holds the fix and the test that covers it.
      - A release runs one cell at a time (``make release CELL=...``), each
        within a working session, and its report gathers the cell runs.
      - Release reports, each naming its run.
-     - Not built yet, pending row ``spec:release:one_cell_runs``.
+     - Built in part. ``make release CELL=...`` runs one cell at tt, ss and
+       ff and writes ``reports/release-CELL-COMMIT.md``. The report that
+       gathers the cell runs is not built yet, pending row
+       ``spec:release:one_cell_runs``.
 
 The tests named above run in every CI run, as part of ``make test``.
 
@@ -232,7 +235,14 @@ yet, so each row records the rule that the part must follow when it is built.
      - The 10% standing-output limit applies to setup as well as hold. No
        delay is needed where the new value causes no output edge. Latches
        judge the push-out on the D-to-Q delay.
-     - Not built yet, rule recorded, pending row
+     - Latch half built. ``decks/constraint.sp.j2`` judges a latch trial on
+       the D-to-Q delay of the edge to be stored, against a reference trial
+       at every entry with the data edge 500 ps before the closing edge, and
+       fails a hold trial whose Q moves by more than 10% of the swing once D
+       moves back. ``tests/flow/test_latch_second.py`` holds one DHLx1 setup
+       and one hold entry to a 0.1 ps sweep with a deck of its own, and
+       shows that a sequence with the opening and closing edges swapped
+       misses the table. The clock-gate half stays in the pending row
        ``spec:review2:setup_runt_and_latch``.
    * - 3\. One-cell release runs never time the clock-gate and latch paths.
      - Nothing was simulated, because the release is not built. A path is
@@ -251,9 +261,9 @@ Review of the changes after the first build
 
 The changes after the first build had a review of their own, described in
 *Design review of the architecture*, section *Review of the changes made after
-the first build*. Its findings T1 and T4 are built. Its findings T2, T3 and T5
-belong to parts that are not built yet, the aged samples, the release and
-SDFHx1, and their rules stand in the architecture.
+the first build*. Its findings T1, T3 and T4 are built. Its findings T2 and T5
+belong to parts that are not built yet, the aged samples and SDFHx1, and their
+rules stand in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +330,25 @@ SDFHx1, and their rules stand in the architecture.
        ``build/netlist/tt_stress/`` stays byte-identical while the CLK to QN
        table at (20 ps, 2.88 fF) moves by more than signoff's bound. signoff's
        ``faults`` check catches each of the three planted faults.
+     - Built.
+   * - T3
+     - high
+     - A release run at tt alone cannot meet the locked release goals, which
+       bound the kit median at ss and ff, and a median cannot stand on the
+       pending list.
+     - ``make release CELL=...`` characterises the cell at tt, ss and ff and
+       runs ``signoff/release.toml``, which lists all three corners and
+       includes the locked ``signoff/release.limits.toml``.
+     - The release runs release-DFFHQNx1_ASAP7_75t_R-1fa3ba9,
+       release-DFFHQNx3_ASAP7_75t_R-1fa3ba9,
+       release-DHLx1_ASAP7_75t_R-1fa3ba9 and
+       release-DLLx1_ASAP7_75t_R-1fa3ba9 each ended in SIGNOFF PASS with
+       ``goals`` 3 of 3, and each report under ``reports/`` gives the medians
+       at tt, ss and ff. A probe ran the release configuration with its tt
+       corner alone on the DHLx1 library of its release run. Its ``goals``
+       check failed, naming the missing ss and ff figures, and the verdict
+       was SIGNOFF FAIL. The probe's configuration was written under
+       ``build/`` and is not kept.
      - Built.
 
 

@@ -13,13 +13,13 @@ On a fresh machine you need two commands.
 
 CI calls `.ci/run`, which checks the tools, installs and runs `make test`.
 
-A release runs one cell at a time, because a cell at three corners takes about half an hour of ngspice time on one core.
+A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff.
 
 | Command | What it does |
 | --- | --- |
 | `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss and ff under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
 
-The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three corners, so a release of tt alone fails. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it.
+The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three corners, so a release of tt alone fails. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
 
 ## Tools you need
 
@@ -81,7 +81,11 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 | --- | --- | --- |
 | Median error of delays and slews against the kit at tt | 10% | signoff `reference` and `goals` |
 | Delays and slews at and between grid points | 5% or 2 ps | signoff `arcs` |
+| Median error of delays and slews against the kit at tt, ss and ff, each cell in its release run | 10% | signoff `reference` and `goals` of `signoff/release.toml` |
 | One setup and one hold entry against a 0.1 ps sweep | 0.5 ps | `tests/flow` |
+| One DHLx1 setup and one hold entry against a 0.1 ps sweep of a deck of the test's own | 0.5 ps | `tests/flow` |
+| DHLx1 D to Q at one point against a hand reading of the transient | 1% | `tests/flow` |
+| DHLx1 with the opening and closing edges swapped | misses the table by more than 3 ps, or finds no entry | `tests/flow` |
 | Capacitance of D against small-signal capacitance over the swing | 5% | `tests/flow` |
 | Setup and hold entries against the committed sample `models/asap7_seq_R_tt.lib` | 0.5 ps at every entry | `wearsheet check sample` |
 | Transients a setup or hold entry of DFFHQNx1 at each corner, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
@@ -89,7 +93,8 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 | Each planted fault's named item, fault-free table against a direct run of the fault's shifts | moves by twice its bound | `wearsheet check faults` |
 | Each planted fault in a copy of the project | its named item fails | signoff `faults` |
 | The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib` against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
+| DHLx1 at tt rebuilt by the writer from the table set of its release run, against `models/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read it with no warning | signoff `rebuilt`, `tests/test_latch_writer.py` |
 
 The budget is a count of transients and not a time, because the same work took from 12.1 core-minutes in run ci-bb2327a to 19.1 in run ci-76c8eea on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
 
-The report of each CI run under `reports/` gives the figures of that run.
+The report of each CI run under `reports/` gives the figures of that run, and the report of each release run, `reports/release-CELL-COMMIT.md`, those of its cell.
