@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wearsheet.cells import CellError, load_cell, load_factor
+from wearsheet.cells import CellError, load_cell, load_index
 
 CASES = Path(__file__).resolve().parent / "cases" / "cells"
 
@@ -28,7 +28,7 @@ def test_shipped_description_loads(name):
                                           ("DHLx1_ASAP7_75t_R", 1), ("DLLx1_ASAP7_75t_R", 1)])
 def test_load_factor_of_shipped_cells(name, factor):
     print(f"cells: {name} scales the header's loads by {factor}")
-    assert load_factor(load_cell(name)) == factor
+    assert load_index(load_cell(name), [0.72, 46.08]) == [0.72 * factor, 46.08 * factor]
 
 
 @pytest.mark.parametrize("name, factor", [("latch", 0.5), ("load_factor_small", 0.001)])
@@ -36,7 +36,7 @@ def test_case_description_loads(name, factor):
     print(f"cells: the case {name} with an inverted enable and load factor {factor} loads")
     cell = load_cell(name, folder=CASES)
     assert cell["storage"]["enable"] == "!CLK"
-    assert load_factor(cell) == factor
+    assert load_index(cell, [2.0]) == [2.0 * factor]
 
 
 @pytest.mark.parametrize("name, words", [

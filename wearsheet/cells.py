@@ -93,9 +93,10 @@ def inputs(cell):
     return [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
 
 
-def load_factor(cell):
-    """Factor on the header's load index, for a cell that drives more than the header's grid"""
-    return cell.get("load_factor", 1)
+def load_index(cell, header_loads):
+    """The cell's load index, the header's scaled by the factor of a cell that drives more than its grid"""
+    factor = cell.get("load_factor", 1)
+    return [load * factor for load in header_loads]
 
 
 def outputs(cell):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from wearsheet import ageing, corners, kit, plan, runner, tables, workload
 from wearsheet.check import budget, faults, sample
-from wearsheet.cells import CellError, load_cell, load_factor
+from wearsheet.cells import CellError, load_cell, load_index
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
 from wearsheet.write.report import ReportError, write_release_report, write_report
 
@@ -66,8 +66,7 @@ def built_setting(cell_name, corner_name, build):
     delay = header["templates"]["delay_template_7x7"]
     constraint = header["templates"]["constraint_template_7x7"]
     cell = load_cell(cell_name)
-    factor = load_factor(cell)
-    grid = plan.Grid(slews=delay["index_1"], loads=[load * factor for load in delay["index_2"]],
+    grid = plan.Grid(slews=delay["index_1"], loads=load_index(cell, delay["index_2"]),
                      constraint_data=constraint["index_1"], constraint_clock=constraint["index_2"])
     setting = plan.Setting(cell=cell, corner=corners.lookup(corner_name), header=header,
                            ports=description["ports"], netlist=netlist_path.resolve(), grid=grid)
@@ -210,7 +209,8 @@ def assemble(setting, description, fine_slews, fine_loads, delay, constraint, ca
             edge_jobs = {edge: next(jobs).name for edge in ("rise", "fall")}
             table, failed = tables.constraint_arc(arc["pin"], arc["related"], timing_type,
                                                   setting.grid.constraint_data, setting.grid.constraint_clock,
-                                                  results, edge_jobs.__getitem__, each_point=cell["kind"] == "latch")
+                                                  results, edge_jobs.__getitem__,
+                                                  each_point=plan.reference_each_entry(cell))
             entry["constraints"].append(table)
             entry["failed"] += failed
 

@@ -152,6 +152,11 @@ def clock_edge(timing_type):
     return "rise" if timing_type.endswith("_rising") else "fall"
 
 
+def reference_each_entry(cell):
+    """A latch's reference delay is from its data pin and follows the data slew, so its decks run one an entry"""
+    return cell["kind"] == "latch"
+
+
 def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews):
     (state,) = states_of(setting.cell, arc["states"])
     kind = timing_type.split("_")[0]
@@ -193,7 +198,7 @@ def constraint_jobs(setting):
                                                    grid.constraint_data)
                 decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge), sweep=None,
                                   starts=column_starts(starts) if starts else None, **parameters)
-                expects = references(kind, edge, rows, columns, cell["kind"] == "latch")
+                expects = references(kind, edge, rows, columns, reference_each_entry(cell))
                 expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
                             for point in range(rows) for what in ("status", "trials")]
                 optional = [f"{kind}_{edge}_{point}_{column}" for column in range(columns) for point in range(rows)]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from wearsheet.cells import inputs, load_factor
+from wearsheet.cells import inputs, load_index
 from wearsheet.kit import THRESHOLDS, UNITS
 from wearsheet.tables import DELAY_TABLES
 
@@ -205,7 +205,8 @@ def check_tables(tables, corner, descriptions, templates):
             raise LibertyError(f"{where}: timing_sense {sense} does not fit the description")
         if not isinstance(entry.get("when", ""), str):
             raise LibertyError(f"{where}: when {entry['when']!r} is not a condition")
-        check_index(entry, scaled(templates["delay"], load_factor(description)), where)
+        check_index(entry, dict(templates["delay"], index_2=load_index(description, templates["delay"]["index_2"])),
+                    where)
         states = entry.get("states")
         if not isinstance(states, list) or not states or not all(isinstance(state, Mapping) for state in states):
             raise LibertyError(f"{where}: no list of side states")
@@ -266,11 +267,6 @@ def check_index(entry, template, where):
         missing = [value for value in template[axis] if not any(math.isclose(value, point) for point in index)]
         if missing:
             raise LibertyError(f"{where}: {axis} lacks the kit grid points {missing}")
-
-
-def scaled(template, factor):
-    """The delay template with its load index scaled by the cell's factor"""
-    return dict(template, index_2=[value * factor for value in template["index_2"]])
 
 
 def check_table(table, entry, where):
