@@ -28,7 +28,7 @@ install: $(BIN)/wearsheet
 # main job on the built-in default
 datasheet: install
 	$(WEARSHEET) datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
-	$(MAKE) stress counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
+	$(MAKE) stress latch-lib counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	signoff run signoff/wearsheet.toml
 	$(MAKE) faults RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
