@@ -6,7 +6,7 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from wearsheet.check.arguments import CheckArguments
+from wearsheet.check.arguments import CheckArguments, write_verdict
 from wearsheet.corners import STRESS
 from wearsheet.tables import DELAY_TABLES
 from wearsheet.write.liberty import LibertyError, slowest
@@ -345,12 +345,7 @@ def check(config_path, signoff_path, direct_path, tables_folder, out):
     }
 
     # write the verdict
-    out = Path(out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(report, indent=2) + "\n")
-    except OSError as error:
-        print(f"faults: fail, {out}: {error}", flush=True)
+    if not write_verdict(report, out, "faults"):
         return 1
 
     # state the verdict
@@ -369,9 +364,5 @@ def main(argv=None):
     parser.add_argument("--direct", required=True, help="direct runs of the faults' shifts, stress_faults.json")
     parser.add_argument("--tables", required=True, help="tables folder of the stress corner")
     parser.add_argument("--out", required=True, help="JSON verdict to write")
-    try:
-        arguments = parser.parse_args(argv)
-    except FaultsError as error:
-        print(f"faults: fail, {error}", flush=True)
-        return 1
-    return check(arguments.config, arguments.signoff, arguments.direct, arguments.tables, arguments.out)
+    return parser.run(argv, "faults", lambda arguments: check(arguments.config, arguments.signoff, arguments.direct,
+                                                             arguments.tables, arguments.out))

@@ -1,13 +1,12 @@
 """Setup and hold tables against the committed sample"""
 
-import json
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from typing import NamedTuple
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from wearsheet.check.arguments import CheckArguments
+from wearsheet.check.arguments import CheckArguments, write_verdict
 from wearsheet.kit import text_of
 
 # Every setup and hold entry is the passing end of a bisection bracket no wider than this.
@@ -277,12 +276,7 @@ def main(argv=None):
     parser.add_argument("--built", required=True, help="Liberty file of the new run")
     parser.add_argument("--committed", required=True, help="committed sample Liberty file")
     parser.add_argument("--out", required=True, help="JSON verdict to write")
-    try:
-        arguments = parser.parse_args(argv)
-    except SampleError as error:
-        print(f"sample: fail, {error}", flush=True)
-        return 1
-    return check(arguments.built, arguments.committed, arguments.out)
+    return parser.run(argv, "sample", lambda arguments: check(arguments.built, arguments.committed, arguments.out))
 
 
 def check(built, committed, out):
@@ -317,12 +311,7 @@ def check(built, committed, out):
     }
 
     # write the verdict
-    out = Path(out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(report, indent=2) + "\n")
-    except OSError as error:
-        print(f"sample: fail, {out}: {error}", flush=True)
+    if not write_verdict(report, out, "sample"):
         return 1
 
     # state the verdict
