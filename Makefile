@@ -14,7 +14,7 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS),)
 WEARSHEET := PYTHONPATH=$(CURDIR) $(BIN)/python -m wearsheet.cli
 
 .PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending \
-	release latch-lib
+	release rebuilt-libs
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -28,13 +28,13 @@ install: $(BIN)/wearsheet
 # main job on the built-in default
 datasheet: install
 	$(WEARSHEET) datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
-	$(MAKE) stress latch-lib counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
+	$(MAKE) stress rebuilt-libs counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	signoff run signoff/wearsheet.toml
 	$(MAKE) faults RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
 # tests and the CI flow
-test: install unit flow stress latch-lib checks pending signoff faults report
+test: install unit flow stress rebuilt-libs checks pending signoff faults report
 
 unit:
 	$(BIN)/pytest -s -p no:cacheprovider tests --ignore=tests/flow
@@ -54,11 +54,14 @@ stress-lib:
 stress-faults:
 	$(WEARSHEET) stress-faults --flow $(FLOW) --run $(RUN)-faults $(JOBS_OPTION)
 
-# The latch writer in CI: DHLx1's Liberty at tt rebuilt from the table set of its release run.
-LATCH_TABLES = tests/cases/liberty/DHLx1_ASAP7_75t_R.json
+# The writer in CI on cells of release runs: each Liberty at tt rebuilt from the table set of its release run.
+REBUILT_CELLS = DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 
-latch-lib:
-	$(WEARSHEET) rebuild --tables $(LATCH_TABLES) --corner tt --out build/rebuilt/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib
+rebuilt-libs:
+	@for cell in $(REBUILT_CELLS); do \
+		$(WEARSHEET) rebuild --tables tests/cases/liberty/$$cell.json --corner tt \
+			--out build/rebuilt/$$cell/asap7_seq_R_tt.lib || exit 1; \
+	done
 
 # transient budget and the committed sample
 counts:

@@ -5,6 +5,11 @@
     In a latch the clock edge closes the latch, which is open before it, so the output follows the data pin
     and the trial is judged on the data-to-output delay of the edge that is to be stored. A hold trial
     also fails when the output moves by more than 10% of the swing after the data pin moves back.
+    A clock gate's latch is open while the clock is low, so it needs no storing edge before the trial. Where
+    the trial's edge enables the gate, it is judged on the clock-to-output delay as a flip-flop is, and a hold
+    trial also on the output once the data pin moves back. Where it disables the gate, the output does not
+    move: the trial passes when the output stays within 10% of the swing of its low rail for the whole trial,
+    so that a runt pulse fails it, and the reference trial gives 1 in place of a delay when it passes.
     The clock slews run in order, so each column of the table is seeded from the one before. #}
 {% extends "base.sp.j2" %}
 {% import "bisection.sp.j2" as bisection %}
@@ -34,6 +39,8 @@ let ready = 200e-12
 {% set output_high = (captured == 'vdd') == (sense == 'direct') %}
 {% set output_edge = 'rise' if output_high else 'fall' %}
 {% set idle_level, active_level = ('0', 'vdd') if clock_edge == 'rise' else ('vdd', '0') %}
+{#- A latch's or clock gate's hold trial checks the output once the data pin moves back. #}
+{% set back = (latch or gate) and kind == 'hold' and moves %}
 {% macro trial() %}
 * schedule the edges
 let clock_ramp = clock_ramps[column]
@@ -69,14 +76,20 @@ let clock_start = clock_mid - clock_ramp / 2
 let data_mid = clock_mid - t
 {% else %}
 let data_mid = clock_mid - lead
-let back_start = clock_mid + t - data_ramp / 2
 {% endif %}
+{% endif %}
+{% if back %}
+let back_start = clock_mid + t - data_ramp / 2
 {% endif %}
 
 * set the stimulus
+{% if gate %}
+{{ stimulus.pwl(related, [('0', idle_level), ('clock_start', idle_level), ('clock_start + clock_ramp', active_level)]) }}
+{% else %}
 {{ stimulus.pwl(related, [('0', idle_level), ('init_rise', idle_level), ('init_rise + fast', active_level),
                           ('init_fall', active_level), ('init_fall + fast', idle_level), ('clock_start', idle_level),
                           ('clock_start + clock_ramp', active_level)]) }}
+{% endif %}
 {% if kind == 'setup' %}
 {{ stimulus.pwl(pin, [('0', prior), ('clock_mid - t - data_ramp / 2', prior), ('clock_mid - t + data_ramp / 2', captured)]) }}
 {% else %}
@@ -91,12 +104,24 @@ meas tran late find v({{ output | lower }}) at=$&late_time
 meas tran standing_{{ other | lower }}_high max v({{ other | lower }}) from=$&ready to=$&late_time
 meas tran standing_{{ other | lower }}_low min v({{ other | lower }}) from=$&ready to=$&late_time
 {% endfor %}
-{% if latch and kind == 'hold' %}
-meas tran back_high max v({{ output | lower }}) from=$&back_start to=$&late_time
-meas tran back_low min v({{ output | lower }}) from=$&back_start to=$&late_time
+{% if back %}
+let back_from = back_start
+{% if gate %}
+* The gated clock moves at the clock edge, so it is held to its rail from the time it first comes within
+* 10% of the swing of it. Where it never does, only the last picosecond is held, which then fails.
+let output_reached = late_time - 1e-12
+let near = {{ '0.9' if output_high else '0.1' }} * vdd
+meas tran output_reached when v({{ output | lower }})=$&near {{ output_edge }}=1 td=$&clock_start
+if output_reached gt back_from
+  let back_from = output_reached
+end
+{% endif %}
+meas tran back_high max v({{ output | lower }}) from=$&back_from to=$&late_time
+meas tran back_low min v({{ output | lower }}) from=$&back_from to=$&late_time
 {% endif %}
 let trial_delay = -1
 let trial_stored = {{ 'late gt half' if output_high else 'late lt half' }}
+{% if moves %}
 if trial_stored
 {% if latch %}
   let data_start = data_mid - data_ramp / 2
@@ -105,6 +130,7 @@ if trial_stored
   meas tran trial_delay trig at=$&clock_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&clock_start
 {% endif %}
 end
+{% endif %}
 
 * judge the trial
 setplot const
@@ -116,7 +142,7 @@ if tran1.standing_{{ other | lower }}_high - {{ level }} gt 0.1 * vdd or {{ leve
   let standing_ok = 0
 end
 {% endfor %}
-{% if latch and kind == 'hold' %}
+{% if back %}
 * The output stays within 10% of the swing of its rail once the data pin moves back.
 {% if output_high %}
 if vdd - tran1.back_low gt 0.1 * vdd
@@ -133,11 +159,18 @@ destroy all
 let t = {{ '%.6e' % reference_time }}
 {{ trial() }}
 let reference = -1
+{% if moves %}
 if stored and standing_ok and delay gt 0
   let reference = delay
 end
+{% else %}
+if stored and standing_ok
+  let reference = 1
+end
+{% endif %}
 {% endmacro %}
 {% macro judge() %}
+{% if moves %}
 * The value is stored, no standing output moved, and the delay is within 10% of the reference.
 let ok = 0
 if reference gt 0 and stored and standing_ok and delay gt 0
@@ -145,6 +178,13 @@ if reference gt 0 and stored and standing_ok and delay gt 0
     let ok = 1
   end
 end
+{% else %}
+* The value is stored and the output stayed near its rail.
+let ok = 0
+if reference gt 0 and stored and standing_ok
+  let ok = 1
+end
+{% endif %}
 {% endmacro %}
 
 * {{ kind }} with the {{ edge }} data edge

@@ -57,8 +57,9 @@ def test_aged_starts_only_from_complete_fresh_tables(tmp_path):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(fresh))
     starts = fresh_starts(tmp_path, "tt", "CELL")
-    assert sorted(starts) == [("D", "hold_rising", "fall"), ("D", "hold_rising", "rise"), ("D", "setup_rising", "rise")]
-    assert starts[("D", "setup_rising", "rise")] == [[1.0, 2.0], [3.0, 4.0]]
+    assert sorted(starts) == [("D", "hold_rising", "fall", "data"), ("D", "hold_rising", "rise", "data"),
+                              ("D", "setup_rising", "rise", "data")]
+    assert starts[("D", "setup_rising", "rise", "data")] == [[1.0, 2.0], [3.0, 4.0]]
     assert fresh_starts(tmp_path, "ss", "CELL") == {}
 
 
@@ -73,7 +74,7 @@ def test_load_flow_narrows_to_named_cells():
     print("command: a flow narrowed to two of its cells keeps those in the order given and every corner")
     from wearsheet.cli import load_flow
     whole = load_flow(RELEASE)
-    assert len(whole["cells"]) == 4
+    assert len(whole["cells"]) == 6
     narrowed = load_flow(RELEASE, ["DLLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"])
     assert narrowed["cells"] == ["DLLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]
     assert narrowed["corners"] == whole["corners"]

@@ -11,8 +11,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from wearsheet.cells import load_cell
-from wearsheet.write.liberty import LibertyError, number, operating_conditions_name, slowest, write_library
+from wearsheet.cells import inputs, load_cell, load_index
+from wearsheet.write.liberty import (LibertyError, constraint_groups, number, operating_conditions_name, slowest,
+                                     worse, write_library)
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -542,3 +543,325 @@ def test_unscaled_load_index_fails(tmp_path, cell, factor, missing):
     with pytest.raises(LibertyError, match=re.escape(f"index_2 lacks the kit grid points {missing}")):
         write_library(TT, HEADER, [scaled_tables(cell, factor)], [load_cell(cell)], tmp_path / "asap7_seq_R_tt.lib")
     assert list(tmp_path.iterdir()) == []
+
+
+# conditions of a constraint
+
+def condition(name, when, rise_constraint, fall_constraint, timing_type="setup_rising"):
+    return {"pin": "D", "related": "CLK", "timing_type": timing_type, "condition": name, "when": when,
+            "index_1": [5, 10], "index_2": [5, 10], "rise_constraint": rise_constraint,
+            "fall_constraint": fall_constraint}
+
+
+def test_worse_takes_the_greater_condition():
+    print("checks the worse of two conditions is the greater at each point, negative holds among them, in either order")
+    low = condition("si_low", "!SI", [[10.0, -3.0], [7.0, 4.0]], [[1.0, 2.5], [-6.0, 4.0]])
+    high = condition("si_high", "SI", [[9.0, -2.0], [8.0, 4.0]], [[2.0, 2.0], [-5.5, 3.0]])
+    for conditions in ([low, high], [high, low]):
+        assert worse(conditions) == {"rise_constraint": [[10.0, -2.0], [8.0, 4.0]],
+                                     "fall_constraint": [[2.0, 2.5], [-5.5, 4.0]]}
+
+
+def test_worse_refuses_unequal_shapes():
+    print("checks conditions whose tables differ in rows or in columns are refused, in either order, and none at all")
+    square = condition("square", "!SI", [[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0], [3.0, 4.0]])
+    narrow = condition("narrow", "SI", [[1.0], [3.0]], [[1.0], [3.0]])
+    short = condition("short", "SI", [[1.0, 2.0]], [[1.0, 2.0]])
+    for other in (narrow, short):
+        for conditions in ([square, other], [other, square]):
+            with pytest.raises(LibertyError, match="rise_constraint tables differ in shape"):
+                worse(conditions)
+    with pytest.raises(LibertyError, match="constraint has no conditions"):
+        worse([])
+
+
+def test_worse_refuses_a_ragged_table():
+    print("checks a condition whose later row is longer or shorter than its first is refused, in either order")
+    square = condition("square", "!SI", [[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0], [3.0, 4.0]])
+    for row in ([3.0, 4.0, 99.0], [3.0]):
+        ragged = condition("ragged", "SI", [[1.0, 2.0], row], [[1.0, 2.0], [3.0, 4.0]])
+        for conditions in ([square, ragged], [ragged, square]):
+            with pytest.raises(LibertyError, match="rise_constraint"):
+                worse(conditions)
+
+
+def test_constraint_groups_refuse_conditions_on_other_indices():
+    print("checks two conditions of one constraint whose data slews differ are refused, not merged point by point")
+    low = condition("si_low", "!SI", [[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0], [3.0, 4.0]])
+    high = condition("si_high", "SI", [[1.0, 2.0], [3.0, 4.0]], [[1.0, 2.0], [3.0, 4.0]])
+    high["index_1"] = [5, 20]
+    for conditions in ([low, high], [high, low]):
+        with pytest.raises(LibertyError, match="index_1"):
+            constraint_groups(conditions)
+
+
+def test_constraint_groups_of_one_condition_without_when():
+    print("checks a constraint with one condition and no when is written as one group, as it is")
+    entry = condition("data", "", [[1.0, 2.0], [3.0, 4.0]], [[5.0, 6.0], [7.0, 8.0]])
+    assert constraint_groups([entry]) == [entry]
+    del entry["when"]
+    (written,) = constraint_groups([entry])
+    assert written["when"] == "" and written["rise_constraint"] == [[1.0, 2.0], [3.0, 4.0]]
+
+
+def test_constraint_groups_of_one_condition_with_when():
+    print("checks a constraint with one condition that has a when is written with it, and once more without it")
+    entry = condition("ena", "!SE", [[1.0, 2.0], [3.0, 4.0]], [[5.0, 6.0], [7.0, 8.0]])
+    written, plain = constraint_groups([entry])
+    assert written == entry
+    assert plain["when"] == "" and plain["rise_constraint"] == entry["rise_constraint"]
+    assert plain["fall_constraint"] == entry["fall_constraint"]
+
+
+def test_constraint_groups_of_two_conditions():
+    print("checks two conditions are written with their whens and a third group without a when at the worse value, "
+          "and a hold of the same pin apart from them")
+    low = condition("si_low", "!SI", [[10.0, -3.0], [7.0, 4.0]], [[1.0, 2.5], [-6.0, 4.0]])
+    high = condition("si_high", "SI", [[9.0, -2.0], [8.0, 4.0]], [[2.0, 2.0], [-5.5, 3.0]])
+    hold = condition("data", "", [[-1.0, -1.0], [-1.0, -1.0]], [[-2.0, -2.0], [-2.0, -2.0]], "hold_rising")
+    groups = constraint_groups([low, high, hold])
+    assert [(group["timing_type"], group["when"]) for group in groups] == [
+        ("setup_rising", "!SI"), ("setup_rising", "SI"), ("setup_rising", ""), ("hold_rising", "")]
+    assert groups[0] == low and groups[1] == high and groups[3] == hold
+    plain = groups[2]
+    assert (plain["pin"], plain["related"], plain["index_1"], plain["index_2"]) == ("D", "CLK", [5, 10], [5, 10])
+    assert plain["rise_constraint"] == [[10.0, -2.0], [8.0, 4.0]]
+    assert plain["fall_constraint"] == [[2.0, 2.5], [-5.5, 4.0]]
+
+
+# clock gate and scan flip-flop
+
+GATE = "ICGx1_ASAP7_75t_R"
+SCAN = "SDFHx1_ASAP7_75t_R"
+
+
+def kit_table(base, crossing=None):
+    """A 7x7 table whose every value differs, made up for the writer tests alone
+
+    With a crossing of 0 or 1 the table is 3 ps higher on alternate points, so that two tables of different
+    crossings are each the greater at half the points."""
+    table = [[base + 2.0 * row + 0.5 * column for column in range(7)] for row in range(7)]
+    if crossing is not None:
+        for row in range(7):
+            for column in range(7):
+                table[row][column] += 3.0 * ((row + column + crossing) % 2)
+    return table
+
+
+def flat(table):
+    return [value for row in table for value in row]
+
+
+def made_tables(name):
+    """A table set of a shipped description on the kit grid, one entry a delay arc and a constraint condition"""
+    description = load_cell(name)
+    delay = HEADER["templates"]["delay_template_7x7"]
+    constraint = HEADER["templates"]["constraint_template_7x7"]
+    whens = {state["name"]: state.get("when", "") for state in description["state"]}
+
+    # delays, each side state slower than the one before
+    delays = []
+    for arc in description["delay"]:
+        states = [state(name, kit_table(20.0 + offset), kit_table(10.0 + offset), kit_table(25.0 + offset),
+                        kit_table(12.0 + offset)) for offset, name in enumerate(arc["states"])]
+        delays.append({"related": arc["related"], "output": arc["output"], "timing_type": arc["timing_type"],
+                       "timing_sense": arc["timing_sense"], "when": "", "index_1": list(delay["index_1"]),
+                       "index_2": load_index(description, delay["index_2"]), "states": states})
+
+    # constraints, one entry a condition
+    constraints = []
+    for arc in description["constraint"]:
+        for offset, condition_name in enumerate(arc["states"]):
+            for timing_type in arc["types"]:
+                sign = 1.0 if timing_type.startswith("setup") else -1.0
+                constraints.append({"pin": arc["pin"], "related": arc["related"], "timing_type": timing_type,
+                                    "condition": condition_name, "when": whens[condition_name],
+                                    "index_1": list(constraint["index_1"]), "index_2": list(constraint["index_2"]),
+                                    "trials": {}, "rise_constraint": kit_table(sign * 30.0, offset % 2),
+                                    "fall_constraint": kit_table(sign * 28.0, 1 - offset % 2)})
+
+    capacitance = {pin: {"rise": 0.5, "fall": 0.45} for pin in inputs(description)}
+    return {"cell": name, "corner": "tt", "run": "ci-made", "area": 0.3, "capacitance": capacitance,
+            "delays": delays, "constraints": constraints, "failed": []}
+
+
+def written_cell(tmp_path, name, tables=None):
+    path = tmp_path / "asap7_seq_R_tt.lib"
+    assert write_library(TT, HEADER, [tables or made_tables(name)], [load_cell(name)], path) == []
+    return path, group(parse(path), "cell", name)
+
+
+def timings(pin, timing_type):
+    return [found for found in pin.get_groups("timing") if str(found["timing_type"]) == timing_type]
+
+
+def test_clock_gate_is_written_with_its_statetable(tmp_path):
+    print(f"checks {GATE} is written with clock_gating_integrated_cell, its internal pin without power pins, "
+          "its clock gate pins and the statetable row by row")
+    path, cell = written_cell(tmp_path, GATE)
+    text = path.read_text()
+    assert str(cell["clock_gating_integrated_cell"]).strip('"') == "latch_posedge_precontrol"
+
+    # check the internal pin
+    internal = group(cell, "pin", "IQ")
+    assert str(internal["direction"]) == "internal" and str(internal["internal_node"]) == '"IQ"'
+    assert internal.get("related_power_pin") is None and internal.get("related_ground_pin") is None
+    assert internal.get("capacitance") is None and internal.get_groups("timing") == []
+
+    # check the clock gate pins
+    for pin, role in (("CLK", "clock_gate_clock_pin"), ("ENA", "clock_gate_enable_pin"),
+                      ("SE", "clock_gate_test_pin"), ("GCLK", "clock_gate_out_pin")):
+        assert str(group(cell, "pin", pin)[role]) == "true", pin
+    assert str(group(cell, "pin", "GCLK")["state_function"]) == '"CLK & IQ"'
+
+    # check the statetable
+    table = group(cell, "statetable")
+    assert [str(name) for name in table.args] == ['"CLK ENA SE"', '"IQ"']
+    rows = [row.strip() for row in str(table["table"]).strip('"').replace("\\\n", "").split(",")]
+    assert rows == ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"]
+    assert 'statetable ("CLK ENA SE", "IQ") {' in text
+    assert 'table : "L L L : - : L, \\\n               L L H : - : H, \\\n' in text
+
+
+def test_combinational_edges_hold_their_own_tables(tmp_path):
+    print(f"checks the combinational_rise arc of {GATE} holds only cell_rise and rise_transition, "
+          "and combinational_fall only cell_fall and fall_transition")
+    tables = made_tables(GATE)
+    _, cell = written_cell(tmp_path, GATE, tables)
+    output = group(cell, "pin", "GCLK")
+    for entry, kept in ((tables["delays"][0], ("cell_rise", "rise_transition")),
+                        (tables["delays"][1], ("cell_fall", "fall_transition"))):
+        written = timing(output, entry["timing_type"])
+        assert str(written["related_pin"]) == '"CLK"' and str(written["timing_sense"]) == "positive_unate"
+        assert sorted(found.group_name for found in written.groups) == sorted(kept)
+
+        # The last side state is the slowest everywhere.
+        for table in kept:
+            assert flat(values(written, table)) == pytest.approx(flat(entry["states"][-1][table])), table
+
+
+ENABLING = ["enable", "both", "test"]
+
+
+@pytest.mark.parametrize("order", [ENABLING, ENABLING[::-1]])
+def test_clock_gate_delay_is_slowest_enabling_state(tmp_path, order):
+    print(f"checks the written {GATE} clock to GCLK tables hold the slowest of the three enabling states at each "
+          f"point, with the states in the order {' '.join(order)}")
+    tables = made_tables(GATE)
+    for entry in tables["delays"]:
+        # Each state is the slowest at its own third of the points, another third for each edge, with the
+        # fastest slew there, so that a slew taken from another state shows.
+        states = {name: state(name, kit_table(20.0), kit_table(10.0), kit_table(25.0), kit_table(12.0))
+                  for name in order}
+        for index, name in enumerate(ENABLING):
+            for row in range(7):
+                for column in range(7):
+                    if (row + column) % 3 == index:
+                        states[name]["cell_rise"][row][column] += 3.0 + index
+                        states[name]["rise_transition"][row][column] -= 2.0
+                    if (2 * row + column) % 3 == index:
+                        states[name]["cell_fall"][row][column] += 4.0 + index
+                        states[name]["fall_transition"][row][column] -= 1.5
+        entry["states"] = list(states.values())
+    _, cell = written_cell(tmp_path, GATE, tables)
+
+    # check every point
+    output = group(cell, "pin", "GCLK")
+    rising, falling = timing(output, "combinational_rise"), timing(output, "combinational_fall")
+    written = {table: values(rising, table) for table in ("cell_rise", "rise_transition")}
+    written.update({table: values(falling, table) for table in ("cell_fall", "fall_transition")})
+    base = kit_table(0.0)
+    for row in range(7):
+        for column in range(7):
+            point, here = (row, column), base[row][column]
+            assert written["cell_rise"][row][column] == pytest.approx(23.0 + here + (row + column) % 3), point
+            assert written["rise_transition"][row][column] == pytest.approx(8.0 + here), point
+            assert written["cell_fall"][row][column] == pytest.approx(29.0 + here + (2 * row + column) % 3), point
+            assert written["fall_transition"][row][column] == pytest.approx(10.5 + here), point
+
+
+def test_clock_gate_constraints_written_with_and_without_when(tmp_path):
+    print(f"checks each {GATE} constraint is written under its condition's when and once without a when")
+    tables = made_tables(GATE)
+    _, cell = written_cell(tmp_path, GATE, tables)
+    for entry in tables["constraints"]:
+        found = timings(group(cell, "pin", entry["pin"]), entry["timing_type"])
+        assert sorted(str(written.get("when", "")) for written in found) == ["", f'"{entry["when"]}"']
+        for written in found:
+            assert flat(values(written, "rise_constraint")) == pytest.approx(flat(entry["rise_constraint"]))
+            assert flat(values(written, "fall_constraint")) == pytest.approx(flat(entry["fall_constraint"]))
+
+
+def test_scan_constraints_written_with_the_worse_condition(tmp_path):
+    print(f"checks each {SCAN} constraint is written under both of its conditions and once more without a when "
+          "at the greater of the two")
+    tables = made_tables(SCAN)
+    _, cell = written_cell(tmp_path, SCAN, tables)
+    for arc in load_cell(SCAN)["constraint"]:
+        for timing_type in arc["types"]:
+            entries = [entry for entry in tables["constraints"]
+                       if entry["pin"] == arc["pin"] and entry["timing_type"] == timing_type]
+            found = {str(written.get("when", "")).strip('"'): written
+                     for written in timings(group(cell, "pin", arc["pin"]), timing_type)}
+            assert sorted(found) == sorted(["", *(entry["when"] for entry in entries)])
+            for table in ("rise_constraint", "fall_constraint"):
+                for entry in entries:
+                    assert flat(values(found[entry["when"]], table)) == pytest.approx(flat(entry[table]))
+
+                # Each condition is the greater at half the points.
+                greater = [max(points) for points in zip(*(flat(entry[table]) for entry in entries))]
+                assert all(greater != flat(entry[table]) for entry in entries)
+                assert flat(values(found[""], table)) == pytest.approx(greater), (arc["pin"], timing_type, table)
+
+
+CONDITION_GARBLES = {
+    "unknown condition": (GATE, "condition enable when '!SE' is not one of the description's"),
+    "wrong when": (GATE, "condition ena when 'SE' is not one of the description's"),
+    "no condition of two": (SCAN, "condition None when '!SE & !SI' is not one of the description's"),
+    "condition twice": (SCAN, "setup_rising D to CLK: condition d_si_high is given twice"),
+    "missing condition": (SCAN, "have no hold_rising SI to CLK under condition si_d_high"),
+}
+
+
+def garble_condition(kind, tables):
+    constraints = tables["constraints"]
+    if kind == "unknown condition":
+        constraints[0]["condition"] = "enable"
+    elif kind == "wrong when":
+        constraints[0]["when"] = "SE"
+    elif kind == "no condition of two":
+        del constraints[0]["condition"]
+    elif kind == "condition twice":
+        constraints.append(copy.deepcopy(constraints[2]))
+    elif kind == "missing condition":
+        (entry,) = [entry for entry in constraints if entry["pin"] == "SI" and entry["timing_type"] == "hold_rising"
+                    and entry["condition"] == "si_d_high"]
+        constraints.remove(entry)
+
+
+@pytest.mark.parametrize("kind", CONDITION_GARBLES)
+def test_constraint_condition_refused(tmp_path, kind):
+    name, words = CONDITION_GARBLES[kind]
+    print(f"checks {name} tables with a constraint's {kind} raise '{words}' and write nothing")
+    tables = made_tables(name)
+    garble_condition(kind, tables)
+    with pytest.raises(LibertyError, match=re.escape(words)):
+        write_library(TT, HEADER, [tables], [load_cell(name)], tmp_path / "asap7_seq_R_tt.lib")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_only_condition_may_go_unnamed(tmp_path):
+    print(f"checks a {GATE} entry without a condition is taken under its constraint's only one")
+    tables = made_tables(GATE)
+    for entry in tables["constraints"]:
+        del entry["condition"]
+    _, cell = written_cell(tmp_path, GATE, tables)
+    assert len(timings(group(cell, "pin", "ENA"), "setup_rising")) == 2
+
+
+@pytest.mark.parametrize("name", [GATE, SCAN])
+def test_new_cell_library_is_read_by_tools(tmp_path, name):
+    print(f"checks sta and yosys read the library of {name} cleanly")
+    path, _ = written_cell(tmp_path, name)
+    assert read_with_sta(path, tmp_path) == [name]
+    read_with_yosys(path)

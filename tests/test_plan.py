@@ -1,5 +1,6 @@
 """Measurement plan tests"""
 
+import copy
 import re
 
 import pytest
@@ -11,6 +12,8 @@ from wearsheet.cli import built_setting
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HIGH_LATCH = "DHLx1_ASAP7_75t_R"
 LOW_LATCH = "DLLx1_ASAP7_75t_R"
+GATE = "ICGx1_ASAP7_75t_R"
+SCAN = "SDFHx1_ASAP7_75t_R"
 
 
 def arc_of(cell, related):
@@ -23,7 +26,7 @@ def settings(tmp_path_factory):
     # The kit's netlist and header at tt, written without running ngspice.
     build = tmp_path_factory.mktemp("build")
     built = {}
-    for name in (FLOP, HIGH_LATCH, LOW_LATCH):
+    for name in (FLOP, HIGH_LATCH, LOW_LATCH, GATE, SCAN):
         kit.setup(name, "tt", build)
         built[name], _ = built_setting(name, "tt", build)
     return built
@@ -155,3 +158,172 @@ def test_transparent_deck_holds_clock_open(settings, name, level):
     assert stimulus(deck, "clk") == []
     assert stimulus(deck, "d") == [("0", "0"), ("first_start", "0"), ("first_start + clock_ramp", "vdd"),
                                    ("second_start", "vdd"), ("second_start + clock_ramp", "0")]
+
+
+# conditions of a constraint
+
+SCAN_CONDITIONS = {"D": ["d_si_low", "d_si_high"], "SI": ["si_d_low", "si_d_high"], "SE": ["se_d_high", "se_si_high"]}
+
+
+def constraint_of(cell, pin):
+    (arc,) = [arc for arc in cell["constraint"] if arc["pin"] == pin]
+    return arc
+
+
+@pytest.fixture(scope="module")
+def constraint_jobs(settings):
+    # Each cell's constraint jobs by name, rendered once for the module.
+    return {name: {job.name: job for job in plan.constraint_jobs(settings[name])} for name in (FLOP, GATE, SCAN)}
+
+
+def test_scan_conditions_and_job_names(settings, constraint_jobs):
+    print(f"plan: {SCAN} has two conditions a constrained pin, and one job a condition, kind and data edge "
+          "named after the condition")
+    setting = settings[SCAN]
+    cell = setting.cell
+    for pin, names in SCAN_CONDITIONS.items():
+        assert [state["name"] for state in plan.conditions(cell, constraint_of(cell, pin))] == names
+    jobs = constraint_jobs[SCAN]
+    assert list(jobs) == [f"tt_sdfhx1_{kind}_{pin.lower()}_{condition}_{edge}"
+                          for pin, names in SCAN_CONDITIONS.items() for condition in names
+                          for kind in ("setup", "hold") for edge in ("rise", "fall")]
+
+    # The label and title say the condition.
+    job = jobs["tt_sdfhx1_setup_d_d_si_high_rise"]
+    assert job.label == "SDFHx1 tt setup D when !SE & SI rise"
+    assert job.deck.startswith("* SDFHx1_ASAP7_75t_R setup of D to CLK when !SE & SI at tt, rise data edge\n")
+
+
+def test_flip_flop_job_names_carry_no_condition(settings, constraint_jobs):
+    print(f"plan: the only condition of {FLOP}, which has no when, stays out of its job names")
+    cell = settings[FLOP].cell
+    (state,) = plan.conditions(cell, cell["constraint"][0])
+    assert plan.constraint_name(state) == ""
+    assert list(constraint_jobs[FLOP]) == [
+        "tt_dffhqnx1_setup_d_rise", "tt_dffhqnx1_setup_d_fall", "tt_dffhqnx1_hold_d_rise", "tt_dffhqnx1_hold_d_fall"]
+
+
+def test_condition_of():
+    print("plan: a constraint with one condition gives it unnamed, and one with two needs the name")
+    flop = load_cell(FLOP)
+    assert plan.condition_of(flop, flop["constraint"][0])["name"] == "data"
+    scan = load_cell(SCAN)
+    arc = constraint_of(scan, "SI")
+    assert plan.condition_of(scan, arc, "si_d_high")["held"] == {"SE": 1, "D": 1}
+    with pytest.raises(ValueError, match="constraint of SI has 2 conditions, name one"):
+        plan.condition_of(scan, arc)
+
+
+@pytest.mark.parametrize("pin, condition, timing_type, edge, expected", [
+    ("D", "d_si_low", "setup_rising", "rise", {"SE": 0, "SI": 0, "CLK": 0, "D": 0}),
+    ("D", "d_si_high", "hold_rising", "fall", {"SE": 0, "SI": 1, "CLK": 0, "D": 0}),
+    ("SE", "se_d_high", "setup_rising", "fall", {"D": 1, "SI": 0, "CLK": 0, "SE": 1}),
+    ("SI", "si_d_high", "hold_rising", "rise", {"SE": 1, "D": 1, "CLK": 0, "SI": 1}),
+])
+def test_constraint_levels_hold_the_condition(settings, constraint_jobs, pin, condition, timing_type, edge, expected):
+    print(f"plan: {timing_type} of {pin} under {condition} with the {edge} data edge starts at {expected}, "
+          "and the deck's sources start there")
+    setting = settings[SCAN]
+    cell = setting.cell
+    state = plan.condition_of(cell, constraint_of(cell, pin), condition)
+    assert plan.constraint_levels(constraint_of(cell, pin), timing_type, edge, state) == expected
+
+    # check the deck's sources
+    kind = timing_type.split("_")[0]
+    job = constraint_jobs[SCAN][f"tt_sdfhx1_{kind}_{pin.lower()}_{condition}_{edge}"]
+    for held, level in expected.items():
+        assert source_level(job.deck, held.lower()) == pytest.approx(level * setting.corner.vdd), held
+
+
+# clock gate
+
+@pytest.mark.parametrize("pin", ["ENA", "SE"])
+@pytest.mark.parametrize("timing_type, edge, moves", [
+    ("setup_rising", "rise", True),
+    ("setup_rising", "fall", False),
+    ("hold_rising", "rise", False),
+    ("hold_rising", "fall", True),
+])
+def test_output_moves_of_clock_gate(pin, timing_type, edge, moves):
+    print(f"plan: the {GATE} {timing_type} of {pin} with the {edge} data edge "
+          f"{'enables the gate, so GCLK moves' if moves else 'stores 0, so GCLK stays low'}")
+    cell = load_cell(GATE)
+    arc = constraint_of(cell, pin)
+    state = plan.condition_of(cell, arc)
+    assert plan.output_moves(cell, arc, timing_type, edge, state) is moves
+
+    # An inverted output turns each answer over.
+    turned = copy.deepcopy(state)
+    turned["outputs"]["GCLK"] = "inverted"
+    assert plan.output_moves(cell, arc, timing_type, edge, turned) is not moves
+
+
+@pytest.mark.parametrize("name, pin, condition", [(FLOP, "D", "data"), (SCAN, "SE", "se_d_high"),
+                                                  (SCAN, "SE", "se_si_high")])
+def test_output_moves_of_flip_flop(name, pin, condition):
+    print(f"plan: the output of {name} moves in every {pin} trial under {condition}")
+    cell = load_cell(name)
+    arc = constraint_of(cell, pin)
+    state = plan.condition_of(cell, arc, condition)
+    for timing_type in arc["types"]:
+        for edge in ("rise", "fall"):
+            assert plan.output_moves(cell, arc, timing_type, edge, state) is True, (timing_type, edge)
+
+
+@pytest.mark.parametrize("timing_type, edge, moves", [
+    ("setup_rising", "rise", True),
+    ("setup_rising", "fall", False),
+    ("hold_rising", "rise", False),
+    ("hold_rising", "fall", True),
+])
+def test_standing_only_where_output_stays(settings, constraint_jobs, timing_type, edge, moves):
+    print(f"plan: the {GATE} {timing_type} trial of ENA with the {edge} data edge holds GCLK low "
+          f"{'nowhere' if moves else 'for the whole trial'}")
+    setting = settings[GATE]
+    arc = constraint_of(setting.cell, "ENA")
+    parameters = plan.constraint_parameters(setting, arc, timing_type, edge, [20.0], [20.0], "ena")
+    assert parameters["gate"] is True and parameters["latch"] is False
+    assert parameters["moves"] is moves
+    assert parameters["standing"] == ([] if moves else [("GCLK", "0")])
+
+    # Only the deck of an output that stays measures it standing, and only that of one that moves its delay.
+    kind = timing_type.split("_")[0]
+    job = constraint_jobs[GATE][f"tt_icgx1_{kind}_ena_ena_{edge}"]
+    assert ("meas tran standing_gclk_high" in job.deck) is not moves
+    assert ("meas tran trial_delay" in job.deck) is moves
+
+
+@pytest.mark.parametrize("name", [FLOP, SCAN])
+def test_flip_flop_has_no_standing_output(settings, name):
+    print(f"plan: no constraint trial of {name} holds its output, which always moves")
+    setting = settings[name]
+    cell = setting.cell
+    for arc in cell["constraint"]:
+        for state in plan.conditions(cell, arc):
+            for timing_type in arc["types"]:
+                for edge in ("rise", "fall"):
+                    parameters = plan.constraint_parameters(setting, arc, timing_type, edge, [20.0], [20.0],
+                                                            state["name"])
+                    assert parameters["moves"] is True and parameters["standing"] == []
+
+
+def test_clock_gate_delays_share_one_measurement(settings):
+    print(f"plan: the combinational_rise and combinational_fall arcs of {GATE} run one transparent job a slew")
+    setting = settings[GATE]
+    cell = setting.cell
+    rise, fall = cell["delay"]
+    assert (rise["timing_type"], fall["timing_type"]) == ("combinational_rise", "combinational_fall")
+    assert plan.measurement(rise) == plan.measurement(fall) == ("CLK", "GCLK", ("enable", "both", "test"))
+    assert plan.measured_delays(cell) == [rise]
+    assert plan.delay_sequence(cell, rise) == plan.delay_sequence(cell, fall) == ("transparent", 0)
+    jobs = plan.delay_jobs(setting, [20.0, 40.0], [2.88])
+    assert [job.name for job in jobs] == ["tt_icgx1_delay_clk_gclk_slew0", "tt_icgx1_delay_clk_gclk_slew1"]
+
+
+def test_delays_with_other_states_measure_apart():
+    print("plan: two delay arcs that differ in their side states as well as their timing type measure apart")
+    cell = copy.deepcopy(load_cell(GATE))
+    cell["delay"][1]["states"] = ["enable", "both"]
+    assert plan.measured_delays(cell) == cell["delay"]
+    latch = load_cell(HIGH_LATCH)
+    assert plan.measured_delays(latch) == latch["delay"]

@@ -44,7 +44,11 @@ def test_constraint_range_both_orders(values):
     tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": values,
                                "fall_constraint": [[2.0]]}]}
     rows = report.constraint_ranges(tables)
-    assert rows[0] == ("D", "setup_rising", "rise", -4.0, 3.0)
+    assert rows[0] == ("D", "any", "setup_rising", "rise", -4.0, 3.0)
+
+    # a table under a condition
+    tables["constraints"][0]["when"] = "!SE & SI"
+    assert report.constraint_ranges(tables)[0] == ("D", "!SE & SI", "setup_rising", "rise", -4.0, 3.0)
 
 
 KINDS = {"setup": {"jobs": 2, "entries": 98, "transients": 532, "core_seconds": 159.6, "yardstick_seconds": 0.2,
@@ -163,7 +167,7 @@ def test_release_report_names_its_run(tmp_path):
     text = path.read_text()
     assert path.name == "release-test.md" and "# Release run release-test" in text
     assert "| tt | 4.00% | 10% |" in text and "| ss | 6.50% | 10% |" in text
-    assert "| ss | D | setup_rising | rise | -3.0 | 7.5 |" in text
+    assert "| ss | D | any | setup_rising | rise | -3.0 | 7.5 |" in text
     assert "| DFFHQNx1_ASAP7_75t_R | tt | setup | 2 | 98 | 532 | 5.43 | 12 | 2.7 | 200 | 1.50 |" in text
     assert "10.0 core-minutes" in text and "| signoff | PASS |" in text
 

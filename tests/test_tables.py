@@ -290,3 +290,31 @@ def test_transient_count_each_point_not_one_a_column():
     results["rise job"].transients = 1 + 2 + 18
     with pytest.raises(tables.TableError, match="counted 21 transients"):
         latch_arc(results)
+
+
+@pytest.mark.parametrize("condition, when, words", [("ena", "!SE", "setup_rising ENA when !SE rise"),
+                                                    ("data", "", "setup_rising ENA rise")])
+def test_constraint_arc_records_its_condition(condition, when, words):
+    print(f"constraints: an entry under condition {condition} records it with when '{when}', "
+          f"and a failed entry there reads '{words}'")
+    rise = {"setup_rise_reference_0": 7e-11, "setup_rise_0_0_status": 1, "setup_rise_0_0_trials": 9}
+    fall = {"setup_fall_reference_0": 7e-11, "setup_fall_0_0_status": 0, "setup_fall_0_0": 4e-12,
+            "setup_fall_0_0_trials": 5}
+    entry, failed = tables.constraint_arc("ENA", "CLK", "setup_rising", [5], [40],
+                                          results_of({"rise job": rise, "fall job": fall}), lambda edge: f"{edge} job",
+                                          condition=condition, when=when)
+    assert (entry["condition"], entry["when"]) == (condition, when)
+    assert entry["fall_constraint"] == [[pytest.approx(4.0)]] and entry["rise_constraint"] == [[None]]
+    assert failed == [{"entry": f"{words} at data slew 5 ps, clock slew 40 ps",
+                       "reason": "the bracket did not straddle after four widenings"}]
+
+
+def test_constraint_arc_condition_by_default():
+    print("constraints: an entry given no condition is the data condition with no when")
+    rise = {"hold_rise_reference_0": 7e-11, "hold_rise_0_0_status": 0, "hold_rise_0_0": 2e-12,
+            "hold_rise_0_0_trials": 5}
+    fall = {"hold_fall_reference_0": 7e-11, "hold_fall_0_0_status": 0, "hold_fall_0_0": 3e-12,
+            "hold_fall_0_0_trials": 5}
+    entry, failed = tables.constraint_arc("D", "CLK", "hold_rising", [5], [40],
+                                          results_of({"rise job": rise, "fall job": fall}), lambda edge: f"{edge} job")
+    assert (entry["condition"], entry["when"]) == ("data", "") and failed == []

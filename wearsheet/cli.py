@@ -125,7 +125,7 @@ def fresh_starts(build, base, cell):
         for edge in ("rise", "fall"):
             table = entry[f"{edge}_constraint"]
             if all(value is not None for row in table for value in row):
-                starts[(entry["pin"], entry["timing_type"], edge)] = table
+                starts[(entry["pin"], entry["timing_type"], edge, entry.get("condition", "data"))] = table
     return starts
 
 
@@ -195,29 +195,37 @@ def assemble(setting, description, fine_slews, fine_loads, delay, constraint, ca
                  capacitance={}, delays=[], constraints=[], failed=[])
 
     # delays and slews
-    jobs = iter(delay)
+    measured = delay_measurements(cell, delay, len(fine_slews))
     for arc in cell["delay"]:
-        arc_jobs = [next(jobs).name for _ in fine_slews]
+        arc_jobs = measured[plan.measurement(arc)]
         states = [name.lower() for name in arc["states"]]
         entry["delays"].append(tables.delay_arc(arc, states, fine_slews, fine_loads, results,
                                                 lambda index: arc_jobs[index]))
 
-    # setup and hold
+    # setup and hold, each condition in the order of the plan
     jobs = iter(constraint)
     for arc in cell["constraint"]:
-        for timing_type in arc["types"]:
-            edge_jobs = {edge: next(jobs).name for edge in ("rise", "fall")}
-            table, failed = tables.constraint_arc(arc["pin"], arc["related"], timing_type,
-                                                  setting.grid.constraint_data, setting.grid.constraint_clock,
-                                                  results, edge_jobs.__getitem__,
-                                                  each_point=plan.reference_each_entry(cell))
-            entry["constraints"].append(table)
-            entry["failed"] += failed
+        for state in plan.conditions(cell, arc):
+            for timing_type in arc["types"]:
+                edge_jobs = {edge: next(jobs).name for edge in ("rise", "fall")}
+                table, failed = tables.constraint_arc(arc["pin"], arc["related"], timing_type,
+                                                      setting.grid.constraint_data, setting.grid.constraint_clock,
+                                                      results, edge_jobs.__getitem__,
+                                                      each_point=plan.reference_each_entry(cell),
+                                                      condition=state["name"], when=state.get("when", ""))
+                entry["constraints"].append(table)
+                entry["failed"] += failed
 
     # pin capacitance
     entries = plan.capacitance_entries(cell)
     entry["capacitance"] = tables.capacitance(entries, results[capacitance.name].values)
     return entry
+
+
+def delay_measurements(cell, jobs, slews):
+    """The job names of each delay measurement, one a related slew, in the order of the plan"""
+    jobs = iter(jobs)
+    return {plan.measurement(arc): [next(jobs).name for _ in range(slews)] for arc in plan.measured_delays(cell)}
 
 
 def liberty(arguments):
@@ -335,9 +343,9 @@ def stress_faults(arguments):
     # gather the base-grid tables
     found = {}
     for cell_name, name, shifts, setting, delay in planned_faults:
-        arcs = iter(delay)
+        measured = delay_measurements(setting.cell, delay, len(setting.grid.slews))
         for arc in setting.cell["delay"]:
-            arc_jobs = [next(arcs).name for _ in setting.grid.slews]
+            arc_jobs = measured[plan.measurement(arc)]
             states = [state.lower() for state in arc["states"]]
             entry = dict(related=arc["related"], output=arc["output"], shifts=shifts,
                          index_1=setting.grid.slews, index_2=setting.grid.loads)

@@ -22,6 +22,9 @@ MOST_HALVINGS = 12
 MOST_WIDENINGS = 4
 REFERENCE_TIME = 500 * PICO
 
+# measures of a constraint trial whose absence is an outcome and not an error
+MAY_FAIL = ["trial_delay", "output_reached"]
+
 # stimulus and solver
 MAX_STEP = 10 * PICO
 DATA_SLEW = 20 * PICO
@@ -101,21 +104,35 @@ def delay_sequence(cell, arc):
     """The delay deck's sequence of an arc, and the level of its related pin between edges
 
     A flip-flop's clock edge stores the data pin. A latch's opening edge passes data that changed while
-    it was closed, and its combinational arc moves the data pin through the open latch."""
-    if arc["timing_type"] == "combinational":
+    it was closed, and its combinational arc moves the data pin through the open latch. A clock gate's
+    combinational arcs move the clock through the open gate in the same way."""
+    if arc["timing_type"].startswith("combinational"):
         return "transparent", 0
     idle = 0 if arc["timing_type"] == "rising_edge" else 1
     return ("latch" if cell["kind"] == "latch" else "flip-flop"), idle
 
 
+def measurement(arc):
+    """What a delay arc's decks measure: arcs that differ only in their timing type share one transient"""
+    return arc["related"], arc["output"], tuple(arc["states"])
+
+
+def measured_delays(cell):
+    """The delay arcs of a cell with one measurement each, the first arc of each measurement"""
+    first = {}
+    for arc in cell["delay"]:
+        first.setdefault(measurement(arc), arc)
+    return list(first.values())
+
+
 def delay_jobs(setting, slews=None, loads=None):
-    """One job for each arc and related slew, over every load and side state"""
+    """One job for each measured arc and related slew, over every load and side state"""
     cell, grid = setting.cell, setting.grid
     slews = slews or grid.slews
     loads = loads or grid.loads
     short = cell["name"].split("_")[0]
     jobs = []
-    for arc in cell["delay"]:
+    for arc in measured_delays(cell):
         states = [dict(name=state["name"].lower(), held=state["held"], stores=state["stores"],
                        sense=state["outputs"][arc["output"]]) for state in states_of(cell, arc["states"])]
         sequence, idle = delay_sequence(cell, arc)
@@ -157,24 +174,63 @@ def reference_each_entry(cell):
     return cell["kind"] == "latch"
 
 
-def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews):
-    (state,) = states_of(setting.cell, arc["states"])
+def conditions(cell, arc):
+    """The side states of a constraint, one for each level of the other data pins that changes what is stored"""
+    return states_of(cell, arc["states"])
+
+
+def condition_of(cell, arc, state=None):
+    """The named condition of a constraint, or its only one"""
+    found = conditions(cell, arc)
+    if state is None:
+        if len(found) != 1:
+            raise ValueError(f"constraint of {arc['pin']} has {len(found)} conditions, name one")
+        return found[0]
+    (picked,) = [condition for condition in found if condition["name"] == state]
+    return picked
+
+
+def output_moves(cell, arc, timing_type, edge, state):
+    """Whether the trial's clock edge moves the timed output
+
+    A flip-flop's output always moves, because a fast clock edge first stores the opposite value. A clock
+    gate's output stays low when the edge stores a 0, so that trial has no delay to compare."""
+    if cell["kind"] != "clock-gate":
+        return True
+    captured = 1 - constraint_levels(arc, timing_type, edge)[arc["pin"]]
+    return (captured == 1) == (state["outputs"][arc["output"]] == "direct")
+
+
+def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews, state=None):
+    cell = setting.cell
+    state = condition_of(cell, arc, state)
     kind = timing_type.split("_")[0]
+    moves = output_moves(cell, arc, timing_type, edge, state)
+
+    # An output that does not move must stay within 10% of the swing of its low rail for the whole trial.
+    standing = [] if moves else [(arc["output"], "0")]
     return dict(load=setting.grid.constraint_load * FEMTO, clock_slews=[slew * PICO for slew in clock_slews],
                 data_slews=[slew * PICO for slew in data_slews], settle=CONSTRAINT_SETTLE, kind=kind, edge=edge,
-                clock_edge=clock_edge(timing_type), latch=setting.cell["kind"] == "latch",
-                related=arc["related"], pin=arc["pin"], output=arc["output"],
-                sense=state["outputs"][arc["output"]], standing=[], reference_time=REFERENCE_TIME,
+                clock_edge=clock_edge(timing_type), latch=cell["kind"] == "latch", gate=cell["kind"] == "clock-gate",
+                moves=moves, related=arc["related"], pin=arc["pin"], output=arc["output"],
+                sense=state["outputs"][arc["output"]], standing=standing, reference_time=REFERENCE_TIME,
                 first=FIRST_BRACKET, neighbour=NEIGHBOUR, seeded=SEEDED, widest=WIDEST, most_halvings=MOST_HALVINGS,
                 most_widenings=MOST_WIDENINGS)
 
 
-def constraint_levels(arc, timing_type, edge):
-    """Levels at the start of a trial: the clock before its edge, and the data pin at the value it holds before its edge"""
+def constraint_levels(arc, timing_type, edge, state=None):
+    """Levels at the start of a trial: the condition's held pins, the clock before its edge, and the data pin at
+    the value it holds before its edge"""
     kind = timing_type.split("_")[0]
     rises = edge == "rise"
     prior = (0 if rises else 1) if kind == "setup" else (1 if rises else 0)
-    return {arc["related"]: 0 if clock_edge(timing_type) == "rise" else 1, arc["pin"]: prior}
+    held = dict(state["held"]) if state else {}
+    return {**held, arc["related"]: 0 if clock_edge(timing_type) == "rise" else 1, arc["pin"]: prior}
+
+
+def constraint_name(state):
+    """The part of a job name that tells a condition, empty for a constraint with no condition"""
+    return f"_{state['name']}" if state.get("when") else ""
 
 
 def column_starts(table):
@@ -189,23 +245,28 @@ def constraint_jobs(setting):
     rows, columns = len(grid.constraint_data), len(grid.constraint_clock)
     jobs = []
     for arc in cell["constraint"]:
-        for timing_type in arc["types"]:
-            kind = timing_type.split("_")[0]
-            for edge in ("rise", "fall"):
-                starts = setting.starts.get((arc["pin"], timing_type, edge))
-                title = f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, {edge} data edge"
-                parameters = constraint_parameters(setting, arc, timing_type, edge, grid.constraint_clock,
-                                                   grid.constraint_data)
-                decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge), sweep=None,
-                                  starts=column_starts(starts) if starts else None, **parameters)
-                expects = references(kind, edge, rows, columns, reference_each_entry(cell))
-                expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
-                            for point in range(rows) for what in ("status", "trials")]
-                optional = [f"{kind}_{edge}_{point}_{column}" for column in range(columns) for point in range(rows)]
-                jobs.append(Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_{edge}".lower(),
-                                label=f"{short} {setting.corner.name} {kind} {arc['pin']} {edge}",
-                                expects=expects, optional=optional, may_fail=["trial_delay"], kind=kind,
-                                entries=rows * columns, **decks))
+        for state in conditions(cell, arc):
+            for timing_type in arc["types"]:
+                kind = timing_type.split("_")[0]
+                for edge in ("rise", "fall"):
+                    starts = setting.starts.get((arc["pin"], timing_type, edge, state["name"]))
+                    where = f" when {state['when']}" if state.get("when") else ""
+                    title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']}{where} at {setting.corner.name}, "
+                             f"{edge} data edge")
+                    parameters = constraint_parameters(setting, arc, timing_type, edge, grid.constraint_clock,
+                                                       grid.constraint_data, state["name"])
+                    decks = job_decks("constraint.sp.j2", setting, title,
+                                      constraint_levels(arc, timing_type, edge, state), sweep=None,
+                                      starts=column_starts(starts) if starts else None, **parameters)
+                    expects = references(kind, edge, rows, columns, reference_each_entry(cell))
+                    expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
+                                for point in range(rows) for what in ("status", "trials")]
+                    optional = [f"{kind}_{edge}_{point}_{column}" for column in range(columns) for point in range(rows)]
+                    name = f"{arc['pin']}{constraint_name(state)}"
+                    jobs.append(Job(name=f"{setting.corner.name}_{short}_{kind}_{name}_{edge}".lower(),
+                                    label=f"{short} {setting.corner.name} {kind} {arc['pin']}{where} {edge}",
+                                    expects=expects, optional=optional, may_fail=MAY_FAIL, kind=kind,
+                                    entries=rows * columns, **decks))
     return jobs
 
 
@@ -216,20 +277,23 @@ def references(kind, edge, rows, columns, each_point):
     return [f"{kind}_{edge}_reference_{column}" for column in range(columns)]
 
 
-def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times):
+def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times, state=None):
     """Trials at fixed times, for a second look at one constraint entry"""
     cell = setting.cell
     short = cell["name"].split("_")[0]
     kind = timing_type.split("_")[0]
-    title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']} at {setting.corner.name}, "
+    condition = condition_of(cell, arc, state)
+    where = f" when {condition['when']}" if condition.get("when") else ""
+    title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']}{where} at {setting.corner.name}, "
              f"sweep at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps")
-    parameters = constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew])
-    decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge), starts=None,
-                      sweep=[time * PICO for time in times], **parameters)
+    parameters = constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew], condition["name"])
+    decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge, condition),
+                      starts=None, sweep=[time * PICO for time in times], **parameters)
     expects = [f"{kind}_{edge}_reference_0"] + [f"{kind}_{edge}_sweep_{index}" for index in range(len(times))]
-    return Job(name=f"{setting.corner.name}_{short}_{kind}_{arc['pin']}_{edge}_sweep".lower(),
-               label=f"{short} {setting.corner.name} {kind} {arc['pin']} {edge} sweep", expects=expects,
-               may_fail=["trial_delay"], kind="sweep", entries=len(times), **decks)
+    name = f"{arc['pin']}{constraint_name(condition)}"
+    return Job(name=f"{setting.corner.name}_{short}_{kind}_{name}_{edge}_sweep".lower(),
+               label=f"{short} {setting.corner.name} {kind} {arc['pin']}{where} {edge} sweep", expects=expects,
+               may_fail=MAY_FAIL, kind="sweep", entries=len(times), **decks)
 
 
 def capacitance_entries(cell):

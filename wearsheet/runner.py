@@ -265,15 +265,20 @@ def parse_log(text, expects, may_fail, returncode, optional=()):
     lines = text.splitlines()
     declared = {name.lower() for name in may_fail}
 
-    # check every line for trouble
+    # Find the first trouble and the first undeclared failed measure. Both are named, because the cause
+    # may be either, and ngspice's unbuffered error lines can land ahead of the line that names the measure.
+    reasons = []
+    for line in lines:
+        if failed_measure(line) is None and TROUBLE.search(line):
+            reasons.append(line.strip())
+            break
     for line in lines:
         failed = failed_measure(line)
-        if failed is not None:
-            if failed.lower() in declared:
-                continue
-            raise JobError(f"measure {failed} failed and is not declared may-fail: {line.strip()}")
-        if TROUBLE.search(line):
-            raise JobError(line.strip())
+        if failed is not None and failed.lower() not in declared:
+            reasons.append(f"measure {failed} failed and is not declared may-fail: {line.strip()}")
+            break
+    if reasons:
+        raise JobError("; ".join(reasons))
 
     # check the exit status
     if returncode < 0:

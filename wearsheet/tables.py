@@ -84,14 +84,15 @@ STATUS_REASONS = {
 }
 
 
-def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of, each_point=False):
-    """Constraint tables of one pin, rows over the data slew and columns over the clock slew, in ps
+def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, job_of, each_point=False,
+                   condition="data", when=""):
+    """Constraint tables of one pin under one condition, rows over the data slew and columns over the clock slew, in ps
 
     job_of gives the job of each data edge, which holds every clock slew. With each_point the job ran a
     reference trial for every entry, as a latch's does, and otherwise one for each clock slew."""
     kind = timing_type.split("_")[0]
-    entry = dict(pin=pin, related=related, timing_type=timing_type, index_1=list(data_slews),
-                 index_2=list(clock_slews), trials={})
+    entry = dict(pin=pin, related=related, timing_type=timing_type, condition=condition, when=when,
+                 index_1=list(data_slews), index_2=list(clock_slews), trials={})
     failed = []
     for edge in ("rise", "fall"):
         job = job_of(edge)
@@ -107,7 +108,9 @@ def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, 
                 name = f"{kind}_{edge}_{row}_{column}"
                 status = value(values, f"{name}_status", job)
                 trials[row][column] = round(value(values, f"{name}_trials", job))
-                where = f"{timing_type} {pin} {edge} at data slew {data_slews[row]:g} ps, clock slew {clock_slews[column]:g} ps"
+                condition_text = f" when {when}" if when else ""
+                where = (f"{timing_type} {pin}{condition_text} {edge} at data slew {data_slews[row]:g} ps, "
+                         f"clock slew {clock_slews[column]:g} ps")
                 if status == 0 and reference <= 0:
                     raise TableError(f"job {job} gives {name} although its reference stored nothing")
                 if status != 0:

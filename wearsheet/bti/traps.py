@@ -74,9 +74,10 @@ def sample(card, pmos, nfin, duty, lifetime, vdd, temperature, cell_index, k):
     tau_c, tau_e = time_constants(card, log10_tau_c, log10_tau_e, vdd, temperature)
     occupied = draw < occupancy(tau_c, tau_e, duty[owner], lifetime[:, None])
 
-    # sum the traps of each transistor
-    membership = owner[:, None] == numpy.arange(pmos.size)[None, :]
-    magnitude = (occupied * sizes) @ membership
+    # Sum the traps of each transistor. A matrix product through BLAS rounds rows differently, so one
+    # sample could lose 1e-17 V between lifetimes, and a plain sum of each row never does.
+    held = occupied * sizes
+    magnitude = numpy.stack([held[:, owner == index].sum(axis=1) for index in range(pmos.size)], axis=1)
 
     # sign by type
     sign = numpy.where(pmos, -1.0, 1.0)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from wearsheet.cells import inputs, load_index
+from wearsheet.cells import inputs, load_index, statetable_rows
 from wearsheet.kit import THRESHOLDS, UNITS
 from wearsheet.tables import DELAY_TABLES
 
@@ -27,6 +27,11 @@ PIN_ATTRIBUTES = (
     "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin",
 )
 STORAGE_GROUPS = ("ff", "latch", "statetable")
+CELL_ATTRIBUTES = ("clock_gating_integrated_cell",)
+
+# A combinational arc of one output edge holds that edge's tables alone.
+EDGE_TABLES = {"combinational_rise": ("cell_rise", "rise_transition"),
+               "combinational_fall": ("cell_fall", "fall_transition")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 # Tables are written in ps and fF as they are, so the header must use the same units.
@@ -101,6 +106,42 @@ def slowest(states):
                 picked[delay][row][column] = worst[delay][row][column]
                 picked[transition][row][column] = worst[transition][row][column]
     return picked
+
+
+def worse(conditions):
+    """Pick, at every table point, the greater constraint of the conditions, the one that binds in any of them"""
+    if not conditions:
+        raise LibertyError("constraint has no conditions")
+    picked = {}
+    for table in CONSTRAINT_TABLES:
+        shapes = {tuple(len(row) for row in entry[table]) for entry in conditions}
+        if len(shapes) != 1 or len(set(next(iter(shapes)))) > 1:
+            raise LibertyError(f"the conditions' {table} tables differ in shape or are ragged: {sorted(shapes)}")
+        rows, columns = len(conditions[0][table]), len(conditions[0][table][0])
+        picked[table] = [[max(entry[table][row][column] for entry in conditions) for column in range(columns)]
+                         for row in range(rows)]
+    return picked
+
+
+def constraint_groups(constraints):
+    """The constraint groups to write: each condition with its when, and where a constraint has conditions,
+    one group without a when at the worse value of each entry"""
+    groups = []
+    by_arc = {}
+    for entry in constraints:
+        by_arc.setdefault((entry["pin"], entry["related"], entry["timing_type"]), []).append(entry)
+    for (pin, related, timing_type), entries in by_arc.items():
+        groups += [dict(entry, when=entry.get("when", "")) for entry in entries]
+        if any(entry.get("when", "") for entry in entries):
+            first = entries[0]
+            for entry in entries[1:]:
+                for axis in ("index_1", "index_2"):
+                    if entry[axis] != first[axis]:
+                        raise LibertyError(f"{timing_type} {pin} to {related}: the conditions differ in {axis}, "
+                                           f"{first[axis]} against {entry[axis]}")
+            groups.append(dict(pin=pin, related=related, timing_type=timing_type, when="",
+                               index_1=first["index_1"], index_2=first["index_2"], **worse(entries)))
+    return groups
 
 
 def by_name(cells):
@@ -219,7 +260,9 @@ def check_tables(tables, corner, descriptions, templates):
         if not any(matches(arc, entry) for entry in tables["delays"]):
             raise LibertyError(f"tables of {name} have no delay {arc['related']} to {arc['output']}")
 
-    # check constraints
+    # check constraints, each under one condition of its arc
+    whens = {state["name"]: state.get("when", "") for state in description["state"]}
+    found = set()
     for entry in tables["constraints"]:
         where = f"tables of {name} {entry.get('timing_type')} {entry.get('pin')} to {entry.get('related')}"
         arcs = [arc for arc in description["constraint"]
@@ -227,14 +270,24 @@ def check_tables(tables, corner, descriptions, templates):
                 and entry.get("timing_type") in arc["types"]]
         if not arcs:
             raise LibertyError(f"{where}: no such constraint in the description")
+        (arc,) = arcs
+        condition = entry.get("condition", arc["states"][0] if len(arc["states"]) == 1 else None)
+        if condition not in arc["states"] or entry.get("when", "") != whens[condition]:
+            raise LibertyError(f"{where}: condition {condition} when '{entry.get('when', '')}' is not one of "
+                               "the description's")
+        key = (arc["pin"], arc["related"], entry["timing_type"], condition)
+        if key in found:
+            raise LibertyError(f"{where}: condition {condition} is given twice")
+        found.add(key)
         check_index(entry, templates["constraint"], where)
         for table in CONSTRAINT_TABLES:
             check_table(entry.get(table), entry, f"{where} {table}")
     for arc in description["constraint"]:
         for timing_type in arc["types"]:
-            if not any(entry.get("pin") == arc["pin"] and entry.get("related") == arc["related"]
-                       and entry.get("timing_type") == timing_type for entry in tables["constraints"]):
-                raise LibertyError(f"tables of {name} have no {timing_type} {arc['pin']} to {arc['related']}")
+            for condition in arc["states"]:
+                if (arc["pin"], arc["related"], timing_type, condition) not in found:
+                    raise LibertyError(f"tables of {name} have no {timing_type} {arc['pin']} to {arc['related']} "
+                                       f"under condition {condition}")
 
     # check the failed list
     if not isinstance(tables["failed"], list):
@@ -311,7 +364,8 @@ def missing_values(tables):
                 reasons.extend(missing_points(state[table], where))
     for entry in tables["constraints"]:
         for table in CONSTRAINT_TABLES:
-            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']} {table}"
+            condition = f" when {entry['when']}" if entry.get("when") else ""
+            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']}{condition} {table}"
             reasons.extend(missing_points(entry[table], where))
 
     return "; ".join(reasons)
@@ -368,20 +422,21 @@ def library_context(corner, header, kept, descriptions, templates, path):
         # add delay arcs
         for entry in tables["delays"]:
             picked = slowest(entry["states"])
+            written = EDGE_TABLES.get(entry["timing_type"], DELAY_TABLES)
             pins[entry["output"]]["timings"].append({
                 "related_pin": entry["related"],
                 "timing_type": entry["timing_type"],
                 "timing_sense": entry["timing_sense"],
                 "when": entry.get("when", ""),
                 "tables": [(table, template_name("delay", entry), entry["index_1"], entry["index_2"], picked[table])
-                           for table in DELAY_TABLES],
+                           for table in DELAY_TABLES if table in written],
             })
             largest_load = entry["index_2"][-1]
             output = pins[entry["output"]]
             output["max_capacitance"] = max(output.get("max_capacitance", largest_load), largest_load)
 
         # add constraints
-        for entry in tables["constraints"]:
+        for entry in constraint_groups(tables["constraints"]):
             pins[entry["pin"]]["timings"].append({
                 "related_pin": entry["related"],
                 "timing_type": entry["timing_type"],
@@ -399,6 +454,7 @@ def library_context(corner, header, kept, descriptions, templates, path):
         cells.append({
             "name": tables["cell"],
             "area": tables["area"],
+            "attributes": [(key, description[key]) for key in CELL_ATTRIBUTES if key in description],
             "pins": list(pins.values()),
             "storage": storage_context(description),
         })
@@ -432,13 +488,16 @@ def storage_context(description):
     if group not in STORAGE_GROUPS:
         raise LibertyError(f"{description['name']}: unknown storage group '{group}'")
 
-    # A statetable names its inputs and nodes as two quoted lists.
+    # A statetable names its inputs and nodes as two quoted lists, and its table has a row a line.
     if group == "statetable":
         names = ", ".join(f'"{" ".join(names)}"' for names in storage["names"])
+        rows = [" ".join(" ".join(part) for part in (given, [":"], present, [":"], following))
+                for given, present, following in statetable_rows(storage, description["pins"], description["name"])]
+        return {"group": group, "names": names, "attributes": [], "rows": rows}
     else:
         names = ",".join(storage["names"])
     attributes = [(key, value) for key, value in storage.items() if key not in ("group", "names")]
-    return {"group": group, "names": names, "attributes": attributes}
+    return {"group": group, "names": names, "attributes": attributes, "rows": []}
 
 
 def operating_conditions_name(corner):

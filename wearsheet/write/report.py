@@ -87,12 +87,14 @@ def plot_histogram(delays, constraints, corner, run, path):
 
 
 def constraint_ranges(tables):
+    """Least and greatest entry of each constraint table, with the condition of the table or 'any'"""
     rows = []
     for entry in tables["constraints"]:
         for edge in ("rise", "fall"):
             values = [value for row in entry[f"{edge}_constraint"] for value in row if value is not None]
             if values:
-                rows.append((entry["pin"], entry["timing_type"], edge, min(values), max(values)))
+                rows.append((entry["pin"], entry.get("when") or "any", entry["timing_type"], edge, min(values),
+                             max(values)))
     return rows
 
 
@@ -297,13 +299,15 @@ def table_lines(flow, summary, signoff, signoff_folder, run, build):
     lines.append("")
 
     # setup and hold
-    lines += ["## Setup and hold", "", "| Corner | Pin | Table | Data edge | Least (ps) | Greatest (ps) |",
-              "| --- | --- | --- | --- | --- | --- |"]
+    lines += ["## Setup and hold", "",
+              "A condition gives the levels of the cell's other data pins under which the table was measured.", "",
+              "| Corner | Pin | Condition | Table | Data edge | Least (ps) | Greatest (ps) |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     for corner in flow["corners"]:
         for cell in flow["cells"]:
             tables = read_json(build / "tables" / corner / f"{cell}.json")
-            for pin, timing_type, edge, least, greatest in constraint_ranges(tables):
-                lines.append(f"| {corner} | {pin} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
+            for pin, when, timing_type, edge, least, greatest in constraint_ranges(tables):
+                lines.append(f"| {corner} | {pin} | {when} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
     lines.append("")
     return lines
 

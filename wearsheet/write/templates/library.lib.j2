@@ -61,6 +61,9 @@ library ({{ name }}) {
 
   cell ({{ cell.name }}) {
     area : {{ cell.area | number }};
+{% for key, value in cell.attributes %}
+    {{ key }} : {{ value }};
+{% endfor %}
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -72,8 +75,10 @@ library ({{ name }}) {
 {% for pin in cell.pins %}
     pin ({{ pin.name }}) {
       direction : {{ pin.direction }};
+{% if pin.direction != "internal" %}
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
+{% endif %}
 {% if pin.clock %}
       clock : true;
 {% endif %}
@@ -109,6 +114,9 @@ library ({{ name }}) {
 {% for key, value in cell.storage.attributes %}
       {{ key }} : {{ value | attribute }};
 {% endfor %}
+{% if cell.storage.rows %}
+      table : "{% for row in cell.storage.rows %}{{ row }}{{ ", \\\n               " if not loop.last else "" }}{% endfor %}";
+{% endif %}
     }
   }
 {% endfor %}
