@@ -606,7 +606,7 @@ def test_constraint_groups_of_one_condition_without_when():
 
 def test_constraint_groups_of_one_condition_with_when():
     print("checks a constraint with one condition that has a when is written with it, and once more without it")
-    entry = condition("ena", "!SE", [[1.0, 2.0], [3.0, 4.0]], [[5.0, 6.0], [7.0, 8.0]])
+    entry = condition("se_low", "!SE", [[1.0, 2.0], [3.0, 4.0]], [[5.0, 6.0], [7.0, 8.0]])
     written, plain = constraint_groups([entry])
     assert written == entry
     assert plain["when"] == "" and plain["rise_constraint"] == entry["rise_constraint"]
@@ -816,7 +816,7 @@ def test_scan_constraints_written_with_the_worse_condition(tmp_path):
 
 CONDITION_GARBLES = {
     "unknown condition": (GATE, "condition enable when '!SE' is not one of the description's"),
-    "wrong when": (GATE, "condition ena when 'SE' is not one of the description's"),
+    "wrong when": (GATE, "condition se_low when 'SE' is not one of the description's"),
     "no condition of two": (SCAN, "condition None when '!SE & !SI' is not one of the description's"),
     "condition twice": (SCAN, "setup_rising D to CLK: condition d_si_high is given twice"),
     "missing condition": (SCAN, "have no hold_rising SI to CLK under condition si_d_high"),

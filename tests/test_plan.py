@@ -281,14 +281,14 @@ def test_standing_only_where_output_stays(settings, constraint_jobs, timing_type
           f"{'nowhere' if moves else 'for the whole trial'}")
     setting = settings[GATE]
     arc = constraint_of(setting.cell, "ENA")
-    parameters = plan.constraint_parameters(setting, arc, timing_type, edge, [20.0], [20.0], "ena")
+    parameters = plan.constraint_parameters(setting, arc, timing_type, edge, [20.0], [20.0], "se_low")
     assert parameters["gate"] is True and parameters["latch"] is False
     assert parameters["moves"] is moves
     assert parameters["standing"] == ([] if moves else [("GCLK", "0")])
 
     # Only the deck of an output that stays measures it standing, and only that of one that moves its delay.
     kind = timing_type.split("_")[0]
-    job = constraint_jobs[GATE][f"tt_icgx1_{kind}_ena_ena_{edge}"]
+    job = constraint_jobs[GATE][f"tt_icgx1_{kind}_ena_se_low_{edge}"]
     assert ("meas tran standing_gclk_high" in job.deck) is not moves
     assert ("meas tran trial_delay" in job.deck) is moves
 

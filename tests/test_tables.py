@@ -292,7 +292,7 @@ def test_transient_count_each_point_not_one_a_column():
         latch_arc(results)
 
 
-@pytest.mark.parametrize("condition, when, words", [("ena", "!SE", "setup_rising ENA when !SE rise"),
+@pytest.mark.parametrize("condition, when, words", [("se_low", "!SE", "setup_rising ENA when !SE rise"),
                                                     ("data", "", "setup_rising ENA rise")])
 def test_constraint_arc_records_its_condition(condition, when, words):
     print(f"constraints: an entry under condition {condition} records it with when '{when}', "
