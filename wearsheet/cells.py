@@ -162,6 +162,11 @@ def check_clock_gate(cell, path):
         raise CellError(f"{path}: a clock gate needs clock_gating_integrated_cell")
 
 
+def condition_words(when):
+    """A condition as words to follow a table's name, empty where there is none"""
+    return f" when {when}" if when else ""
+
+
 def inputs(cell):
     return [pin for pin, entry in cell["pins"].items() if entry["direction"] == "input"]
 

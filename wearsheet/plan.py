@@ -179,14 +179,14 @@ def conditions(cell, arc):
     return states_of(cell, arc["states"])
 
 
-def condition_of(cell, arc, state=None):
+def condition_of(cell, arc, name=None):
     """The named condition of a constraint, or its only one"""
     found = conditions(cell, arc)
-    if state is None:
+    if name is None:
         if len(found) != 1:
             raise ValueError(f"constraint of {arc['pin']} has {len(found)} conditions, name one")
         return found[0]
-    (picked,) = [condition for condition in found if condition["name"] == state]
+    (picked,) = [condition for condition in found if condition["name"] == name]
     return picked
 
 
@@ -201,9 +201,9 @@ def output_moves(cell, arc, timing_type, edge, state):
     return (captured == 1) == (state["outputs"][arc["output"]] == "direct")
 
 
-def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews, state=None):
+def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_slews, condition=None):
     cell = setting.cell
-    state = condition_of(cell, arc, state)
+    state = condition_of(cell, arc, condition)
     kind = timing_type.split("_")[0]
     moves = output_moves(cell, arc, timing_type, edge, state)
 
@@ -250,7 +250,7 @@ def constraint_jobs(setting):
                 kind = timing_type.split("_")[0]
                 for edge in ("rise", "fall"):
                     starts = setting.starts.get((arc["pin"], timing_type, edge, state["name"]))
-                    where = f" when {state['when']}" if state.get("when") else ""
+                    where = cell_descriptions.condition_words(state.get("when"))
                     title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']}{where} at {setting.corner.name}, "
                              f"{edge} data edge")
                     parameters = constraint_parameters(setting, arc, timing_type, edge, grid.constraint_clock,
@@ -277,13 +277,13 @@ def references(kind, edge, rows, columns, each_point):
     return [f"{kind}_{edge}_reference_{column}" for column in range(columns)]
 
 
-def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times, state=None):
-    """Trials at fixed times, for a second look at one constraint entry"""
+def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times, name=None):
+    """Trials at fixed times, for a second look at one constraint entry under its named or only condition"""
     cell = setting.cell
     short = cell["name"].split("_")[0]
     kind = timing_type.split("_")[0]
-    condition = condition_of(cell, arc, state)
-    where = f" when {condition['when']}" if condition.get("when") else ""
+    condition = condition_of(cell, arc, name)
+    where = cell_descriptions.condition_words(condition.get("when"))
     title = (f"{cell['name']} {kind} of {arc['pin']} to {arc['related']}{where} at {setting.corner.name}, "
              f"sweep at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps")
     parameters = constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew], condition["name"])

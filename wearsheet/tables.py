@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy
 
+from wearsheet.cells import condition_words
+
 PICO = 1e-12
 FEMTO = 1e-15
 
@@ -108,8 +110,7 @@ def constraint_arc(pin, related, timing_type, data_slews, clock_slews, results, 
                 name = f"{kind}_{edge}_{row}_{column}"
                 status = value(values, f"{name}_status", job)
                 trials[row][column] = round(value(values, f"{name}_trials", job))
-                condition_text = f" when {when}" if when else ""
-                where = (f"{timing_type} {pin}{condition_text} {edge} at data slew {data_slews[row]:g} ps, "
+                where = (f"{timing_type} {pin}{condition_words(when)} {edge} at data slew {data_slews[row]:g} ps, "
                          f"clock slew {clock_slews[column]:g} ps")
                 if status == 0 and reference <= 0:
                     raise TableError(f"job {job} gives {name} although its reference stored nothing")

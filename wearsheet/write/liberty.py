@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from wearsheet.cells import inputs, load_index, statetable_rows
+from wearsheet.cells import condition_words, inputs, load_index, statetable_rows
 from wearsheet.kit import THRESHOLDS, UNITS
 from wearsheet.tables import DELAY_TABLES
 
@@ -364,8 +364,7 @@ def missing_values(tables):
                 reasons.extend(missing_points(state[table], where))
     for entry in tables["constraints"]:
         for table in CONSTRAINT_TABLES:
-            condition = f" when {entry['when']}" if entry.get("when") else ""
-            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']}{condition} {table}"
+            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']}{condition_words(entry.get('when'))} {table}"
             reasons.extend(missing_points(entry[table], where))
 
     return "; ".join(reasons)
