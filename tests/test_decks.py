@@ -26,7 +26,7 @@ def test_transient_macro_counts_each_transient(tmp_path, monkeypatch, runs):
 def delay_job(tmp_path, corner, slews, loads, settle=None, most_doublings=None):
     """The delay job of DFFHQNx1 at one clock slew, over the given loads, set up in a folder of its own"""
     from wearsheet import kit, plan
-    from wearsheet.cli import built_setting
+    from wearsheet.setting import built_setting
 
     cell = "DFFHQNx1_ASAP7_75t_R"
     kit.setup(cell, corner, tmp_path / "build")

@@ -7,7 +7,7 @@ import pytest
 
 from wearsheet import kit, plan
 from wearsheet.cells import load_cell
-from wearsheet.cli import built_setting
+from wearsheet.setting import built_setting
 
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 HIGH_LATCH = "DHLx1_ASAP7_75t_R"

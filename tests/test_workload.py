@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wearsheet import cli, kit, netlist, plan, runner, workload
+from wearsheet import kit, netlist, plan, runner, workload
 from wearsheet.cells import load_cell
+from wearsheet.setting import built_setting
 from wearsheet.workload import Workload, WorkloadError
 
 CASES = Path(__file__).resolve().parent / "cases" / "workload"
@@ -375,7 +376,7 @@ def corner_runs(tmp_path_factory):
     jobs, settings = [], {}
     for corner in ("tt", "ss", "ff"):
         kit.setup(CELL, corner, build)
-        setting, description = cli.built_setting(CELL, corner, build)
+        setting, description = built_setting(CELL, corner, build)
         job = workload.states_job(setting)
         assert job.devices == description["transistors"]
         jobs.append(job)

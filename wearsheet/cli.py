@@ -10,7 +10,8 @@ from pathlib import Path
 
 from wearsheet import ageing, corners, kit, plan, runner, tables, workload
 from wearsheet.check import budget, faults, sample
-from wearsheet.cells import CellError, load_cell, load_index
+from wearsheet.cells import CellError, load_cell
+from wearsheet.setting import SettingError, built_setting
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
 from wearsheet.write.report import ReportError, write_release_report, write_report
 
@@ -52,25 +53,6 @@ def library_path(build, corner):
 
 def tables_path(build, corner, cell):
     return Path(build) / "tables" / corner / f"{cell}.json"
-
-
-def built_setting(cell_name, corner_name, build):
-    """The setting of a cell already set up under the build folder"""
-    kit_path = Path(build) / "kit" / corner_name / f"{cell_name}.json"
-    netlist_path = Path(build) / "netlist" / corner_name / f"{cell_name}.sp"
-    for path in (kit_path, netlist_path):
-        if not path.is_file():
-            raise FlowError(f"{path}: not built, run the flow first")
-    description = json.loads(kit_path.read_text())
-    header = description["header"]
-    delay = header["templates"]["delay_template_7x7"]
-    constraint = header["templates"]["constraint_template_7x7"]
-    cell = load_cell(cell_name)
-    grid = plan.Grid(slews=delay["index_1"], loads=load_index(cell, delay["index_2"]),
-                     constraint_data=constraint["index_1"], constraint_clock=constraint["index_2"])
-    setting = plan.Setting(cell=cell, corner=corners.lookup(corner_name), header=header,
-                           ports=description["ports"], netlist=netlist_path.resolve(), grid=grid)
-    return setting, description
 
 
 def planned(setting, description, constraints=True):
@@ -437,8 +419,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (kit.KitError, CellError, FlowError, runner.RunError, tables.TableError, ReportError, LibertyError,
-            ageing.AgeingError) as error:
+    except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError, ReportError,
+            LibertyError, ageing.AgeingError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)
         return 1
 

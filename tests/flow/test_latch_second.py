@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from wearsheet import kit, plan, runner
-from wearsheet.cli import built_setting
+from wearsheet.setting import built_setting
 from wearsheet.decks import render
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from wearsheet import plan, runner
-from wearsheet.cli import built_setting
+from wearsheet.setting import built_setting
 from wearsheet.decks import render
 
 BUILD = Path(os.environ.get("WEARSHEET_BUILD", "build"))

@@ -5,7 +5,8 @@ import math
 import numpy
 
 from wearsheet.bti import reaction_diffusion, traps
-from wearsheet.bti.card import MODELS, BtiError, CardError, load_card
+from wearsheet.bti.arrays import BtiError
+from wearsheet.bti.card import MODELS, CardError, load_card
 
 __all__ = ["BtiError", "CardError", "load_card", "shifts"]
 

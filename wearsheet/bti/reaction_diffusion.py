@@ -2,7 +2,7 @@
 
 import numpy
 
-from wearsheet.bti.card import BtiError, lifetimes, transistors
+from wearsheet.bti.arrays import BtiError, lifetimes, transistors
 
 BOLTZMANN = 8.617333262e-5
 CHARGE = 1.602176634e-19

@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from wearsheet import ageing, bti, corners, workload  # noqa: E402
+from wearsheet.setting import built_setting  # noqa: E402
 
 PRESETS = ("best", "mid", "worst")
 MODELS = {"reaction_diffusion": "solid", "traps": "dashed"}
@@ -23,8 +24,6 @@ class PlotError(Exception):
 
 def settled_states(cell, base, run, build):
     """The states of a cell at a fresh corner, read again from the run's states job"""
-    from wearsheet.cli import built_setting
-
     setting, _ = built_setting(cell, base, build)
     job = workload.states_job(setting)
     path = Path(build) / "runs" / run / job.name / "values.json"
