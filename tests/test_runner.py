@@ -15,6 +15,7 @@ from wearsheet.runner import (
     RunError,
     parse_job_log,
     parse_log,
+    run_deck,
     run_jobs,
     write_nodeset,
 )
@@ -468,3 +469,23 @@ def test_bad_operating_point_file_fails(tmp_path, text, said):
     print(f"  fails: {caught.value}")
     assert str(caught.value).startswith(OPERATING_POINT_WRITTEN) and said in str(caught.value)
     assert not (tmp_path / NODESET).exists()
+
+
+def test_run_deck_reads_one_deck(tmp_path):
+    print("runner: one deck runs in an emptied folder of its own, gives its printed values, and fails on an "
+          "undeclared failed measure")
+    deck = (CASES / "rc_measures.sp").read_text()
+    folder = tmp_path / "deck"
+    folder.mkdir()
+    (folder / "stale.txt").write_text("left by an earlier run")
+
+    # declared may-fail
+    values = run_deck(folder, deck, ["d1"], may_fail=["d0"])
+    print(f"  d1 = {values['d1']:g} s")
+    assert 0 < values["d1"] < 1e-9
+    assert not (folder / "stale.txt").exists()
+    assert (folder / ".spiceinit").is_file() and (folder / "deck.log").is_file()
+
+    # undeclared
+    with pytest.raises(JobError, match="measure d0 failed"):
+        run_deck(folder, deck, ["d1"])

@@ -175,6 +175,19 @@ def run_job(job, folder):
     raise JobError("; ".join(reasons))
 
 
+def run_deck(folder, deck, expects, may_fail=()):
+    """Run one deck in an emptied folder of its own, once, and read its printed values"""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    returncode, _ = run_ngspice(folder, "deck")
+    text = (folder / "deck.log").read_text(errors="replace")
+    return parse_log(text, expects, may_fail, returncode)
+
+
 def run_operating_point(job, folder):
     (folder / OPERATING_POINT_DECK).write_text(job.operating_point)
     stem = Path(OPERATING_POINT_DECK).stem

@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -192,14 +191,7 @@ def deck_parameters(latch, title):
 def simulate(name, deck, expects, may_fail=()):
     """Run one deck of this test's own in an empty folder and read its printed values"""
     folder = FOLDER / "runs" / RUN / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(runner.spiceinit())
-    (folder / "deck.sp").write_text(deck)
-    returncode, _ = runner.run_ngspice(folder, "deck")
-    text = (folder / "deck.log").read_text(errors="replace")
-    return runner.parse_log(text, expects, may_fail, returncode), folder
+    return runner.run_deck(folder, deck, expects, may_fail), folder
 
 
 # Second simulations
