@@ -23,8 +23,9 @@ xdut {% for port in ports %}{{ port | lower }} {% endfor %}{{ cell }}
 cload_{{ pin | lower }} {{ pin | lower }} 0 {{ '%.6e' % load }}
 {% endfor %}
 
-* The retry deck runs gear at a quarter of the maximum step.
-.option klu method={{ method }} reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
+* The retry deck runs gear at a quarter of the maximum step. The operating point's retry runs without KLU,
+* which failed to converge on one flip-flop state at ff where ngspice's own sparse solver converged.
+.option {{ 'klu ' if klu else '' }}method={{ method }} reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
 
 .control
 {% block run %}

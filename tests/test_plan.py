@@ -327,3 +327,16 @@ def test_delays_with_other_states_measure_apart():
     assert plan.measured_delays(cell) == cell["delay"]
     latch = load_cell(HIGH_LATCH)
     assert plan.measured_delays(latch) == latch["delay"]
+
+
+def test_operating_point_retry_without_klu(settings):
+    print("plan: every job's operating point runs on KLU as its decks do, and its retry on ngspice's own solver")
+    for name, setting in settings.items():
+        for job in plan.constraint_jobs(setting)[:1] + plan.delay_jobs(setting)[:1] + [plan.capacitance_job(setting)]:
+            option = [line for line in job.operating_point.splitlines() if line.startswith(".option")]
+            retry = [line for line in job.operating_point_retry.splitlines() if line.startswith(".option")]
+            assert len(option) == 1 and option[0].startswith(".option klu method=trap"), job.name
+            assert len(retry) == 1 and "klu" not in retry[0] and retry[0].startswith(".option method=trap"), job.name
+            assert job.operating_point_retry.replace(retry[0], option[0]) == job.operating_point, job.name
+            assert ".option klu" in job.deck and ".option klu" in job.retry_deck, job.name
+        print(f"  {name}: operating point on KLU, its retry without")

@@ -2,7 +2,7 @@
 
 import json
 import re
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import pytest
@@ -489,3 +489,36 @@ def test_run_deck_reads_one_deck(tmp_path):
     # undeclared
     with pytest.raises(JobError, match="measure d0 failed"):
         run_deck(folder, deck, ["d1"])
+
+
+def test_operating_point_retry(tmp_path, monkeypatch):
+    print("an operating point that fails in real ngspice is tried again with its retry deck, whose nodesets "
+          "the job then takes")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "runs" / "test-prelude" / "rc_nodeset"
+    job = replace(nodeset_job(deck("rc_nokit")), operating_point_retry=deck("rc_operating_point"))
+
+    result = run_jobs([job], "test-prelude", workers=1, build=tmp_path)["rc_nodeset"]
+    nodesets = [line for line in (folder / NODESET).read_text().splitlines() if not line.startswith("*")]
+    print(f"  {NODESET}: {nodesets}")
+    assert "Could not find include file nokit" in (folder / "operating_point.log").read_text()
+    assert (folder / "operating_point_retry.sp").read_text() == job.operating_point_retry
+    assert nodesets == [".nodeset v(in) = 0.7", ".nodeset v(mid) = 0.525"]
+    assert result.values["level"] == pytest.approx(0.525)
+
+
+def test_failed_operating_point_retry_ends_job(tmp_path, monkeypatch):
+    print("an operating point whose retry fails as well ends the job, naming both logs")
+    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "runs" / "test-prelude" / "rc_nodeset"
+    job = replace(nodeset_job(deck("rc_nokit")), operating_point_retry=deck("rc_nokit"))
+
+    with pytest.raises(RunError) as caught:
+        run_jobs([job], "test-prelude", workers=1, build=tmp_path)
+    print(f"  raises: {caught.value}")
+    assert "operating_point.log: Error: Could not find include file nokit" in str(caught.value)
+    assert "operating_point_retry.log: Error: Could not find include file nokit" in str(caught.value)
+    assert not (folder / NODESET).exists()
+    assert not (folder / "deck.sp").exists()

@@ -73,7 +73,7 @@ def states_of(cell, names):
     return [states[name] for name in names]
 
 
-def common(setting, title, method, max_step, levels=None, nodeset=None):
+def common(setting, title, method, max_step, levels=None, nodeset=None, klu=True):
     cell = setting.cell
     return dict(
         title=title,
@@ -88,16 +88,20 @@ def common(setting, title, method, max_step, levels=None, nodeset=None):
         max_step=max_step,
         levels=levels or {},
         nodeset=nodeset,
+        klu=klu,
     )
 
 
 def job_decks(template, setting, title, levels, **parameters):
-    """The deck, its retry at gear and a quarter of the step, and the operating point at the first trial's levels"""
+    """The deck, its retry at gear and a quarter of the step, and the operating point at the first trial's levels
+    with its retry on ngspice's own sparse solver"""
     normal = render(template, **common(setting, title, "trap", MAX_STEP, levels, runner.NODESET), **parameters)
     retry = render(template, **common(setting, title, "gear", MAX_STEP / 4, levels, runner.NODESET), **parameters)
-    operating_point = render("operating_point.sp.j2", **common(setting, title, "trap", MAX_STEP, levels),
-                             written=runner.OPERATING_POINT_WRITTEN, **parameters)
-    return dict(deck=normal, retry_deck=retry, operating_point=operating_point)
+    operating_point, operating_point_retry = (
+        render("operating_point.sp.j2", **common(setting, title, "trap", MAX_STEP, levels, klu=klu),
+               written=runner.OPERATING_POINT_WRITTEN, **parameters) for klu in (True, False))
+    return dict(deck=normal, retry_deck=retry, operating_point=operating_point,
+                operating_point_retry=operating_point_retry)
 
 
 def delay_sequence(cell, arc):

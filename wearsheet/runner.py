@@ -58,6 +58,7 @@ class Job:
     may_fail: list[str] = ()
     optional: list[str] = ()
     operating_point: str | None = None
+    operating_point_retry: str | None = None
 
     # bookkeeping for the report: the table kind and how many entries the job measures
     kind: str = ""
@@ -189,19 +190,29 @@ def run_deck(folder, deck, expects, may_fail=()):
 
 
 def run_operating_point(job, folder):
-    (folder / OPERATING_POINT_DECK).write_text(job.operating_point)
+    """Solve the first trial's operating point, then its retry where given, and write the nodesets"""
     stem = Path(OPERATING_POINT_DECK).stem
+    seconds = 0.0
+    reasons = []
+    for name, deck in ((stem, job.operating_point), (f"{stem}_retry", job.operating_point_retry)):
+        if deck is None:
+            continue
 
-    # run it once, without a retry
-    try:
-        returncode, seconds = run_ngspice(folder, stem)
-        text = (folder / f"{stem}.log").read_text(errors="replace")
-        parse_log(text, [], [], returncode)
-    except JobError as error:
-        raise JobError(f"{stem}.log: {error}") from None
+        # A failed try may leave a file of unconverged nodes behind.
+        (folder / OPERATING_POINT_WRITTEN).unlink(missing_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        try:
+            returncode, used = run_ngspice(folder, name)
+            seconds += used
+            text = (folder / f"{name}.log").read_text(errors="replace")
+            parse_log(text, [], [], returncode)
+        except JobError as error:
+            reasons.append(f"{name}.log: {error}")
+            continue
 
-    write_nodeset(folder)
-    return seconds
+        write_nodeset(folder)
+        return seconds
+    raise JobError("; ".join(reasons))
 
 
 def write_nodeset(folder):
