@@ -69,8 +69,10 @@ built names the code that holds the fix and the test that covers it.
        ``tests/cases/runner/``. A declared failed measure is read as an
        outcome, and an undeclared one, a missing value and a garbled number
        each fail.
-     - Built. The plan passes no standing output yet, and DFFHQNx1, with its
-       one output, needs none.
+     - Built. The clock gate's disabling edge holds its output as a standing
+       output (case 2 of the second review). Where a log shows both an error
+       line and an undeclared failed measure, the runner names both, because
+       ngspice's error line can come first and not name the measure.
    * - R3
      - high
      - The CI budget counted one data edge, no bracket checks and no reference
@@ -151,7 +153,14 @@ built names the code that holds the fix and the test that covers it.
        own trap and design samples. CI tests its Liberty writer on a
        committed table set.
      - The release report of ICGx1 and the writer test in CI.
-     - Not built yet, pending row ``spec:cell:ICGx1_ASAP7_75t_R``.
+     - Fresh part built. ICGx1 is characterised in its own release run,
+       release-ICGx1_ASAP7_75t_R-1b74c4f, which ended in SIGNOFF PASS. CI
+       rebuilds its Liberty at tt from the committed table set of that run
+       with the product's writer, ``tests/test_clock_gate_writer.py`` has
+       OpenSTA and Yosys read it with no warning, and a ``[[rebuilt]]`` entry
+       holds it to ``models/ICGx1_ASAP7_75t_R/asap7_seq_R_tt.lib``. Its trap
+       and design samples are not built yet, pending rows ``spec:sample:*``
+       and ``spec:lib:aged_cells``.
    * - R8
      - medium
      - The reference design has a latch path, but CI builds no latch, so the
@@ -242,8 +251,17 @@ yet, so each row records the rule that the part must follow when it is built.
        moves back. ``tests/flow/test_latch_second.py`` holds one DHLx1 setup
        and one hold entry to a 0.1 ps sweep with a deck of its own, and
        shows that a sequence with the opening and closing edges swapped
-       misses the table. The clock-gate half stays in the pending row
-       ``spec:review2:setup_runt_and_latch``.
+       misses the table. Clock-gate half built. A clock gate's trial whose
+       edge stores a 0 measures no delay and passes when GCLK ends low and
+       stays within 10% of the swing of its low rail from the start of the
+       trial, and its reference trial passes by the same rule. The gate needs
+       no storing clock pulse before a trial, since its latch is open while
+       CLK is low. ``tests/test_clock_gate_rule.py`` runs the product's deck
+       on a stub cell whose GCLK pulse has a set height: 54% and 11% of the
+       swing fail, 9% passes, and a trial with no GCLK value fails the job.
+       ``tests/flow/test_clock_gate_second.py`` holds one ENA setup and one
+       hold entry of each data edge to a 0.1 ps sweep with decks of its own.
+       Release run release-ICGx1_ASAP7_75t_R-1b74c4f ended in SIGNOFF PASS.
    * - 3\. One-cell release runs never time the clock-gate and latch paths.
      - Nothing was simulated, because the release is not built. A path is
        timed only where every cell on it is in the written library. The
@@ -261,9 +279,9 @@ Review of the changes after the first build
 
 The changes after the first build had a review of their own, described in
 *Design review of the architecture*, section *Review of the changes made after
-the first build*. Its findings T1, T3 and T4 are built. Its findings T2 and T5
-belong to parts that are not built yet, the aged samples and SDFHx1, and their
-rules stand in the architecture.
+the first build*. Its findings T1, T3, T4 and T5 are built. Its finding T2
+belongs to a part that is not built yet, the aged samples, and its rule stands
+in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +367,28 @@ rules stand in the architecture.
        check failed, naming the missing ss and ff figures, and the verdict
        was SIGNOFF FAIL. The probe's configuration was written under
        ``build/`` and is not kept.
+     - Built.
+   * - T5
+     - high
+     - SDFHx1's SE setup measured with D high and SI low alone is up to 50 ps
+       optimistic for the opposite pair. The kit's own tables at tt give
+       17.9 ps against -32.6 ps at SE slew 5 ps and CLK slew 320 ps.
+     - Each constraint is measured at every level of the cell's other data
+       pins that changes what is stored, each level a condition with its
+       ``when`` and jobs of its own. ``wearsheet/write/liberty.py`` writes
+       each condition with its ``when`` and one group without a ``when``
+       whose every entry is the greater of the conditions' entries. SE of
+       SDFHx1 has the conditions ``D & !SI`` and ``!D & SI``, D the two
+       levels of SI with SE low, and SI the two levels of D with SE high.
+     - ``tests/test_liberty.py`` picks the worse of two conditions with
+       unequal values in both orders and refuses conditions whose tables
+       differ in shape or index, and ``tests/test_clock_gate_writer.py``
+       checks every group without a ``when`` of the committed SDFHx1 table
+       set against the greater of its conditions. In release run
+       release-SDFHx1_ASAP7_75t_R-0503c1b the SE setup with SE falling differs
+       by up to 70.2 ps between the two conditions at tt, and by 55.8 ps at SE
+       slew 5 ps and CLK slew 320 ps (14.5 against -41.3 ps). That run ended
+       in SIGNOFF PASS.
      - Built.
 
 

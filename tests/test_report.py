@@ -41,14 +41,28 @@ def test_histogram_edges():
 @pytest.mark.parametrize("values", [[[3.0, -4.0], [1.0, None]], [[-4.0, 3.0], [None, 1.0]]])
 def test_constraint_range_both_orders(values):
     print(f"report: least and greatest of {values}, skipping empty entries")
-    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": values,
+    tables = {"constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise_constraint": values,
                                "fall_constraint": [[2.0]]}]}
     rows = report.constraint_ranges(tables)
     assert rows[0] == ("D", "any", "setup_rising", "rise", -4.0, 3.0)
 
-    # a table under a condition
-    tables["constraints"][0]["when"] = "!SE & SI"
-    assert report.constraint_ranges(tables)[0] == ("D", "!SE & SI", "setup_rising", "rise", -4.0, 3.0)
+    # a table under a condition, and the written group without one
+    tables["constraints"][0].update(when="!SE & SI", related="CLK", index_1=[5.0, 10.0], index_2=[5.0, 10.0],
+                                    fall_constraint=[[2.0, 2.0], [2.0, 2.0]])
+    rows = report.constraint_ranges(tables)
+    assert rows[0] == ("D", "!SE & SI", "setup_rising", "rise", -4.0, 3.0)
+    assert rows[2] == ("D", "any", "setup_rising", "rise", -4.0, 3.0)
+
+
+def test_constraint_range_of_the_worse_group():
+    print("report: the group without a when ranges over the greater of two conditions' entries, in both orders")
+    low = {"pin": "SE", "related": "CLK", "timing_type": "setup_rising", "when": "D & !SI", "index_1": [5.0, 10.0],
+           "index_2": [5.0], "rise_constraint": [[17.9], [-8.0]], "fall_constraint": [[1.0], [2.0]]}
+    high = dict(low, when="!D & SI", rise_constraint=[[-32.6], [4.0]], fall_constraint=[[3.0], [0.5]])
+    for pair in ([low, high], [high, low]):
+        rows = report.constraint_ranges({"constraints": pair})
+        assert ("SE", "any", "setup_rising", "rise", 4.0, 17.9) in rows
+        assert ("SE", "any", "setup_rising", "fall", 2.0, 3.0) in rows
 
 
 KINDS = {"setup": {"jobs": 2, "entries": 98, "transients": 532, "core_seconds": 159.6, "yardstick_seconds": 0.2,
@@ -90,7 +104,7 @@ def build_folder(tmp_path, run="ci-test", figures=None):
     (folder / "report.json").write_text(json.dumps(signoff))
     (folder / "models" / "reference.tt.csv").write_text((CASES / "reference.tt.csv").read_text())
     (build / "tables" / "tt").mkdir(parents=True)
-    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": [[1.0]],
+    tables = {"constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise_constraint": [[1.0]],
                                "fall_constraint": [[2.0]]}]}
     (build / "tables" / "tt" / f"{FLOW['cells'][0]}.json").write_text(json.dumps(tables))
     return build
@@ -152,7 +166,7 @@ def release_folder(tmp_path, figures=RELEASE_FIGURES):
     """The CI folder of build_folder with an ss corner added to the tables and signoff's comparison"""
     build = build_folder(tmp_path, run="release-test", figures=figures)
     (build / "tables" / "ss").mkdir()
-    tables = {"constraints": [{"pin": "D", "timing_type": "setup_rising", "rise_constraint": [[-3.0, 7.5]],
+    tables = {"constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise_constraint": [[-3.0, 7.5]],
                                "fall_constraint": [[2.0, 2.5]]}]}
     (build / "tables" / "ss" / f"{RELEASE['cells'][0]}.json").write_text(json.dumps(tables))
     folder = build / "signoff" / "wearsheet"

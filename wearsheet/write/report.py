@@ -13,7 +13,7 @@ from matplotlib import pyplot  # noqa: E402
 from wearsheet import ageing, bti, corners, workload  # noqa: E402
 from wearsheet.tables import DELAY_TABLES  # noqa: E402
 from wearsheet.write import plots  # noqa: E402
-from wearsheet.write.liberty import slowest  # noqa: E402
+from wearsheet.write.liberty import constraint_groups, slowest  # noqa: E402
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 KIND_NAMES = {"setup": "setup", "hold": "hold", "delay": "delay and slew", "capacitance": "pin capacitance"}
@@ -87,9 +87,10 @@ def plot_histogram(delays, constraints, corner, run, path):
 
 
 def constraint_ranges(tables):
-    """Least and greatest entry of each constraint table, with the condition of the table or 'any'"""
+    """Least and greatest entry of each written constraint table, with its condition or 'any' for the group
+    without one, which holds the worse of the conditions"""
     rows = []
-    for entry in tables["constraints"]:
+    for entry in constraint_groups(tables["constraints"]):
         for edge in ("rise", "fall"):
             values = [value for row in entry[f"{edge}_constraint"] for value in row if value is not None]
             if values:
@@ -300,7 +301,9 @@ def table_lines(flow, summary, signoff, signoff_folder, run, build):
 
     # setup and hold
     lines += ["## Setup and hold", "",
-              "A condition gives the levels of the cell's other data pins under which the table was measured.", "",
+              "A condition gives the levels of the cell's other data pins under which the table was measured. "
+              "A table of condition 'any' is the one written without a `when`, the greater of the conditions' "
+              "entries, where the pin has conditions.", "",
               "| Corner | Pin | Condition | Table | Data edge | Least (ps) | Greatest (ps) |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
     for corner in flow["corners"]:

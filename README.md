@@ -2,18 +2,18 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. A release run characterises one cell fresh at tt, ss and ff, and DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1 have passed signoff that way. The regression that predicts aged tables for any lifetime and workload, the clock gate and the scan flip-flop, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The regression that predicts aged tables for any lifetime and workload, the aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
 | `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt and aged at `tt_rd_worst_1e8` and `tt_traps_worst_1e8`), builds the stress library, writes one Liberty file a corner under `build/lib/`, runs signoff on them and writes a report and plots under `build/` |
-| `make test` | runs the unit tests, the CI flow, the stress library and the planted faults' direct runs, the transient budget and the comparison with the committed sample, the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
+| `make test` | runs the unit tests, the CI flow, the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
 CI calls `.ci/run`, which checks the tools, installs and runs `make test`.
 
-A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff.
+A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
 | Command | What it does |
 | --- | --- |
@@ -44,7 +44,7 @@ For each cell and corner, `wearsheet characterise` takes the cell's `.subckt` fr
 | `constraint.sp.j2` | one pin, kind and data edge | setup or hold at every clock slew and data slew, by bisection in the control loop |
 | `capacitance.sp.j2` | one cell | pin capacitance as charge over swing, the worst of the states tried |
 
-A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and an entry is always the passing end of a bracket of 0.5 ps or less. An aged table starts every entry from the fresh entry at that point, moved by the change from fresh that the same prediction gives from the aged entries already found. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial.
+A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and an entry is always the passing end of a bracket of 0.5 ps or less. An aged table starts every entry from the fresh entry at that point, moved by the change from fresh that the same prediction gives from the aged entries already found. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial. Where that operating point does not converge on KLU, as with SDFHx1's D high at ff, it is solved once more on ngspice's own sparse solver.
 
 Delays are measured on the kit's grid and on the midpoint of every interval. Both output edges of a point come from one transient, and its settle time doubles, at most three times, until each edge has come within 2% of the swing of its rail, so that a slow corner or a weakened cell gets the room it needs. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the library, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
 
@@ -57,6 +57,36 @@ A latch is timed on three arcs. The opening edge (CLK rising for DHLx1, falling 
 In a latch Q follows D while it is open, so the closing edge causes no output edge to time. A setup or hold trial is judged on the D to Q delay of the data edge that is to be stored instead. It passes when Q takes (setup) or keeps (hold) the right value and that delay is within 10% of the delay with the data edge 500 ps before the closing edge. A hold trial also fails when Q moves by more than 10% of the swing from its rail once D moves back. Because the D to Q delay follows the data slew, a latch's constraint deck runs its reference trial at every entry, where a flip-flop's runs one a clock slew.
 
 DFFHQNx3 drives about three times the load of DFFHQNx1, and the kit's own tables of it span twice the header's loads. Its description sets `load_factor = 2`, which multiplies the header's load index.
+
+## Clock gate
+
+ICGx1 is a `latch_posedge_precontrol` clock gate. Its latch is open while CLK is low and holds ENA or SE while CLK is high, and GCLK is `CLK & IQ`. The description writes this as a `statetable` on CLK, ENA and SE with the internal node IQ, and marks the four clock-gate pins. GCLK is timed from CLK on two arcs, `combinational_rise` with `cell_rise` and `rise_transition`, and `combinational_fall` with `cell_fall` and `fall_transition`, both positive unate. Both edges come from one transient that moves CLK up and then down through the open gate, and each table is the slowest of the enabling side states: ENA high with SE low, both high, and SE high with ENA low.
+
+Setup and hold of ENA are measured with SE low, and those of SE with ENA low. Where the data edge enables the gate, the trial is judged as a flip-flop's is. Where it disables the gate, GCLK has no edge to time.
+
+| Trial | Passes when |
+| --- | --- |
+| enabling edge, setup (ENA or SE rises before CLK) | GCLK ends high and its CLK to GCLK delay is within 10% of the delay with the data edge 500 ps before CLK |
+| enabling edge, hold (the pin falls after CLK) | as for setup, and GCLK stays within 10% of the swing of its high rail from the later of two times, the pin's move back and GCLK's first coming that close to the rail |
+| disabling edge, setup or hold | GCLK ends low and stays within 10% of the swing of its low rail for the whole trial, so that a runt pulse fails it |
+
+A clock gate's trial needs no storing clock pulse before it, because its latch follows the pin while CLK is low.
+
+## Scan flip-flop and conditions
+
+SDFHx1 stores D while SE is low and SI while SE is high, and its `ff` group's next state is `(!D & !SE) | (!SI & SE)`. CLK to QN is the slowest of four side states, SE low with SI at either level and SE high with D at either level.
+
+A constraint is measured under each condition of its description, which covers every level of the cell's other data pins that changes what is stored, and for D and SI of SDFHx1 both levels of the other data pin. Each condition has a `when` and jobs and tables of its own.
+
+| Pin | Conditions |
+| --- | --- |
+| SDFHx1 D | `!SE & !SI`, `!SE & SI` |
+| SDFHx1 SI | `SE & !D`, `SE & D` |
+| SDFHx1 SE | `D & !SI` (SE rising stores 0), `!D & SI` (SE rising stores 1) |
+| ICGx1 ENA | `!SE` |
+| ICGx1 SE | `!ENA` |
+
+The writer gives each condition its own timing group with its `when`, and one more group without a `when` whose every entry is the greater of the conditions' entries, so that a tool that does not evaluate conditions uses the value that binds in all of them. SE of SDFHx1 shows why: its setup with SE falling differs by up to 70.2 ps between the two conditions at tt in run release-SDFHx1_ASAP7_75t_R-0503c1b, and by 55.8 ps at SE slew 5 ps and CLK slew 320 ps (14.5 against -41.3 ps).
 
 ## Ageing
 
@@ -94,6 +124,9 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 | Each planted fault in a copy of the project | its named item fails | signoff `faults` |
 | The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib` against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
 | DHLx1 at tt rebuilt by the writer from the table set of its release run, against `models/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read it with no warning | signoff `rebuilt`, `tests/test_latch_writer.py` |
+| ICGx1 and SDFHx1 at tt rebuilt by the writer from the table sets of their release runs, against `models/CELL/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read them with no warning | signoff `rebuilt`, `tests/test_clock_gate_writer.py` |
+| One ICGx1 ENA setup and one hold entry of each data edge, and one SDFHx1 SE setup entry, against a 0.1 ps sweep of a deck of the test's own | 0.5 ps | `tests/flow` |
+| The product's deck on a stub clock gate whose GCLK pulses to 54%, 11% and 9% of the swing when disabled | the first two fail, the third passes, and a trial with no GCLK value fails its job | `tests/test_clock_gate_rule.py` |
 
 The budget is a count of transients and not a time, because the same work took from 12.1 core-minutes in run ci-bb2327a to 19.1 in run ci-76c8eea on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
 
