@@ -64,6 +64,11 @@ def test_constraint_range_of_the_worse_group():
         assert ("SE", "any", "setup_rising", "rise", 4.0, 17.9) in rows
         assert ("SE", "any", "setup_rising", "fall", 2.0, 3.0) in rows
 
+    # An entry that one condition lacks is left out of the worse group's range.
+    high["rise_constraint"] = [[None], [4.0]]
+    rows = report.constraint_ranges({"constraints": [low, high]})
+    assert ("SE", "any", "setup_rising", "rise", 4.0, 4.0) in rows
+
 
 KINDS = {"setup": {"jobs": 2, "entries": 98, "transients": 532, "core_seconds": 159.6, "yardstick_seconds": 0.2,
                    "greatest": 12},

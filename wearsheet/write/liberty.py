@@ -118,9 +118,14 @@ def worse(conditions):
         if len(shapes) != 1 or len(set(next(iter(shapes)))) > 1:
             raise LibertyError(f"the conditions' {table} tables differ in shape or are ragged: {sorted(shapes)}")
         rows, columns = len(conditions[0][table]), len(conditions[0][table][0])
-        picked[table] = [[max(entry[table][row][column] for entry in conditions) for column in range(columns)]
+        picked[table] = [[greater([entry[table][row][column] for entry in conditions]) for column in range(columns)]
                          for row in range(rows)]
     return picked
+
+
+def greater(values):
+    # An entry that one condition lacks leaves the worse of them unknown.
+    return None if any(value is None for value in values) else max(values)
 
 
 def constraint_groups(constraints):
@@ -364,7 +369,8 @@ def missing_values(tables):
                 reasons.extend(missing_points(state[table], where))
     for entry in tables["constraints"]:
         for table in CONSTRAINT_TABLES:
-            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']}{condition_words(entry.get('when'))} {table}"
+            condition = condition_words(entry.get("when"))
+            where = f"{entry['timing_type']} {entry['pin']} to {entry['related']}{condition} {table}"
             reasons.extend(missing_points(entry[table], where))
 
     return "; ".join(reasons)
@@ -493,8 +499,8 @@ def storage_context(description):
         rows = [" ".join(" ".join(part) for part in (given, [":"], present, [":"], following))
                 for given, present, following in statetable_rows(storage, description["pins"], description["name"])]
         return {"group": group, "names": names, "attributes": [], "rows": rows}
-    else:
-        names = ",".join(storage["names"])
+
+    names = ",".join(storage["names"])
     attributes = [(key, value) for key, value in storage.items() if key not in ("group", "names")]
     return {"group": group, "names": names, "attributes": attributes, "rows": []}
 
