@@ -19,6 +19,17 @@ A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-min
 | --- | --- |
 | `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss and ff under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
 
+Each cell's last release run, from its report under `reports/`:
+
+| Cell | Run | Median error against the kit at tt / ss / ff | signoff `arcs` | Verdict |
+| --- | --- | --- | --- | --- |
+| DFFHQNx1 | release-DFFHQNx1_ASAP7_75t_R-1fa3ba9 | 4.13% / 6.42% / 2.62% | 42 of 42 | SIGNOFF PASS |
+| DFFHQNx3 | release-DFFHQNx3_ASAP7_75t_R-1fa3ba9 | 4.31% / 6.47% / 2.89% | 42 of 42 | SIGNOFF PASS |
+| DHLx1 | release-DHLx1_ASAP7_75t_R-1fa3ba9 | 3.53% / 5.45% / 2.22% | 66 of 66 | SIGNOFF PASS |
+| DLLx1 | release-DLLx1_ASAP7_75t_R-1fa3ba9 | 3.43% / 5.09% / 2.17% | 66 of 66 | SIGNOFF PASS |
+| ICGx1 | release-ICGx1_ASAP7_75t_R-1b74c4f | 2.71% / 4.32% / 1.76% | 81 of 81 | SIGNOFF PASS |
+| SDFHx1 | release-SDFHx1_ASAP7_75t_R-0503c1b | 4.17% / 6.65% / 2.76% | 144 of 144 | SIGNOFF PASS |
+
 The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three corners, so a release of tt alone fails. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
 
 ## Tools you need
