@@ -142,12 +142,18 @@ def check_names(run, jobs):
         seen.add(job.name)
 
 
-def run_job(job, folder):
-    # empty the folder
+def empty_folder(folder):
+    """An emptied run folder with the runner's .spiceinit"""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    return folder
+
+
+def run_job(job, folder):
+    folder = empty_folder(folder)
 
     # operating point first, when given
     seconds = 0.0
@@ -178,11 +184,7 @@ def run_job(job, folder):
 
 def run_deck(folder, deck, expects, may_fail=()):
     """Run one deck in an emptied folder of its own, once, and read its printed values"""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    folder = empty_folder(folder)
     (folder / "deck.sp").write_text(deck)
     returncode, _ = run_ngspice(folder, "deck")
     text = (folder / "deck.log").read_text(errors="replace")
