@@ -392,6 +392,86 @@ in the architecture.
      - Built.
 
 
+Review of the ageing models
+---------------------------
+
+A reading of the ageing models against *Comparative Analysis of RD and
+Atomistic Trap-Based BTI models on SRAM Sense Amplifier* found the
+reaction-diffusion shifts, their signs, the gate source and the stress rule
+sound, and two modelling faults. It is issue 14 of the project, which also
+carries case U1 of *Design review of the architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 27 27 20 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - A1
+     - high
+     - Idle was read as powered down, and nothing said so outside a
+       docstring. A flip-flop in a clock-gated block keeps its supply on with
+       the clock low. M12 of DFFHQNx1, stressed in every state with CLK low,
+       got duty 0.005 and -18.0 mV under the best preset at tt and 1e8 s,
+       where the clock held low gives duty 0.995 and -70.8 mV.
+     - ``cards/workloads.toml`` holds every workload with its idle reading,
+       ``off`` or ``clock_low``. The presets keep ``off``, the paper's reading,
+       and are computed from the paper's mixes in the card. With
+       ``clock_low`` a transistor's duty adds the idle share times its stress
+       in the clock-low states, the inputs and stored value held at their
+       active-time probabilities. The report shows the best preset's greatest
+       duty and shift under both readings.
+     - ``tests/test_workload.py`` works M12's duty out by hand under the best
+       preset (0.995 with ``clock_low``, 0.005 with ``off``), checks that a
+       transistor never stressed with the clock low keeps its duty under both
+       readings, works two small cells by hand, and refuses each fault of the
+       workload card with the workload's name. ``tests/test_duty_report.py``
+       picks the greater duty in both orders.
+     - Built.
+   * - A2
+     - high
+     - The trap model barely followed duty or lifetime. With capture times
+       spread over twelve decades and emission times drawn apart from them,
+       the best preset's greatest PMOS shift was 0.70 of the worst preset's,
+       against 0.22 from the paper's delay increments (Section IV.B), and
+       the shift at 1 s was already 40% of that at 1e8 s.
+     - Capture times spread from 1 s to 1e8 s, and each trap's emission time
+       is its capture time times a ratio of one to three decades, so a trap
+       stressed a small share of the time empties before it fills. The
+       capture and emission probabilities stay as the paper writes them. The
+       card now gives a best-to-worst ratio of 0.218 with the trap model and
+       0.329 with reaction-diffusion, and a 1 s to 1e8 s ratio of 0.047 and
+       0.046.
+     - ``tests/test_bti.py`` computes the figures from the card on the
+       committed states of DFFHQNx1 at tt, and refuses a card just past each
+       limit: the worst shift at 30 and 80 mV, the best-to-worst ratio at 0.15
+       and 0.45, and the 1 s share at a quarter. The reaction-diffusion ratio
+       stays between 0.187 and 0.428 for any relaxation coefficient, so no
+       card can take it past either limit, and the test shows that instead.
+     - Built.
+   * - U1
+     - high
+     - Moving the card's load-time third-of-supply check to 100 C and 0.77 V
+       refuses the stress card, whose PMOS shift at duty 1 is -452.7 mV there.
+       Lowering its prefactor to pass brings ``S`` to about 57 mV, too small
+       for the chi fault, whose least ratio over the CLK to QN rise table is
+       1.37 at ``S`` near 100 mV.
+     - ``load_card`` checks the BTI card at duty 1 and 1e8 s at every corner
+       of the kit, each at its own supply and temperature, and names the
+       corner that refuses it. ss comes nearest, 125.5 mV against 210 mV.
+       The stress card is checked only where it is used, at tt with
+       ``nbti_half`` and its lifetime, 99.95 mV against 233 mV.
+     - ``tests/test_bti.py`` refuses a card that passes at tt and fails at ss
+       naming ss, one that fails at tt_0p77 alone naming tt_0p77, and a stress
+       card 0.1% past its bound at its own use naming tt_stress, each beside
+       a case just inside that loads, and loads the committed stress card.
+     - Built.
+
+
 Probes of the second review
 ---------------------------
 

@@ -1,6 +1,7 @@
 """Threshold-shift model tests"""
 
 import dataclasses
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -8,12 +9,15 @@ from pathlib import Path
 import numpy
 import pytest
 
+from wearsheet import kit, workload
 from wearsheet.bti import BtiError, CardError, load_card, reaction_diffusion, shifts, traps
+from wearsheet.bti.card import read_card
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD = ROOT / "cards" / "bti.toml"
 STRESS_CARD = ROOT / "cards" / "stress.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "cards"
+STATES = Path(__file__).resolve().parent / "cases" / "workload" / "DFFHQNx1_tt_states.json"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 RELATIVE = 1e-9
 
@@ -24,6 +28,13 @@ LIFETIME = 1e8
 WORST_DUTIES = (0.81, 0.405)
 CALIBRATION_MV = (30.0, 80.0)
 STRESS_MV = (95.0, 105.0)
+
+# limits of the reference paper on DFFHQNx1
+PRESETS = ("best", "mid", "worst")
+MODELS = ("reaction_diffusion", "traps")
+LIFETIMES = (1.0, LIFETIME)
+BEST_OVER_WORST = (0.15, 0.45)
+EARLY_SHARE = 0.25
 
 
 @pytest.fixture(scope="module")
@@ -38,6 +49,26 @@ def stress_card():
 
 def with_values(card, section, **values):
     return dataclasses.replace(card, **{section: {**getattr(card, section), **values}})
+
+
+def corner_shifts(card):
+    """PMOS and NMOS reaction-diffusion shift in mV at duty 1 and 1e8 s, and a third of the supply, at each kit corner"""
+    found = {}
+    for corner in kit.CORNERS.values():
+        values = reaction_diffusion.shift(card, numpy.array([True, False]), numpy.ones(2), [LIFETIME], corner.vdd,
+                                          corner.temperature)[0]
+        found[corner.name] = (*(numpy.abs(values) * 1e3), corner.vdd / 3 * 1e3)
+    return found
+
+
+def corners_past(card):
+    """Print the shift at each corner and return the corners where either type passes a third of the supply"""
+    past = []
+    for name, (pmos, nmos, bound) in corner_shifts(card).items():
+        print(f"  {name}: PMOS {pmos:.3f} mV, NMOS {nmos:.3f} mV against {bound:.3f} mV")
+        if max(pmos, nmos) > bound:
+            past.append(name)
+    return past
 
 
 def devices(*specs):
@@ -276,31 +307,79 @@ def test_good_case_loads():
 
 
 def test_reaction_diffusion_bound_just_inside_and_past():
-    print("check: PMOS shift at 0.77 V, 25 C, duty 1, 1e8 s just inside a third of the supply loads, just past is refused")
-    bound = 0.77 / 3
+    print("check: a PMOS at duty 1 and 1e8 s just inside a third of the supply at ss (0.63 V, 100 C) loads, "
+          "and just past there is refused naming ss though it passes at tt")
     inside = load_card(CASES / "rd_inside_bound.toml")
-    value = abs(reaction_diffusion.shift(inside, numpy.array([True]), numpy.ones(1), [1e8], 0.77, 25.0)[0, 0])
-    print(f"  inside: {value * 1e3:.3f} mV against {bound * 1e3:.3f} mV")
-    assert bound * 0.998 < value <= bound
+    pmos = corner_shifts(inside)["ss"][0]
+    print(f"  inside at ss: {pmos:.3f} mV against 210 mV")
+    assert 210 * 0.998 < pmos <= 210
+    assert corners_past(inside) == []
 
-    # past, with the other case's kf0
-    kf0 = tomllib.loads((CASES / "rd_past_bound.toml").read_text())["reaction_diffusion"]["kf0"]["value"]
-    past = with_values(inside, "reaction_diffusion", kf0=kf0)
-    value = abs(reaction_diffusion.shift(past, numpy.array([True]), numpy.ones(1), [1e8], 0.77, 25.0)[0, 0])
-    print(f"  past: {value * 1e3:.3f} mV against {bound * 1e3:.3f} mV")
-    assert bound < value < bound * 1.002
-    with pytest.raises(CardError, match=r"reaction_diffusion\.kf0 gives a PMOS shift of 256\.9\d mV at 0\.77 V"):
+    # past at ss alone
+    past = read_card(CASES / "rd_past_bound.toml")
+    found = corner_shifts(past)
+    print(f"  past at ss: {found['ss'][0]:.3f} mV, at tt {found['tt'][0]:.3f} mV against {found['tt'][2]:.3f} mV")
+    assert 210 < found["ss"][0] < 210 * 1.002
+    assert corners_past(past) == ["ss"]
+    with pytest.raises(CardError, match=r"reaction_diffusion section gives a PMOS shift of 210\.21 mV at ss "
+                                        r"\(0\.63 V, 100 C\), duty 1 for a PMOS and 1 for an NMOS, and 1e\+08 s") as error:
         load_card(CASES / "rd_past_bound.toml")
+    print(f"  {error.value}")
+
+
+def test_reaction_diffusion_nmos_bound_past():
+    print("check: an NMOS just past a third of the supply at ss, with its PMOS inside, is refused naming the NMOS and ss")
+    past = read_card(CASES / "rd_nmos_past_bound.toml")
+    pmos, nmos, bound = corner_shifts(past)["ss"]
+    assert pmos < bound < nmos < bound * 1.002
+    assert corners_past(past) == ["ss"]
+    with pytest.raises(CardError, match=r"gives an NMOS shift of 210\.21 mV at ss \(0\.63 V, 100 C\)") as error:
+        load_card(CASES / "rd_nmos_past_bound.toml")
+    print(f"  {error.value}")
+
+
+def test_hot_supply_corner_refused_by_name():
+    print("check: with E0 at 0.5 MV/cm a PMOS just past a third of 0.77 V at tt_0p77 alone is refused naming "
+          "tt_0p77, and just inside loads")
+    inside = load_card(CASES / "rd_hot_inside_bound.toml")
+    assert corners_past(inside) == []
+    assert 256.667 * 0.998 < corner_shifts(inside)["tt_0p77"][0] <= 256.667
+
+    # No card fails at ff alone. ff has the supply of tt_0p77 at 0 C against 25 C, vth0 is the same at
+    # every corner and EA may not be negative, so its shift never passes that of tt_0p77.
+    past = read_card(CASES / "rd_hot_past_bound.toml")
+    found = corner_shifts(past)
+    assert corners_past(past) == ["tt_0p77"]
+    assert found["ff"][0] < found["tt_0p77"][0]
+    with pytest.raises(CardError, match=r"gives a PMOS shift of 256\.92 mV at tt_0p77 \(0\.77 V, 25 C\)") as error:
+        load_card(CASES / "rd_hot_past_bound.toml")
+    print(f"  {error.value}")
+
+
+def test_committed_card_checked_at_every_corner(card):
+    print("check: cards/bti.toml comes nearest a third of the supply at ss, 125.5 mV against 210 mV, and every "
+          "trap occupied gives 58 mV")
+    found = corner_shifts(card)
+    assert corners_past(card) == []
+    nearest = max(found, key=lambda name: found[name][0] / found[name][2])
+    occupied = card.traps["traps_per_fin"] * card.traps["eta_pmos"] * 1e3
+    print(f"  nearest {nearest}, every trap occupied {occupied:.2f} mV")
+    assert nearest == "ss" and round(found["ss"][0], 1) == 125.5
+    assert round(occupied, 2) == 58.0
 
 
 def test_trap_bound_just_inside_and_past():
-    print("check: every trap occupied just inside a third of 0.63 V loads, just past is refused")
+    print("check: every trap occupied just inside a third of 0.63 V loads, just past is refused naming ss")
     inside = load_card(CASES / "traps_inside_bound.toml")
     value = inside.traps["traps_per_fin"] * inside.traps["eta_pmos"]
     print(f"  inside: {value * 1e3:.3f} mV against 210 mV")
     assert 0.21 * 0.998 < value <= 0.21
-    with pytest.raises(CardError, match=r"traps\.eta_pmos gives a PMOS shift of 210\.21 mV .* at 0\.63 V"):
+
+    # tt_0p63 has the same bound, and ss is named as it comes first in the kit's order.
+    with pytest.raises(CardError, match=r"traps\.eta_pmos gives a PMOS shift of 210\.21 mV with every trap occupied "
+                                        r"at ss \(0\.63 V, 100 C\)") as error:
         load_card(CASES / "traps_past_bound.toml")
+    print(f"  {error.value}")
 
 
 def test_stress_card_sections(stress_card):
@@ -308,6 +387,38 @@ def test_stress_card_sections(stress_card):
     print(f"  workload {stress_card.workload}, stress {stress_card.stress}")
     assert stress_card.workload == {"name": "nbti_half", "pmos_duty": 0.5, "nmos_duty": 0.0}
     assert stress_card.stress == {"model": "reaction_diffusion", "lifetime": 1e8}
+
+
+def test_stress_card_checked_only_at_its_use(stress_card):
+    print("check: cards/stress.toml loads with 99.95 mV at tt_stress (nbti_half, 1e8 s) against 233.33 mV, "
+          "though duty 1 at ss would give 283.89 mV against 210 mV")
+    own = reaction_diffusion.shift(stress_card, numpy.array([True, False]), numpy.array([0.5, 0.0]), [LIFETIME],
+                                   TT_VDD, TT_TEMPERATURE)[0]
+    ss = corner_shifts(stress_card)["ss"]
+    print(f"  own use: PMOS {abs(own[0]) * 1e3:.2f} mV, NMOS {own[1] * 1e3:.2f} mV, ss at duty 1: {ss[0]:.2f} mV")
+    assert round(abs(own[0]) * 1e3, 2) == 99.95 and own[1] == 0
+    assert round(ss[0], 2) == 283.89 and ss[0] > ss[2]
+
+
+@pytest.mark.parametrize("inside, past, named", (
+    ("stress_inside_bound.toml", "stress_past_bound.toml", r"reaction_diffusion section gives a PMOS shift of 233\.57 mV"),
+    ("stress_traps_inside_bound.toml", "stress_traps_past_bound.toml",
+     r"traps\.eta_pmos gives a PMOS shift of 233\.57 mV with every trap occupied"),
+))
+def test_stress_bound_just_inside_and_past(inside, past, named):
+    print(f"check: {inside} loads, and {past}, 0.1% past a third of 0.70 V at its own use, is refused naming tt_stress")
+    card = load_card(CASES / inside)
+    if card.stress["model"] == "reaction_diffusion":
+        value = abs(reaction_diffusion.shift(card, numpy.array([True]), numpy.array([card.workload["pmos_duty"]]),
+                                             [card.stress["lifetime"]], TT_VDD, TT_TEMPERATURE)[0, 0]) * 1e3
+    else:
+        value = card.traps["traps_per_fin"] * card.traps["eta_pmos"] * 1e3
+    print(f"  inside: {value:.3f} mV against {TT_VDD / 3 * 1e3:.3f} mV")
+    assert TT_VDD / 3 * 1e3 * 0.998 < value <= TT_VDD / 3 * 1e3
+    with pytest.raises(CardError, match=named + r".* at tt_stress \(0\.70 V, 25 C\), duty 0\.5 for a PMOS and 0 for an "
+                                                r"NMOS, and 1e\+08 s, beyond a third of the supply \(233\.33 mV\)") as error:
+        load_card(CASES / past)
+    print(f"  {error.value}")
 
 
 # model inputs
@@ -389,14 +500,17 @@ def test_shift_beyond_third_of_supply_refused_by_name():
     pair = (("MN1", "nmos", 1), ("MP2", "pmos", 1))
     duties = {"MN1": 1.0, "MP2": 1.0}
 
-    # just inside at 25 C
-    result = shifts(card, "reaction_diffusion", devices(*pair), duties, [1e8], 0.77, 25.0, CELL)
-    print(f"  25 C: {result[0] * 1e3} mV against {0.77 / 3 * 1e3:.2f} mV")
-
-    # past at 30 C, in both orders
+    # just inside at 0.63 V and 100 C, in both orders
     for order in (pair, pair[::-1]):
-        with pytest.raises(BtiError, match=r"MP2 of DFFHQNx1_ASAP7_75t_R shifts by -2\d\d\.\d\d mV at 1e\+08 s") as error:
-            shifts(card, "reaction_diffusion", devices(*order), duties, [1.0, 1e8], 0.77, 30.0, CELL)
+        result = shifts(card, "reaction_diffusion", devices(*order), duties, [LIFETIME], 0.63, 100.0, CELL)[0]
+        print(f"  100 C, {[name for name, _, _ in order]}: {result * 1e3} mV against 210 mV")
+        assert 0.21 * 0.998 < max(abs(result)) <= 0.21
+
+    # past at 101 C, in both orders
+    for order in (pair, pair[::-1]):
+        with pytest.raises(BtiError, match=r"MP2 of DFFHQNx1_ASAP7_75t_R shifts by -211\.48 mV at 1e\+08 s with "
+                                           r"reaction_diffusion, beyond a third of the supply \(210\.00 mV at 0\.63 V\)") as error:
+            shifts(card, "reaction_diffusion", devices(*order), duties, [1.0, LIFETIME], 0.63, 101.0, CELL)
         print(f"  {error.value}")
 
 
@@ -468,3 +582,145 @@ def test_stress_card_gives_s_near_100_mv(stress_card):
     assert STRESS_MV[0] <= -result[0] * 1e3 <= STRESS_MV[1]
     assert -result[0] == pytest.approx(by_hand / 1.5, rel=RELATIVE)
     assert result[1] == 0
+
+
+# calibration against the reference paper
+
+@pytest.fixture(scope="module")
+def dffhqn():
+    """Transistors of DFFHQNx1 and their duties under each preset"""
+    record = json.loads(STATES.read_text())
+    transistors = record["transistors"]
+    sets = workload.read_state_record(record["states"], STATES)
+    return transistors, {name: workload.duties_of_sets(transistors, sets, workload.preset(name)) for name in PRESETS}
+
+
+def greatest_shifts(card, transistors, duties):
+    """Greatest |shift| in mV of each type at 1 s and 1e8 s, by model and preset, at tt"""
+    pmos = numpy.array([transistor["type"] == "pmos" for transistor in transistors])
+    found = {}
+    for model in MODELS:
+        for name in PRESETS:
+            result = numpy.abs(shifts(card, model, transistors, duties[name], LIFETIMES, TT_VDD, TT_TEMPERATURE, CELL))
+            found[model, name] = {"pmos": result[:, pmos].max(axis=1) * 1e3, "nmos": result[:, ~pmos].max(axis=1) * 1e3}
+    return found
+
+
+def missed_limits(card, transistors, duties):
+    """The limits of the reference paper that a card misses on DFFHQNx1, by name"""
+    found = greatest_shifts(card, transistors, duties)
+    low, high = CALIBRATION_MV
+    least, most = BEST_OVER_WORST
+    missed = []
+    for model in MODELS:
+        worst = found[model, "worst"]["pmos"][-1]
+        ratio = found[model, "best"]["pmos"][-1] / worst
+        limits = ((f"{model} worst shift at least {low:g} mV", low <= worst),
+                  (f"{model} worst shift at most {high:g} mV", worst <= high),
+                  (f"{model} best over worst at least {least:g}", least <= ratio),
+                  (f"{model} best over worst at most {most:g}", ratio <= most))
+        missed += [name for name, met in limits if not met]
+
+    # Section IV.A holds the trap model alone, as reaction-diffusion rises by (1e-8)^(1/6) whatever the card.
+    early = found["traps", "worst"]["pmos"]
+    if not early[0] <= EARLY_SHARE * early[-1]:
+        missed.append(f"traps 1 s over 1e8 s at most {EARLY_SHARE:g}")
+    return missed
+
+
+def test_card_meets_the_paper_on_dffhqn(card, dffhqn):
+    print("check: cards/bti.toml on DFFHQNx1 at tt meets Sections IV.A and IV.B of the reference paper with the "
+          "figures of its comments")
+    transistors, duties = dffhqn
+    found = greatest_shifts(card, transistors, duties)
+    for (model, name), values in found.items():
+        print(f"  {model} {name}: PMOS {values['pmos'][0]:.2f} mV at 1 s and {values['pmos'][1]:.2f} mV at 1e8 s, "
+              f"NMOS {values['nmos'][0]:.2f} mV and {values['nmos'][1]:.2f} mV")
+
+    # ratios of each model
+    ratio, early = {}, {}
+    for model in MODELS:
+        worst = found[model, "worst"]["pmos"]
+        ratio[model] = found[model, "best"]["pmos"][1] / worst[1]
+        early[model] = worst[0] / worst[1]
+        print(f"  {model}: best over worst {ratio[model]:.3f}, 1 s over 1e8 s {early[model]:.3f}")
+
+    # figures of the card's comments
+    assert round(found["reaction_diffusion", "worst"]["pmos"][1], 2) == 54.91
+    assert round(found["traps", "worst"]["pmos"][1], 2) == 55.61
+    assert round(found["traps", "best"]["pmos"][1], 2) == 12.13
+    assert round(found["reaction_diffusion", "best"]["pmos"][1], 2) == 18.04
+    assert round(ratio["traps"], 3) == 0.218 and round(ratio["reaction_diffusion"], 3) == 0.329
+    assert round(early["traps"], 3) == 0.047 and round(early["reaction_diffusion"], 3) == 0.046
+    assert missed_limits(card, transistors, duties) == []
+
+
+# A worst shift scales as kf0 to the 2/3 (equation 1) and as eta_pmos, so each is scaled to a target
+# shift 0.1% past the limit and 0.1% inside it.
+SCALED = (
+    ("reaction_diffusion worst shift at least 30 mV", "reaction_diffusion", "kf0", 1.5, 30.0 * 0.999, 30.0 * 1.001),
+    ("reaction_diffusion worst shift at most 80 mV", "reaction_diffusion", "kf0", 1.5, 80.0 * 1.001, 80.0 * 0.999),
+    ("traps worst shift at least 30 mV", "traps", "eta_pmos", 1.0, 30.0 * 0.999, 30.0 * 1.001),
+    ("traps worst shift at most 80 mV", "traps", "eta_pmos", 1.0, 80.0 * 1.001, 80.0 * 0.999),
+)
+
+
+@pytest.mark.parametrize("limit, model, parameter, power, past, inside", SCALED)
+def test_scaled_card_just_past_a_shift_limit_refused(card, dffhqn, limit, model, parameter, power, past, inside):
+    print(f"check: {model}.{parameter} scaled to a worst shift of {past:.2f} mV misses '{limit}' alone, "
+          f"and to {inside:.2f} mV misses nothing")
+    transistors, duties = dffhqn
+    worst = greatest_shifts(card, transistors, duties)[model, "worst"]["pmos"][1]
+    for target, expected in ((past, [limit]), (inside, [])):
+        scaled = with_values(card, model, **{parameter: getattr(card, model)[parameter] * (target / worst) ** power})
+        figure = greatest_shifts(scaled, transistors, duties)[model, "worst"]["pmos"][1]
+        missed = missed_limits(scaled, transistors, duties)
+        print(f"  {parameter} {getattr(scaled, model)[parameter]:.6g}: worst {figure:.3f} mV, missed {missed}")
+        assert figure == pytest.approx(target, rel=1e-9)
+        assert missed == expected
+
+
+# Each trap fills or not, so the ratios move in steps as a window moves. The offsets in decades are
+# the neighbours on a grid of 0.001 across each limit, past it and inside it.
+MOVED = (
+    ("traps best over worst at least 0.15", ("log10_tau_ratio_low", "log10_tau_ratio_high"), -0.413, -0.412),
+    ("traps best over worst at most 0.45", ("log10_tau_ratio_low", "log10_tau_ratio_high"), 1.12, 1.119),
+    ("traps 1 s over 1e8 s at most 0.25", ("log10_tau_c_low", "log10_tau_c_high"), -1.56, -1.559),
+)
+
+
+@pytest.mark.parametrize("limit, window, past, inside", MOVED)
+def test_moved_window_just_past_a_ratio_limit_refused(card, dffhqn, limit, window, past, inside):
+    print(f"check: the window {window[0]} to {window[1]} moved by {past:g} decades misses '{limit}' alone, "
+          f"and by {inside:g} misses nothing")
+    transistors, duties = dffhqn
+    for offset, expected in ((past, [limit]), (inside, [])):
+        moved = with_values(card, "traps", **{name: card.traps[name] + offset for name in window})
+        found = greatest_shifts(moved, transistors, duties)
+        worst = found["traps", "worst"]["pmos"]
+        print(f"  offset {offset:g}: worst {worst[1]:.2f} mV, best over worst "
+              f"{found['traps', 'best']['pmos'][1] / worst[1]:.5f}, 1 s over 1e8 s {worst[0] / worst[1]:.5f}")
+        assert missed_limits(moved, transistors, duties) == expected
+
+
+def test_reaction_diffusion_ratio_limits_out_of_reach(card, dffhqn):
+    print("check: the best over worst ratio of reaction-diffusion stays in 0.15 to 0.45 for xi of 0 and 1e12, "
+          "so no card lies past those two limits")
+    transistors, duties = dffhqn
+
+    # The ratio is (0.005 / 0.81)^(1/6) times the ratio of the relaxation factors of equation 2, so xi
+    # alone of the card moves it, from 0.428 at xi 0 down towards 0.187 as xi grows.
+    for xi in (0.0, 1e12):
+        found = greatest_shifts(with_values(card, "reaction_diffusion", xi=xi), transistors, duties)
+        ratio = found["reaction_diffusion", "best"]["pmos"][1] / found["reaction_diffusion", "worst"]["pmos"][1]
+        print(f"  xi {xi:g}: best over worst {ratio:.4f}")
+        assert BEST_OVER_WORST[0] < ratio < BEST_OVER_WORST[1]
+
+
+def test_missing_duty_fails_the_calibration_check(card, dffhqn):
+    print("check: a preset whose duties lack a transistor fails the calibration check instead of passing it")
+    transistors, duties = dffhqn
+    short = {**duties, "worst": {name: value for name, value in duties["worst"].items() if name != "M12"}}
+    with pytest.raises(BtiError, match="M12 of DFFHQNx1_ASAP7_75t_R has no duty") as error:
+        missed_limits(card, transistors, short)
+    print(f"  {error.value}")

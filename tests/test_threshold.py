@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wearsheet.bti.card import load_card
+from wearsheet.bti import load_card
 from wearsheet.kit import KitError
 from wearsheet.runner import JobError
 from wearsheet.threshold import LIMIT, STEM, STEP, ThresholdError, check_card, check_peak, read_log, thresholds

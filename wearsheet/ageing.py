@@ -63,11 +63,19 @@ def shifts_of(corner, cell, devices, states, card):
 
 
 def setup_aged(cell, corner, build, devices, states, card):
-    """Write the aged netlist and description of a cell, and the record of its duties and shifts"""
+    """Write the aged netlist and description of a cell, and the record of its states, duties and shifts"""
     duties, shifts = shifts_of(corner, cell, devices, states, card)
     paths = kit.setup(cell, corner.name, build, settings=corner, shifts=shifts)
+    chosen = workload_of(corner, card)
+    try:
+        sets = workload.state_record(workload.stress_sets(devices, states, corner.vdd))
+    except workload.WorkloadError as error:
+        raise AgeingError(f"{cell} at {corner.name}: {error}") from None
     record = dict(cell=cell, corner=corner.as_dict(), card=str(card_path(corner)),
-                  samples=SAMPLES if corner.model == "traps" else None,
+                  workloads=str(workload.WORKLOADS),
+                  workload=dict(name=chosen.name, active=chosen.active, clock=chosen.clock, data=chosen.data,
+                                idle=chosen.idle),
+                  samples=SAMPLES if corner.model == "traps" else None, states=sets,
                   transistors=[dict(name=device["name"], type=device["type"], nfin=device["nfin"],
                                     duty=duties[device["name"]], shift=shifts[device["name"]]) for device in devices])
     path = Path(build) / "ageing" / corner.name / f"{cell}.json"
@@ -85,8 +93,10 @@ def describe(corner):
         return (f"Stress corner. Its tables come from the product path ({card_path(corner).name}, workload "
                 f"{corner.workload}, {model} model, {corner.lifetime:g} s) and hold the delay arcs and pin capacitances only.")
     samples = f", the mean shift of {SAMPLES} samples" if corner.model == "traps" else ""
+    idle = workload_of(corner, card_of(corner)).idle
     return (f"Aged from {corner.base.name} by the {model} model of {card_path(corner).name}{samples}, workload "
-            f"{corner.workload}, lifetime {corner.lifetime:g} s. The card's parameters are assumptions, not fitted to silicon.")
+            f"{corner.workload} of {workload.WORKLOADS.name} (idle {idle}), lifetime {corner.lifetime:g} s. "
+            "The card's parameters are assumptions, not fitted to silicon.")
 
 
 def card_path(corner):

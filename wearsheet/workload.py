@@ -5,6 +5,7 @@ import json
 import math
 import numbers
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,15 +34,17 @@ LATE = 0.975
 # but they touch no decision, because a transistor that is on ties its terminals together.
 MARGIN = 0.1
 
-# Mixes of the reference paper, Section III.A. The active share is the product of the memory
-# instruction share and the read share, and the data probability is the share of R1 among the reads.
-# The paper's mid-case sequence (R0) I^24 has a stress share of 1/25, not 0.25.
-# The product of the mixes is used, as the paper states.
-MIXES = {
-    "best": dict(memory=0.1, reads=0.1, sequence="R0R1"),
-    "mid": dict(memory=0.5, reads=0.5, sequence="R0"),
-    "worst": dict(memory=0.9, reads=0.9, sequence="R0"),
-}
+# The presets of the workload card, the reference paper's mixes (Section III.A)
+PRESETS = ("best", "mid", "worst")
+WORKLOADS = Path(__file__).resolve().parents[1] / "cards" / "workloads.toml"
+
+# readings of the idle share of life
+IDLE = ("off", "clock_low")
+
+# fields of a workload by its mix and by its numbers
+MIX_FIELDS = ("name", "memory", "reads", "sequence", "idle")
+NUMBER_FIELDS = ("name", "active", "clock", "data", "idle")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 READS = re.compile(r"(?:R[01])+")
@@ -74,19 +77,24 @@ def share(what, value):
 @dataclass(frozen=True)
 class Workload:
     """Active share of life, and while active the clock duty and each data input's probability of 1,
-    or else a duty for each device type"""
+    or else a duty for each device type. The idle share is read as powered down (off) or as the supply
+    on with the clock held low (clock_low)."""
 
     name: str
     active: float
     data: float | None = None
     clock: float = CLOCK_DUTY
     duties: dict | None = None
+    idle: str = "off"
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name:
             raise WorkloadError(f"workload name {self.name!r} is not a name")
         share(f"workload {self.name} active share", self.active)
         share(f"workload {self.name} clock duty", self.clock)
+        if self.idle not in IDLE:
+            raise WorkloadError(f"workload {self.name} has idle reading {self.idle!r}, the readings are "
+                                f"{', '.join(IDLE)}")
 
         # check that exactly one form is given
         if (self.data is None) == (self.duties is None):
@@ -108,14 +116,69 @@ def read_share(sequence):
     return reads.count("1") / len(reads)
 
 
-def preset(name):
-    if name not in MIXES:
-        raise WorkloadError(f"unknown preset '{name}', the presets are {', '.join(MIXES)}")
-    mix = MIXES[name]
-    return Workload(name, active=mix["memory"] * mix["reads"], data=read_share(mix["sequence"]))
+def card_workload(path, table):
+    """One workload of the card, by its mix or by its numbers"""
+    if not isinstance(table, dict):
+        raise WorkloadError(f"{path}: a workload is {table!r}, not a table")
+    name = table.get("name")
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise WorkloadError(f"{path}: workload name {name!r} is not a lower-case name that a corner can carry")
+
+    # check the fields of its form
+    fields = MIX_FIELDS if any(key in table for key in ("memory", "reads", "sequence")) else NUMBER_FIELDS
+    unknown = [key for key in table if key not in fields]
+    missing = [key for key in fields if key not in table]
+    if unknown:
+        raise WorkloadError(f"{path}: workload {name} has unknown field {unknown[0]}, its fields are "
+                            f"{', '.join(fields)}")
+    if missing:
+        raise WorkloadError(f"{path}: workload {name} has no {missing[0]}")
+
+    # derive a mix as the paper does
+    try:
+        if fields == MIX_FIELDS:
+            memory = share(f"workload {name} memory share", table["memory"])
+            reads = share(f"workload {name} read share", table["reads"])
+            return Workload(name, active=memory * reads, data=read_share(table["sequence"]), idle=table["idle"])
+        return Workload(name, active=table["active"], data=table["data"], clock=table["clock"], idle=table["idle"])
+    except WorkloadError as error:
+        raise WorkloadError(f"{path}: {error}") from None
 
 
-def by_type(card_workload):
+def load_workloads(path=WORKLOADS):
+    """Every workload of a workload card by name, in the card's order"""
+    path = Path(path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise WorkloadError(f"{path}: cannot read the workload card ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WorkloadError(f"{path}: not a TOML card ({error})") from None
+    if set(document) != {"workload"} or not isinstance(document["workload"], list) or not document["workload"]:
+        raise WorkloadError(f"{path}: a workload card holds [[workload]] tables and nothing else")
+
+    # read each workload once
+    found = {}
+    for table in document["workload"]:
+        chosen = card_workload(path, table)
+        if chosen.name in found:
+            raise WorkloadError(f"{path}: workload {chosen.name} is named twice")
+        found[chosen.name] = chosen
+
+    # the presets are the paper's
+    missing = [name for name in PRESETS if name not in found]
+    if missing:
+        raise WorkloadError(f"{path}: the preset {missing[0]} is missing")
+    return found
+
+
+def preset(name, path=WORKLOADS):
+    if name not in PRESETS:
+        raise WorkloadError(f"unknown preset '{name}', the presets are {', '.join(PRESETS)}")
+    return load_workloads(path)[name]
+
+
+def by_type(card_workload, known=()):
     """The stress card's workload, a duty for each device type over the whole life"""
     if not isinstance(card_workload, dict):
         raise WorkloadError(f"card workload is {card_workload!r}, not a table")
@@ -123,20 +186,21 @@ def by_type(card_workload):
     if missing:
         raise WorkloadError(f"card workload lacks {', '.join(missing)}")
     name = card_workload["name"]
-    if name in MIXES:
-        raise WorkloadError(f"card workload is named '{name}', the name of a preset")
+    if name in known:
+        raise WorkloadError(f"card workload is named '{name}', the name of a workload of the workload card")
     duties = {kind: card_workload[f"{kind}_duty"] for kind in TYPES}
     return Workload(name, active=1.0, duties=duties)
 
 
-def resolve(name, card_workload=None):
-    """A preset by name, or the stress card's workload by its name"""
-    card = by_type(card_workload) if card_workload is not None else None
-    if name in MIXES:
-        return preset(name)
+def resolve(name, card_workload=None, path=WORKLOADS):
+    """A workload of the workload card by name, or the stress card's workload by its name"""
+    workloads = load_workloads(path)
+    card = by_type(card_workload, workloads) if card_workload is not None else None
+    if name in workloads:
+        return workloads[name]
     if card is not None and name == card.name:
         return card
-    known = [*MIXES, *([card.name] if card else [])]
+    known = [*workloads, *([card.name] if card else [])]
     raise WorkloadError(f"unknown workload '{name}', the workloads are {', '.join(known)}")
 
 
@@ -384,37 +448,120 @@ def probability(state, workload):
     return chance * (one if state.stored else 1 - one)
 
 
-def duty_factors(devices, settled, workload, vdd):
-    """The duty factor of every transistor, the active share times the share of active time under stress.
-    While idle the cell is powered down and every transistor relaxes."""
-    if workload.duties is not None:
-        duties = {}
+def idle_probability(state, workload):
+    """Share of the idle time spent in a state with the clock held low, the data inputs and the stored
+    value held at their active-time probabilities"""
+    if state.level(state.clock):
+        return 0.0
+    chance = 1.0
+    for pin, level in state.levels:
+        if pin != state.clock:
+            one = one_probability(pin, workload)
+            chance *= one if level else 1 - one
+    one = one_probability(state.stores, workload)
+    return chance * (one if state.stored else 1 - one)
+
+
+def stress_sets(devices, settled, vdd):
+    """Each state with the names of the transistors under stress in it"""
+    sets = []
+    for state, volts in settled:
+        names = []
         for device in devices:
-            if device.get("type") not in TYPES:
-                raise WorkloadError(f"transistor {device.get('name')} has type {device.get('type')!r}, "
-                                    "neither pmos nor nmos")
-            duties[device["name"]] = workload.active * workload.duties[device["type"]]
-        return duties
+            name = device["name"]
+            if name not in volts:
+                raise WorkloadError(f"state {state.label} has no volts of transistor {name}")
+            if stressed(device, volts[name], vdd):
+                names.append(name)
+        sets.append((state, names))
+    return sets
+
+
+def duty_factors(devices, settled, workload, vdd):
+    """The duty factor of every transistor from the settled states"""
+    if workload.duties is not None:
+        return duties_by_type(devices, workload)
     if not settled:
         raise WorkloadError(f"workload {workload.name} needs the settled states of the cell")
+    return duties_of_sets(devices, stress_sets(devices, settled, vdd), workload)
 
-    # check that the states cover the active time
-    states = [state for state, _ in settled]
+
+def duties_by_type(devices, workload):
+    duties = {}
+    for device in devices:
+        if device.get("type") not in TYPES:
+            raise WorkloadError(f"transistor {device.get('name')} has type {device.get('type')!r}, "
+                                "neither pmos nor nmos")
+        duties[device["name"]] = workload.active * workload.duties[device["type"]]
+    return duties
+
+
+def duties_of_sets(devices, sets, workload):
+    """The duty factor of every transistor, the active share times the share of active time under stress,
+    plus with the clock_low reading the idle share times the share of idle time under stress. With the
+    off reading every transistor relaxes while idle."""
+    if workload.duties is not None:
+        return duties_by_type(devices, workload)
+    if not sets:
+        raise WorkloadError(f"workload {workload.name} needs the settled states of the cell")
+
+    # check that the states cover the active and the idle time
+    states = [state for state, _ in sets]
     if len(set(states)) != len(states):
         raise WorkloadError("a state is given twice")
     covered = sum(probability(state, workload) for state in states)
     if not math.isclose(covered, 1.0, rel_tol=1e-9):
         raise WorkloadError(f"the states cover {covered:.6f} of the active time, not all of it")
+    if workload.idle == "clock_low":
+        covered = sum(idle_probability(state, workload) for state in states)
+        if not math.isclose(covered, 1.0, rel_tol=1e-9):
+            raise WorkloadError(f"the states cover {covered:.6f} of the idle time with the clock low, not all of it")
 
     # add up the stressed states
+    names = {device["name"] for device in devices}
+    for state, stressed_names in sets:
+        unknown = [name for name in stressed_names if name not in names]
+        if unknown:
+            raise WorkloadError(f"state {state.label} stresses {unknown[0]}, which is no transistor of the cell")
     duties = {}
     for device in devices:
         name = device["name"]
-        stress = 0.0
-        for state, volts in settled:
-            if name not in volts:
-                raise WorkloadError(f"state {state.label} has no volts of transistor {name}")
-            if stressed(device, volts[name], vdd):
-                stress += probability(state, workload)
-        duties[name] = workload.active * stress
+        active = sum(probability(state, workload) for state, stressed_names in sets if name in stressed_names)
+        idle = 0.0
+        if workload.idle == "clock_low":
+            idle = sum(idle_probability(state, workload) for state, stressed_names in sets if name in stressed_names)
+
+        # Rounding can carry a sum of shares of 1 a few ulp past it.
+        duties[name] = min(1.0, workload.active * active + (1 - workload.active) * idle)
     return duties
+
+
+# Records of the states
+
+def state_record(sets):
+    """The stressed transistors of each state, as the ageing record keeps them"""
+    return [dict(label=state.label, levels=[[pin, level] for pin, level in state.levels], stored=state.stored,
+                 clock=state.clock, stores=state.stores, stressed=list(names)) for state, names in sets]
+
+
+def read_state_record(entries, where):
+    """The states and their stressed transistors from an ageing record"""
+    if not isinstance(entries, list) or not entries:
+        raise WorkloadError(f"{where}: no states in the record")
+    sets = []
+    for number, entry in enumerate(entries):
+        try:
+            levels = tuple((str(pin), logic_level(level)) for pin, level in entry["levels"])
+            state = State(levels, logic_level(entry["stored"]), str(entry["clock"]), str(entry["stores"]))
+            names = [str(name) for name in entry["stressed"]]
+        except (KeyError, TypeError, ValueError):
+            raise WorkloadError(f"{where}: state {number} of the record is garbled") from None
+        sets.append((state, names))
+    return sets
+
+
+def logic_level(value):
+    """A recorded level, 0 or 1 and nothing that merely converts to one"""
+    if isinstance(value, bool) or value not in (0, 1) or not isinstance(value, int):
+        raise ValueError(f"level {value!r} is not 0 or 1")
+    return value

@@ -5,10 +5,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy
-
-from wearsheet.bti import reaction_diffusion
-
 # expected unit of each parameter
 REACTION_DIFFUSION = {
     "N0": "cm^-2",
@@ -34,8 +30,8 @@ TRAPS = {
     "eta_nmos": "V",
     "log10_tau_c_low": "log10(s)",
     "log10_tau_c_high": "log10(s)",
-    "log10_tau_e_low": "log10(s)",
-    "log10_tau_e_high": "log10(s)",
+    "log10_tau_ratio_low": "log10(1)",
+    "log10_tau_ratio_high": "log10(1)",
     "gamma": "V^-1",
     "vdd_nominal": "V",
     "ea_capture": "eV",
@@ -59,14 +55,7 @@ POSITIVE = {
 }
 NON_NEGATIVE = {"EA", "m", "xi", "gamma", "ea_capture", "ea_emission", "seed"}
 SHARES = {"pmos_duty", "nmos_duty"}
-BOUNDS = (("log10_tau_c_low", "log10_tau_c_high"), ("log10_tau_e_low", "log10_tau_e_high"))
-
-# third-of-supply check
-SUPPLIES = (0.63, 0.70, 0.77)
-CHECK_TEMPERATURE = 25.0
-CHECK_LIFETIME = 1e8
-MILLI = 1e3
-
+BOUNDS = (("log10_tau_c_low", "log10_tau_c_high"), ("log10_tau_ratio_low", "log10_tau_ratio_high"))
 
 class CardError(Exception):
     pass
@@ -81,7 +70,8 @@ class Card:
     stress: dict | None = None
 
 
-def load_card(path):
+def read_card(path):
+    """The card's values, checked one by one and against each other"""
     path = Path(path)
 
     # read the file
@@ -112,7 +102,6 @@ def load_card(path):
     card = Card(path, values["reaction_diffusion"], values["traps"], values.get("workload"), values.get("stress"))
 
     check_relations(card)
-    check_third_of_supply(card)
     return card
 
 
@@ -198,30 +187,3 @@ def check_relations(card):
             f"{card.path}: traps.ea_capture ({traps['ea_capture']} eV) is below traps.ea_emission "
             f"({traps['ea_emission']} eV), so a hotter cell would hold fewer traps"
         )
-
-
-def check_third_of_supply(card):
-    types = (("a PMOS", True, "eta_pmos"), ("an NMOS", False, "eta_nmos"))
-    pmos = numpy.array([True, False])
-    for vdd in SUPPLIES:
-        bound = vdd / 3
-        condition = f"at {vdd:.2f} V, {CHECK_TEMPERATURE:g} C, duty 1 and 1e8 s"
-
-        # reaction-diffusion shift of each type
-        shifts = reaction_diffusion.shift(card, pmos, numpy.ones(2), numpy.array([CHECK_LIFETIME]),
-                                          vdd, CHECK_TEMPERATURE)[0]
-        for (kind, _, _), value in zip(types, shifts):
-            if not abs(value) <= bound:
-                raise CardError(
-                    f"{card.path}: reaction_diffusion.kf0 gives {kind} shift of {abs(value) * MILLI:.2f} mV "
-                    f"{condition}, beyond a third of the supply ({bound * MILLI:.2f} mV)"
-                )
-
-        # trap shift with every trap occupied
-        for kind, _, name in types:
-            value = card.traps["traps_per_fin"] * card.traps[name]
-            if not value <= bound:
-                raise CardError(
-                    f"{card.path}: traps.{name} gives {kind} shift of {value * MILLI:.2f} mV with every trap "
-                    f"occupied {condition}, beyond a third of the supply ({bound * MILLI:.2f} mV)"
-                )

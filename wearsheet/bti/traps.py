@@ -67,8 +67,11 @@ def sample(card, pmos, nfin, duty, lifetime, vdd, temperature, cell_index, k):
     eta = numpy.where(pmos, traps["eta_pmos"], traps["eta_nmos"])
     sizes = rng.exponential(eta[owner] / nfin[owner])
     log10_tau_c = rng.uniform(traps["log10_tau_c_low"], traps["log10_tau_c_high"], owner.size)
-    log10_tau_e = rng.uniform(traps["log10_tau_e_low"], traps["log10_tau_e_high"], owner.size)
+    log10_ratio = rng.uniform(traps["log10_tau_ratio_low"], traps["log10_tau_ratio_high"], owner.size)
     draw = rng.uniform(size=owner.size)
+
+    # A trap's emission time follows its capture time, tau_e = tau_c times a drawn ratio.
+    log10_tau_e = log10_tau_c + log10_ratio
 
     # occupy each trap
     tau_c, tau_e = time_constants(card, log10_tau_c, log10_tau_e, vdd, temperature)

@@ -10,9 +10,8 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from wearsheet import ageing, bti, corners, workload  # noqa: E402
-from wearsheet.setting import built_setting  # noqa: E402
 
-PRESETS = ("best", "mid", "worst")
+PRESETS = workload.PRESETS
 MODELS = {"reaction_diffusion": "solid", "traps": "dashed"}
 COLOURS = {"best": "tab:green", "mid": "tab:orange", "worst": "tab:red"}
 LIFETIMES = numpy.logspace(0, 8, 33)
@@ -22,25 +21,29 @@ class PlotError(Exception):
     pass
 
 
-def settled_states(cell, base, run, build):
-    """The states of a cell at a fresh corner, read again from the run's states job"""
-    setting, _ = built_setting(cell, base, build)
-    job = workload.states_job(setting)
-    path = Path(build) / "runs" / run / job.name / "values.json"
-    if not path.is_file():
-        raise PlotError(f"{path}: missing, the run has no states job of {cell} at {base}")
-    values = json.loads(path.read_text())["values"]
-    return job.devices, workload.read_states(job, values)
+def recorded_states(path):
+    """The transistors of a cell and the stressed ones of each state, from an aged corner's record"""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        devices = [dict(name=device["name"], type=device["type"], nfin=device["nfin"])
+                   for device in record["transistors"]]
+        base = record["corner"]["base"]
+        entries = record["states"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PlotError(f"{path}: cannot read the states of the ageing record ({error})") from None
+    return base, devices, workload.read_state_record(entries, path)
 
 
-def greatest_shifts(cell, base, devices, states):
-    """Greatest PMOS and NMOS shift in mV against lifetime, for each model and preset"""
+def greatest_shifts(cell, base, devices, sets, chosen=None):
+    """Greatest PMOS and NMOS shift in mV against lifetime, for each model and preset or the chosen workloads"""
     corner = corners.lookup(base)
     card = bti.load_card(ageing.CARD)
+    chosen = chosen or {name: workload.preset(name) for name in PRESETS}
     curves = {}
     for model in MODELS:
-        for name in PRESETS:
-            duties = workload.duty_factors(devices, states, workload.preset(name), corner.vdd)
+        for name, picked in chosen.items():
+            duties = workload.duties_of_sets(devices, sets, picked)
             shifts = bti.shifts(card, model, devices, duties, LIFETIMES, corner.vdd, corner.temperature, cell)
             for kind in ("pmos", "nmos"):
                 columns = [index for index, device in enumerate(devices) if device["type"] == kind]
@@ -48,10 +51,10 @@ def greatest_shifts(cell, base, devices, states):
     return curves
 
 
-def shift_plot(cell, base, run, build, path):
-    """Greatest shift of each type against lifetime, from the models alone"""
-    devices, states = settled_states(cell, base, run, build)
-    curves = greatest_shifts(cell, base, devices, states)
+def shift_plot(cell, record, run, path):
+    """Greatest shift of each type against lifetime, from the models alone and the recorded states"""
+    base, devices, sets = recorded_states(record)
+    curves = greatest_shifts(cell, base, devices, sets)
 
     # draw both types
     path = Path(path)

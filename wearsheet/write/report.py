@@ -1,6 +1,7 @@
 """Run report and plots"""
 
 import csv
+import dataclasses
 import json
 import os
 from pathlib import Path
@@ -159,6 +160,58 @@ def shift_rows(record):
     return rows
 
 
+def greatest_duty(devices, duties, kind):
+    """The transistor of a type with the greatest duty, the first of equal ones"""
+    found = None
+    for device in devices:
+        if device["type"] != kind:
+            continue
+        if device["name"] not in duties:
+            raise ReportError(f"transistor {device['name']} has no duty")
+        if found is None or duties[device["name"]] > duties[found]:
+            found = device["name"]
+    if found is None:
+        raise ReportError(f"no {kind} among the transistors")
+    return found, duties[found]
+
+
+def preset_lines(cell, base, record, curves, plot):
+    """Greatest shifts of each model and preset, their ratios, and the best preset under both idle readings"""
+    lines = [f"Greatest shift of {cell} at {base} for each model and preset, from the models alone and the "
+             f"stressed transistors of each state that `{record}` records (the plot against lifetime is "
+             f"`{plot}`):", "",
+             "| Model | Preset | PMOS at 1 s (mV) | PMOS at 1e8 s (mV) | NMOS at 1e8 s (mV) |",
+             "| --- | --- | --- | --- | --- |"]
+    for model in plots.MODELS:
+        for name in plots.PRESETS:
+            lines.append(f"| {ageing.MODEL_NAMES[model]} | {name} | {curves[(model, name, 'pmos')][0]:.2f} | "
+                         f"{curves[(model, name, 'pmos')][-1]:.2f} | {curves[(model, name, 'nmos')][-1]:.2f} |")
+    lines += ["", "| Model | Best over worst, PMOS at 1e8 s | 1 s over 1e8 s, worst PMOS |", "| --- | --- | --- |"]
+    for model in plots.MODELS:
+        worst = curves[(model, "worst", "pmos")]
+        lines.append(f"| {ageing.MODEL_NAMES[model]} | {curves[(model, 'best', 'pmos')][-1] / worst[-1]:.3f} | "
+                     f"{worst[0] / worst[-1]:.3f} |")
+    lines.append("")
+
+    # best preset under both readings
+    _, devices, sets = plots.recorded_states(record)
+    best = workload.preset("best")
+    readings = {idle: dataclasses.replace(best, idle=idle) for idle in workload.IDLE}
+    idle_curves = plots.greatest_shifts(cell, base, devices, sets, readings)
+    lines += ["The best preset under both idle readings at 1e8 s, its greatest duty and shift of each type:", "",
+              "| Idle | Type | Greatest duty | Reaction-diffusion (mV) | Trap-based (mV) |",
+              "| --- | --- | --- | --- | --- |"]
+    for idle, chosen in readings.items():
+        duties = workload.duties_of_sets(devices, sets, chosen)
+        for kind in ("pmos", "nmos"):
+            name, duty = greatest_duty(devices, duties, kind)
+            lines.append(f"| {idle} | {kind.upper()} | {duty:.3f} ({name}) | "
+                         f"{idle_curves[('reaction_diffusion', idle, kind)][-1]:.2f} | "
+                         f"{idle_curves[('traps', idle, kind)][-1]:.2f} |")
+    lines.append("")
+    return lines
+
+
 def ageing_lines(flow, run, build):
     """Shifts and CLK to QN change of each aged corner, the stress library and the planted faults"""
     aged = [name for name in flow["corners"] if corners.is_aged(corners.lookup(name))]
@@ -167,8 +220,10 @@ def ageing_lines(flow, run, build):
              "assumptions, not fitted to silicon. The prefactors were set so that the worst preset at tt shifts a "
              "stressed PMOS by 30 to 80 mV at 1e8 s with both models, where the reference paper's sense amplifier "
              "slows by about 7% (Comparative Analysis of RD and Atomistic Trap-Based BTI models on SRAM Sense "
-             "Amplifier, Section IV.A). Each aged table below was measured directly on the aged netlist, "
-             "with the same decks as the fresh corner.", ""]
+             "Amplifier, Section IV.A). The trap time constants were set so that the best preset's greatest PMOS "
+             "shift is 0.15 to 0.45 of the worst preset's with both models (Section IV.B) and the trap model's "
+             "shift at 1 s at most a quarter of its 1e8 s value (Section IV.A). Each aged table below was "
+             "measured directly on the aged netlist, with the same decks as the fresh corner.", ""]
 
     # shifts of each aged corner
     lines += ["| Cell | Corner | Type | Least shift (mV) | Greatest shift (mV) |", "| --- | --- | --- | --- | --- |"]
@@ -202,22 +257,31 @@ def ageing_lines(flow, run, build):
                              f"{aged_fall:.2f} | {100 * (aged_fall / fall - 1):+.2f}% |")
     lines.append("")
 
-    # shift against lifetime
+    # workloads of the card
+    try:
+        workloads = workload.load_workloads()
+    except workload.WorkloadError as error:
+        raise ReportError(str(error)) from None
+    lines += [f"The workloads come from `cards/{workload.WORKLOADS.name}`. With the idle reading off the cell is "
+              "powered down while idle and every transistor relaxes. With clock_low the supply stays on, the clock "
+              "is held low and the inputs and stored value are held, so a transistor stressed with the clock low "
+              "is under DC stress while idle.", "",
+              "| Workload | Active share | Clock duty | Data probability | Idle |", "| --- | --- | --- | --- | --- |"]
+    for name, chosen in workloads.items():
+        lines.append(f"| {name} | {chosen.active:.4g} | {chosen.clock:g} | {chosen.data:g} | {chosen.idle} |")
+    lines.append("")
+
+    # shift against lifetime, from the states of the first aged corner of each base
     for cell in flow["cells"]:
         for base in sorted({corners.lookup(name).base.name for name in aged}):
+            first = next(name for name in aged if corners.lookup(name).base.name == base)
+            record = build / "ageing" / first / f"{cell}.json"
             plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
             try:
-                curves = plots.shift_plot(cell, base, run, build, plot)
+                curves = plots.shift_plot(cell, record, run, plot)
+                lines += preset_lines(cell, base, record, curves, plot)
             except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
                 raise ReportError(str(error)) from None
-            lines += [f"Greatest shift of {cell} at {base} and 1e8 s for each model and preset, from the models "
-                      f"alone and the duty factors of this run's states (the plot against lifetime is `{plot}`):", "",
-                      "| Model | Preset | PMOS (mV) | NMOS (mV) |", "| --- | --- | --- | --- |"]
-            for model in plots.MODELS:
-                for name in plots.PRESETS:
-                    lines.append(f"| {ageing.MODEL_NAMES[model]} | {name} | {curves[(model, name, 'pmos')][-1]:.2f} | "
-                                 f"{curves[(model, name, 'nmos')][-1]:.2f} |")
-            lines.append("")
 
     # stress library and faults
     faults = read_json(build / "checks" / "faults.json")

@@ -1,8 +1,8 @@
-# Card whose PMOS shift at 0.77 V lies 0.1% inside a third of the supply
+# Card whose PMOS shift at ss (0.63 V, 100 C) lies 0.1% inside a third of the supply
 
 [reaction_diffusion]
 N0 = { value = 5e12, unit = "cm^-2", meaning = "initial density of Si-H bonds" }
-kf0 = { value = 662.648589, unit = "s^-1", meaning = "Si-H breaking rate at zero oxide field" }
+kf0 = { value = 317.637937, unit = "s^-1", meaning = "Si-H breaking rate at zero oxide field" }
 E0 = { value = 2.0, unit = "MV/cm", meaning = "field scale of the breaking rate, kf = kf0 exp(Eox / E0)" }
 kr = { value = 1e-9, unit = "cm^3 s^-1", meaning = "Si- recovery rate" }
 kH = { value = 1e-12, unit = "cm^3 s^-1", meaning = "H to H2 conversion rate" }
@@ -24,8 +24,8 @@ eta_pmos = { value = 8.7e-3, unit = "V", meaning = "mean shift of one trap in a 
 eta_nmos = { value = 4.35e-3, unit = "V", meaning = "mean shift of one trap in a one-fin NMOS" }
 log10_tau_c_low = { value = -3.0, unit = "log10(s)", meaning = "lower bound of log10 of the capture time" }
 log10_tau_c_high = { value = 9.0, unit = "log10(s)", meaning = "upper bound of log10 of the capture time" }
-log10_tau_e_low = { value = -1.0, unit = "log10(s)", meaning = "lower bound of log10 of the emission time" }
-log10_tau_e_high = { value = 11.0, unit = "log10(s)", meaning = "upper bound of log10 of the emission time" }
+log10_tau_ratio_low = { value = 0.0, unit = "log10(1)", meaning = "lower bound of log10 of tau_e / tau_c" }
+log10_tau_ratio_high = { value = 3.0, unit = "log10(1)", meaning = "upper bound of log10 of tau_e / tau_c" }
 gamma = { value = 10.0, unit = "V^-1", meaning = "supply factor, tau_c = tau_c0 exp(-gamma (Vdd - Vnom))" }
 vdd_nominal = { value = 0.70, unit = "V", meaning = "supply at which the time constants are stated" }
 ea_capture = { value = 0.5, unit = "eV", meaning = "Arrhenius energy of the capture time" }

@@ -24,8 +24,8 @@ eta_pmos = { value = 0.021021, unit = "V", meaning = "mean shift of one trap in 
 eta_nmos = { value = 4.35e-3, unit = "V", meaning = "mean shift of one trap in a one-fin NMOS" }
 log10_tau_c_low = { value = -3.0, unit = "log10(s)", meaning = "lower bound of log10 of the capture time" }
 log10_tau_c_high = { value = 9.0, unit = "log10(s)", meaning = "upper bound of log10 of the capture time" }
-log10_tau_e_low = { value = -1.0, unit = "log10(s)", meaning = "lower bound of log10 of the emission time" }
-log10_tau_e_high = { value = 11.0, unit = "log10(s)", meaning = "upper bound of log10 of the emission time" }
+log10_tau_ratio_low = { value = 0.0, unit = "log10(1)", meaning = "lower bound of log10 of tau_e / tau_c" }
+log10_tau_ratio_high = { value = 3.0, unit = "log10(1)", meaning = "upper bound of log10 of tau_e / tau_c" }
 gamma = { value = 10.0, unit = "V^-1", meaning = "supply factor, tau_c = tau_c0 exp(-gamma (Vdd - Vnom))" }
 vdd_nominal = { value = 0.70, unit = "V", meaning = "supply at which the time constants are stated" }
 ea_capture = { value = 0.5, unit = "eV", meaning = "Arrhenius energy of the capture time" }

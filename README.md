@@ -107,14 +107,42 @@ An aged corner is named by its fresh corner, its model, its workload and its lif
 | --- | --- |
 | Fresh corner | `tt`, `ss`, `ff`, `tt_0p63`, `tt_0p77` |
 | Model | `rd` (reaction-diffusion, equations 1 to 3 of the reference paper) or `traps` (trap-based Monte Carlo, the mean shift of each transistor over 50 samples) |
-| Workload | `best`, `mid` or `worst`, computed from the reference paper's instruction and read mixes |
+| Workload | a name in `cards/workloads.toml`: the presets `best`, `mid` and `worst`, computed from the reference paper's instruction and read mixes, or one of your own |
 | Lifetime | a number of seconds above zero |
 
-For each aged corner the flow first runs `decks/states.sp.j2`, which drives the cell through every state and reads the gate and source of every transistor. A PMOS is stressed in a state when its gate is more than half the supply below its source, an NMOS when its gate is that far above. `wearsheet/workload.py` turns the states and the workload into a duty factor a transistor, `wearsheet/bti/` turns the duty factor, lifetime, supply and temperature into a signed shift (PMOS negative, NMOS positive), and the aged netlist `build/netlist/CORNER/CELL.sp` carries each shift on the transistor's gate source. The aged tables come from the same decks as the fresh ones, and each aged bisection starts from the fresh entry. `build/ageing/CORNER/CELL.json` records each transistor's duty factor and shift.
+For each aged corner the flow first runs `decks/states.sp.j2`, which drives the cell through every state and reads the gate and source of every transistor. A PMOS is stressed in a state when its gate is more than half the supply below its source, an NMOS when its gate is that far above. `wearsheet/workload.py` turns the states and the workload into a duty factor a transistor, `wearsheet/bti/` turns the duty factor, lifetime, supply and temperature into a signed shift (PMOS negative, NMOS positive), and the aged netlist `build/netlist/CORNER/CELL.sp` carries each shift on the transistor's gate source. The aged tables come from the same decks as the fresh ones, and each aged bisection starts from the fresh entry. `build/ageing/CORNER/CELL.json` records the workload, the transistors stressed in each state, and each transistor's duty factor and shift, and the report's plots read their states from it.
 
-All physical parameters are in `cards/bti.toml`, each with its unit and meaning. They are assumptions, not fitted to silicon. The prefactors are set so that the worst workload at tt shifts a stressed PMOS by 30 to 80 mV at 1e8 s with both models. A card with a missing parameter, a wrong unit, a value that is not a number or shifts beyond a third of the supply is refused with the parameter's name.
+### Workloads and idle
 
-The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the CLK to QN arc and the pin capacitances characterised directly). Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it.
+A workload says how the cell spends its life. While the cell is active the clock toggles with duty 0.5, each data input (D, ENA, SI) is 1 with the workload's data probability, and SE is 0. The rest of the life is idle, and the workload's `idle` reading says what idle means.
+
+| Idle reading | While idle | Use it for |
+| --- | --- | --- |
+| `off` | the supply is off and every transistor relaxes | a block that is powered down when it has no work, and the paper's presets |
+| `clock_low` | the supply is on, the clock is held low, and the data inputs and the stored value keep their active-time probabilities | a clock-gated block that keeps its supply on |
+
+The reading can matter more than the activity. M12 of DFFHQNx1 is stressed whenever the clock is low, so under the best preset its duty is 0.005 with `off` and 0.995 with `clock_low`, and at tt and 1e8 s its reaction-diffusion shift goes from -18.0 mV to -70.8 mV. Choose `clock_low` whenever the flip-flops of your block sit clock-gated with the supply on, and `off` only when the supply really goes down. The presets keep `off`, because the paper relaxes its sense amplifier for all the time it does not operate.
+
+You add a workload by its numbers in `cards/workloads.toml`, with no change to the code, and an aged corner takes its name like a preset's, for example `tt_rd_gated_1e8` for the card's `gated`.
+
+```toml
+[[workload]]
+name = "gated"
+active = 0.01
+clock = 0.5
+data = 0.5
+idle = "clock_low"
+```
+
+A workload with a missing or unknown field, a share outside 0 to 1, an unknown idle reading or a name given twice is refused with its name.
+
+### BTI cards
+
+All physical parameters are in `cards/bti.toml`, each with its unit and meaning. They are assumptions, not fitted to silicon. The prefactors are set so that the worst workload at tt shifts a stressed PMOS by 30 to 80 mV at 1e8 s with both models. The trap model's time constants are set so that it follows duty and lifetime as the paper's models do. Its capture times spread from 1 s to 1e8 s, and each trap emits one to three decades more slowly than it captures. The card gives, for DFFHQNx1 at tt, the figures that `tests/test_bti.py` computes from it: the best preset's greatest PMOS shift at 1e8 s is 0.218 of the worst preset's with the trap model and 0.329 with reaction-diffusion, and the worst preset's shift at 1 s is under 5% of its 1e8 s value with both.
+
+A card with a missing parameter, a wrong unit or a value that is not a number is refused with the parameter's name. So is a card whose shift at duty 1 and 1e8 s would pass a third of the supply at any corner of the kit (tt, ss, ff, tt_0p63 and tt_0p77, each at its own temperature), and the message names the corner. The oxide field takes the tt threshold at every corner and the full supply in every stressed state, which the card states as an assumption.
+
+The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. The stress card is checked against a third of the supply only where it is used, at tt with its own workload and lifetime. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the CLK to QN arc and the pin capacitances characterised directly). Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it.
 
 ## Figures
 
