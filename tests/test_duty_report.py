@@ -81,8 +81,9 @@ def test_report_lines_compare_the_idle_readings(tmp_path):
     states = json.loads(STATES.read_text())["states"]
     record.write_text(json.dumps(dict(cell=CELL, corner=dict(name="tt_rd_best_1e8", base="tt"), transistors=devices,
                                       states=states)))
+    _, devices, sets = plots.recorded_states(record)
     curves = plots.greatest_shifts(CELL, "tt", devices, sets)
-    lines = report.preset_lines(CELL, "tt", record, curves, tmp_path / "plot.png")
+    lines = report.preset_lines(CELL, "tt", record, devices, sets, curves, tmp_path / "plot.png")
     rows = {}
     for line in lines:
         cells = [cell.strip() for cell in line.strip("|").split("|")]

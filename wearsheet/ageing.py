@@ -49,33 +49,33 @@ def check_corners(names):
     return found
 
 
-def shifts_of(corner, cell, devices, states, card):
-    """Duty factor and signed shift of every transistor of a cell at an aged corner"""
+def shifts_of(corner, cell, devices, sets, card):
+    """Duty factor and signed shift of every transistor of a cell at an aged corner, from the stressed
+    transistors of each state (none for a workload by device type)"""
     chosen = workload_of(corner, card)
     try:
-        duties = workload.duty_factors(devices, states, chosen, corner.vdd)
+        duties = workload.duties_of_sets(devices, sets, chosen)
         shifted = bti.shifts(card, corner.model, devices, duties, [corner.lifetime], corner.vdd, corner.temperature,
                              cell, samples=SAMPLES)
     except (workload.WorkloadError, bti.BtiError) as error:
         raise AgeingError(f"{cell} at {corner.name}: {error}") from None
     shifts = {device["name"]: float(value) for device, value in zip(devices, numpy.asarray(shifted)[0])}
-    return duties, shifts
+    return duties, shifts, chosen
 
 
 def setup_aged(cell, corner, build, devices, states, card):
     """Write the aged netlist and description of a cell, and the record of its states, duties and shifts"""
-    duties, shifts = shifts_of(corner, cell, devices, states, card)
-    paths = kit.setup(cell, corner.name, build, settings=corner, shifts=shifts)
-    chosen = workload_of(corner, card)
     try:
-        sets = workload.state_record(workload.stress_sets(devices, states, corner.vdd))
+        sets = workload.stress_sets(devices, states, corner.vdd)
     except workload.WorkloadError as error:
         raise AgeingError(f"{cell} at {corner.name}: {error}") from None
+    duties, shifts, chosen = shifts_of(corner, cell, devices, sets, card)
+    paths = kit.setup(cell, corner.name, build, settings=corner, shifts=shifts)
     record = dict(cell=cell, corner=corner.as_dict(), card=str(card_path(corner)),
                   workloads=str(workload.WORKLOADS),
                   workload=dict(name=chosen.name, active=chosen.active, clock=chosen.clock, data=chosen.data,
                                 idle=chosen.idle),
-                  samples=SAMPLES if corner.model == "traps" else None, states=sets,
+                  samples=SAMPLES if corner.model == "traps" else None, states=workload.state_record(sets),
                   transistors=[dict(name=device["name"], type=device["type"], nfin=device["nfin"],
                                     duty=duties[device["name"]], shift=shifts[device["name"]]) for device in devices])
     path = Path(build) / "ageing" / corner.name / f"{cell}.json"
@@ -153,7 +153,7 @@ def stress_product(cell, build):
     devices = json.loads(base.read_text())["transistors"]
 
     # A workload by device type needs no states.
-    duties, shifts = shifts_of(corner, cell, devices, None, card)
+    duties, shifts, _ = shifts_of(corner, cell, devices, [], card)
     root = Path(build) / "stress"
     paths = kit.setup(cell, corners.STRESS, root, settings=corner, shifts=shifts)
     record = dict(cell=cell, corner=corner.as_dict(), card=str(STRESS_CARD), samples=None,

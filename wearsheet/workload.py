@@ -436,11 +436,13 @@ def one_probability(pin, workload):
     return workload.data
 
 
-def probability(state, workload):
-    """Share of the active time spent in a state, the inputs independent"""
+def probability(state, workload, clock=None):
+    """Share of the active time spent in a state, the inputs independent, or with a clock duty given
+    instead of the workload's"""
+    clock = workload.clock if clock is None else clock
     chance = 1.0
     for pin, level in state.levels:
-        one = workload.clock if pin == state.clock else one_probability(pin, workload)
+        one = clock if pin == state.clock else one_probability(pin, workload)
         chance *= one if level else 1 - one
 
     # The stored value takes the next-state probability, that of the pin the clock edge stores.
@@ -451,15 +453,7 @@ def probability(state, workload):
 def idle_probability(state, workload):
     """Share of the idle time spent in a state with the clock held low, the data inputs and the stored
     value held at their active-time probabilities"""
-    if state.level(state.clock):
-        return 0.0
-    chance = 1.0
-    for pin, level in state.levels:
-        if pin != state.clock:
-            one = one_probability(pin, workload)
-            chance *= one if level else 1 - one
-    one = one_probability(state.stores, workload)
-    return chance * (one if state.stored else 1 - one)
+    return probability(state, workload, clock=0.0)
 
 
 def stress_sets(devices, settled, vdd):
@@ -481,9 +475,7 @@ def duty_factors(devices, settled, workload, vdd):
     """The duty factor of every transistor from the settled states"""
     if workload.duties is not None:
         return duties_by_type(devices, workload)
-    if not settled:
-        raise WorkloadError(f"workload {workload.name} needs the settled states of the cell")
-    return duties_of_sets(devices, stress_sets(devices, settled, vdd), workload)
+    return duties_of_sets(devices, stress_sets(devices, settled or [], vdd), workload)
 
 
 def duties_by_type(devices, workload):
@@ -509,11 +501,14 @@ def duties_of_sets(devices, sets, workload):
     states = [state for state, _ in sets]
     if len(set(states)) != len(states):
         raise WorkloadError("a state is given twice")
-    covered = sum(probability(state, workload) for state in states)
+    active_shares = [probability(state, workload) for state in states]
+    covered = sum(active_shares)
     if not math.isclose(covered, 1.0, rel_tol=1e-9):
         raise WorkloadError(f"the states cover {covered:.6f} of the active time, not all of it")
+    idle_shares = [0.0] * len(states)
     if workload.idle == "clock_low":
-        covered = sum(idle_probability(state, workload) for state in states)
+        idle_shares = [idle_probability(state, workload) for state in states]
+        covered = sum(idle_shares)
         if not math.isclose(covered, 1.0, rel_tol=1e-9):
             raise WorkloadError(f"the states cover {covered:.6f} of the idle time with the clock low, not all of it")
 
@@ -526,10 +521,9 @@ def duties_of_sets(devices, sets, workload):
     duties = {}
     for device in devices:
         name = device["name"]
-        active = sum(probability(state, workload) for state, stressed_names in sets if name in stressed_names)
-        idle = 0.0
-        if workload.idle == "clock_low":
-            idle = sum(idle_probability(state, workload) for state, stressed_names in sets if name in stressed_names)
+        under = [name in stressed_names for _, stressed_names in sets]
+        active = sum(share for share, stressed in zip(active_shares, under) if stressed)
+        idle = sum(share for share, stressed in zip(idle_shares, under) if stressed)
 
         # Rounding can carry a sum of shares of 1 a few ulp past it.
         duties[name] = min(1.0, workload.active * active + (1 - workload.active) * idle)

@@ -51,9 +51,8 @@ def greatest_shifts(cell, base, devices, sets, chosen=None):
     return curves
 
 
-def shift_plot(cell, record, run, path):
+def shift_plot(cell, base, devices, sets, run, path):
     """Greatest shift of each type against lifetime, from the models alone and the recorded states"""
-    base, devices, sets = recorded_states(record)
     curves = greatest_shifts(cell, base, devices, sets)
 
     # draw both types

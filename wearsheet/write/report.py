@@ -175,7 +175,7 @@ def greatest_duty(devices, duties, kind):
     return found, duties[found]
 
 
-def preset_lines(cell, base, record, curves, plot):
+def preset_lines(cell, base, record, devices, sets, curves, plot):
     """Greatest shifts of each model and preset, their ratios, and the best preset under both idle readings"""
     lines = [f"Greatest shift of {cell} at {base} for each model and preset, from the models alone and the "
              f"stressed transistors of each state that `{record}` records (the plot against lifetime is "
@@ -194,7 +194,6 @@ def preset_lines(cell, base, record, curves, plot):
     lines.append("")
 
     # best preset under both readings
-    _, devices, sets = plots.recorded_states(record)
     best = workload.preset("best")
     readings = {idle: dataclasses.replace(best, idle=idle) for idle in workload.IDLE}
     idle_curves = plots.greatest_shifts(cell, base, devices, sets, readings)
@@ -278,8 +277,9 @@ def ageing_lines(flow, run, build):
             record = build / "ageing" / first / f"{cell}.json"
             plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
             try:
-                curves = plots.shift_plot(cell, record, run, plot)
-                lines += preset_lines(cell, base, record, curves, plot)
+                _, devices, sets = plots.recorded_states(record)
+                curves = plots.shift_plot(cell, base, devices, sets, run, plot)
+                lines += preset_lines(cell, base, record, devices, sets, curves, plot)
             except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
                 raise ReportError(str(error)) from None
 
