@@ -399,7 +399,11 @@ A reading of the ageing models against *Comparative Analysis of RD and
 Atomistic Trap-Based BTI models on SRAM Sense Amplifier* found the
 reaction-diffusion shifts, their signs, the gate source and the stress rule
 sound, and two modelling faults. It is issue 14 of the project, which also
-carries case U1 of *Design review of the architecture*.
+carries case U1 of *Design review of the architecture*. The numbers of each
+failing case come from that reading and from the review, and were not
+repeated for this page. The figures of each fix come from the tests named
+beside it, and the report of run ci-d20b5d9 gives the shifts, ratios and
+duties of the presets from that run's states.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +449,8 @@ carries case U1 of *Design review of the architecture*.
        capture and emission probabilities stay as the paper writes them. The
        card now gives a best-to-worst ratio of 0.218 with the trap model and
        0.329 with reaction-diffusion, and a 1 s to 1e8 s ratio of 0.047 and
-       0.046.
+       0.046, as ``tests/test_bti.py`` computes them and the report of run
+       ci-d20b5d9 gives them.
      - ``tests/test_bti.py`` computes the figures from the card on the
        committed states of DFFHQNx1 at tt, and refuses a card just past each
        limit: the worst shift at 30 and 80 mV, the best-to-worst ratio at 0.15

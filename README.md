@@ -121,7 +121,7 @@ A workload says how the cell spends its life. While the cell is active the clock
 | `off` | the supply is off and every transistor relaxes | a block that is powered down when it has no work, and the paper's presets |
 | `clock_low` | the supply is on, the clock is held low, and the data inputs and the stored value keep their active-time probabilities | a clock-gated block that keeps its supply on |
 
-The reading can matter more than the activity. M12 of DFFHQNx1 is stressed whenever the clock is low, so under the best preset its duty is 0.005 with `off` and 0.995 with `clock_low`, and at tt and 1e8 s its reaction-diffusion shift goes from -18.0 mV to -70.8 mV. Choose `clock_low` whenever the flip-flops of your block sit clock-gated with the supply on, and `off` only when the supply really goes down. The presets keep `off`, because the paper relaxes its sense amplifier for all the time it does not operate.
+The reading can matter more than the activity. M12 of DFFHQNx1 is stressed whenever the clock is low, so under the best preset its duty is 0.005 with `off` and 0.995 with `clock_low`, and at tt and 1e8 s its reaction-diffusion shift goes from -18.0 mV to -70.8 mV (the report of run ci-d20b5d9, from the states that the run recorded). Choose `clock_low` whenever the flip-flops of your block sit clock-gated with the supply on, and `off` only when the supply really goes down. The presets keep `off`, because the paper relaxes its sense amplifier for all the time it does not operate.
 
 You add a workload by its numbers in `cards/workloads.toml`, with no change to the code, and an aged corner takes its name like a preset's, for example `tt_rd_gated_1e8` for the card's `gated`.
 
@@ -138,7 +138,7 @@ A workload with a missing or unknown field, a share outside 0 to 1, an unknown i
 
 ### BTI cards
 
-All physical parameters are in `cards/bti.toml`, each with its unit and meaning. They are assumptions, not fitted to silicon. The prefactors are set so that the worst workload at tt shifts a stressed PMOS by 30 to 80 mV at 1e8 s with both models. The trap model's time constants are set so that it follows duty and lifetime as the paper's models do. Its capture times spread from 1 s to 1e8 s, and each trap emits one to three decades more slowly than it captures. The card gives, for DFFHQNx1 at tt, the figures that `tests/test_bti.py` computes from it: the best preset's greatest PMOS shift at 1e8 s is 0.218 of the worst preset's with the trap model and 0.329 with reaction-diffusion, and the worst preset's shift at 1 s is under 5% of its 1e8 s value with both.
+All physical parameters are in `cards/bti.toml`, each with its unit and meaning. They are assumptions, not fitted to silicon. The prefactors are set so that the worst workload at tt shifts a stressed PMOS by 30 to 80 mV at 1e8 s with both models. The trap model's time constants are set so that it follows duty and lifetime as the paper's models do. Its capture times spread from 1 s to 1e8 s, and each trap emits one to three decades more slowly than it captures. The card gives, for DFFHQNx1 at tt, the figures that `tests/test_bti.py` computes from it: the best preset's greatest PMOS shift at 1e8 s is 0.218 of the worst preset's with the trap model and 0.329 with reaction-diffusion, and the worst preset's shift at 1 s is under 5% of its 1e8 s value with both. The report of run ci-d20b5d9 gives the same figures from its own states.
 
 A card with a missing parameter, a wrong unit or a value that is not a number is refused with the parameter's name. So is a card whose shift at duty 1 and 1e8 s would pass a third of the supply at any corner of the kit (tt, ss, ff, tt_0p63 and tt_0p77, each at its own temperature), and the message names the corner. The oxide field takes the tt threshold at every corner and the full supply in every stressed state, which the card states as an assumption.
 
