@@ -42,7 +42,7 @@ unit:
 flow:
 	$(WEARSHEET) datasheet --flow $(FLOW) --run $(RUN) $(JOBS_OPTION)
 
-# stress corner: signoff's hand-shift netlist, the product path's library, the faults' shifts run directly
+# stress corner: signoff's hand-shift netlist, the product path's predicted library, the faults' shifts run directly
 stress: stress-netlist stress-lib stress-faults
 
 stress-netlist:
@@ -63,9 +63,12 @@ rebuilt-libs:
 			--out build/rebuilt/$$cell/asap7_seq_R_tt.lib || exit 1; \
 	done
 
-# transient budget and the committed sample
+# transient budget, the held-out gate and the committed sample
+CI_CELL = DFFHQNx1_ASAP7_75t_R
+
 counts:
 	$(WEARSHEET) check budget --summary build/runs/$(RUN)/summary.json --out build/checks/budget.json
+	$(WEARSHEET) check holdout --comparisons build/fit/tt/$(CI_CELL).comparisons.json --out build/checks/holdout.json
 	$(WEARSHEET) check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
 		--out build/checks/sample.json
 
@@ -79,10 +82,10 @@ pending:
 signoff:
 	signoff run signoff/wearsheet.toml
 
-# each planted fault's named item moved by twice its bound in a direct run
+# each planted fault's named table moved past its bound at every point in a direct run
 faults:
-	$(WEARSHEET) check faults --config signoff/wearsheet.toml --signoff build/signoff/wearsheet/report.json \
-		--direct build/checks/stress_faults.json --tables build/tables/tt_stress --out build/checks/faults.json
+	$(WEARSHEET) check faults --config signoff/wearsheet.toml --direct build/checks/stress_faults.json \
+		--tables build/tables/tt_stress --out build/checks/faults.json
 
 report:
 	$(WEARSHEET) report --flow $(FLOW) --run $(RUN) $(if $(WEARSHEET_STARTED),--started $(WEARSHEET_STARTED),)

@@ -10,8 +10,10 @@
 {#- Prediction of one entry from the entries of the same table already found, in values.
     Along the first column it is the line through the two points before, and at a later column the same
     point of the column before plus the step that the point before made between the two columns.
-    It sets centre, and known where a neighbour was found. #}
-{% macro predict(values, status, count, neighbour, seeded) %}
+    It sets centre, and known where a neighbour was found. With scales, the names of the vectors of the
+    points' and the columns' slews, each line is drawn against the slew rather than the position, as an
+    aged change grows roughly in proportion to slew. #}
+{% macro predict(values, status, count, neighbour, seeded, scales=none) %}
     if column eq 0
       * along the first column from the entries before
       if point ge 1
@@ -23,7 +25,11 @@
       end
       if point ge 2
         if {{ status }}[here - 1] eq 0 and {{ status }}[here - 2] eq 0
+{% if scales %}
+          let centre = {{ values }}[here - 1] + ({{ values }}[here - 1] - {{ values }}[here - 2]) * ({{ scales[0] }}[point] - {{ scales[0] }}[point - 1]) / ({{ scales[0] }}[point - 1] - {{ scales[0] }}[point - 2])
+{% else %}
           let centre = 2 * {{ values }}[here - 1] - {{ values }}[here - 2]
+{% endif %}
           let reach = {{ '%.6e' % seeded }}
         end
       end
@@ -35,7 +41,11 @@
       end
       if point eq 0 and column ge 2
         if {{ status }}[here - {{ count }}] eq 0 and {{ status }}[here - {{ 2 * count }}] eq 0
+{% if scales %}
+          let centre = {{ values }}[here - {{ count }}] + ({{ values }}[here - {{ count }}] - {{ values }}[here - {{ 2 * count }}]) * ({{ scales[1] }}[column] - {{ scales[1] }}[column - 1]) / ({{ scales[1] }}[column - 1] - {{ scales[1] }}[column - 2])
+{% else %}
           let centre = 2 * {{ values }}[here - {{ count }}] - {{ values }}[here - {{ 2 * count }}]
+{% endif %}
         end
       end
 
@@ -50,8 +60,11 @@
     end
 {% endmacro %}
 
+{#- With starts, an aged search begins at its fresh entry plus a predicted change. Where the table has no
+    change of its own yet, carried names a change found in an earlier table of the same deck, in the control
+    variables CARRIED_change and CARRIED_known, which the table reads and then updates. #}
 {% macro table(name, columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts=none,
-               each_point=false) %}
+               each_point=false, carried=none, scales=none) %}
 * {{ name }} table
 * A vector of length one is a scalar that ngspice will not index, so each vector has a spare place.
 * vector(n) holds 0 to n - 1, so every place is written before it is read.
@@ -106,7 +119,12 @@ while column lt {{ columns }}
     let centre = 0
     let reach = {{ '%.6e' % seeded }}
 {% if starts %}
-{{ predict(name ~ "_change", name ~ "_status", count, seeded, seeded) }}
+{% if carried %}
+    if {{ carried }}_known eq 1
+      let centre = {{ carried }}_change
+    end
+{% endif %}
+{{ predict(name ~ "_change", name ~ "_status", count, seeded, seeded, scales) }}
     * An aged entry is its fresh start plus a change predicted from the changes already found.
     let centre = {{ name }}_start[here] + centre
     let known = 1
@@ -127,6 +145,7 @@ while column lt {{ columns }}
     let widenings = 0
     let halvings = 0
     let trials = 0
+    let researched = 0
     let status = -1
 {% if each_point %}
 
@@ -195,6 +214,19 @@ while column lt {{ columns }}
         end
       end
 
+      * A start from a neighbour or a fresh entry that four widenings cannot make straddle is searched
+      * again from the wide bracket of a first entry, once, before the entry fails.
+      if status eq 1 and known eq 1 and researched eq 0
+        let researched = 1
+        let status = -1
+        let t_pass = {{ '%.6e' % first[1] }}
+        let t_fail = {{ '%.6e' % first[0] }}
+        let span = t_pass - t_fail
+        let phase = 1
+        let failing_known = 0
+        let widenings = 0
+      end
+
       * stop when narrow
       if phase eq 3 and status lt 0
         if t_pass - t_fail le {{ '%.6e' % widest }}
@@ -211,6 +243,12 @@ while column lt {{ columns }}
     let {{ name }}_entry[here] = t_pass
 {% if starts %}
     let {{ name }}_change[here] = t_pass - {{ name }}_start[here]
+{% if carried %}
+    if status eq 0
+      let {{ carried }}_change = t_pass - {{ name }}_start[here]
+      let {{ carried }}_known = 1
+    end
+{% endif %}
 {% endif %}
     let {{ name }}_status[here] = status
     let {{ name }}_trials[here] = trials

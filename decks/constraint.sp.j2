@@ -1,204 +1,23 @@
 {#- Setup or hold of one constrained pin for one data edge, over every clock slew and data slew.
-    In a flip-flop the clock edge stores the constrained pin. Before the trial a fast clock edge stores the
-    opposite value, so the timed output always moves at the trial's clock edge, and the trial is judged
-    on the clock-to-output delay.
-    In a latch the clock edge closes the latch, which is open before it, so the output follows the data pin
-    and the trial is judged on the data-to-output delay of the edge that is to be stored. A hold trial
-    also fails when the output moves by more than 10% of the swing after the data pin moves back.
-    A clock gate's latch is open while the clock is low, so it needs no storing edge before the trial. Where
-    the trial's edge enables the gate, it is judged on the clock-to-output delay as a flip-flop is, and a hold
-    trial also on the output once the data pin moves back. Where it disables the gate, the output does not
-    move: the trial passes when the output stays within 10% of the swing of its low rail for the whole trial,
-    so that a runt pulse fails it, and the reference trial gives 1 in place of a delay when it passes.
-    The clock slews run in order, so each column of the table is seeded from the one before. #}
+    The trials are those of the constraint trial macros. The clock slews run in order, so each column of
+    the table is seeded from the one before. #}
 {% extends "base.sp.j2" %}
 {% import "bisection.sp.j2" as bisection %}
-{% import "stimulus.sp.j2" as stimulus %}
+{% import "constraint_trial.sp.j2" as trials with context %}
 {% block control %}
-* plan
-let vdd = {{ corner.vdd }}
-let half = vdd / 2
-let clock_ramps = vector({{ clock_slews | length + 1 }})
-{% for slew in clock_slews %}
-let clock_ramps[{{ loop.index0 }}] = {{ '%.6e' % (slew / 0.8) }}
-{% endfor %}
-let data_ramps = vector({{ data_slews | length + 1 }})
-{% for slew in data_slews %}
-let data_ramps[{{ loop.index0 }}] = {{ '%.6e' % (slew / 0.8) }}
-{% endfor %}
-let settle = {{ '%.6e' % settle }}
-
-* The storing clock edge and its fall are fast, and the trial starts once they are over.
-let init_rise = 20e-12
-let init_fall = 140e-12
-let fast = 10e-12
-let ready = 200e-12
-
-{#- The plan gives the data pin's level before its edge, and the trial's clock edge stores the other. #}
-{% set prior, captured = (('vdd', '0') if levels[pin] else ('0', 'vdd')) %}
-{% set output_high = (captured == 'vdd') == (sense == 'direct') %}
-{% set output_edge = 'rise' if output_high else 'fall' %}
-{% set idle_level, active_level = ('0', 'vdd') if clock_edge == 'rise' else ('vdd', '0') %}
-{#- A latch's or clock gate's hold trial checks the output once the data pin moves back. #}
-{% set back = (latch or gate) and kind == 'hold' and moves %}
-{% macro trial() %}
-* schedule the edges
-let clock_ramp = clock_ramps[column]
-let data_ramp = data_ramps[point]
-{% if kind == 'setup' %}
-let clock_mid = ready + clock_ramp / 2
-if ready + data_ramp / 2 + t gt clock_mid
-  let clock_mid = ready + data_ramp / 2 + t
-end
-let finish = clock_mid + clock_ramp / 2
-if clock_mid - t + data_ramp / 2 gt finish
-  let finish = clock_mid - t + data_ramp / 2
-end
-{% else %}
-let lead = 300e-12
-if data_ramp + 50e-12 - t gt lead
-  let lead = data_ramp + 50e-12 - t
-end
-let clock_mid = ready + clock_ramp / 2
-if ready + data_ramp / 2 + lead gt clock_mid
-  let clock_mid = ready + data_ramp / 2 + lead
-end
-let finish = clock_mid + clock_ramp / 2
-if clock_mid + t + data_ramp / 2 gt finish
-  let finish = clock_mid + t + data_ramp / 2
-end
-{% endif %}
-let finish = finish + settle
-let late_time = finish - 5e-12
-let clock_start = clock_mid - clock_ramp / 2
-{% if latch %}
-{% if kind == 'setup' %}
-let data_mid = clock_mid - t
-{% else %}
-let data_mid = clock_mid - lead
-{% endif %}
-{% endif %}
-{% if back %}
-let back_start = clock_mid + t - data_ramp / 2
-{% endif %}
-
-* set the stimulus
-{% if gate %}
-{{ stimulus.pwl(related, [('0', idle_level), ('clock_start', idle_level), ('clock_start + clock_ramp', active_level)]) }}
-{% else %}
-{{ stimulus.pwl(related, [('0', idle_level), ('init_rise', idle_level), ('init_rise + fast', active_level),
-                          ('init_fall', active_level), ('init_fall + fast', idle_level), ('clock_start', idle_level),
-                          ('clock_start + clock_ramp', active_level)]) }}
-{% endif %}
-{% if kind == 'setup' %}
-{{ stimulus.pwl(pin, [('0', prior), ('clock_mid - t - data_ramp / 2', prior), ('clock_mid - t + data_ramp / 2', captured)]) }}
-{% else %}
-{{ stimulus.pwl(pin, [('0', prior), ('clock_mid - lead - data_ramp / 2', prior), ('clock_mid - lead + data_ramp / 2', captured),
-                      ('clock_mid + t - data_ramp / 2', captured), ('clock_mid + t + data_ramp / 2', prior)]) }}
-{% endif %}
-
-* simulate
-{{ stimulus.transient(max_step, 'finish') }}
-meas tran late find v({{ output | lower }}) at=$&late_time
-{% for other, level in standing %}
-meas tran standing_{{ other | lower }}_high max v({{ other | lower }}) from=$&ready to=$&late_time
-meas tran standing_{{ other | lower }}_low min v({{ other | lower }}) from=$&ready to=$&late_time
-{% endfor %}
-{% if back %}
-let back_from = back_start
-{% if gate %}
-* The gated clock moves at the clock edge, so it is held to its rail from the time it first comes within
-* 10% of the swing of it. Where it never does, only the last picosecond is held, which then fails.
-let output_reached = late_time - 1e-12
-let near = {{ '0.9' if output_high else '0.1' }} * vdd
-meas tran output_reached when v({{ output | lower }})=$&near {{ output_edge }}=1 td=$&clock_start
-if output_reached gt back_from
-  let back_from = output_reached
-end
-{% endif %}
-meas tran back_high max v({{ output | lower }}) from=$&back_from to=$&late_time
-meas tran back_low min v({{ output | lower }}) from=$&back_from to=$&late_time
-{% endif %}
-let trial_delay = -1
-let trial_stored = {{ 'late gt half' if output_high else 'late lt half' }}
-{% if moves %}
-if trial_stored
-{% if latch %}
-  let data_start = data_mid - data_ramp / 2
-  meas tran trial_delay trig at=$&data_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&data_start
-{% else %}
-  meas tran trial_delay trig at=$&clock_mid targ v({{ output | lower }}) val=$&half {{ output_edge }}=1 td=$&clock_start
-{% endif %}
-end
-{% endif %}
-
-* judge the trial
-setplot const
-let stored = tran1.trial_stored
-let delay = tran1.trial_delay
-let standing_ok = 1
-{% for other, level in standing %}
-if tran1.standing_{{ other | lower }}_high - {{ level }} gt 0.1 * vdd or {{ level }} - tran1.standing_{{ other | lower }}_low gt 0.1 * vdd
-  let standing_ok = 0
-end
-{% endfor %}
-{% if back %}
-* The output stays within 10% of the swing of its rail once the data pin moves back.
-{% if output_high %}
-if vdd - tran1.back_low gt 0.1 * vdd
-{% else %}
-if tran1.back_high gt 0.1 * vdd
-{% endif %}
-  let standing_ok = 0
-end
-{% endif %}
-destroy all
-{% endmacro %}
-{% macro reference_trial() %}
-* reference with the data edge {{ '%.0f' % (reference_time * 1e12) }} ps from the clock
-let t = {{ '%.6e' % reference_time }}
-{{ trial() }}
-let reference = -1
-{% if moves %}
-if stored and standing_ok and delay gt 0
-  let reference = delay
-end
-{% else %}
-if stored and standing_ok
-  let reference = 1
-end
-{% endif %}
-{% endmacro %}
-{% macro judge() %}
-{% if moves %}
-* The value is stored, no standing output moved, and the delay is within 10% of the reference.
-let ok = 0
-if reference gt 0 and stored and standing_ok and delay gt 0
-  if abs(delay - reference) le 0.1 * reference
-    let ok = 1
-  end
-end
-{% else %}
-* The value is stored and the output stayed near its rail.
-let ok = 0
-if reference gt 0 and stored and standing_ok
-  let ok = 1
-end
-{% endif %}
-{% endmacro %}
-
+{{ trials.plan(c, corner) -}}
 * {{ kind }} with the {{ edge }} data edge
 {% if sweep %}
 * sweep the first data slew at the first clock slew
 let column = 0
 let point = 0
-{{ reference_trial() }}
+{{ trials.reference_trial(c) }}
 let {{ kind }}_{{ edge }}_reference_0 = reference
 print {{ kind }}_{{ edge }}_reference_0
 {% for time in sweep %}
 let t = {{ '%.6e' % time }}
-{{ trial() }}
-{{ judge() }}
+{{ trials.trial(c) }}
+{{ trials.judge(c) }}
 let {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }} = ok
 print {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }}
 {% endfor %}
@@ -206,10 +25,10 @@ print {{ kind }}_{{ edge }}_sweep_{{ loop.index0 }}
 {% call(step) bisection.table(kind ~ '_' ~ edge, clock_slews | length, data_slews | length, first, neighbour, seeded,
                               widest, most_halvings, most_widenings, starts, each_point=latch) %}
 {% if step == 'reference' %}
-{{ reference_trial() }}
+{{ trials.reference_trial(c) }}
 {% else %}
-{{ trial() }}
-{{ judge() }}
+{{ trials.trial(c) }}
+{{ trials.judge(c) }}
 {% endif %}
 {% endcall %}
 {% endif %}

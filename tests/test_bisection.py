@@ -12,19 +12,26 @@ CASES = "tests/cases/bisection"
 PICO = 1e-12
 
 
-def run_stub(tmp_path, columns, first=plan.FIRST_BRACKET, starts=None, reference=1):
-    """Bisect a table whose boundary is known, given column by column in ps"""
+def run_stub(tmp_path, columns, first=plan.FIRST_BRACKET, starts=None, reference=1, carried=None, scales=None,
+             found=None):
+    """Bisect a table whose boundary is known, given column by column in ps
+
+    carried is a change in ps found by an earlier table, and scales the slews of the points and the columns.
+    found, where given, receives every printed value."""
     count = len(columns[0])
     deck = render("stub.sp.j2", folders=[CASES], boundaries=[[value * PICO for value in column] for column in columns],
                   columns=len(columns), count=count, first=first, neighbour=plan.NEIGHBOUR, seeded=plan.SEEDED,
                   widest=plan.WIDEST, most_halvings=plan.MOST_HALVINGS, most_widenings=plan.MOST_WIDENINGS,
                   starts=[[value * PICO for value in column] for column in starts] if starts else None,
-                  reference=reference)
+                  reference=reference, carried=carried is not None,
+                  carried_change=(carried or 0.0) * PICO, carried_known=int(carried is not None), scales=scales)
     path = tmp_path / "stub.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    if found is not None:
+        found.update(values)
     table = []
     for column in range(len(columns)):
         entries = []
@@ -137,6 +144,68 @@ def test_bracket_that_cannot_be_widened(tmp_path):
     assert column[0][:2] == (1, None)
     assert column[1][0] == 0 and within(10.0, column[1][1]) and column[1][2] == 12
     assert column[2][0] == 0 and within(11.0, column[2][1]) and column[2][2] == 8
+
+
+def test_aged_start_searched_again_from_the_wide_bracket(tmp_path):
+    print("bisection: an aged boundary 80 ps from its start is past four widenings (about 59 ps), so the entry is "
+          "searched again from -200 to +300 ps before it can fail")
+    for offset in (80.0, -80.0):
+        (column,) = run_stub(tmp_path, [[30.0 + offset]], starts=[[30.0]])
+        status, entry, trials = column[0]
+        print(f"  boundary {30.0 + offset:g} ps from a start of 30 ps: status {status}, entry {entry} ps, {trials} trials")
+        assert status == 0 and within(30.0 + offset, entry)
+
+        # Six trials of the first search, then a full search from the wide bracket.
+        assert trials > 6 + 2
+
+
+def test_aged_start_that_cannot_be_found_fails(tmp_path):
+    print("bisection: an aged boundary beyond the wide bracket's four widenings is a failed entry after the second search")
+    (column,) = run_stub(tmp_path, [[9000.0]], starts=[[30.0]])
+    status, entry, trials = column[0]
+    print(f"  status {status}, {trials} trials")
+    assert (status, entry) == (1, None)
+
+
+def test_aged_start_within_reach_is_not_searched_again(tmp_path):
+    print("bisection: an aged boundary 50 ps from its start straddles within four widenings and is not searched again")
+    (column,) = run_stub(tmp_path, [[80.0]], starts=[[30.0]])
+    status, entry, trials = column[0]
+    print(f"  status {status}, entry {entry} ps, {trials} trials")
+    assert status == 0 and within(80.0, entry) and trials <= 2 + 4 + 8
+
+
+def test_carried_change_starts_the_table(tmp_path):
+    print("bisection: an aged table with no change of its own starts from the change carried from an earlier table")
+    found = {}
+    (column,) = run_stub(tmp_path, [[40.0]], starts=[[30.0]], carried=10.2, found=found)
+    status, entry, trials = column[0]
+    print(f"  carried 10.2 ps, change 10 ps: {trials} trials, carried afterwards {float(found['carried_change']) / PICO:.3f} ps")
+    assert status == 0 and within(40.0, entry) and trials == 5
+    assert abs(float(found["carried_change"]) / PICO - (entry - 30.0)) < 1e-6 and float(found["carried_known"]) == 1
+    (column,) = run_stub(tmp_path, [[40.0]], starts=[[30.0]])
+    print(f"  with no carried change: {column[0][2]} trials")
+    assert column[0][2] > 5
+
+
+def test_scaled_lines_follow_the_slew(tmp_path):
+    print("bisection: with slews, an aged change that grows in proportion to slew is met at 5 trials a point")
+    slews = [5.0, 40.0, 320.0]
+    change = {(point, column): 0.1 * (slews[point] + slews[column]) for point in range(3) for column in range(3)}
+    starts = [[0.0] * 3 for _ in range(3)]
+    columns = [[change[(point, column)] for point in range(3)] for column in range(3)]
+    scales = [[value * PICO for value in slews]] * 2
+    table = run_stub(tmp_path, columns, starts=starts, scales=scales)
+    unscaled = run_stub(tmp_path, columns, starts=starts)
+    trials = [trials for column in table for _, _, trials in column]
+    plain = [trials for column in unscaled for _, _, trials in column]
+    print(f"  trials with slews {trials}, by position {plain}")
+    for boundaries, column in zip(columns, table):
+        assert all(within(boundary, entry) for boundary, entry in zip(boundaries, entries(column)))
+
+    # The third point of the first column and the first point of the third column are met from the slews.
+    assert trials[2] == 5 and trials[6] == 5
+    assert plain[2] > 5 and plain[6] > 5
 
 
 def test_failed_neighbour_column_starts_afresh(tmp_path):

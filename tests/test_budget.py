@@ -52,3 +52,38 @@ def test_missing_or_garbled_summary_fails(tmp_path, content):
 def test_missing_file_fails(tmp_path):
     print("budget: a missing summary fails")
     assert budget.check(tmp_path / "nothing.json", tmp_path / "budget.json") == 1
+
+
+def with_samples(trials, entries=100, greatest=(9, 14)):
+    content = summary(530, 531)
+    sources = [dict(source="traps", constraint_trials=trials - 300, constraint_entries=entries - 50,
+                    greatest_trials=greatest[0]),
+               dict(source="design_one", constraint_trials=0, constraint_entries=0, greatest_trials=None),
+               dict(source="design_uniform", constraint_trials=300, constraint_entries=50, greatest_trials=greatest[1])]
+    content["samples"] = [dict(cell="DFFHQNx1_ASAP7_75t_R", corner="tt", sources=sources)]
+    return content
+
+
+@pytest.mark.parametrize("trials, met", [(600, True), (601, False)])
+def test_sample_trials_at_and_past_the_bound(tmp_path, trials, met):
+    print(f"budget: {trials} trials for 100 aged sample entries are {trials / 100:g} an entry, "
+          f"{'met' if met else 'missed'}")
+    status, verdict = run_check(tmp_path, with_samples(trials))
+    row = verdict["rows"][-1]
+    print(f"  {row['corner']}: {row['mean']:.2f} an entry, greatest {row['greatest']}")
+    assert row["corner"] == "tt samples" and row["met"] is met and status == (0 if met else 1)
+
+
+@pytest.mark.parametrize("greatest", [(9, 14), (14, 9)])
+def test_sample_greatest_in_both_orders(tmp_path, greatest):
+    print(f"budget: greatest sample trials {greatest} give 14 in either order, a source with no entries skipped")
+    _, verdict = run_check(tmp_path, with_samples(500, greatest=greatest))
+    assert verdict["rows"][-1]["greatest"] == 14
+
+
+def test_garbled_sample_counts_fail(tmp_path):
+    print("budget: a samples entry without trial counts fails the check")
+    content = with_samples(500)
+    del content["samples"][0]["sources"][0]["constraint_trials"]
+    status, verdict = run_check(tmp_path, content)
+    assert status == 1 and verdict["verdict"] == "fail"

@@ -143,3 +143,47 @@ def test_rebuild_bad_input_fails_cleanly(tmp_path, capsys, case):
     for word in words:
         assert word in error
     assert not out.parent.exists()
+
+
+def test_aged_plan_of_the_ci_flow():
+    print("flow: the CI flow predicts both aged corners from its samples and measures tt_traps_worst_1e8 directly")
+    from wearsheet.cli import aged_plan, load_flow
+    _, predicted, direct = aged_plan(load_flow("flows/ci.toml"))
+    print(f"  predicted {predicted}, direct {direct}")
+    assert predicted == ["tt_rd_worst_1e8", "tt_traps_worst_1e8"] and direct == ["tt_traps_worst_1e8"]
+
+
+def test_aged_plan_without_samples_measures_directly():
+    print("flow: a flow without samples measures every aged corner directly and predicts none")
+    from wearsheet.cli import aged_plan
+    _, predicted, direct = aged_plan({"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt", "tt_rd_worst_1e8"]})
+    assert predicted == [] and direct == ["tt_rd_worst_1e8"]
+
+
+@pytest.mark.parametrize("extra, words", [
+    ({"samples": True, "direct": []}, "measures one aged corner directly"),
+    ({"samples": True, "direct": ["tt_rd_worst_1e8", "tt_traps_worst_1e8"]}, "measures one aged corner directly"),
+    ({"samples": True, "direct": ["tt"]}, "each directly measured corner is an aged corner"),
+    ({"samples": True, "direct": ["tt_rd_mid_1e3"]}, "each directly measured corner is an aged corner"),
+    ({"direct": ["tt_traps_worst_1e8"]}, "the flow has no samples"),
+    ({"samples": True, "direct": "tt_traps_worst_1e8"}, "each directly measured corner"),
+])
+def test_aged_plan_refuses(extra, words):
+    print(f"flow: {extra} is refused with '{words}'")
+    from wearsheet.cli import FlowError, aged_plan
+    flow = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt", "tt_rd_worst_1e8", "tt_traps_worst_1e8"], **extra}
+    with pytest.raises(FlowError, match=words):
+        aged_plan(flow)
+
+
+def test_predict_needs_a_corner_or_a_shifts_file(tmp_path, capsys):
+    print("predict: neither or both of --corner and --shifts fail cleanly")
+    assert main(["predict", "--build", str(tmp_path)]) == 1
+    assert "give either --corner NAME or --shifts FILE" in capsys.readouterr().err
+    assert main(["predict", "--build", str(tmp_path), "--corner", "tt_rd_worst_1e8", "--shifts", "x.toml"]) == 1
+
+
+def test_predict_without_a_fit_fails_cleanly(tmp_path, capsys):
+    print("predict: a corner with no states or fit under the build folder fails with the missing file named")
+    assert main(["predict", "--build", str(tmp_path), "--corner", "tt_rd_worst_1e8"]) == 1
+    assert "run the flow first" in capsys.readouterr().err

@@ -11,12 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests/cases/faults")
 CELL = "DFFHQNx1_ASAP7_75t_R"
 LIMITS = "tests/cases/faults/wearsheet.limits.toml"
+ITEM = f"{CELL}/tt_stress/delay/CLK-QN/rise"
 
-# item, table and (slew, load) position of each planted fault of the case
-POINTS = {
-    "chi_swapped": (f"{CELL}/tt_stress/delay/CLK-QN/rise", "cell_rise", 2, 2),
-    "pmos_sign": (f"{CELL}/tt_stress/slew/CLK-QN/fall", "fall_transition", 0, 0),
-    "no_relaxation": (f"{CELL}/tt_stress/delay/CLK-QN/fall", "cell_fall", 1, 1),
+# item and table of each planted fault of the case
+NAMED = {
+    "chi_swapped": (f"{CELL}/tt_stress/delay/CLK-QN/rise", "cell_rise"),
+    "pmos_sign": (f"{CELL}/tt_stress/slew/CLK-QN/fall", "fall_transition"),
+    "no_relaxation": (f"{CELL}/tt_stress/delay/CLK-QN/fall", "cell_fall"),
 }
 
 
@@ -32,44 +33,52 @@ class Case:
     def __init__(self, folder):
         self.folder = folder
         self.config = (CASES / "wearsheet.toml").read_text()
-        self.report = json.loads((CASES / "report.json").read_text())
         self.direct = json.loads((CASES / "stress_faults.json").read_text())
         self.tables = json.loads((CASES / f"{CELL}.json").read_text())
         self.texts = {}
 
-    def item(self, fault):
-        return next(item for item in self.report["checks"]["arcs"]["items"] if item["name"] == POINTS[fault][0])
-
     def direct_arc(self, fault):
         return self.direct["cells"][CELL][fault][0]
 
-    def set_faulted(self, fault, value):
-        _, table, row, column = POINTS[fault]
-        self.direct_arc(fault)[table][row][column] = value
+    def set_faulted(self, fault, row, column, value):
+        self.direct_arc(fault)[NAMED[fault][1]][row][column] = value
 
     def set_limits(self, pct, ps):
         path = self.folder / "wearsheet.limits.toml"
         path.write_text(f"# limits\n[limits]\narc_error_pct = {pct}\narc_error_ps = {ps}\n")
         self.config = self.config.replace(LIMITS, str(path))
 
+    def paths(self):
+        return dict(config=self.folder / "wearsheet.toml", direct=self.folder / "stress_faults.json",
+                    tables=self.folder / "tables", out=self.folder / "out" / "faults.json")
+
     def run(self, argv=None):
-        paths = {name: self.folder / name for name in ("wearsheet.toml", "report.json", "stress_faults.json")}
-        tables = self.folder / "tables"
-        tables.mkdir(exist_ok=True)
-        paths["wearsheet.toml"].write_text(self.config)
-        for name, content in (("report.json", self.report), ("stress_faults.json", self.direct)):
-            paths[name].write_text(self.texts.get(name, json.dumps(content)))
-        (tables / f"{CELL}.json").write_text(self.texts.get("tables", json.dumps(self.tables)))
-        out = self.folder / "out" / "faults.json"
-        argv = argv or ["--config", str(paths["wearsheet.toml"]), "--signoff", str(paths["report.json"]),
-                        "--direct", str(paths["stress_faults.json"]), "--tables", str(tables), "--out", str(out)]
+        paths = self.paths()
+        paths["config"].write_text(self.config)
+        paths["direct"].write_text(self.texts.get("direct", json.dumps(self.direct)))
+        paths["tables"].mkdir(exist_ok=True)
+        (paths["tables"] / f"{CELL}.json").write_text(self.texts.get("tables", json.dumps(self.tables)))
+        argv = argv or ["--config", str(paths["config"]), "--direct", str(paths["direct"]),
+                        "--tables", str(paths["tables"]), "--out", str(paths["out"])]
         status = faults.main(argv)
-        verdict = json.loads(out.read_text()) if out.is_file() else None
+        verdict = json.loads(paths["out"].read_text()) if paths["out"].is_file() else None
         return status, verdict
 
 
 def rows(verdict):
     return {row["name"]: row for row in verdict["faults"]}
+
+
+def least(row):
+    point = row["least_point"]
+    return point["row"], point["column"]
+
+
+def show(row):
+    point = row["least_point"]
+    return (f"  {row['name']}: least ratio {row['least_ratio']:.6g} at ({point['row']}, {point['column']}), "
+            f"table {point['table_ps']} ps, faulted {point['faulted_ps']} ps, move {point['move_ps']:.6g} ps, "
+            f"bound {point['bound_ps']:.6g} ps, {'met' if row['met'] else 'missed'}")
 
 
 @pytest.fixture
@@ -78,82 +87,87 @@ def case(tmp_path):
 
 
 def test_case_passes(case):
-    print("faults: the case's three faults each move their item by at least twice its bound")
+    print("faults: the case's three faults each move their table by more than its bound at all 9 points")
     status, verdict = case.run()
+    found = rows(verdict)
+    for row in found.values():
+        print(show(row))
     assert status == 0 and verdict["verdict"] == "pass" and verdict["check"] == "faults"
     assert verdict["limits"] == {"arc_error_pct": 5, "arc_error_ps": 2} and verdict["run"] == "test-faults"
-    found = rows(verdict)
+    assert "signoff" not in verdict and "margin" not in verdict
     assert list(found) == ["chi_swapped", "pmos_sign", "no_relaxation"]
-    expected = {"chi_swapped": (80, 11.52, 80, 90.5, 10.5, 4, 2.625),
-                "pmos_sign": (5, 0.72, 9.5, 5, 4.5, 2, 2.25),
-                "no_relaxation": (20, 2.88, 27.25, 33.5, 6.25, 2, 3.125)}
-    for name, figures in expected.items():
+
+    # least point of each fault, pmos_sign's table from the data state, the slower at (0, 1)
+    expected = {"chi_swapped": (1.295, (0, 0, 5, 0.72, 20.75, 23.34, 2.59, 2)),
+                "pmos_sign": (1.565, (0, 1, 5, 2.88, 13.25, 10.12, 3.13, 2)),
+                "no_relaxation": (2.31, (0, 0, 5, 0.72, 18.5, 23.12, 4.62, 2))}
+    for name, (ratio, point) in expected.items():
         row = found[name]
-        assert tuple(row[key] for key in faults.ROW_FIELDS) == pytest.approx(figures, abs=1e-12)
-        assert row["met"] and row["fault"] is None and row["item"] == POINTS[name][0]
+        assert row["least_ratio"] == pytest.approx(ratio, abs=1e-12)
+        assert tuple(row["least_point"][key] for key in faults.POINT_FIELDS) == pytest.approx(point, abs=1e-12)
+        assert row["met"] and row["fault"] is None and row["points"] == 9
+        assert (row["item"], row["table"]) == NAMED[name]
         assert row["patch"] == f"tests/faults/{name}.patch"
 
 
-@pytest.mark.parametrize("fault, faulted, met", [
-    ("chi_swapped", 88, True), ("chi_swapped", 87.99, False),
-    ("chi_swapped", 72, True), ("chi_swapped", 72.01, False),
-    ("no_relaxation", 31.25, True), ("no_relaxation", 31.24, False),
-    ("no_relaxation", 23.25, True), ("no_relaxation", 23.26, False),
-    ("pmos_sign", 13.5, True), ("pmos_sign", 13.49, False),
-    ("pmos_sign", 5.5, True), ("pmos_sign", 5.51, False),
+@pytest.mark.parametrize("fault, row, column, faulted, ratio, met", [
+    ("chi_swapped", 2, 2, 84.01, 1.0025, True), ("chi_swapped", 2, 2, 84, 1, False),
+    ("chi_swapped", 2, 2, 83.99, 0.9975, False), ("chi_swapped", 2, 2, 75.99, 1.0025, True),
+    ("chi_swapped", 2, 2, 76, 1, False), ("chi_swapped", 2, 2, 76.01, 0.9975, False),
+    ("pmos_sign", 0, 0, 7.49, 1.005, True), ("pmos_sign", 0, 0, 7.5, 1, False),
+    ("pmos_sign", 0, 0, 7.51, 0.995, False), ("pmos_sign", 0, 0, 11.51, 1.005, True),
+    ("pmos_sign", 0, 0, 11.5, 1, False), ("pmos_sign", 0, 0, 11.49, 0.995, False),
 ])
-def test_twice_the_bound(case, fault, faulted, met):
-    table = {"chi_swapped": 80, "no_relaxation": 27.25, "pmos_sign": 9.5}[fault]
+def test_more_than_the_bound(case, fault, row, column, faulted, ratio, met):
+    table = {"chi_swapped": 80, "pmos_sign": 9.5}[fault]
     rule = "5%" if fault == "chi_swapped" else "2 ps"
-    print(f"faults: {fault} at table {table} ps, where the {rule} term rules, faulted {faulted} ps "
-          f"{'meets' if met else 'misses'} twice the bound")
-    case.set_faulted(fault, faulted)
+    print(f"faults: {fault} at ({row}, {column}), table {table} ps, where the {rule} term rules, faulted "
+          f"{faulted} ps {'meets' if met else 'misses'} the bound")
+    case.set_faulted(fault, row, column, faulted)
     status, verdict = case.run()
-    row = rows(verdict)[fault]
-    assert row["met"] is met and row["fault"] is None
-    assert row["move_ps"] == pytest.approx(abs(faulted - table), abs=1e-12)
-    assert (row["ratio"] >= 2) is met
+    found = rows(verdict)[fault]
+    print(show(found))
+    assert found["met"] is met and found["fault"] is None and least(found) == (row, column)
+    assert found["least_point"]["move_ps"] == pytest.approx(abs(faulted - table), abs=1e-12)
+    if ratio == 1:
+        # An exact bound stays exact through the Decimal reading.
+        assert found["least_ratio"] == 1 and found["least_point"]["move_ps"] == found["least_point"]["bound_ps"]
+    assert found["least_ratio"] == pytest.approx(ratio, abs=1e-12)
     assert status == (0 if met else 1) and verdict["verdict"] == ("pass" if met else "fail")
 
 
-@pytest.mark.parametrize("fault, pct, ps, bound", [
-    ("chi_swapped", 5, 2, 4), ("chi_swapped", 1, 3, 3),
-    ("no_relaxation", 10, 2, 2.725), ("no_relaxation", 5, 2, 2),
+@pytest.mark.parametrize("fault, row, column, faulted, pct, ps, bound, met", [
+    ("chi_swapped", 2, 2, 84.01, 5, 2, 4, True), ("chi_swapped", 0, 0, 22.76, 5, 2, 2, True),
+    ("chi_swapped", 0, 0, 22.76, 10, 2, 2.075, False),
+    ("pmos_sign", 0, 0, 7.49, 5, 2, 2, True), ("pmos_sign", 0, 0, 7.49, 25, 2, 2.375, False),
 ])
-def test_larger_bound_term(case, fault, pct, ps, bound):
-    print(f"faults: {fault} with limits {pct}% and {ps} ps has the bound {bound} ps")
+def test_larger_bound_term(case, fault, row, column, faulted, pct, ps, bound, met):
+    print(f"faults: {fault} faulted {faulted} ps at ({row}, {column}) with limits {pct}% and {ps} ps "
+          f"has the bound {bound} ps")
     case.set_limits(pct, ps)
+    case.set_faulted(fault, row, column, faulted)
     _, verdict = case.run()
-    row = rows(verdict)[fault]
-    assert row["bound_ps"] == pytest.approx(bound, abs=1e-12)
+    found = rows(verdict)[fault]
+    print(show(found))
     assert verdict["limits"] == {"arc_error_pct": pct, "arc_error_ps": ps}
+    assert least(found) == (row, column) and found["met"] is met
+    assert found["least_point"]["bound_ps"] == pytest.approx(bound, abs=1e-12)
 
 
-def test_table_of_the_slowest_state(case):
-    print("faults: the table value is the slowest state's, data at (80, 11.52), scan at (5, 0.72) with its "
-          "smaller transition")
-    _, verdict = case.run()
-    found = rows(verdict)
-    assert found["chi_swapped"]["table_ps"] == 80
-    assert found["pmos_sign"]["table_ps"] == 9.5
-
-    # swap the states
-    states = case.tables["delays"][0]["states"]
-    states.reverse()
-    _, verdict = case.run()
-    assert rows(verdict)["pmos_sign"]["table_ps"] == 9.5
-
-
-@pytest.mark.parametrize("table_ps, agrees", [(80.01, True), (80.0101, False), (79.99, True), (79.9899, False)])
-def test_report_and_tables_agree(case, table_ps, agrees):
-    print(f"faults: signoff's table_ps {table_ps} against the tables' 80 ps {'agrees' if agrees else 'disagrees'}")
-    case.item("chi_swapped")["table_ps"] = table_ps
+@pytest.mark.parametrize("first, last, point", [(22.95, 84.8, (0, 0)), (23.15, 84.4, (2, 2)), (22.95, 84.4, (0, 0))])
+def test_least_over_the_table(case, first, last, point):
+    print(f"faults: chi_swapped faulted {first} ps at (0, 0) and {last} ps at (2, 2) has its least ratio at {point}")
+    case.set_faulted("chi_swapped", 0, 0, first)
+    case.set_faulted("chi_swapped", 2, 2, last)
     status, verdict = case.run()
-    row = rows(verdict)["chi_swapped"]
-    assert row["met"] is agrees and status == (0 if agrees else 1)
-    if not agrees:
-        print(f"  {row['fault']}")
-        assert "disagree" in row["fault"]
+    found = rows(verdict)["chi_swapped"]
+    print(show(found))
+
+    # ratios 1.1 and 1.2 at the corners, every other point at 1.5 or more
+    ratios = {(0, 0): (first - 20.75) / 2, (2, 2): (last - 80) / 4}
+    assert least(found) == point and status == 0 and found["met"]
+    assert found["least_ratio"] == pytest.approx(ratios[point], abs=1e-12)
+    assert found["least_ratio"] == pytest.approx(1.1, abs=1e-12)
 
 
 def change_config(old, new):
@@ -169,76 +183,48 @@ def only_fault(text):
     return change
 
 
-def set_text(fault, text):
+def set_direct(fault, key, value):
     def change(case):
-        case.item(fault)["text"] = text
+        case.direct_arc(fault)[key] = value
     return change
 
 
-def drop_key(fault, key):
+def set_direct_entry(fault, value):
     def change(case):
-        case.item(fault).pop(key)
+        case.set_faulted(fault, 1, 2, value)
     return change
 
 
-def garble_tables(case):
-    case.tables["delays"][0]["states"][0]["fall_transition"][0] = [9.75, 13.25]
-
-
-def null_entry(case):
-    for state in case.tables["delays"][0]["states"]:
-        state["cell_rise"][2][2] = None
-
-
-def wrong_corner(case):
-    case.tables["corner"] = "tt"
-
-
-def no_arc(case):
-    case.tables["delays"][0]["output"] = "Q"
-
-
-def null_direct(case):
-    case.direct_arc("chi_swapped")["cell_rise"][0][1] = None
-
-
-def no_states(case):
-    case.tables["delays"][0]["states"] = []
+def ragged_direct(case):
+    case.direct_arc("pmos_sign")["fall_transition"][2].pop()
 
 
 def drop_direct(case):
     case.direct["cells"][CELL].pop("pmos_sign")
 
 
-def direct_corner(case):
-    case.direct["corner"] = "tt"
+def no_direct_arc(case):
+    case.direct_arc("no_relaxation")["output"] = "Q"
 
 
-def off_direct_grid(case):
-    # A midpoint slew kept in the tables has no direct run.
-    arc = case.tables["delays"][0]
-    arc["index_1"] = [5, 20, 40, 80]
-    for state in arc["states"]:
-        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            state[table].insert(2, [value + 0.125 for value in state[table][1]])
-    item = case.item("no_relaxation")
-    item["text"] = item["text"].replace("at slew 20 ps", "at slew 40 ps")
-    item["table_ps"] = 27.375
+def longer_direct(case):
+    arc = case.direct_arc("chi_swapped")
+    arc["index_1"] = [5, 20, 80, 160]
+    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        arc[table].append([value * 2 for value in arc[table][2]])
 
-
-def duplicate_item(case):
-    items = case.report["checks"]["arcs"]["items"]
-    items.append(dict(case.item("pmos_sign")))
-
-
-def remove_item(case):
-    items = case.report["checks"]["arcs"]["items"]
-    items.remove(case.item("no_relaxation"))
-
-
-ITEM = f"{CELL}/tt_stress/delay/CLK-QN/rise"
 
 FAULT_CASES = {
+    "a direct run on another slew index": ("chi_swapped", set_direct("chi_swapped", "index_1", [5, 20, 40])),
+    "a direct run on another load index": ("pmos_sign", set_direct("pmos_sign", "index_2", [0.72, 2.88, 11.5])),
+    "a direct run on a longer slew index": ("chi_swapped", longer_direct),
+    "a direct run with no load index": ("no_relaxation", set_direct("no_relaxation", "index_2", None)),
+    "a fault with no direct run": ("pmos_sign", drop_direct),
+    "a direct run with no CLK to QN arc": ("no_relaxation", no_direct_arc),
+    "a null entry in a direct run": ("chi_swapped", set_direct_entry("chi_swapped", None)),
+    "a string entry in a direct run": ("chi_swapped", set_direct_entry("chi_swapped", "51.19")),
+    "a true entry in a direct run": ("chi_swapped", set_direct_entry("chi_swapped", True)),
+    "a ragged direct run": ("pmos_sign", ragged_direct),
     "a fails of another check": ("chi_swapped", change_config(f'"arcs:{ITEM}"', f'"liberty:{ITEM}"')),
     "a fails at the tt corner": ("chi_swapped", change_config(f'"arcs:{ITEM}"', f'"arcs:{CELL}/tt/delay/CLK-QN/rise"')),
     "a fails between grid points": ("chi_swapped", change_config(f'"arcs:{ITEM}"', f'"arcs:{ITEM}/between"')),
@@ -247,19 +233,6 @@ FAULT_CASES = {
     "a fails of no edge": ("chi_swapped", change_config(f'"arcs:{ITEM}"', f'"arcs:{CELL}/tt_stress/delay/CLK-QN"')),
     "a fails without its check": ("chi_swapped", change_config(f'"arcs:{ITEM}"', f'"{ITEM}"')),
     "a fails that is a number": ("chi_swapped", change_config(f'"arcs:{ITEM}"', "3")),
-    "an item not in the report": ("no_relaxation", remove_item),
-    "an item twice in the report": ("pmos_sign", duplicate_item),
-    "a text with no slew": ("chi_swapped", set_text("chi_swapped", "the table gives 80 ps at 80 ps, load 11.52 fF; x")),
-    "a text with no load": ("chi_swapped", set_text("chi_swapped", "the table gives 80 ps at slew 80 ps; ngspice")),
-    "a text that is not a string": ("chi_swapped", set_text("chi_swapped", None)),
-    "an item with no table_ps": ("chi_swapped", drop_key("chi_swapped", "table_ps")),
-    "a slew not on the grid": ("chi_swapped", set_text("chi_swapped", "the table gives 80 ps at slew 40 ps "
-                                                       "(a straight ramp), load 11.52 fF; ngspice 79.6 ps")),
-    "a load not on the grid": ("chi_swapped", set_text("chi_swapped", "the table gives 80 ps at slew 80 ps "
-                                                       "(a straight ramp), load 5.76 fF; ngspice 79.6 ps")),
-    "a midpoint with no direct run": ("no_relaxation", off_direct_grid),
-    "a fault with no direct run": ("pmos_sign", drop_direct),
-    "a null entry in a direct run": ("chi_swapped", null_direct),
     "a fault with no patch": ("", only_fault(f'fails = "arcs:{ITEM}"')),
 }
 
@@ -274,8 +247,18 @@ def test_failing_fault(case, what):
     row = found[fault]
     print(f"  {row['fault']}")
     assert status == 1 and verdict["verdict"] == "fail"
-    assert not row["met"] and row["fault"]
+    assert not row["met"] and row["fault"] and row["least_ratio"] is None
     assert all(other["met"] for name, other in found.items() if name != fault)
+
+
+def test_other_index_named(case):
+    print("faults: a direct run on another index fails with both grids in its reason")
+    set_direct("chi_swapped", "index_1", [5, 20, 40])(case)
+    _, verdict = case.run()
+    reason = rows(verdict)["chi_swapped"]["fault"]
+    print(f"  {reason}")
+    assert "index_1 (5, 20, 40) and index_2 (0.72, 2.88, 11.52)" in reason
+    assert "the stress tables index_1 (5, 20, 80) and index_2 (0.72, 2.88, 11.52)" in reason
 
 
 WHOLE_CASES = {
@@ -283,11 +266,9 @@ WHOLE_CASES = {
     "a configuration that does not parse": lambda case: setattr(case, "config", "[[fault]\npatch = 1\n"),
     "a configuration with no limits file": change_config(f'include = "{LIMITS}"', 'include = "signoff/other.toml"'),
     "a missing limits file": change_config(LIMITS, "tests/cases/faults/missing.limits.toml"),
-    "a report that does not parse": lambda case: case.texts.update({"report.json": "{not json"}),
-    "a report with NaN": lambda case: case.texts.update({"report.json": '{"checks": NaN}'}),
-    "a report with no arcs check": lambda case: case.report["checks"].pop("arcs"),
-    "direct runs that do not parse": lambda case: case.texts.update({"stress_faults.json": "[1, 2"}),
-    "direct runs that are a list": lambda case: case.texts.update({"stress_faults.json": "[]"}),
+    "direct runs that do not parse": lambda case: case.texts.update({"direct": "[1, 2"}),
+    "direct runs with NaN": lambda case: case.texts.update({"direct": '{"run": "test-faults", "cells": NaN}'}),
+    "direct runs that are a list": lambda case: case.texts.update({"direct": "[]"}),
 }
 
 
@@ -319,13 +300,46 @@ def test_limits_with_no_ps(case, tmp_path):
     assert status == 1 and "arc_error_ps" in verdict["failure"]
 
 
+def set_tables(key, value):
+    def change(case):
+        case.tables[key] = value
+    return change
+
+
+def set_arc(key, value):
+    def change(case):
+        case.tables["delays"][0][key] = value
+    return change
+
+
+def ragged_tables(case):
+    case.tables["delays"][0]["states"][0]["fall_transition"][0] = [9.75, 13.25]
+
+
+def null_entry(case):
+    for state in case.tables["delays"][0]["states"]:
+        state["cell_rise"][2][2] = None
+
+
+def string_entry(case):
+    case.tables["delays"][0]["states"][1]["cell_fall"][0][1] = "22.25"
+
+
+def direct_corner(case):
+    case.direct["corner"] = "tt"
+
+
 @pytest.mark.parametrize("what, change", [
     ("tables that do not parse", lambda case: case.texts.update({"tables": "{"})),
-    ("tables of another corner", wrong_corner),
-    ("tables with no CLK to QN arc", no_arc),
-    ("tables of the wrong shape", garble_tables),
+    ("tables with Infinity", lambda case: case.texts.update({"tables": '{"cell": "x", "delays": Infinity}'})),
+    ("tables of another corner", set_tables("corner", "tt")),
+    ("tables of another cell", set_tables("cell", "DFFHQNx2_ASAP7_75t_R")),
+    ("tables with no CLK to QN arc", set_arc("output", "Q")),
+    ("tables with a slew index of strings", set_arc("index_1", ["5", "20", "80"])),
+    ("tables with a ragged table", ragged_tables),
     ("tables with a null entry", null_entry),
-    ("tables with no side states", no_states),
+    ("tables with a string entry", string_entry),
+    ("tables with no side states", set_arc("states", [])),
     ("direct runs of another corner", direct_corner),
 ])
 def test_every_fault_fails(case, what, change):
@@ -334,27 +348,24 @@ def test_every_fault_fails(case, what, change):
     status, verdict = case.run()
     for row in verdict["faults"]:
         print(f"  {row['fault']}")
-    assert status == 1 and len(verdict["faults"]) == 3
+    assert status == 1 and verdict["verdict"] == "fail" and len(verdict["faults"]) == 3
     assert all(row["fault"] and not row["met"] for row in verdict["faults"])
 
 
-def test_missing_files(case, tmp_path):
-    print("faults: a missing configuration, report, direct run or tables file fails")
-    status, verdict = case.run()
-    assert status == 0
-    for name in ("wearsheet.toml", "report.json", "stress_faults.json"):
-        argv = ["--config", str(tmp_path / "wearsheet.toml"), "--signoff", str(tmp_path / "report.json"),
-                "--direct", str(tmp_path / "stress_faults.json"), "--tables", str(tmp_path / "tables"),
-                "--out", str(tmp_path / "missing.json")]
-        argv[argv.index(str(tmp_path / name))] = str(tmp_path / "nothing" / name)
-        assert faults.main(argv) == 1
-        verdict = json.loads((tmp_path / "missing.json").read_text())
-        print(f"  {verdict['failure']}")
-        assert verdict["verdict"] == "fail" and "no such file" in verdict["failure"]
-    argv[argv.index(str(tmp_path / "nothing" / name))] = str(tmp_path / name)
-    argv[argv.index(str(tmp_path / "tables"))] = str(tmp_path / "nothing")
+@pytest.mark.parametrize("missing", ["config", "direct", "tables"])
+def test_missing_files(case, missing):
+    print(f"faults: a missing {missing} file fails the check")
+    case.run()
+    paths = case.paths()
+    paths[missing] = case.folder / "nothing" / missing
+    argv = ["--config", str(paths["config"]), "--direct", str(paths["direct"]), "--tables", str(paths["tables"]),
+            "--out", str(paths["out"])]
     assert faults.main(argv) == 1
-    assert all("no such file" in row["fault"] for row in json.loads((tmp_path / "missing.json").read_text())["faults"])
+    verdict = json.loads(paths["out"].read_text())
+    reasons = [verdict["failure"]] if verdict["failure"] else [row["fault"] for row in verdict["faults"]]
+    for reason in reasons:
+        print(f"  {reason}")
+    assert verdict["verdict"] == "fail" and reasons and all("no such file" in reason for reason in reasons)
 
 
 def test_duplicate_fault(case):
@@ -362,10 +373,15 @@ def test_duplicate_fault(case):
     block = case.config[case.config.index("[[fault]]"):].split("\n\n")[0]
     case.config += "\n" + block + "\n"
     status, verdict = case.run()
+    print(f"  {verdict['faults'][3]['fault']}")
     assert status == 1 and len(verdict["faults"]) == 4
     assert verdict["faults"][3]["fault"] == "a second [[fault]] named chi_swapped"
 
 
-def test_wrong_arguments():
-    print("faults: a missing argument fails the check")
+def test_wrong_arguments(case):
+    print("faults: a missing argument, or signoff's report that the check no longer reads, fails the check")
     assert faults.main(["--config", "signoff/wearsheet.toml"]) == 1
+    paths = case.paths()
+    argv = ["--config", str(paths["config"]), "--signoff", "build/signoff/wearsheet/report.json",
+            "--direct", str(paths["direct"]), "--tables", str(paths["tables"]), "--out", str(paths["out"])]
+    assert case.run(argv) == (1, None)

@@ -83,10 +83,6 @@ def build_folder(tmp_path, run="ci-test", figures=None):
                                       "failed": 0, "kinds": KINDS}],
                "jobs": {"one": {"retried": True}, "two": {"retried": False}}}
     (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
-    stress = {"run": f"{run}-stress", "cells": [{"cell": FLOW["cells"][0], "corner": "tt_stress", "core_seconds": 90,
-                                                 "jobs": 14, "failed": 0, "kinds": {}}], "jobs": {}}
-    (build / "runs" / f"{run}-stress").mkdir(parents=True)
-    (build / "runs" / f"{run}-stress" / "summary.json").write_text(json.dumps(stress))
     (build / "checks").mkdir()
     budget = {"check": "budget", "verdict": "pass", "bound": 6.0,
               "rows": [{"cell": FLOW["cells"][0], "corner": "tt", "transients": 1061, "entries": 196,
@@ -99,8 +95,10 @@ def build_folder(tmp_path, run="ci-test", figures=None):
     (build / "checks" / "sample.json").write_text(json.dumps(sample))
     faults = {"check": "faults", "verdict": "pass",
               "faults": [{"name": "chi_swapped", "item": "DFFHQNx1_ASAP7_75t_R/tt_stress/delay/CLK-QN/rise",
-                        "slew_ps": 80.0, "load_ff": 46.08, "table_ps": 300.0, "faulted_ps": 260.0, "move_ps": 40.0,
-                        "bound_ps": 15.0, "ratio": 40 / 15, "met": True}]}
+                          "points": 49, "least_ratio": 40 / 15,
+                          "least_point": {"row": 4, "column": 6, "slew_ps": 80.0, "load_ff": 46.08, "table_ps": 300.0,
+                                          "faulted_ps": 260.0, "move_ps": 40.0, "bound_ps": 15.0},
+                          "met": True}]}
     (build / "checks" / "faults.json").write_text(json.dumps(faults))
     folder = build / "signoff" / "wearsheet"
     (folder / "models").mkdir(parents=True)
@@ -123,10 +121,10 @@ def test_report_names_its_run(tmp_path):
     assert "# Run ci-test" in text and "4.00%" in text and "10.0 core-minutes" in text and "2.0 minutes" in text
     assert "5.41 on the mean over the four tables (budget 6), greatest 12, met" in text
     assert "| Jobs rerun with gear after a failed try | 1 of 2 |" in text
-    assert "| Stress library of DFFHQNx1_ASAP7_75t_R at tt_stress, run ci-test-stress | 14 ngspice jobs, 1.5 core-minutes" in text
+    assert "| Stress library of tt_stress | predicted from the product path's shifts with no ngspice run |" in text
     assert "greatest move 0.441 ps, at hold_rising fall_constraint of D at (40, 80) ps" in text
-    assert "| chi_swapped | DFFHQNx1_ASAP7_75t_R/tt_stress/delay/CLK-QN/rise | 80 ps, 46.08 fF | 300.00 | 260.00 | " \
-           "40.00 | 15.00 | 2.67 | yes |" in text
+    assert "| chi_swapped | DFFHQNx1_ASAP7_75t_R/tt_stress/delay/CLK-QN/rise | 49 | 2.667 | 80 ps, 46.08 fF | " \
+           "300.00 | 260.00 | 15.00 | yes |" in text
 
 
 def test_transient_figures_by_hand(tmp_path):

@@ -63,12 +63,39 @@ def shifts_of(corner, cell, devices, sets, card):
     return duties, shifts, chosen
 
 
-def setup_aged(cell, corner, build, devices, states, card):
-    """Write the aged netlist and description of a cell, and the record of its states, duties and shifts"""
+def stress_sets(cell, base, devices, states):
+    """The stressed transistors of each settled state of a cell at a base corner"""
     try:
-        sets = workload.stress_sets(devices, states, corner.vdd)
+        return workload.stress_sets(devices, states, base.vdd)
     except workload.WorkloadError as error:
-        raise AgeingError(f"{cell} at {corner.name}: {error}") from None
+        raise AgeingError(f"{cell} at {base.name}: {error}") from None
+
+
+def write_states(cell, base, build, devices, sets):
+    """Keep the stressed transistors of each state of a base corner, so a later prediction needs no ngspice"""
+    path = Path(build) / "states" / base.name / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    record = dict(cell=cell, corner=base.name, transistors=[dict(name=device["name"], type=device["type"],
+                                                                 nfin=device["nfin"]) for device in devices],
+                  states=workload.state_record(sets))
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def read_states(cell, base, build):
+    """The transistors and stressed sets that write_states kept"""
+    path = Path(build) / "states" / base.name / f"{cell}.json"
+    try:
+        record = json.loads(path.read_text())
+        devices = record["transistors"]
+        sets = workload.read_state_record(record["states"], path)
+    except (OSError, ValueError, KeyError, TypeError, workload.WorkloadError) as error:
+        raise AgeingError(f"{path}: no states of {cell} at {base.name} ({error}), run the flow first") from None
+    return devices, sets
+
+
+def setup_aged(cell, corner, build, devices, sets, card):
+    """Write the aged netlist and description of a cell, and the record of its states, duties and shifts"""
     duties, shifts, chosen = shifts_of(corner, cell, devices, sets, card)
     paths = kit.setup(cell, corner.name, build, settings=corner, shifts=shifts)
     record = dict(cell=cell, corner=corner.as_dict(), card=str(card_path(corner)),
@@ -81,7 +108,7 @@ def setup_aged(cell, corner, build, devices, states, card):
     path = Path(build) / "ageing" / corner.name / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")
-    return paths
+    return paths, shifts
 
 
 def describe(corner):
@@ -90,8 +117,8 @@ def describe(corner):
         return None
     model = MODEL_NAMES[corner.model]
     if corner.name == corners.STRESS:
-        return (f"Stress corner. Its tables come from the product path ({card_path(corner).name}, workload "
-                f"{corner.workload}, {model} model, {corner.lifetime:g} s) and hold the delay arcs and pin capacitances only.")
+        return (f"Stress corner. Its shifts come from the product path ({card_path(corner).name}, workload "
+                f"{corner.workload}, {model} model, {corner.lifetime:g} s).")
     samples = f", the mean shift of {SAMPLES} samples" if corner.model == "traps" else ""
     idle = workload_of(corner, card_of(corner)).idle
     return (f"Aged from {corner.base.name} by the {model} model of {card_path(corner).name}{samples}, workload "
@@ -162,4 +189,4 @@ def stress_product(cell, build):
     path = root / "ageing" / corners.STRESS / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1) + "\n")
-    return root, paths
+    return root, paths, shifts

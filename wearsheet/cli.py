@@ -8,8 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from wearsheet import ageing, corners, kit, plan, runner, tables, workload
-from wearsheet.check import budget, faults, sample
+from wearsheet import ageing, corners, fit, kit, plan, predict, runner, samples, tables, workload
+from wearsheet.check import budget, faults, holdout, sample
 from wearsheet.cells import CellError, load_cell
 from wearsheet.setting import SettingError, built_setting
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
@@ -111,10 +111,27 @@ def fresh_starts(build, base, cell):
     return starts
 
 
+def aged_plan(flow):
+    """The aged corners of a flow that are predicted, and those measured directly"""
+    chosen = ageing.check_corners(flow["corners"])
+    aged = [corner.name for corner in chosen if corners.is_aged(corner)]
+    direct = flow.get("direct", [])
+    if not isinstance(direct, list) or any(name not in aged for name in direct):
+        raise FlowError(f"'direct' is {direct!r}: each directly measured corner is an aged corner of the flow")
+    if not flow.get("samples"):
+        if direct:
+            raise FlowError("'direct' compares a corner with its prediction, and the flow has no samples")
+        return chosen, [], aged
+    if len(direct) != 1:
+        raise FlowError(f"'direct' is {direct!r}: a flow with samples measures one aged corner directly, whose "
+                        "every entry is compared with its prediction")
+    return chosen, aged, direct
+
+
 def characterise(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
-    chosen = ageing.check_corners(flow["corners"])
+    chosen, predicted, direct = aged_plan(flow)
     fresh = [corner for corner in chosen if not corners.is_aged(corner)]
     aged = [corner for corner in chosen if corners.is_aged(corner)]
     cards = {corner.name: ageing.card_of(corner) for corner in aged}
@@ -146,25 +163,59 @@ def characterise(arguments):
                                          transients=result.transients, yardstick_seconds=result.yardstick_seconds,
                                          retried=result.retried)
 
-    # write the aged netlists
+    # keep the stressed transistors of each state
+    sets = {}
+    for (cell_name, base), job in states_jobs.items():
+        base_corner = corners.lookup(base)
+        states = workload.read_states(job, results[job.name].values)
+        sets[(cell_name, base)] = ageing.stress_sets(cell_name, base_corner, job.devices, states)
+        ageing.write_states(cell_name, base_corner, build, job.devices, sets[(cell_name, base)])
+
+    # write the netlists of the aged corners measured directly
     plans = []
     for corner in aged:
+        if corner.name in predicted and corner.name not in direct:
+            continue
         for cell_name in flow["cells"]:
             job = states_jobs[(cell_name, corner.base.name)]
-            states = workload.read_states(job, results[job.name].values)
-            ageing.setup_aged(cell_name, corner, build, job.devices, states, cards[corner.name])
+            ageing.setup_aged(cell_name, corner, build, job.devices, sets[(cell_name, corner.base.name)],
+                              cards[corner.name])
             setting, description = built_setting(cell_name, corner.name, build)
             setting.starts = fresh_starts(build, corner.base.name, cell_name)
             print(f"set up {cell_name} at {corner.name}, aged bisections start from "
                   f"{len(setting.starts)} fresh tables", flush=True)
             plans.append(planned(setting, description))
 
-    # run the aged tables
-    if plans:
-        jobs = jobs_of(plans)
+    # plan the samples of each base
+    sampled = []
+    for base in dict.fromkeys(corners.lookup(name).base.name for name in predicted):
+        for cell_name in flow["cells"]:
+            job = states_jobs[(cell_name, base)]
+            sampled.append(samples.plan_samples(cell_name, corners.lookup(base), build, job.devices,
+                                                sets[(cell_name, base)]))
+
+    # run the samples and the direct corners together
+    jobs = jobs_of(plans) + [job for entry in sampled for _, job, _ in entry["jobs"]]
+    if jobs:
         print(f"running {len(jobs)} aged jobs of run {arguments.run}", flush=True)
         results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
-        gather(plans, results, arguments.run, build, summary)
+        gather(plans, results, arguments.run, build / "direct" if predicted else build, summary)
+        for entry in sampled:
+            summary["samples"] = summary.get("samples", []) + [
+                samples.gather_samples(entry, results, arguments.run, build)]
+
+    # fit and predict
+    for entry in sampled:
+        cell_name, base = entry["cell"], entry["base"]
+        reference = predict.reference_vector(build, direct[0], cell_name) if direct else None
+        predict.train_cell(cell_name, base, build, arguments.run, reference)
+    tables_written = [predict.predict_corner(flow["cells"], name, build, arguments.run) for name in predicted]
+    for entry in sampled:
+        for name in direct:
+            predict.compare_cell(entry["cell"], entry["base"], build, arguments.run, name)
+    for entry in tables_written:
+        _, seconds = predict.write_corner(entry, build)
+        summary.setdefault("predictions", []).append(dict(corner=entry["corner"].name, seconds=seconds))
 
     path = build / "runs" / arguments.run / "summary.json"
     path.write_text(json.dumps(summary, indent=1) + "\n")
@@ -213,8 +264,12 @@ def delay_measurements(cell, jobs, slews):
 def liberty(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
+    _, predicted, _ = aged_plan(flow)
     for corner_name in flow["corners"]:
         corner = corners.lookup(corner_name)
+        if corner_name in predicted:
+            print(f"{library_path(build, corner_name)} was written by the prediction", flush=True)
+            continue
         cells = [load_cell(name) for name in flow["cells"]]
         found = [tables_path(build, corner_name, name) for name in flow["cells"]]
         description = json.loads((build / "kit" / corner_name / f"{flow['cells'][0]}.json").read_text())
@@ -262,37 +317,25 @@ def stress_netlist(arguments):
 
 
 def stress_lib(arguments):
-    """The stress library by the product path: card, workload, model, netlist under build/stress, direct tables"""
+    """The stress library by the product path: card, workload, model, netlist under build/stress, then the fits
+    predict every arc and constraint with no simulation"""
+    flow = load_flow(arguments.flow, arguments.cells)
+    predict.predict_stress(flow["cells"], Path(arguments.build), arguments.run)
+    return 0
+
+
+def predict_command(arguments):
+    """An aged library from the fits alone, for a corner name or a file of shifts"""
     flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
-    corner = corners.lookup(corners.STRESS)
-
-    # write the product netlists
-    plans = []
-    for cell_name in flow["cells"]:
-        root, paths = ageing.stress_product(cell_name, build)
-        print(f"wrote {paths['netlist']} from {ageing.STRESS_CARD.name} by the product path", flush=True)
-        plans.append(planned(*without_constraints(*built_setting(cell_name, corner.name, root)), constraints=False))
-
-    # measure the delay arc and the capacitances
-    jobs = jobs_of(plans)
-    print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
-    results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
-    summary = {"run": arguments.run, "cells": [], "jobs": {}}
-    gather(plans, results, arguments.run, build, summary)
-    path = build / "runs" / arguments.run / "summary.json"
-    path.write_text(json.dumps(summary, indent=1) + "\n")
-
-    # write the library
-    description = json.loads((build / "stress" / "kit" / corner.name / f"{flow['cells'][0]}.json").read_text())
-    cells = [entry["setting"].cell for entry in plans]
-    found = [tables_path(build, corner.name, name) for name in flow["cells"]]
-    path = library_path(build, corner.name)
-    left_out = write_library(dict(name=corner.name, vdd=corner.vdd, temp=corner.temperature, process=corner.process,
-                                  ageing=ageing.describe(corner)), description["header"], found, cells, path)
-    for entry in left_out:
-        print(f"left out of {path}: {entry['cell']}: {entry['reason']}", flush=True)
-    print(f"wrote {path}, the delay arcs and pin capacitances of the stress corner", flush=True)
+    if (arguments.corner is None) == (arguments.shifts is None):
+        raise FlowError("give either --corner NAME or --shifts FILE")
+    if arguments.corner:
+        predict.write_corner(predict.predict_corner(flow["cells"], arguments.corner, build), build)
+        return 0
+    if len(flow["cells"]) != 1 or arguments.out is None:
+        raise FlowError("a shifts file is of one cell: give --cells NAME and --out FILE")
+    predict.predict_file(flow["cells"][0], corners.lookup(arguments.base), build, arguments.shifts, arguments.out)
     return 0
 
 
@@ -305,14 +348,17 @@ def stress_faults(arguments):
     if not faults:
         raise ageing.AgeingError(f"{ageing.STRESS_SHIFTS}: no [faults] shifts")
 
-    # write each fault's netlist and plan its delay jobs
+    # write each fault's netlist and plan its delay jobs on the grid of the stress library
     jobs, planned_faults = [], []
     for cell_name in flow["cells"]:
         base = json.loads((build / "kit" / corners.STRESS_BASE / f"{cell_name}.json").read_text())
+        library = json.loads(tables_path(build, corner.name, cell_name).read_text())
         for name, shifts in faults.items():
             root = build / "stress" / "faults" / name
             kit.setup(cell_name, corner.name, root, settings=corner, shifts=ageing.by_type(base["transistors"], shifts))
             setting, _ = without_constraints(*built_setting(cell_name, corner.name, root))
+            for arc in library["delays"]:
+                setting.grid.slews, setting.grid.loads = arc["index_1"], arc["index_2"]
             delay = [dataclasses.replace(job, name=f"{name}_{job.name}", label=f"{name} {job.label}")
                      for job in plan.delay_jobs(setting)]
             jobs += delay
@@ -365,7 +411,7 @@ def datasheet(arguments):
     return 0
 
 
-CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main}
+CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main, "holdout": holdout.main}
 
 
 def check(arguments):
@@ -406,8 +452,13 @@ def main(argv=None):
     command.set_defaults(function=rebuild)
 
     add("stress-netlist", stress_netlist, "write signoff's stress netlist from the hand-worked shifts", run=False)
-    command = add("stress-lib", stress_lib, "write the stress library by the product path")
-    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+    command = add("stress-lib", stress_lib, "predict the stress library by the product path")
+    command.add_argument("--jobs", type=int, default=None, help="accepted for make, unused: nothing is simulated")
+    command = add("predict", predict_command, "write an aged library from the fits, with no ngspice run", run=False)
+    command.add_argument("--corner", default=None, help="aged corner, such as tt_rd_mid_1e5")
+    command.add_argument("--shifts", default=None, help="TOML file with a [shifts] table, a signed value in V a transistor")
+    command.add_argument("--base", default="tt", help="fresh corner of a shifts file")
+    command.add_argument("--out", default=None, help="Liberty file of a shifts file")
     command = add("stress-faults", stress_faults, "run the planted faults' shifts directly")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
 
@@ -420,7 +471,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError, ReportError,
-            LibertyError, ageing.AgeingError) as error:
+            LibertyError, ageing.AgeingError, samples.SampleError, fit.FitError, predict.PredictError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)
         return 1
 

@@ -129,6 +129,20 @@ def measured_delays(cell):
     return list(first.values())
 
 
+def delay_parameters(setting, arc, sequence, idle):
+    """What the delay point macros need of an arc, beside its slews and loads"""
+    return dict(sequence=sequence, idle=idle, data_slew=DATA_SLEW, settled_share=SETTLED_SHARE,
+                most_doublings=MOST_DOUBLINGS, thresholds=setting.header["thresholds"],
+                slew_derate=setting.header["slew_derate_from_library"], lead=LEAD, related=arc["related"],
+                output=arc["output"])
+
+
+def delay_states(cell, arc):
+    """The side states of a delay arc as the delay point macros take them"""
+    return [dict(name=state["name"].lower(), held=state["held"], stores=state["stores"],
+                 sense=state["outputs"][arc["output"]]) for state in states_of(cell, arc["states"])]
+
+
 def delay_jobs(setting, slews=None, loads=None):
     """One job for each measured arc and related slew, over every load and side state"""
     cell, grid = setting.cell, setting.grid
@@ -137,8 +151,7 @@ def delay_jobs(setting, slews=None, loads=None):
     short = cell["name"].split("_")[0]
     jobs = []
     for arc in measured_delays(cell):
-        states = [dict(name=state["name"].lower(), held=state["held"], stores=state["stores"],
-                       sense=state["outputs"][arc["output"]]) for state in states_of(cell, arc["states"])]
+        states = delay_states(cell, arc)
         sequence, idle = delay_sequence(cell, arc)
 
         # The first side state's held pins and a low data pin start the first trial. A latch starts open,
@@ -149,12 +162,9 @@ def delay_jobs(setting, slews=None, loads=None):
         for index, slew in enumerate(slews):
             title = f"{cell['name']} {arc['related']} to {arc['output']} at {setting.corner.name}, {arc['related']} slew {slew:g} ps"
             decks = job_decks(
-                "delay.sp.j2", setting, title, levels, sequence=sequence, idle=idle, load=loads[0] * FEMTO,
-                clock_slew=slew * PICO, data_slew=DATA_SLEW, loads=[load * FEMTO for load in loads],
-                settles=[settle_time(slew, load) for load in loads], settled_share=SETTLED_SHARE,
-                most_doublings=MOST_DOUBLINGS,
-                thresholds=setting.header["thresholds"], slew_derate=setting.header["slew_derate_from_library"],
-                lead=LEAD, states=states, related=arc["related"], output=arc["output"])
+                "delay.sp.j2", setting, title, levels, load=loads[0] * FEMTO, clock_slew=slew * PICO,
+                loads=[load * FEMTO for load in loads], settles=[settle_time(slew, load) for load in loads],
+                states=states, d=delay_parameters(setting, arc, sequence, idle))
             expects = [f"{table}_{state['name']}_{point}" for state in states for point in range(len(loads))
                        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "doublings")]
             jobs.append(Job(name=f"{setting.corner.name}_{short}_delay_{arc['related']}_{arc['output']}_slew{index}".lower(),
@@ -213,11 +223,22 @@ def constraint_parameters(setting, arc, timing_type, edge, clock_slews, data_sle
 
     # An output that does not move must stay within 10% of the swing of its low rail for the whole trial.
     standing = [] if moves else [(arc["output"], "0")]
+
+    # levels of the trial's edges
+    latch, gate = cell["kind"] == "latch", cell["kind"] == "clock-gate"
+    sense = state["outputs"][arc["output"]]
+    prior, captured = ("vdd", "0") if constraint_levels(arc, timing_type, edge)[arc["pin"]] else ("0", "vdd")
+    output_high = (captured == "vdd") == (sense == "direct")
+    idle_level, active_level = ("0", "vdd") if clock_edge(timing_type) == "rise" else ("vdd", "0")
+
+    # A latch's or clock gate's hold trial checks the output once the data pin moves back.
+    back = (latch or gate) and kind == "hold" and moves
     return dict(load=setting.grid.constraint_load * FEMTO, clock_slews=[slew * PICO for slew in clock_slews],
                 data_slews=[slew * PICO for slew in data_slews], settle=CONSTRAINT_SETTLE, kind=kind, edge=edge,
-                clock_edge=clock_edge(timing_type), latch=cell["kind"] == "latch", gate=cell["kind"] == "clock-gate",
-                moves=moves, related=arc["related"], pin=arc["pin"], output=arc["output"],
-                sense=state["outputs"][arc["output"]], standing=standing, reference_time=REFERENCE_TIME,
+                clock_edge=clock_edge(timing_type), latch=latch, gate=gate, moves=moves, related=arc["related"],
+                pin=arc["pin"], output=arc["output"], sense=sense, standing=standing, reference_time=REFERENCE_TIME,
+                prior=prior, captured=captured, output_high=output_high, output_edge="rise" if output_high else "fall",
+                idle_level=idle_level, active_level=active_level, back=back,
                 first=FIRST_BRACKET, neighbour=NEIGHBOUR, seeded=SEEDED, widest=WIDEST, most_halvings=MOST_HALVINGS,
                 most_widenings=MOST_WIDENINGS)
 
@@ -261,7 +282,7 @@ def constraint_jobs(setting):
                                                        grid.constraint_data, state["name"])
                     decks = job_decks("constraint.sp.j2", setting, title,
                                       constraint_levels(arc, timing_type, edge, state), sweep=None,
-                                      starts=column_starts(starts) if starts else None, **parameters)
+                                      starts=column_starts(starts) if starts else None, c=parameters, **parameters)
                     expects = references(kind, edge, rows, columns, reference_each_entry(cell))
                     expects += [f"{kind}_{edge}_{point}_{column}_{what}" for column in range(columns)
                                 for point in range(rows) for what in ("status", "trials")]
@@ -292,7 +313,7 @@ def sweep_job(setting, arc, timing_type, edge, data_slew, clock_slew, times, nam
              f"sweep at data slew {data_slew:g} ps, clock slew {clock_slew:g} ps")
     parameters = constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew], condition["name"])
     decks = job_decks("constraint.sp.j2", setting, title, constraint_levels(arc, timing_type, edge, condition),
-                      starts=None, sweep=[time * PICO for time in times], **parameters)
+                      starts=None, sweep=[time * PICO for time in times], c=parameters, **parameters)
     expects = [f"{kind}_{edge}_reference_0"] + [f"{kind}_{edge}_sweep_{index}" for index in range(len(times))]
     name = f"{arc['pin']}{constraint_name(condition)}"
     return Job(name=f"{setting.corner.name}_{short}_{kind}_{name}_{edge}_sweep".lower(),

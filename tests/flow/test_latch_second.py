@@ -291,11 +291,12 @@ def test_swapped_latch_edges_fail(latch, timing_type, edge):
 
     # render the deck for the wrong edge
     parameters = plan.constraint_parameters(setting, arc, timing_type, edge, [clock_slew], [data_slew])
-    parameters["clock_edge"] = "rise"
+    parameters.update(clock_edge="rise", idle_level="0", active_level="vdd")
     levels = plan.constraint_levels(arc, timing_type, edge)
     levels[arc["related"]] = 0
     title = f"{CELL} {kind} of D to CLK with its edges swapped, {edge} data edge"
-    decks = plan.job_decks("constraint.sp.j2", setting, title, levels, sweep=None, starts=None, **parameters)
+    decks = plan.job_decks("constraint.sp.j2", setting, title, levels, sweep=None, starts=None, c=parameters,
+                           **parameters)
     name = f"{kind}_{edge}"
     expects = plan.references(kind, edge, 1, 1, True) + [f"{name}_0_0_status", f"{name}_0_0_trials"]
     job = runner.Job(name=f"{CORNER}_dhlx1_{name}_swapped", label=f"DHLx1 {CORNER} {kind} D {edge} with swapped edges",

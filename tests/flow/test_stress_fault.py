@@ -48,13 +48,13 @@ def test_chi_swap_moves_the_table_and_not_the_netlist(tmp_path):
         target = copy / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    for part in ("kit/tt", "netlist/tt_stress", "tables/tt_stress"):
+    for part in ("kit/tt", "netlist/tt_stress", "tables/tt_stress", "tables/tt", "fit/tt"):
         shutil.copytree(BUILD / part, copy / "build" / part)
 
     # plant the fault
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True)
 
-    # build the stress library in the copy, with this venv
+    # predict the stress library in the copy, with this venv
     bin_folder = Path(sys.executable).parent
     subprocess.run(["make", "stress-lib", f"BIN={bin_folder}", f"RUN={RUN}", "JOBS=2"], cwd=copy, check=True)
 

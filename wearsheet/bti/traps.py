@@ -54,37 +54,47 @@ def occupancy(tau_c, tau_e, duty, lifetime):
     return numpy.where(stressed, capture(effective, tau_e, lifetime), 0.0)
 
 
-def sample(card, pmos, nfin, duty, lifetime, vdd, temperature, cell_index, k):
-    """Signed shift in V of sample k, shape [lifetimes, transistors]"""
+def draw(card, pmos, nfin, rng):
+    """The traps of one sample, drawn in the fixed order from rng"""
     traps = card.traps
-    pmos, duty, nfin = transistors(pmos, duty, nfin)
-    lifetime = lifetimes(lifetime)
-    rng = numpy.random.default_rng([traps["seed"], cell_index, k])
-
-    # draw in the fixed order
     counts = rng.poisson(traps["traps_per_fin"] * nfin)
     owner = numpy.repeat(numpy.arange(pmos.size), counts)
     eta = numpy.where(pmos, traps["eta_pmos"], traps["eta_nmos"])
     sizes = rng.exponential(eta[owner] / nfin[owner])
     log10_tau_c = rng.uniform(traps["log10_tau_c_low"], traps["log10_tau_c_high"], owner.size)
     log10_ratio = rng.uniform(traps["log10_tau_ratio_low"], traps["log10_tau_ratio_high"], owner.size)
-    draw = rng.uniform(size=owner.size)
+    chance = rng.uniform(size=owner.size)
 
     # A trap's emission time follows its capture time, tau_e = tau_c times a drawn ratio.
-    log10_tau_e = log10_tau_c + log10_ratio
+    return dict(owner=owner, sizes=sizes, log10_tau_c=log10_tau_c, log10_tau_e=log10_tau_c + log10_ratio,
+                chance=chance)
+
+
+def held(card, pmos, drawn, duty, lifetime, vdd, temperature):
+    """Signed shift in V of drawn traps at each lifetime, shape [lifetimes, transistors]"""
+    owner = drawn["owner"]
 
     # occupy each trap
-    tau_c, tau_e = time_constants(card, log10_tau_c, log10_tau_e, vdd, temperature)
-    occupied = draw < occupancy(tau_c, tau_e, duty[owner], lifetime[:, None])
+    tau_c, tau_e = time_constants(card, drawn["log10_tau_c"], drawn["log10_tau_e"], vdd, temperature)
+    occupied = drawn["chance"] < occupancy(tau_c, tau_e, duty[owner], lifetime[:, None])
 
     # Sum the traps of each transistor. A matrix product through BLAS rounds rows differently, so one
     # sample could lose 1e-17 V between lifetimes, and a plain sum of each row never does.
-    held = occupied * sizes
-    magnitude = numpy.stack([held[:, owner == index].sum(axis=1) for index in range(pmos.size)], axis=1)
+    charged = occupied * drawn["sizes"]
+    magnitude = numpy.stack([charged[:, owner == index].sum(axis=1) for index in range(pmos.size)], axis=1)
 
     # sign by type
     sign = numpy.where(pmos, -1.0, 1.0)
     return sign * magnitude
+
+
+def sample(card, pmos, nfin, duty, lifetime, vdd, temperature, cell_index, k):
+    """Signed shift in V of sample k, shape [lifetimes, transistors]"""
+    pmos, duty, nfin = transistors(pmos, duty, nfin)
+    lifetime = lifetimes(lifetime)
+    rng = numpy.random.default_rng([card.traps["seed"], cell_index, k])
+    drawn = draw(card, pmos, nfin, rng)
+    return held(card, pmos, drawn, duty, lifetime, vdd, temperature)
 
 
 def mean(card, pmos, nfin, duty, lifetime, vdd, temperature, cell_index, count=50):

@@ -36,12 +36,33 @@ def count(summary, where):
     return rows
 
 
+def sample_rows(summary, where):
+    """Trials an aged setup or hold entry of each cell's samples, over every source
+
+    A sample's reference runs are counted apart, as the specification's budget of an aged entry counts them."""
+    rows = []
+    for entry in summary.get("samples", []):
+        try:
+            name, corner, sources = entry["cell"], entry["corner"], entry["sources"]
+            trials = sum(source["constraint_trials"] for source in sources)
+            entries = sum(source["constraint_entries"] for source in sources)
+            found = [source["greatest_trials"] for source in sources if source["greatest_trials"] is not None]
+        except (KeyError, TypeError) as error:
+            raise BudgetError(f"{where}: no trial counts in the samples entry {entry!r} ({error})") from None
+        numbers = (trials, entries, *found)
+        if not all(isinstance(number, int) and not isinstance(number, bool) for number in numbers) or entries <= 0:
+            raise BudgetError(f"{where}: trial counts of the samples of {name} are not whole numbers: {numbers}")
+        rows.append(dict(cell=name, corner=f"{corner} samples", transients=trials, entries=entries,
+                         greatest=max(found), mean=trials / entries))
+    return rows
+
+
 def check(summary_path, out):
     # read the run's counts
     summary_path = Path(summary_path)
     try:
         summary = json.loads(summary_path.read_text())
-        rows = count(summary, summary_path)
+        rows = count(summary, summary_path) + sample_rows(summary, summary_path)
     except (OSError, json.JSONDecodeError, BudgetError) as error:
         print(f"budget: fail, {error}", flush=True)
         rows, verdict = [], "fail"

@@ -1,4 +1,4 @@
-"""Planted faults against a direct run of their shifts"""
+"""Planted faults against the stress library at every point of their table"""
 
 import json
 import re
@@ -11,24 +11,12 @@ from wearsheet.corners import STRESS
 from wearsheet.tables import DELAY_TABLES
 from wearsheet.write.liberty import LibertyError, slowest
 
-# A fault is caught when its item moves by at least this many times its bound.
-MARGIN = 2
-
-# The report's table_ps is signoff's reading of a Liberty entry written to six significant digits.
-AGREEMENT_PS = Decimal("0.01")
-
-# signoff prints the slew and the load of an arc item to four significant digits.
-SHOWN_DIGITS = ".4g"
-
 LIMITS = ("arc_error_pct", "arc_error_ps")
 TABLES = {"delay": "cell_{}", "slew": "{}_transition"}
 
-NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
 ITEM = re.compile(rf"arcs:(?P<cell>[^/\s]+)/(?P<corner>{STRESS})/(?P<kind>delay|slew)/"
                   r"(?P<related>[^/\s-]+)-(?P<output>[^/\s-]+)/(?P<edge>rise|fall)")
-POINT = re.compile(rf"the table gives {NUMBER} ps at slew (?P<slew>{NUMBER}) ps(?: \(.*?\))?, "
-                   rf"load (?P<load>{NUMBER}) fF[;,]")
-ROW_FIELDS = ("slew_ps", "load_ff", "table_ps", "faulted_ps", "move_ps", "bound_ps", "ratio")
+POINT_FIELDS = ("row", "column", "slew_ps", "load_ff", "table_ps", "faulted_ps", "move_ps", "bound_ps")
 
 
 class FaultsError(Exception):
@@ -46,7 +34,7 @@ def read_json(path, what):
     if not path.is_file():
         raise FaultsError(f"{what} {path}: no such file")
 
-    # Decimals keep a move of exactly twice the bound from being lost to binary rounding.
+    # Decimals keep a move of exactly the bound from being lost to binary rounding.
     try:
         return json.loads(path.read_text(), parse_float=Decimal, parse_constant=refuse_constant)
     except (OSError, UnicodeDecodeError, ValueError) as error:
@@ -118,31 +106,14 @@ def read_faults(config, config_path):
     return faults
 
 
-def arc_items(report, path):
-    """Each arcs item of signoff's report by name, with how often the name appears"""
-    try:
-        items = report["checks"]["arcs"]["items"]
-    except (KeyError, TypeError):
-        items = None
-    if not isinstance(items, list):
-        raise FaultsError(f"signoff report {path} has no checks.arcs.items")
-    found = {}
-    for item in items:
-        if isinstance(item, dict) and isinstance(item.get("name"), str):
-            found.setdefault(item["name"], []).append(item)
-    return found
-
-
-def on_grid(index, value, where):
-    """The position of a printed slew or load in an index"""
+def check_index(index, where):
     if not isinstance(index, list) or not index or not all(is_number(entry) for entry in index):
-        raise FaultsError(f"{where} index is {index!r}, not a list of numbers")
-    places = [place for place, entry in enumerate(index) if Decimal(format(Decimal(entry), SHOWN_DIGITS)) == value]
-    if len(places) != 1:
-        shown = ", ".join(format(Decimal(entry), "f") for entry in index)
-        state = "is not on" if not places else "matches two points of"
-        raise FaultsError(f"{where}: {format(value, 'f')} {state} the index ({shown})")
-    return places[0]
+        raise FaultsError(f"{where} is {index!r}, not a list of numbers")
+    return index
+
+
+def shown_index(index):
+    return "(" + ", ".join(format(Decimal(entry), "f") for entry in index) + ")"
 
 
 def check_table(table, rows, columns, where):
@@ -166,8 +137,8 @@ def one_arc(entries, related, output, where):
     return found[0]
 
 
-def table_value(folder, target, slew, load):
-    """The stress library's entry at a point, from the slowest side state as the Liberty writer picks it"""
+def stress_table(folder, target):
+    """The stress library's indices and named table, from the slowest side state as the Liberty writer picks it"""
     path = Path(folder) / f"{target['cell']}.json"
     tables = read_json(path, "tables")
     for key in ("cell", "corner"):
@@ -175,10 +146,8 @@ def table_value(folder, target, slew, load):
             found = tables.get(key) if isinstance(tables, dict) else None
             raise FaultsError(f"tables {path}: {key} is {found!r}, not {target[key]}")
     arc = one_arc(tables.get("delays"), target["related"], target["output"], f"tables {path}")
-
-    # find the point
-    row = on_grid(arc.get("index_1"), slew, f"tables {path} slew")
-    column = on_grid(arc.get("index_2"), load, f"tables {path} load")
+    slews = check_index(arc.get("index_1"), f"tables {path} index_1")
+    loads = check_index(arc.get("index_2"), f"tables {path} index_2")
 
     # check every state
     states = field(arc, "states", list, f"tables {path} arc")
@@ -187,19 +156,19 @@ def table_value(folder, target, slew, load):
     for state in states:
         name = state.get("name") if isinstance(state, dict) else None
         for table in DELAY_TABLES:
-            check_table(state.get(table) if isinstance(state, dict) else None, len(arc["index_1"]),
-                        len(arc["index_2"]), f"tables {path} side state {name} {table}")
+            check_table(state.get(table) if isinstance(state, dict) else None, len(slews), len(loads),
+                        f"tables {path} side state {name} {table}")
 
     # pick the slowest state
     try:
         picked = slowest(states)
     except LibertyError as error:
         raise FaultsError(f"tables {path}: {error}") from None
-    return Decimal(picked[target["table"]][row][column])
+    return slews, loads, picked[target["table"]]
 
 
-def direct_value(direct, path, name, target, slew, load):
-    """The faulted entry at a point, from the direct run of the fault's shifts"""
+def direct_table(direct, path, name, target, slews, loads):
+    """The faulted table of the direct run of the fault's shifts, on the stress library's grid"""
     if direct.get("corner") != target["corner"]:
         raise FaultsError(f"direct runs {path}: corner is {direct.get('corner')!r}, not {target['corner']}")
     cells = direct.get("cells")
@@ -208,11 +177,15 @@ def direct_value(direct, path, name, target, slew, load):
         raise FaultsError(f"direct runs {path}: no run of {name} for {target['cell']}")
     where = f"direct run {name} in {path}"
     arc = one_arc(runs[name], target["related"], target["output"], where)
-    row = on_grid(arc.get("index_1"), slew, f"{where} slew")
-    column = on_grid(arc.get("index_2"), load, f"{where} load")
-    table = check_table(arc.get(target["table"]), len(arc["index_1"]), len(arc["index_2"]),
-                        f"{where} {target['table']}")
-    return Decimal(table[row][column])
+
+    # compare the grids
+    run_slews = check_index(arc.get("index_1"), f"{where} index_1")
+    run_loads = check_index(arc.get("index_2"), f"{where} index_2")
+    if run_slews != slews or run_loads != loads:
+        raise FaultsError(f"{where} has index_1 {shown_index(run_slews)} and index_2 {shown_index(run_loads)}, "
+                          f"the stress tables index_1 {shown_index(slews)} and index_2 {shown_index(loads)}, "
+                          "so the run is not on the library's grid")
+    return check_table(arc.get(target["table"]), len(slews), len(loads), f"{where} {target['table']}")
 
 
 # Judging
@@ -228,25 +201,26 @@ def target_of(fails, where):
     return target
 
 
-def point_of(items, target):
-    """Slew and load of the item, read from its text, and its table_ps"""
-    found = items.get(target["item"], [])
-    if len(found) != 1:
-        raise FaultsError(f"{target['item']} is {'not in' if not found else 'twice in'} signoff's arcs items")
-    item = found[0]
-    text = item.get("text")
-    match = POINT.match(text) if isinstance(text, str) else None
-    if not match:
-        raise FaultsError(f"{target['item']} text {text!r} gives no slew and load")
-    table_ps = item.get("table_ps")
-    if not is_number(table_ps):
-        raise FaultsError(f"{target['item']} table_ps is {shown_value(table_ps)}, not a number")
-    return Decimal(match["slew"]), Decimal(match["load"]), Decimal(table_ps)
+def least_point(slews, loads, table, faulted, limits):
+    """The point of the least move over bound, the first of equal ones, and its ratio"""
+    least, least_ratio = None, None
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            value, faulted_value = Decimal(table[row][column]), Decimal(faulted[row][column])
+            bound = max(limits["arc_error_pct"] * abs(value) / 100, limits["arc_error_ps"])
+            move = abs(faulted_value - value)
+            ratio = move / bound
+            if least_ratio is None or ratio < least_ratio:
+                least_ratio = ratio
+                least = dict(row=row, column=column, slew_ps=Decimal(slew), load_ff=Decimal(load), table_ps=value,
+                             faulted_ps=faulted_value, move_ps=move, bound_ps=bound)
+    return least, least_ratio
 
 
-def judge(entry, limits, items, direct, direct_path, tables_folder):
+def judge(entry, limits, direct, direct_path, tables_folder):
     """One row for a [[fault]] entry, its fault text when it could not be judged"""
-    row = dict(name=None, patch=None, item=None, **dict.fromkeys(ROW_FIELDS), met=False, fault=None)
+    row = dict(name=None, patch=None, item=None, table=None, points=None, least_ratio=None, least_point=None,
+               met=False, fault=None)
     try:
         # name the fault
         patch = field(entry, "patch", str, "[[fault]]")
@@ -255,32 +229,24 @@ def judge(entry, limits, items, direct, direct_path, tables_folder):
             raise FaultsError(f"[[fault]] patch {patch!r} has no file name")
         row.update(name=name, patch=patch)
 
-        # find its point
+        # read both tables
         target = target_of(entry.get("fails"), f"[[fault]] {name}")
-        row["item"] = target["item"]
-        slew, load, report_ps = point_of(items, target)
-        row.update(slew_ps=slew, load_ff=load)
-
-        # read the table and the faulted value
-        table = table_value(tables_folder, target, slew, load)
-        if abs(table - report_ps) > AGREEMENT_PS:
-            raise FaultsError(f"{target['item']}: signoff's table_ps {format(report_ps, 'f')} ps and the tables' "
-                              f"{format(table, 'f')} ps differ by more than {AGREEMENT_PS} ps, "
-                              "so the report and the tables disagree")
-        faulted = direct_value(direct, direct_path, name, target, slew, load)
-        row.update(table_ps=table, faulted_ps=faulted)
+        row.update(item=target["item"], table=target["table"])
+        slews, loads, table = stress_table(tables_folder, target)
+        faulted = direct_table(direct, direct_path, name, target, slews, loads)
     except FaultsError as error:
         row["fault"] = str(error)
         return row
 
-    # compare the move with twice the bound
-    bound = max(limits["arc_error_pct"] * abs(table) / 100, limits["arc_error_ps"])
-    move = abs(faulted - table)
-    row.update(move_ps=move, bound_ps=bound, ratio=move / bound, met=move >= MARGIN * bound)
+    # A move of exactly the bound is missed, as the definition asks for more than the bound.
+    least, least_ratio = least_point(slews, loads, table, faulted, limits)
+    row.update(points=len(slews) * len(loads), least_ratio=least_ratio, least_point=least, met=least_ratio > 1)
     return row
 
 
 def plain(value):
+    if isinstance(value, dict):
+        return {key: plain(entry) for key, entry in value.items()}
     return float(value) if isinstance(value, Decimal) else value
 
 
@@ -292,15 +258,16 @@ def line(row):
     name = row["name"] or "[[fault]]"
     if row["fault"]:
         return f"faults: {name}: fail, {row['fault']}"
-    return (f"faults: {name}: {row['item']} at slew {shown(row['slew_ps'])} ps, load {shown(row['load_ff'])} fF, "
-            f"table {shown(row['table_ps'])} ps, faulted {shown(row['faulted_ps'])} ps, "
-            f"move {shown(row['move_ps'])} ps, bound {shown(row['bound_ps'])} ps, "
-            f"{float(row['ratio']):.3f} times the bound, {'met' if row['met'] else 'missed'}")
+    least = {key: shown(value) for key, value in row["least_point"].items()}
+    return (f"faults: {name}: {row['item']} over {row['points']} points, least ratio {float(row['least_ratio']):.3f} "
+            f"at slew {least['slew_ps']} ps, load {least['load_ff']} fF (table {least['table_ps']} ps, "
+            f"faulted {least['faulted_ps']} ps, move {least['move_ps']} ps, bound {least['bound_ps']} ps), "
+            f"{'met' if row['met'] else 'missed'}")
 
 
 # Command
 
-def check(config_path, signoff_path, direct_path, tables_folder, out):
+def check(config_path, direct_path, tables_folder, out):
     """Judge every planted fault, print a line each and the verdict, write the JSON verdict, give the exit status"""
     rows, limits, run, failure = [], None, None, None
     try:
@@ -308,7 +275,6 @@ def check(config_path, signoff_path, direct_path, tables_folder, out):
         config = read_toml(config_path, "configuration")
         limits = read_limits(config, config_path)
         faults = read_faults(config, config_path)
-        items = arc_items(read_json(signoff_path, "signoff report"), signoff_path)
         direct = read_json(direct_path, "direct runs")
         if not isinstance(direct, dict):
             raise FaultsError(f"direct runs {direct_path}: not an object")
@@ -320,7 +286,7 @@ def check(config_path, signoff_path, direct_path, tables_folder, out):
         # judge each fault
         names = set()
         for entry in faults:
-            row = judge(entry, limits, items, direct, direct_path, tables_folder)
+            row = judge(entry, limits, direct, direct_path, tables_folder)
             if not row["fault"] and row["name"] in names:
                 row.update(met=False, fault=f"a second [[fault]] named {row['name']}")
             names.add(row["name"])
@@ -335,10 +301,8 @@ def check(config_path, signoff_path, direct_path, tables_folder, out):
         "verdict": verdict,
         "run": run,
         "config": str(config_path),
-        "signoff": str(signoff_path),
         "direct": str(direct_path),
         "tables": str(tables_folder),
-        "margin": MARGIN,
         "limits": {name: plain(value) for name, value in limits.items()} if limits else None,
         "failure": failure,
         "faults": [{key: plain(value) for key, value in row.items()} for row in rows],
@@ -351,18 +315,18 @@ def check(config_path, signoff_path, direct_path, tables_folder, out):
     # state the verdict
     if failure is None:
         caught = len(rows) - len(missed)
-        print(f"faults: {verdict}, {caught} of {len(rows)} faults move their item by at least {MARGIN} times "
-              f"its bound in the direct runs of run {run}", flush=True)
+        print(f"faults: {verdict}, {caught} of {len(rows)} faults move their table by more than its bound "
+              f"at every point in the direct runs of run {run}", flush=True)
     return 0 if verdict == "pass" else 1
 
 
 def main(argv=None):
     parser = CheckArguments(prog="wearsheet check faults", failure=FaultsError,
-                            description="check that each planted fault moves its named arcs item by twice its bound")
+                            description="check that each planted fault moves its named table by more than "
+                                        "its bound at every point")
     parser.add_argument("--config", required=True, help="signoff configuration with the [[fault]] entries")
-    parser.add_argument("--signoff", required=True, help="signoff's report.json of the fault-free build")
     parser.add_argument("--direct", required=True, help="direct runs of the faults' shifts, stress_faults.json")
     parser.add_argument("--tables", required=True, help="tables folder of the stress corner")
     parser.add_argument("--out", required=True, help="JSON verdict to write")
-    return parser.run(argv, "faults", lambda arguments: check(arguments.config, arguments.signoff, arguments.direct,
-                                                             arguments.tables, arguments.out))
+    return parser.run(argv, "faults", lambda arguments: check(arguments.config, arguments.direct, arguments.tables,
+                                                             arguments.out))

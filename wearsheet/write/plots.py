@@ -76,3 +76,24 @@ def shift_plot(cell, base, devices, sets, run, path):
     pyplot.close(figure)
     print(f"wrote {path}", flush=True)
     return curves
+
+
+def learning_curve_plot(rows, cell, run, path):
+    """Held-out worst |error| of each class against the number of training samples"""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure, axis = pyplot.subplots(figsize=(6, 3.8))
+    fitted = [row for row in rows if not row["refused"]]
+    for kind, colour in (("delay", "tab:blue"), ("slew", "tab:cyan"), ("setup", "tab:red"), ("hold", "tab:orange")):
+        axis.plot([row["samples"] for row in fitted], [abs(row["kinds"][kind]["error_ps"]) for row in fitted],
+                  marker="o", color=colour, label=kind)
+    axis.set_xlabel("training samples")
+    axis.set_ylabel("held-out worst |error| (ps)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"{cell}, run {run}")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    print(f"wrote {path}", flush=True)
+    return path

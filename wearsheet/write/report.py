@@ -221,8 +221,9 @@ def ageing_lines(flow, run, build):
              "slows by about 7% (Comparative Analysis of RD and Atomistic Trap-Based BTI models on SRAM Sense "
              "Amplifier, Section IV.A). The trap time constants were set so that the best preset's greatest PMOS "
              "shift is 0.15 to 0.45 of the worst preset's with both models (Section IV.B) and the trap model's "
-             "shift at 1 s at most a quarter of its 1e8 s value (Section IV.A). Each aged table below was "
-             "measured directly on the aged netlist, with the same decks as the fresh corner.", ""]
+             "shift at 1 s at most a quarter of its 1e8 s value (Section IV.A). Each aged table below is "
+             "predicted by the regression from the fresh tables and the transistors' shifts, with no simulation "
+             "of its corner.", ""]
 
     # shifts of each aged corner
     lines += ["| Cell | Corner | Type | Least shift (mV) | Greatest shift (mV) |", "| --- | --- | --- | --- | --- |"]
@@ -287,19 +288,142 @@ def ageing_lines(flow, run, build):
     faults = read_json(build / "checks" / "faults.json")
     lines += ["## Stress library and planted faults", "",
               "The `tt_stress` library comes from the product path (stress card, workload nbti_half, "
-              "reaction-diffusion model, netlist under `build/stress/`). Until the regression exists, "
-              "`make stress-lib` characterises that netlist directly, and the library holds the CLK to QN arc "
-              "and the pin capacitances only, no setup or hold. signoff simulates a netlist written from the "
-              "shifts worked out by hand in `tests/cases/stress_shifts.toml`, so a fault in the model moves the "
-              "table and not that netlist.", "",
-              "Each planted fault's named item, from the fault-free table and from a direct run of the shifts "
-              "that the fault gives (worked out by hand), must move by at least twice its bound:", "",
-              "| Fault | Item | Point | Table (ps) | With the fault (ps) | Move (ps) | Bound (ps) | Move over bound | "
-              "Met |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "reaction-diffusion model, netlist under `build/stress/`), and the regression predicts every arc and "
+              "constraint of it with no simulation. signoff simulates a netlist written from the shifts worked out "
+              "by hand in `tests/cases/stress_shifts.toml`, so a fault in the model moves the table and not that "
+              "netlist.", "",
+              "Each planted fault's named table, from the fault-free stress library and from a direct run of the "
+              "shifts that the fault gives (worked out by hand), must differ by more than the bound at every point "
+              "of the table. The least ratio of the move to the bound over the table:", "",
+              "| Fault | Item | Points | Least ratio | At | Table (ps) | With the fault (ps) | Bound (ps) | Met |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in own_rows(faults, "faults", "faults"):
-        lines.append(f"| {row['name']} | {row['item']} | {row['slew_ps']:g} ps, {row['load_ff']:g} fF | "
-                     f"{row['table_ps']:.2f} | {row['faulted_ps']:.2f} | {row['move_ps']:.2f} | {row['bound_ps']:.2f} | "
-                     f"{row['ratio']:.2f} | {'yes' if row['met'] else 'no'} |")
+        least = row["least_point"]
+        lines.append(f"| {row['name']} | {row['item']} | {row['points']} | {row['least_ratio']:.3f} | "
+                     f"{least['slew_ps']:g} ps, {least['load_ff']:g} fF | {least['table_ps']:.2f} | "
+                     f"{least['faulted_ps']:.2f} | {least['bound_ps']:.2f} | {'yes' if row['met'] else 'no'} |")
+    lines.append("")
+    return lines
+
+
+def sample_lines(flow, run, build, summary):
+    """Samples, fits, held-out gate, full-grid comparison, learning curve and prediction time of a run"""
+    if not summary.get("samples"):
+        return []
+    holdout = read_json(build / "checks" / "holdout.json")
+    if holdout.get("check") != "holdout" or not holdout.get("kinds"):
+        raise ReportError("the holdout check wrote no classes")
+    lines = []
+    for entry in summary.get("samples", []):
+        cell, base = entry["cell"], entry["corner"]
+        found = read_json(Path(entry["path"]))
+        fitted = read_json(build / "fit" / base / f"{cell}.json")
+        reach = found["reach"]
+
+        # samples by source
+        lines += ["## Aged samples", "",
+                  f"Each aged sample of {cell} is one shift vector at {base} ({found['vdd']:.2f} V) with one deck "
+                  f"that carries all of its measurements. The design's reach R is {1000 * reach['volts']:.1f} mV, "
+                  f"the larger of the stress card's S ({1000 * reach['stress']:.1f} mV) and the "
+                  f"{reach['percentile']}th percentile of the largest shift of {reach['draws']} single trap samples "
+                  f"at the {reach['preset']} preset and {reach['lifetime']:g} s ({1000 * reach['trap_percentile']:.1f} "
+                  f"mV). Its loss of gate drive |u| is {found['reach_u']:.3f} for the type it is greater for. An aged "
+                  "setup or hold entry starts from its fresh entry plus the change found before it in the same deck, "
+                  "and its trials exclude the reference runs, as the budget of 6 counts them.", "",
+                  "| Source | Samples | Training | Held out | Failed | Transients | Aged setup and hold entries | "
+                  "Trials an entry | Greatest | Core-minutes | Transient over yardstick |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for row in found["sources"]:
+            mean = f"{row['trials_per_entry']:.2f}" if row["trials_per_entry"] is not None else "none"
+            ratio = row["core_seconds"] / row["transients"] / row["yardstick_seconds"]
+            lines.append(f"| {row['source']} | {row['samples']} | {row['training']} | {row['heldout']} | "
+                         f"{len(row['failed'])} | {row['transients']} | {row['constraint_entries']} | {mean} | "
+                         f"{row['greatest_trials'] if row['greatest_trials'] is not None else 'none'} | "
+                         f"{row['core_seconds'] / 60:.1f} | {ratio:.2f} |")
+        entries = sum(row["constraint_entries"] for row in found["sources"])
+        trials = sum(row["constraint_trials"] for row in found["sources"])
+        transients = sum(row["transients"] for row in found["sources"])
+        lines += ["", f"All sources: {transients} transients, {trials / entries:.2f} trials an aged setup or hold "
+                  f"entry on the mean over {entries} entries (budget 6).", ""]
+        failed = [record["name"] for record in found["samples"] if record["failed"]]
+        lines += [f"Failed samples: {', '.join(failed) if failed else 'none'}.", ""]
+
+        # largest |u| against the reach
+        lines += ["Largest |u| of each sample against the reach's:", "",
+                  "| Source | Least | Median | Greatest | Samples beyond the reach |", "| --- | --- | --- | --- | --- |"]
+        for source in dict.fromkeys(record["source"] for record in found["samples"]):
+            values = sorted(record["largest_u"] for record in found["samples"] if record["source"] == source)
+            beyond = [record for record in found["samples"]
+                      if record["source"] == source and record["largest_u"] > found["reach_u"] + 1e-12]
+            named = ", ".join(f"{record['name']} ({record['largest_u']:.3f}, {record['largest_transistor']})"
+                              for record in beyond) or "none"
+            lines.append(f"| {source} | {values[0]:.3f} | {values[len(values) // 2]:.3f} | {values[-1]:.3f} | "
+                         f"{named} |")
+        lines.append("")
+
+        # fits
+        lines += ["## Regression", "",
+                  f"One ridge regression for each arc and table kind of {cell} at {base}, on the loss of gate drive "
+                  "u of each transistor, its products with both index values and their logarithms, and its square, "
+                  "after StandardScaler. Alpha is chosen by GroupKFold over samples. Delays and slews predict the "
+                  "relative change from the fresh table, setup and hold the change in ps.", "",
+                  "| Fit | Rows | Training samples | Alpha |", "| --- | --- | --- | --- |"]
+        for key, model in fitted["models"].items():
+            lines.append(f"| {key} | {model['rows']} | {model['samples']} | {model['alpha']:.3g} |")
+        lines.append("")
+
+    # held-out gate
+    lines += ["## Held-out gate", "",
+              "Every held-out sample is compared with its prediction at points the fit never saw (delays at (1,2), "
+              "(2,5), (4,1) and (5,4), setup and hold at (2,4), (4,2), (1,1) and (5,5)). Delays and slews must lie "
+              "within 5% or 2 ps, whichever is larger, setup and hold within 3 ps and within 1.5 ps on the "
+              f"optimistic side. The gate's verdict is {holdout['verdict']}.", "",
+              "| Class | Points | Worst error (ps) | Sample | Source | Table | Point | Median of abs error (ps) | Met |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for kind, found in holdout["kinds"].items():
+        worst = found["worst"]
+        lines.append(f"| {kind} | {found['count']} | {worst['error_ps']:+.3f} | {worst['sample']} | {worst['source']} | "
+                     f"{worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | {found['median_ps']:.3f} | "
+                     f"{'yes' if found['met'] else 'no'} |")
+    if holdout.get("left_out"):
+        lines += ["", f"{' and '.join(holdout['left_out']).capitalize()} miss their bounds, so every predicted library "
+                  "leaves them out, and they stand on the pending list with these errors. The delay and slew tables are "
+                  "written, and the gate holds them to their bounds."]
+    grid = holdout["grid"]
+    lines += ["", f"Every entry of {grid['corner']}, measured directly (its mean-shift vector is none of the samples), "
+              "against its prediction, with the same bounds:", "",
+              "| Table | Entries | Worst error (ps) | Point | Met |", "| --- | --- | --- | --- | --- |"]
+    for table in grid["tables"]:
+        worst = table["worst"]
+        lines.append(f"| {table['table']} | {table['count']} | {worst['error_ps']:+.3f} | "
+                     f"({worst['index'][0]}, {worst['index'][1]}) | {'yes' if table['met'] else 'no'} |")
+    lines.append("")
+
+    # learning curve
+    for entry in summary.get("samples", []):
+        cell, base = entry["cell"], entry["corner"]
+        curve = read_json(build / "fit" / base / f"{cell}.learning.json")
+        plot = plots.learning_curve_plot(curve["rows"], cell, run, build / "plots" / "learning_curve.png")
+        lines += ["## Learning curve", "",
+                  f"The held-out worst error of each class for a fit on the first quarter, half, three quarters and all "
+                  f"of the training samples of {cell} in one fixed order (the plot is `{plot}`):", "",
+                  "| Training samples | Delay (ps) | Slew (ps) | Setup (ps) | Hold (ps) |", "| --- | --- | --- | --- | --- |"]
+        for row in curve["rows"]:
+            if row["refused"]:
+                lines.append(f"| {row['samples']} | the fit refuses: {row['refused']} | | | |")
+                continue
+            lines.append(f"| {row['samples']} | " + " | ".join(f"{row['kinds'][kind]['error_ps']:+.3f}"
+                                                             for kind in ("delay", "slew", "setup", "hold")) + " |")
+        lines.append("")
+
+    # prediction time
+    direct = [cell for cell in summary["cells"] if cell["corner"] in flow.get("direct", [])]
+    lines += ["## Prediction time", "", "| Predicted corner | Prediction (s) | Direct run it replaces (core-minutes) | "
+              "Ratio |", "| --- | --- | --- | --- |"]
+    for prediction in summary.get("predictions", []):
+        for cell in direct:
+            lines.append(f"| {prediction['corner']} | {prediction['seconds']:.2f} | {cell['core_seconds'] / 60:.1f} "
+                         f"({cell['corner']}) | {cell['core_seconds'] / prediction['seconds']:.0f} |")
     lines.append("")
     return lines
 
@@ -373,10 +497,21 @@ def table_lines(flow, summary, signoff, signoff_folder, run, build):
     for corner in flow["corners"]:
         for cell in flow["cells"]:
             tables = read_json(build / "tables" / corner / f"{cell}.json")
+            left_out = left_out_of(flow, build, corner, cell)
             for pin, when, timing_type, edge, least, greatest in constraint_ranges(tables):
+                if timing_type.split("_")[0] in left_out:
+                    continue
                 lines.append(f"| {corner} | {pin} | {when} | {timing_type} | {edge} | {least:.1f} | {greatest:.1f} |")
     lines.append("")
     return lines
+
+
+def left_out_of(flow, build, corner, cell):
+    """The classes that a predicted library leaves out, none for a corner measured directly"""
+    found = corners.lookup(corner)
+    if not flow.get("samples") or not corners.is_aged(found):
+        return {}
+    return read_json(build / "fit" / found.base.name / f"{cell}.json").get("left_out", {})
 
 
 def run_records(build, run, signoff_folder):
@@ -406,7 +541,8 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     cells = ", ".join(flow["cells"])
     corner_names = ", ".join(flow["corners"])
     lines += [f"Run {run} characterised {cells} at {corner_names} with ngspice and the kit's BSIM-CMG cards, "
-              "built the stress library of the planted-fault checks, wrote the Liberty files and ran "
+              "measured the aged samples, fitted the regression, predicted the aged and stress libraries, wrote the "
+              "Liberty files and ran "
               f"`signoff run signoff/wearsheet.toml` on them. Every figure below comes from run {run}.", ""]
 
     # what was run
@@ -424,10 +560,10 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
         lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
                      f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
                      f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")
-    stress = read_json(build / "runs" / f"{run}-stress" / "summary.json")
-    for entry in stress["cells"]:
-        lines.append(f"| Stress library of {entry['cell']} at {entry['corner']}, run {stress['run']} | {entry['jobs']} "
-                     f"ngspice jobs, {entry['core_seconds'] / 60:.1f} core-minutes, {entry['failed']} failed entries |")
+    for prediction in summary.get("predictions", []):
+        lines.append(f"| Library of {prediction['corner']} | predicted in {prediction['seconds']:.2f} s with no "
+                     "ngspice run |")
+    lines.append("| Stress library of tt_stress | predicted from the product path's shifts with no ngspice run |")
     lines.append(f"| Setup and hold against the committed sample | {move_text(moves)} |")
     lines.append(f"| signoff | {signoff['verdict']} |")
     if wall_seconds is not None:
@@ -444,11 +580,12 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
 
     # ageing
     lines += ageing_lines(flow, run, build)
+    lines += sample_lines(flow, run, build, summary)
 
     # not run
-    lines += ["## Not run", "", "The regression, the held-out gate, the other presets, lifetimes and supplies, the "
-              "other cells and corners, SDF, Verilog and the timed paths are not built yet. Each stands in "
-              "`signoff/pending` with its reason.", ""]
+    lines += ["## Not run", "", "The samples and fits of the other supplies, the other presets and lifetimes in a "
+              "written library, the other cells' aged libraries, SDF, Verilog and the timed paths are not built yet. "
+              "Each stands in `signoff/pending` with its reason.", ""]
 
     return save_report(lines, reports, run)
 

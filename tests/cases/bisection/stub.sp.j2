@@ -14,7 +14,23 @@ let boundaries = vector({{ columns * count + 1 }})
 let boundaries[{{ column * count + loop.index0 }}] = {{ '%.6e' % value }}
 {% endfor %}
 {% endfor %}
-{% call(step) bisection.table("stub", columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts) %}
+{% if carried %}
+let carried_change = {{ '%.6e' % carried_change }}
+let carried_known = {{ carried_known }}
+{% endif %}
+{% if scales %}
+let point_slews = vector({{ count + 1 }})
+{% for value in scales[0] %}
+let point_slews[{{ loop.index0 }}] = {{ '%.6e' % value }}
+{% endfor %}
+let column_slews = vector({{ columns + 1 }})
+{% for value in scales[1] %}
+let column_slews[{{ loop.index0 }}] = {{ '%.6e' % value }}
+{% endfor %}
+{% endif %}
+{% call(step) bisection.table("stub", columns, count, first, neighbour, seeded, widest, most_halvings, most_widenings, starts,
+                              carried='carried' if carried else none,
+                              scales=('point_slews', 'column_slews') if scales else none) %}
 {% if step == 'reference' %}
 let reference = {{ reference }}
 let reference_trials = reference_trials + 1
@@ -28,5 +44,9 @@ let transients = transients + 1
 {% endcall %}
 print transients
 print reference_trials
+{% if carried %}
+print carried_change
+print carried_known
+{% endif %}
 .endc
 .end

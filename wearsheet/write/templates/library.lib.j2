@@ -11,7 +11,7 @@
 {{ indent }}}
 {% endmacro %}
 library ({{ name }}) {
-  /* Written by wearsheet for run {{ runs }}. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run {{ runs }}.{% if not corner.get('predicted') %} The tables come from wearsheet's own ngspice runs.{% endif %} */
 {% if corner.get('ageing') %}
   /* {{ corner.ageing }} */
 {% endif %}
