@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of wearsheet has had two reviews, and this page is the project's own
-record of both. For each case you find what failed, the fix that the design
+The plan of wearsheet has had several reviews, and this page is the project's
+own record of them. For each case you find what failed, the fix that the design
 took, the test or run that covers it, and whether the part is built yet. A
 part that is not built yet stands on the pending list under the key given here,
 and its row leaves the list only when the part is built and its test passes.
@@ -94,7 +94,8 @@ built names the code that holds the fix and the test that covers it.
        directly, and the stress library with its three planted faults. It took
        26.1 minutes from the start of ``.ci/run`` to its report on 2 cores,
        with 9.6 core-minutes for the fresh tables and 10.8 and 10.4 for the
-       aged ones. The aged samples and the regression are not built yet.
+       aged ones. The aged samples and the regression are built since, and
+       row U5 gives the trials of an aged sample's entry.
    * - R4
      - high
      - With duty 0.5 on both transistor types, a swapped chi gives every PMOS
@@ -104,19 +105,28 @@ built names the code that holds the fix and the test that covers it.
      - The stress card uses the ``nbti_half`` workload (PMOS duty 0.5, NMOS
        duty 0) and sets ``S`` near 100 mV. Each planted fault names the item
        that it must fail.
-     - A direct run of each faulted shift vector in the CI report, showing
-       that its item moves by at least twice its bound, and signoff's
+     - A direct run of each faulted shift vector over its whole named table in
+       the CI report, showing that at every point it differs from the
+       fault-free stress library by more than the bound, and signoff's
        ``faults`` check.
      - Built. ``cards/stress.toml`` holds the ``nbti_half`` workload and an
        ``S`` of 99.95 mV, worked out by hand in
        ``tests/cases/stress_shifts.toml``. The three patches under
        ``tests/faults/`` are ``[[fault]]`` entries of
        ``signoff/wearsheet.toml``, each narrowed to one CLK to QN item at
-       ``tt_stress``. ``wearsheet stress-faults`` runs each fault's shifts
-       directly, and ``wearsheet check faults`` holds each named item to a
-       move of at least twice its bound. ``tests/test_ageing.py`` applies
-       each patch to a copy and checks that the model then gives the fault's
-       hand-worked shifts.
+       ``tt_stress``. ``make stress-lib`` predicts the stress library from
+       the product path's shifts with no simulation. ``wearsheet
+       stress-faults`` runs each fault's shifts directly, and ``wearsheet
+       check faults`` requires each run to differ from the fault-free stress
+       library by more than the bound, 5% or 2 ps, at every point of the
+       named table, without reading signoff's report.
+       ``tests/test_faults_check.py`` holds the check at and just past the
+       bound and finds the least ratio over a table. In run ci-08d1201 the least
+       ratios over the CLK to QN rise table are 2.038 for ``chi_swapped``,
+       2.714 for ``pmos_sign`` and 1.318 for ``no_relaxation``, each at slew
+       320 ps and load 0.72 fF, and signoff's ``faults`` check caught all
+       three. ``tests/test_ageing.py`` applies each patch to a copy and
+       checks that the model then gives the fault's hand-worked shifts.
    * - R5
      - high
      - A degree-2 polynomial ridge on 26 raw inputs (378 features), trained on
@@ -124,16 +134,31 @@ built names the code that holds the fix and the test that covers it.
        (true +22.9%, predicted +4.2%), and still by 7.5% with 100 trap
        vectors. Leave-one-out validation let the rows of one sample validate
        each other.
-     - Training uses designed vectors (one transistor at a time at ``S`` and
-       ``S/2``, then uniform vectors), at least three for each transistor.
-       The features are the loss of gate drive and its products with the
-       index logarithms. Alpha is chosen by ``GroupKFold`` over samples, and
-       each release report carries a learning curve.
-     - The held-out gate in CI, which takes the worst error over held-out
-       trap and reaction-diffusion vectors at grid points the fit never saw.
-       Case 1 of the second review adds to its rule.
-     - Not built yet, pending rows ``spec:fit:regression`` and
-       ``spec:gate:holdout``.
+     - ``wearsheet/fit.py`` trains on designed vectors, one transistor at a
+       time at the reach ``R`` and ``R/2`` and then uniform vectors between 0
+       and ``R``, beside the model samples. Every delay and slew fit needs at
+       least three training vectors that move each transistor, and every
+       setup and hold fit two. The features are the loss of gate drive ``u``
+       of each transistor, its products with both index values and their
+       logarithms, and ``u`` squared, scaled by ``StandardScaler``. Alpha is
+       chosen by ``GroupKFold`` over samples, and each report carries a
+       learning curve.
+     - ``wearsheet check holdout`` in every CI run, which takes the worst
+       error over the held-out trap and reaction-diffusion samples at grid
+       points the fit never saw, and over every entry of
+       ``tt_traps_worst_1e8`` measured directly. ``tests/test_fit.py`` works
+       ``u`` and the features out by hand, recovers exact linear targets on
+       vectors it did not train on, and refuses a held-out sample, a sample
+       with failed entries, the direct reference vector and a fit with too
+       few vectors moving a transistor. ``tests/test_holdout_check.py`` holds
+       the gate at and just past each bound.
+     - Built for delays and slews. In run ci-08d1201 the worst held-out error is
+       -1.164 ps for delays and -0.271 ps for slews, and the worst over the
+       direct grid of ``tt_traps_worst_1e8`` is +4.715 ps, on ``cell_fall``
+       at (6,6), within its 5%. Setup and hold miss their bounds (row U2)
+       and are left out of every predicted library, pending rows
+       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising`` and
+       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising``.
    * - R6
      - high
      - Trap samples drawn at 0.63 V or 0.77 V in CI have no fresh table at
@@ -142,8 +167,15 @@ built names the code that holds the fix and the test that covers it.
      - CI draws every aged sample at 0.70 V. A release builds fresh tables at
        all three supplies before any aged sample.
      - A check in the sampler that refuses an aged sample with no fresh table
-       at its supply, tested with a missing one.
-     - Not built yet, pending row ``spec:sample:supply_check``.
+       at its supply, tested with a missing one. ``tests/test_samples.py``
+       refuses a missing fresh table, naming its supply, and tables at
+       another supply in both orders, of an aged corner, of another cell or
+       with failed entries.
+     - Built. ``wearsheet/samples.py`` reads the fresh tables of the samples'
+       supply before it draws them, and CI draws all 138 samples of DFFHQNx1
+       at 0.70 V. Samples at 0.63 V and 0.77 V are not built yet, pending
+       rows ``spec:corner:tt_0p63``, ``spec:corner:tt_0p77`` and
+       ``spec:lib:aged``.
    * - R7
      - high
      - ICGx1's trap-based and stress libraries would have been judged in CI by
@@ -159,8 +191,8 @@ built names the code that holds the fix and the test that covers it.
        with the product's writer, ``tests/test_clock_gate_writer.py`` has
        OpenSTA and Yosys read it with no warning, and a ``[[rebuilt]]`` entry
        holds it to ``models/ICGx1_ASAP7_75t_R/asap7_seq_R_tt.lib``. Its trap
-       and design samples are not built yet, pending rows ``spec:sample:*``
-       and ``spec:lib:aged_cells``.
+       and design samples are not built yet, pending row
+       ``spec:lib:aged_cells``.
    * - R8
      - medium
      - The reference design has a latch path, but CI builds no latch, so the
@@ -201,8 +233,8 @@ Second review
 
 Each case was found by reading the plan. Where the part exists in the kit, the
 shortest simulation that shows the case was run at tt, 0.70 V and 25 C, and its
-numbers are in `Probes of the second review`_. None of the three parts is built
-yet, so each row records the rule that the part must follow when it is built.
+numbers are in `Probes of the second review`_. Each row records the rule that
+the part must follow, and its status says how far the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +259,12 @@ yet, so each row records the rule that the part must follow when it is built.
      - Uniform design samples also measure every constraint at (0,3), (6,3),
        (3,0) and (3,6), and the held-out pairs gain (1,1) and (5,5). With the
        four extra pairs the same script predicts every pair within 0.3%.
-     - Not built yet, rule recorded, pending row
-       ``spec:review2:constraint_slew_training``.
+     - Built. The 12 heavy uniform samples measure every constraint at the 3
+       by 3 grid of pairs of index 0, 3 and 6, which holds the rule's four
+       pairs, and the held-out pairs include (1,1) and (5,5), as
+       ``tests/test_samples.py`` checks. The rule's claim of 0.3% was the
+       script's, on a made-up target, and the direct runs do not meet the
+       bounds (row U2).
    * - 2\. The setup criterion lets a disabled clock gate emit a runt pulse,
        and does not fit latches.
      - ICGx1 was enabled with CLK low, then ENA fell near the rising CLK edge.
@@ -280,8 +316,8 @@ Review of the changes after the first build
 The changes after the first build had a review of their own, described in
 *Design review of the architecture*, section *Review of the changes made after
 the first build*. Its findings T1, T3, T4 and T5 are built. Its finding T2
-belongs to a part that is not built yet, the aged samples, and its rule stands
-in the architecture.
+belongs to the aged samples, which are built since with the 3 by 3 pairs in
+half of the uniform samples, and its rule stands in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -475,6 +511,143 @@ duties of the presets from that run's states.
        card 0.1% past its bound at its own use naming tt_stress, each beside
        a case just inside that loads, and loads the committed stress card.
      - Built.
+
+
+Review of the sample and regression plan
+----------------------------------------
+
+Before the aged samples and the regression were built, their plan had a review
+of its own, described in *Design review of the architecture*, section *Review
+of the sample and regression plan*. Its finding U1 belongs to the ageing models
+and stands in `Review of the ageing models`_. The numbers of each failing case
+come from the review and were not repeated for this page. The figures of each
+state come from run ci-08d1201, and from the trials exp1 to exp5, made while the
+regression was built to see what the constraint fit lacks. Each trial
+fitted the training samples of the flow together with direct runs of its own,
+and was judged on the held-out points and on the direct grid of
+``tt_traps_worst_1e8``. The trials are not part of the product, and none of
+their samples is in the fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 27 27 20 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - U2
+     - high
+     - The fit's slew terms were logarithms only, while an aged constraint
+       change grows roughly in proportion to slew (3.8, 7.6, 14.7 and
+       26.6 ps up one column of a direct aged table). A per-sample fit of that
+       form through its own five training pairs missed the held-out pairs by
+       2.5 ps and the grid by 4.0 ps (3.1 ps optimistic), and the shared fit
+       had 48 rows for 96 slew coefficients.
+     - Each ``u`` enters with its products with both index values and with
+       their logarithms. The 12 heavy uniform samples measure every
+       constraint at the 3 by 3 grid of pairs of index 0, 3 and 6. CI keeps
+       ``tt_traps_worst_1e8`` as a direct aged corner on the full grid and
+       compares every entry with its prediction.
+     - The held-out gate and the full-grid comparison of
+       ``tt_traps_worst_1e8`` in run ci-08d1201. ``tests/test_fit.py`` works the
+       features out by hand, and ``tests/test_samples.py`` checks the pairs
+       of each sample.
+     - Built as planned, and setup and hold still miss their bounds. In run
+       ci-08d1201 the held-out worst is -4.712 ps for setup
+       (``reaction_diffusion_worst_1e07``, falling D at (5,5)) and +4.156 ps
+       for hold, and over the direct grid -15.02 ps for setup and +15.29 ps
+       for hold. The run's learning curve gives -4.229 ps for setup at 31
+       training samples and -4.712 ps at 122. Trial exp1 measured the 24
+       one-transistor samples at ``R`` with setup and hold at (0,0), (0,6),
+       (6,0) and (6,6), and the worst over the grid fell from about 15 ps to
+       5.7 ps. Trial exp2 added the same at ``R/2`` and gave 5.4 ps. Trial
+       exp3 measured the same four pairs on the 9 reaction-diffusion and 9
+       trap training samples and the stress sample, and gave 2.6 ps at worst
+       on the pessimistic side and -1.7 to -2.8 ps on the optimistic side,
+       still past the 1.5 ps bound. The sum of the one-transistor changes of
+       exp1 and exp2, linear and quadratic in ``u``, misses the direct setup
+       rise entry at (6,0) by 2.3 ps (-1.94 against -4.27 ps), so part of
+       the aged setup and hold change does not add up transistor by
+       transistor, and the fit has no term that joins two transistors. Trial
+       exp4 measured every training sample of the models (the 9
+       reaction-diffusion, the stress sample and the 40 trap samples) at the
+       3 by 3 grid of pairs. A fit with the 9 reaction-diffusion samples, the
+       stress sample and the 20 trap training samples of k below 25 among
+       them met every held-out bound, and over the direct grid setup met its
+       bounds (-1.03 to +1.20 ps) and so did rising-D hold, while falling-D
+       hold missed by -2.06 ps at data slew 320 ps. Trial exp5 added clock
+       slew index 4 and 5 to those 30 samples, and falling-D hold still
+       missed by -2.3 to -2.4 ps. Model vectors at the grid would so let the
+       libraries hold setup, at about 5,200 more transients a CI run, which
+       the 60-minute budget on 2 cores does not leave room for beside the
+       samples of the plan. Setup and hold are left out of every predicted
+       library, pending rows
+       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising`` and
+       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising``.
+   * - U3
+     - high
+     - signoff holds a written setup or hold to a run at the value plus 2 ps,
+       and a direct entry sits up to 0.5 ps above its boundary, so a
+       prediction 2 to 3 ps optimistic passes the specification's 3 ps bound
+       and can fail signoff on a run that picks that point.
+     - ``wearsheet check holdout`` holds setup and hold to 3 ps on the
+       pessimistic side and 1.5 ps on the optimistic side, with no guard band
+       fitted on the held-out set. A class that misses is left out of every
+       predicted library and stands on the pending list with its measured
+       error. The gate fails if a delay or slew class misses, or if a class
+       that meets its bounds is left out.
+     - ``tests/test_holdout_check.py`` passes a setup and a hold error of
+       1.5 ps optimistic and 3 ps pessimistic and fails 1.51 ps, 1.6 ps and
+       3.01 ps, passes a missed class only when it is left out, and fails a
+       class left out that meets its bounds. signoff ``arcs`` on the
+       predicted libraries.
+     - Built. Setup and hold miss their bounds in run ci-08d1201 (row U2), so no
+       predicted library holds them, and signoff's ``arcs`` check meets no
+       predicted setup or hold to judge. Its ``liberty`` check notes the
+       left-out arcs.
+   * - U4
+     - medium
+     - Single trap draws of the first card reach 86 mV at the median, 121 mV
+       at the 90th percentile and 194 mV at most per sample (``u`` of 0.60
+       against 0.26 at ``S``), so about one in ten samples leaves a design
+       that stops at ``S``.
+     - The design's reach ``R`` is the larger of ``S`` and the 99th
+       percentile of the largest shift of 1000 single trap samples at the
+       worst preset and 1e8 s. The report sets each sample's largest ``|u|``
+       against the reach's, and a prediction beyond it names the transistors
+       as an extrapolation, in the command's output and in the library's
+       header.
+     - ``tests/test_samples.py`` works the percentile out again and picks the
+       larger of ``S`` and the percentile in both orders.
+       ``tests/test_predict.py`` runs ``wearsheet predict`` with no ngspice
+       on ``PATH`` on a shifts file beyond the reach, which names the one
+       transistor past it, and on one inside it, which names none. The sample
+       report of run ci-08d1201.
+     - Built. In run ci-08d1201 ``R`` is 136.7 mV against an ``S`` of 100.0 mV,
+       a ``|u|`` of 0.406, and no sample passes it.
+   * - U5
+     - medium
+     - Replaying the widening rule from the fresh entry plus and minus 1.9 ps
+       on the moves of a CI run's aged tables gave 5.3 transients an entry at
+       (3,3) and 6.1 at the outer pairs (up to 10), where the budget assumed
+       5, and 53% to 82% of entries move by more than 1.9 ps.
+     - An aged entry starts from the fresh entry plus the change already
+       found in the same table, drawn against the slew. A table's first entry
+       starts from the change that the deck's earlier table of the same pin,
+       kind and data edge carried. Where four widenings do not straddle, the
+       entry is searched again from the -200 to +300 ps bracket before it can
+       fail. The budget is 6 trials an aged entry on the mean, with the
+       reference runs counted apart, held by ``wearsheet check budget``.
+     - ``tests/test_bisection.py`` runs the macro in ngspice on a stub whose
+       boundary lies 80 ps from its start, with a carried change and with
+       changes that grow with slew. ``tests/test_budget.py`` holds the
+       samples' trials at and just past the budget. The transient counts of
+       each source in the report of run ci-08d1201.
+     - Built. In run ci-08d1201 an aged setup or hold entry of the samples took
+       5.43 trials on the mean over 936 entries, and at most 11.
 
 
 Probes of the second review

@@ -200,3 +200,66 @@ def test_release_report_refuses_a_missing_corner_or_run(tmp_path):
     (folder / "report.json").unlink()
     with pytest.raises(report.ReportError):
         report.write_release_report(RELEASE, "release-test", build, tmp_path / "reports", folder)
+
+
+def sample_folder(tmp_path):
+    """The CI folder of build_folder with the samples, fits, gate and learning curve of one cell"""
+    build = build_folder(tmp_path)
+    cell = FLOW["cells"][0]
+    path = build / "samples" / "tt" / f"{cell}.json"
+    path.parent.mkdir(parents=True)
+    sources = [dict(source="traps", samples=50, training=40, heldout=10, failed=[], transients=2400,
+                    constraint_entries=320, constraint_trials=1616, trials_per_entry=1616 / 320, greatest_trials=6,
+                    core_seconds=900.0, yardstick_seconds=0.15)]
+    records = [dict(name=f"traps_{k:02d}", source="traps", failed=[], largest_u=0.1 * k, largest_transistor="M3")
+               for k in range(5)]
+    samples = dict(vdd=0.7, reach=dict(volts=0.1367, stress=0.09995, trap_percentile=0.1367, draws=1000,
+                                       percentile=99, preset="worst", lifetime=1e8),
+                   reach_u=0.35, sources=sources, samples=records)
+    path.write_text(json.dumps(samples))
+    (build / "fit" / "tt").mkdir(parents=True)
+    fitted = dict(models={"CLK-QN/data/cell_rise": dict(rows=1098, samples=122, alpha=1.78)}, left_out={})
+    (build / "fit" / "tt" / f"{cell}.json").write_text(json.dumps(fitted))
+    curve = dict(rows=[dict(share=1.0, samples=122, refused=None,
+                            kinds={kind: dict(error_ps=-0.5, sample="traps_05", ratio=0.25)
+                                   for kind in ("delay", "slew", "setup", "hold")})])
+    (build / "fit" / "tt" / f"{cell}.learning.json").write_text(json.dumps(curve))
+    worst = dict(error_ps=-1.164, sample="traps_30", source="traps", table="CLK-QN/data/cell_rise", index=[5, 4])
+    holdout = dict(check="holdout", verdict="pass", left_out=["setup"],
+                   kinds={"delay": dict(count=128, worst=worst, median_ps=0.127, met=True)},
+                   grid=dict(corner="tt_traps_worst_1e8",
+                             tables=[dict(table="CLK-QN/data/cell_fall", count=49, met=True,
+                                          worst=dict(error_ps=4.715, index=[6, 6]))]))
+    (build / "checks" / "holdout.json").write_text(json.dumps(holdout))
+    summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
+    summary["samples"] = [dict(cell=cell, corner="tt", path=str(path), sources=sources)]
+    summary["predictions"] = [dict(corner="tt_rd_worst_1e8", seconds=0.09)]
+    summary["cells"].append(dict(cell=cell, corner="tt_traps_worst_1e8", core_seconds=354.0, jobs=20, failed=0,
+                                 kinds=KINDS))
+    (build / "runs" / "ci-test" / "summary.json").write_text(json.dumps(summary))
+    return build
+
+
+def test_sample_figures_by_hand(tmp_path):
+    print("report: 1616 trials over 320 aged entries are 5.05 an entry, 900 s over 2400 transients of a 0.15 s "
+          "yardstick is 2.50, and 354 s of direct run over a 0.09 s prediction is a ratio of 3933")
+    build = sample_folder(tmp_path)
+    flow = dict(FLOW, samples=True, direct=["tt_traps_worst_1e8"])
+    lines = report.sample_lines(flow, "ci-test", build, json.loads((build / "runs" / "ci-test" / "summary.json").read_text()))
+    text = "\n".join(lines)
+    assert "| traps | 50 | 40 | 10 | 0 | 2400 | 320 | 5.05 | 6 | 15.0 | 2.50 |" in text
+    assert "All sources: 2400 transients, 5.05 trials an aged setup or hold entry on the mean over 320 entries" in text
+    assert "| traps | 0.000 | 0.200 | 0.400 | traps_04 (0.400, M3) |" in text
+    assert "| tt_rd_worst_1e8 | 0.09 | 5.9 (tt_traps_worst_1e8) | 3933 |" in text
+    assert "| delay | 128 | -1.164 | traps_30 | traps | CLK-QN/data/cell_rise | (5, 4) | 0.127 | yes |" in text
+    assert "Setup misses its bounds, so every predicted library leaves it out, and it stands on the pending list" in text
+    assert "| CLK-QN/data/cell_fall | 49 | +4.715 | (6, 6) | yes |" in text
+
+
+def test_sample_lines_need_the_gate(tmp_path):
+    print("report: a run with samples and no held-out verdict fails")
+    build = sample_folder(tmp_path)
+    (build / "checks" / "holdout.json").unlink()
+    summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
+    with pytest.raises(report.ReportError):
+        report.sample_lines(dict(FLOW, samples=True), "ci-test", build, summary)

@@ -61,3 +61,20 @@ def test_heldout_sample_deck_repeats_the_direct_tables():
         assert abs(point["value"] - table) <= CONSTRAINT_PS
     assert len(record["constraints"]) == 16
     print(f"  greatest setup or hold difference {worst:.3f} ps, bound {CONSTRAINT_PS} ps")
+
+
+def test_learning_curve_ends_at_the_gate():
+    print("learning curve: its row of all training samples repeats the held-out gate's worst error of each class, "
+          "from a fit trained again and judged by the same bounds")
+    curve_path = BUILD / "fit" / "tt" / f"{CELL}.learning.json"
+    verdict_path = BUILD / "checks" / "holdout.json"
+    for path in (curve_path, verdict_path):
+        assert path.is_file(), f"{path} is missing: run the flow and make counts before these checks"
+    curve = json.loads(curve_path.read_text())
+    verdict = json.loads(verdict_path.read_text())
+    last = curve["rows"][-1]
+    assert last["share"] == 1.0 and not last["refused"]
+    for kind, found in verdict["kinds"].items():
+        print(f"  {kind}: curve {last['kinds'][kind]['error_ps']:+.4f} ps, gate {found['worst']['error_ps']:+.4f} ps")
+        assert abs(last["kinds"][kind]["error_ps"] - found["worst"]["error_ps"]) < 1e-9
+        assert last["kinds"][kind]["sample"] == found["worst"]["sample"]

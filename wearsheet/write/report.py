@@ -316,7 +316,7 @@ def sample_lines(flow, run, build, summary):
     lines = []
     for entry in summary.get("samples", []):
         cell, base = entry["cell"], entry["corner"]
-        found = read_json(Path(entry["path"]))
+        found = read_json(build / "samples" / base / f"{cell}.json")
         fitted = read_json(build / "fit" / base / f"{cell}.json")
         reach = found["reach"]
 
@@ -386,9 +386,12 @@ def sample_lines(flow, run, build, summary):
                      f"{worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | {found['median_ps']:.3f} | "
                      f"{'yes' if found['met'] else 'no'} |")
     if holdout.get("left_out"):
-        lines += ["", f"{' and '.join(holdout['left_out']).capitalize()} miss their bounds, so every predicted library "
-                  "leaves them out, and they stand on the pending list with these errors. The delay and slew tables are "
-                  "written, and the gate holds them to their bounds."]
+        one = len(holdout["left_out"]) == 1
+        lines += ["", f"{' and '.join(holdout['left_out']).capitalize()} "
+                  f"{'misses its bounds' if one else 'miss their bounds'}, so every predicted library leaves "
+                  f"{'it' if one else 'them'} out, and {'it stands' if one else 'they stand'} on the pending list with "
+                  f"{'this error' if one else 'these errors'}. The delay and slew tables are written, and the gate holds "
+                  "them to their bounds."]
     grid = holdout["grid"]
     lines += ["", f"Every entry of {grid['corner']}, measured directly (its mean-shift vector is none of the samples), "
               "against its prediction, with the same bounds:", "",
@@ -551,12 +554,20 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines += ["## What was run", "", "| Step | Result |", "| --- | --- |"]
     for entry in summary["cells"]:
         what = "Aged" if corners.is_aged(corners.lookup(entry["corner"])) else "Fresh"
+        if entry["corner"] in flow.get("direct", []):
+            what = "Directly measured aged"
         lines.append(f"| {what} tables of {entry['cell']} at {entry['corner']} | {entry['jobs']} ngspice jobs, "
                      f"{entry['core_seconds'] / 60:.1f} core-minutes from the runner's job times, "
                      f"{entry['failed']} failed entries |")
     retried = sum(1 for job in summary["jobs"].values() if job["retried"])
     lines.append(f"| Jobs rerun with gear after a failed try | {retried} of {len(summary['jobs'])} |")
     for row in own_rows(budget, "budget", "rows"):
+        if row["corner"].endswith(" samples"):
+            lines.append(f"| Trials an aged setup or hold entry of the samples of {row['cell']} at "
+                         f"{row['corner'].removesuffix(' samples')} | {row['mean']:.2f} on the mean over {row['entries']} "
+                         f"entries with the reference runs apart (budget {budget['bound']:g}), greatest "
+                         f"{row['greatest']}, {'met' if row['met'] else 'missed'} |")
+            continue
         lines.append(f"| Transients a setup or hold entry, {row['cell']} at {row['corner']} | "
                      f"{row['mean']:.2f} on the mean over the four tables (budget {budget['bound']:g}), "
                      f"greatest {row['greatest']}, {'met' if row['met'] else 'missed'} |")

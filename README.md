@@ -2,16 +2,18 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R at the typical corner fresh and at 1e8 s under the worst workload with both BTI models of the reference paper, each aged table directly in ngspice. A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The regression that predicts aged tables for any lifetime and workload, the aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on 138 aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-08d1201 the predicted delays and slews meet their bounds against direct runs. The predicted setup and hold do not, so every predicted library leaves them out and they stand in `signoff/pending` with their measured error.
+
+A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
-| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt and aged at `tt_rd_worst_1e8` and `tt_traps_worst_1e8`), builds the stress library, writes one Liberty file a corner under `build/lib/`, runs signoff on them and writes a report and plots under `build/` |
-| `make test` | runs the unit tests, the CI flow, the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
+| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the transient budget, the held-out gate, the committed sample and the planted faults, runs signoff on the libraries and writes a report and plots under `build/` |
+| `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`.
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. It took 39.1 minutes on 2 cores in run ci-08d1201, most of it the 138 aged samples.
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
@@ -54,10 +56,11 @@ For each cell and corner, `wearsheet characterise` takes the cell's `.subckt` fr
 | `states.sp.j2` | one cell | the gate, drain and source volts of every transistor in every state, for the duty factors |
 | `constraint.sp.j2` | one pin, kind and data edge | setup or hold at every clock slew and data slew, by bisection in the control loop |
 | `capacitance.sp.j2` | one cell | pin capacitance as charge over swing, the worst of the states tried |
+| `sample.sp.j2` | one aged sample | every delay point and every setup and hold table of the sample, with the trials of the delay and constraint decks |
 
-A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and an entry is always the passing end of a bracket of 0.5 ps or less. An aged table starts every entry from the fresh entry at that point, moved by the change from fresh that the same prediction gives from the aged entries already found. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial. Where that operating point does not converge on KLU, as with SDFHx1's D high at ff, it is solved once more on ngspice's own sparse solver.
+A constraint deck runs the clock slews in order, and each entry's bracket starts from what the deck already knows. The first entry of the first clock slew starts from -200 to +300 ps and the second from its neighbour plus and minus 16 ps. Every later entry starts from a prediction plus and minus 1.9 ps. Along the first clock slew the prediction is the line through the two entries before it. At a later clock slew it is the same entry of the clock slew before, plus the change that the entry before it showed between the two clock slews. The bracket is widened where the prediction misses, and where four widenings from a predicted start do not straddle the boundary, the entry is searched once more from the -200 to +300 ps bracket before it can fail. An entry is always the passing end of a bracket of 0.5 ps or less. An aged table starts every entry from the fresh entry at that point, moved by the change from fresh that the same prediction gives from the aged entries already found. A job first solves the operating point of its first trial in a separate ngspice run, and every trial starts its own operating point from that solution as `.nodeset`, which spares gmin stepping at each trial. Where that operating point does not converge on KLU, as with SDFHx1's D high at ff, it is solved once more on ngspice's own sparse solver.
 
-Delays are measured on the kit's grid and on the midpoint of every interval. Both output edges of a point come from one transient, and its settle time doubles, at most three times, until each edge has come within 2% of the swing of its rail, so that a slow corner or a weakened cell gets the room it needs. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the library, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
+Delays are measured on the kit's grid and on the midpoint of every interval. Both output edges of a point come from one transient, and its settle time doubles, at most three times, until each edge has come within 2% of the swing of its rail, so that a slow corner or a weakened cell gets the room it needs. A midpoint stays in the table where linear interpolation misses it by more than 2.5% or 1 ps, half of signoff's bound between grid points. The runner runs the jobs in a process pool, one worker a core (`--jobs N` to change it), each in its own folder under `build/runs/RUN/`. `wearsheet liberty` writes the fresh libraries, the prediction writes the aged ones, and `wearsheet report` writes the report from the run's counts, job times and signoff's figures.
 
 The cell descriptions in `cells/` give the pins, the Liberty function and storage group, the side states and the arcs. The flows in `flows/` list the cells and corners of a run.
 
@@ -110,7 +113,7 @@ An aged corner is named by its fresh corner, its model, its workload and its lif
 | Workload | a name in `cards/workloads.toml`: the presets `best`, `mid` and `worst`, computed from the reference paper's instruction and read mixes, or one of your own |
 | Lifetime | a number of seconds above zero |
 
-For each aged corner the flow first runs `decks/states.sp.j2`, which drives the cell through every state and reads the gate and source of every transistor. A PMOS is stressed in a state when its gate is more than half the supply below its source, an NMOS when its gate is that far above. `wearsheet/workload.py` turns the states and the workload into a duty factor a transistor, `wearsheet/bti/` turns the duty factor, lifetime, supply and temperature into a signed shift (PMOS negative, NMOS positive), and the aged netlist `build/netlist/CORNER/CELL.sp` carries each shift on the transistor's gate source. The aged tables come from the same decks as the fresh ones, and each aged bisection starts from the fresh entry. `build/ageing/CORNER/CELL.json` records the workload, the transistors stressed in each state, and each transistor's duty factor and shift, and the report's plots read their states from it.
+For each aged corner the flow first runs `decks/states.sp.j2`, which drives the cell through every state and reads the gate and source of every transistor. A PMOS is stressed in a state when its gate is more than half the supply below its source, an NMOS when its gate is that far above. `wearsheet/workload.py` turns the states and the workload into a duty factor a transistor, `wearsheet/bti/` turns the duty factor, lifetime, supply and temperature into a signed shift (PMOS negative, NMOS positive), and the aged netlist `build/netlist/CORNER/CELL.sp` carries each shift on the transistor's gate source. signoff simulates that netlist. The aged tables are predicted by the regression from the shifts (see the section "Aged samples and the regression"), and CI also measures `tt_traps_worst_1e8` directly with the fresh decks to check every entry of its prediction. `build/ageing/CORNER/CELL.json` records the workload, the transistors stressed in each state, and each transistor's duty factor and shift, and the report's plots read their states from it.
 
 ### Workloads and idle
 
@@ -142,7 +145,67 @@ All physical parameters are in `cards/bti.toml`, each with its unit and meaning.
 
 A card with a missing parameter, a wrong unit or a value that is not a number is refused with the parameter's name. So is a card whose shift at duty 1 and 1e8 s would pass a third of the supply at any corner of the kit (tt, ss, ff, tt_0p63 and tt_0p77, each at its own temperature), and the message names the corner. The oxide field takes the tt threshold at every corner and the full supply in every stressed state, which the card states as an assumption.
 
-The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. The stress card is checked against a third of the supply only where it is used, at tt with its own workload and lifetime. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the CLK to QN arc and the pin capacitances characterised directly). Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it.
+The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. The stress card is checked against a third of the supply only where it is used, at tt with its own workload and lifetime. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the regression), with no simulation. Like every predicted library it holds the delays, slews and fresh pin capacitances, and leaves setup and hold out. Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it. `make stress-faults` runs each fault's hand-worked shifts directly, and `wearsheet check faults` requires each run to differ from the fault-free stress library by more than the bound, 5% or 2 ps, at every point of the named table. In run ci-08d1201 the least ratio of that move to the bound over the CLK to QN rise table is 2.038 for `chi_swapped`, 2.714 for `pmos_sign` and 1.318 for `no_relaxation`, each at slew 320 ps and load 0.72 fF, and signoff caught all three faults.
+
+## Aged samples and the regression
+
+An aged sample is one set of threshold shifts, a signed value for each transistor, with a direct ngspice run of the cell on it. The regression learns from the samples how each table moves from its fresh value. An aged library is then the fresh tables with the predicted change at every entry, and no simulation of its own. The design is that of *wearsheet architecture*, section "Aged samples and the regression", and the findings of its review are recorded in the project's *Design review*, section "Review of the sample and regression plan".
+
+Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the 3 by 3 subgrid of index 0, 3 and 6 on both axes (slew and load), and setup and hold at index pair (3,3) (data slew and clock slew). A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (1,1) and (5,5), so it is judged at a shift vector and at points that the fit never saw. DFFHQNx1 at tt and 0.70 V has 138 samples, and their roles are fixed by the seed and the source, never by the commit.
+
+| Source | Samples | Shifts | Measures | Role |
+| --- | --- | --- | --- | --- |
+| `design_one` | 48 | each transistor alone at R and at R/2, with its own sign | delays and slews only | training |
+| `design_uniform` | 24 | every transistor drawn between 0 and R, with its sign | delays and slews, and setup and hold at the 3 by 3 pairs of index 0, 3 and 6 in the first 12, at (3,3) in the other 12 | training |
+| `reaction_diffusion` | 15 | the presets `best`, `mid` and `worst`, each at 1, 1e3, 1e4, 1e7 and 1e8 s | the points of its role | the 9 at 1, 1e4 and 1e8 s training, the 6 at 1e3 and 1e7 s held out |
+| `traps` | 50 | one Monte Carlo draw each, with a lifetime log-uniform over 1 to 1e8 s and a preset drawn after the traps from `numpy.random.default_rng([seed, cell index, k])` | the points of its role | sample `k` held out when `k mod 5 = 0` (10), the other 40 training |
+| `stress` | 1 | the stress card, `nbti_half` at 1e8 s | the points of its role | training |
+
+The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. Single draws reach well past S, and a design that stopped there would leave them outside it. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run ci-08d1201. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
+
+A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. In run ci-08d1201 an aged setup or hold entry of the samples took 5.43 trials on the mean over 936 entries, with the reference runs counted apart as the budget counts them, against the budget of 6 that `wearsheet check budget` holds.
+
+There is one ridge regression for each cell, arc, table kind and supply. For each transistor its inputs are the loss of gate drive `u = -ln(1 - |dVth| / (Vdd - |Vth0|))` with the sign of the shift, the products of `u` with both index values and with their logarithms, and `u` squared. `StandardScaler` scales them, and `RidgeCV` chooses alpha by `GroupKFold` over samples in 5 folds, so that the rows of one sample never validate one another. A delay or slew fit predicts the relative change from the fresh table, and a setup or hold fit the change in ps. The fit refuses a held-out sample or the direct reference vector of `tt_traps_worst_1e8` among its training samples, and a training set with fewer than 3 vectors (delays and slews) or 2 (setup and hold) that move a transistor.
+
+`wearsheet check holdout` compares every held-out point with its prediction, and every entry of `tt_traps_worst_1e8`, measured directly, with its prediction under the same bounds. The error is the prediction less the direct value, so a negative setup or hold error is optimistic.
+
+| Class | Bound | Held-out worst in run ci-08d1201 | Worst over `tt_traps_worst_1e8` in run ci-08d1201 | In the predicted libraries |
+| --- | --- | --- | --- | --- |
+| Delay | 5% or 2 ps, whichever is larger | -1.164 ps, `traps_30`, `cell_rise` at (5,4) | +4.715 ps, `cell_fall` at (6,6), within 5% | written |
+| Slew | 5% or 2 ps, whichever is larger | -0.271 ps, `traps_30`, `rise_transition` at (4,1) | -0.454 ps, `rise_transition` at (1,3) | written |
+| Setup | 3 ps pessimistic, 1.5 ps optimistic | -4.712 ps, `reaction_diffusion_worst_1e07`, falling D at (5,5) | -15.02 ps, falling D at (6,6) | left out |
+| Hold | 3 ps pessimistic, 1.5 ps optimistic | +4.156 ps, `reaction_diffusion_worst_1e07`, falling D at (5,5) | +15.29 ps, falling D at (6,6) | left out |
+
+A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, or if a class that meets its bounds is left out. In run ci-08d1201 it passes with setup and hold left out. The report also gives the learning curve, the held-out worst of each class at 31, 61, 92 and 122 training samples, and draws it in `build/plots/learning_curve.png`.
+
+### Writing an aged library
+
+After a finished `make datasheet` or `make test` you write an aged library with `wearsheet predict`. It takes the fresh tables and the fits alone and runs no ngspice.
+
+| Option | Use |
+| --- | --- |
+| `--corner NAME` | the aged corner of a model, workload and lifetime, such as `tt_rd_mid_1e5`, with the shifts that the model gives from the cell's recorded states |
+| `--shifts FILE` | a TOML file with a `[shifts]` table of one signed value in V for each transistor by name, and an optional `cell = "..."` |
+| `--out FILE` | the Liberty file to write from a shifts file |
+| `--cells NAME` | the cell, one cell for a shifts file |
+| `--base NAME` | the fresh corner whose tables and fits a shifts file uses, `tt` by default and the only one with fits today |
+| `--build DIR` | the build folder, `build` by default |
+
+`doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation.
+
+```
+.venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --out build/lib/asap7_seq_R_tt_shifts_example.lib
+```
+
+The command prints a line for each transistor beyond the reach and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
+
+### Special cases
+
+A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's, 0.406 in run ci-08d1201, and no sample of that run passes it.
+
+Setup and hold are left out of every predicted library today, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, because both classes miss the held-out gate. signoff's `liberty` check notes the left-out arcs, and the pending rows `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising` and `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising` hold the measured error. The trials that looked for what the constraint fit lacks are in the project's *Design review*, section "Review of the sample and regression plan", row U2.
+
+`wearsheet predict` reads `build/fit/tt/CELL.json`, `build/tables/tt/CELL.json` and `build/kit/tt/CELL.json`, and with `--corner` also the recorded states in `build/states/tt/CELL.json`, so it needs a finished `make datasheet` or `make test`. A shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive or names another cell is refused with the file's name, and no library is written.
 
 ## Figures
 
@@ -157,15 +220,21 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 | DHLx1 with the opening and closing edges swapped | misses the table by more than 3 ps, or finds no entry | `tests/flow` |
 | Capacitance of D against small-signal capacitance over the swing | 5% | `tests/flow` |
 | Setup and hold entries against the committed sample `models/asap7_seq_R_tt.lib` | 0.5 ps at every entry | `wearsheet check sample` |
-| Transients a setup or hold entry of DFFHQNx1 at each corner, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
+| Transients a setup or hold entry of DFFHQNx1 at each measured corner, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
 | Aged delays and slews at and between grid points, both models and the stress corner | 5% or 2 ps | signoff `arcs` |
-| Each planted fault's named item, fault-free table against a direct run of the fault's shifts | moves by twice its bound | `wearsheet check faults` |
+| Held-out delays and slews, each held-out sample at points the fit never saw | worst within 5% or 2 ps, whichever is larger | `wearsheet check holdout` |
+| Held-out setup and hold | worst within 3 ps pessimistic and 1.5 ps optimistic, or the class left out of every predicted library and pending | `wearsheet check holdout` |
+| Every entry of `tt_traps_worst_1e8`, measured directly, against its prediction | the held-out bounds of its class | `wearsheet check holdout` |
+| Trials an aged setup or hold entry of the samples, the mean over every source with the reference runs counted apart | 6 | `wearsheet check budget`, from the decks' own counters |
+| Each planted fault's named table, a direct run of the fault's hand-worked shifts against the fault-free stress library | differs by more than 5% or 2 ps at every point | `wearsheet check faults` |
 | Each planted fault in a copy of the project | its named item fails | signoff `faults` |
-| The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib` against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
+| The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, predicted, against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
 | DHLx1 at tt rebuilt by the writer from the table set of its release run, against `models/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read it with no warning | signoff `rebuilt`, `tests/test_latch_writer.py` |
 | ICGx1 and SDFHx1 at tt rebuilt by the writer from the table sets of their release runs, against `models/CELL/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read them with no warning | signoff `rebuilt`, `tests/test_clock_gate_writer.py` |
 | One ICGx1 ENA setup and one hold entry of each data edge, and one SDFHx1 SE setup entry, against a 0.1 ps sweep of a deck of the test's own | 0.5 ps | `tests/flow` |
 | The product's deck on a stub clock gate whose GCLK pulses to 54%, 11% and 9% of the swing when disabled | the first two fail, the third passes, and a trial with no GCLK value fails its job | `tests/test_clock_gate_rule.py` |
+
+The report also gives figures that no gate holds, among them the learning curve and the time of each prediction beside the core-minutes of the direct run of `tt_traps_worst_1e8`.
 
 The budget is a count of transients and not a time, because the same work took from 12.1 core-minutes in run ci-bb2327a to 19.1 in run ci-76c8eea on this shared machine. Every deck counts its transients, and every job times one fixed yardstick transient at its start. The report gives the count, the core-minutes and the yardstick of each table kind, so that the time of a transient over the yardstick compares between runs.
 
