@@ -1,6 +1,6 @@
 library (asap7_seq_R_tt_rd_worst_1e8) {
-  /* Written by wearsheet for run ci-08d1201. */
-  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run ci-08d1201 from the fresh tables at tt and 122 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. DFFHQNx1_ASAP7_75t_R: hold, setup left out, since the held-out comparison of run ci-08d1201 missed its bounds. */
+  /* Written by wearsheet for run dev15c. */
+  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run dev15c from the fresh tables at tt and 122 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. DFFHQNx1_ASAP7_75t_R: hold left out, since the held-out comparison of run dev15c missed its bounds. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -81,6 +81,36 @@ library (asap7_seq_R_tt_rd_worst_1e8) {
       capacitance : 0.544164;
       rise_capacitance : 0.543457;
       fall_capacitance : 0.544164;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "9.06249, 7.60209, 5.57093, 2.39825, -2.10746, -8.80424, -18.4582", \
+            "10.8406, 9.38025, 6.87408, 3.70141, -0.804303, -7.02608, -16.68", \
+            "12.9887, 11.5282, 9.49709, 6.32441, 1.8187, -4.87808, -14.532", \
+            "16.8263, 15.3659, 12.8598, 9.2121, 4.70639, -1.51539, -11.6443", \
+            "22.1434, 20.208, 17.7018, 13.5792, 8.59845, 1.90167, -7.75224", \
+            "28.5192, 27.0588, 24.0776, 19.48, 13.5493, 5.90248, -4.22643", \
+            "36.0625, 34.6021, 31.1459, 26.0733, 19.6676, 11.0708, -0.483128" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "2.82487, 1.49328, -1.38858, -7.84595, -18.1293, -32.2648, -52.6795", \
+            "4.09152, 2.75992, -0.121933, -6.57931, -16.3877, -30.5232, -50.9378", \
+            "7.19476, 5.86317, 2.50631, -3.47606, -13.2844, -27.8949, -48.3096", \
+            "13.0212, 11.6896, 8.33277, 2.3504, -7.93298, -22.5435, -43.4331", \
+            "23.3441, 22.0125, 18.6556, 12.1983, 1.91486, -13.6456, -35.4852", \
+            "40.2848, 38.9532, 35.5964, 28.664, 18.3806, 2.34508, -21.3945", \
+            "68.0862, 66.2796, 62.9227, 56.4654, 45.707, 29.1965, 4.50686" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

@@ -100,7 +100,8 @@ def test_samples_of_each_source_and_role(drawn):
 
 def test_training_and_heldout_points(drawn):
     print("training samples measure delays on the (0,3,6) subgrid, held-out ones delays at (1,2),(2,5),(4,1),(5,4) "
-          "and constraints at (2,4),(4,2),(1,1),(5,5)")
+          "and constraints at (2,4),(4,2),(1,1),(5,5), and the model vectors that train take setup and hold at (3,3) "
+          "and its neighbours at index 0 and 6, but for the trap samples of k from 20 on")
     _, _, found, _ = drawn
     for sample in found:
         if sample.role == "training":
@@ -111,10 +112,17 @@ def test_training_and_heldout_points(drawn):
     heldout = [sample.name for sample in found if sample.role == "heldout"]
     print(f"  held out: {', '.join(heldout)}")
 
-    # The sources that are neither design draw take (3,3) alone when they train.
+    # Model vectors that train take (3,3) and its neighbours at index 0 and 6, but for the trap samples of
+    # k from 20 on, which take (3,3) alone.
+    axes = sorted([(3, 3), (0, 3), (6, 3), (3, 0), (3, 6)])
+    on_axes = []
     for sample in found:
         if sample.role == "training" and sample.source in ("reaction_diffusion", "traps", "stress"):
-            assert sample.constraints == [(3, 3)], sample.name
+            late_trap = sample.source == "traps" and int(sample.name.split("_")[1]) >= 20
+            assert sorted(sample.constraints) == ([(3, 3)] if late_trap else axes), sample.name
+            on_axes += [] if late_trap else [sample.name]
+    print(f"  model vectors on both axes: {len(on_axes)}")
+    assert len(on_axes) == 9 + 1 + 16
 
 
 def test_design_one_moves_one_transistor_at_r_and_half_r(drawn):

@@ -33,6 +33,12 @@ UNIFORM_SAMPLES = 24
 UNIFORM_ON_GRID = 12
 TRAP_SAMPLES = 50
 HELDOUT_EVERY = 5
+
+# Model vectors that train measure setup and hold at (3,3) and its four neighbours on the axes of index 0
+# and 6: the samples of reaction-diffusion and the stress card, and the trap samples of k below 20. The
+# uniform vectors alone leave the slew terms of a model-like vector unseen (review finding U2).
+MODEL_CONSTRAINTS = [(3, 3), (0, 3), (6, 3), (3, 0), (3, 6)]
+TRAPS_ON_AXES = 20
 RD_LIFETIMES = {1.0: TRAINING, 1e3: HELDOUT, 1e4: TRAINING, 1e7: HELDOUT, 1e8: TRAINING}
 LOG10_LIFETIME = (0.0, 8.0)
 
@@ -141,7 +147,7 @@ def draw_samples(cell, devices, sets, base):
         for lifetime, role in RD_LIFETIMES.items():
             shifted = model_shifts(card, "reaction_diffusion", devices, duties[preset], lifetime, base, cell)
             samples.append(role_sample(f"reaction_diffusion_{preset}_{lifetime:.0e}".replace("+", ""),
-                                       "reaction_diffusion", role, shifted, lifetime, preset))
+                                       "reaction_diffusion", role, shifted, lifetime, preset, on_axes=True))
 
     # trap-based Monte Carlo, each with a lifetime and a preset drawn after its traps
     pmos, nfin = arrays(devices)
@@ -153,13 +159,14 @@ def draw_samples(cell, devices, sets, base):
         duty = numpy.array([duties[preset][device["name"]] for device in devices])
         values = traps.held(card, pmos, drawn, duty, numpy.array([lifetime]), base.vdd, base.temperature)[0]
         role = HELDOUT if k % HELDOUT_EVERY == 0 else TRAINING
-        samples.append(role_sample(f"traps_{k:02d}", "traps", role, by_name(devices, values), lifetime, preset))
+        samples.append(role_sample(f"traps_{k:02d}", "traps", role, by_name(devices, values), lifetime, preset,
+                                   on_axes=k < TRAPS_ON_AXES))
 
     # the stress card
     shifts, _ = stress_shifts(cell, devices)
     stress_corner = corners.lookup(corners.STRESS)
     samples.append(role_sample("stress", "stress", TRAINING, shifts, stress_corner.lifetime,
-                               stress_corner.workload))
+                               stress_corner.workload, on_axes=True))
     return samples, found_reach
 
 
@@ -171,10 +178,13 @@ def model_shifts(card, model, devices, duties, lifetime, base, cell):
     return by_name(devices, values)
 
 
-def role_sample(name, source, role, shifts, lifetime, preset):
-    delays = TRAINING_DELAYS if role == TRAINING else HELDOUT_DELAYS
-    pairs = TRAINING_CONSTRAINTS if role == TRAINING else HELDOUT_CONSTRAINTS
-    return Sample(name, source, role, shifts, delays, pairs, lifetime=lifetime, workload=preset)
+def role_sample(name, source, role, shifts, lifetime, preset, on_axes=False):
+    """A model sample with the points of its role, and setup and hold on both axes where it trains on them"""
+    if role == HELDOUT:
+        return Sample(name, source, role, shifts, HELDOUT_DELAYS, HELDOUT_CONSTRAINTS, lifetime=lifetime,
+                      workload=preset)
+    pairs = MODEL_CONSTRAINTS if on_axes else TRAINING_CONSTRAINTS
+    return Sample(name, source, role, shifts, TRAINING_DELAYS, pairs, lifetime=lifetime, workload=preset)
 
 
 # Fresh tables
