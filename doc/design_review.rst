@@ -152,12 +152,12 @@ built names the code that holds the fix and the test that covers it.
        with failed entries, the direct reference vector and a fit with too
        few vectors moving a transistor. ``tests/test_holdout_check.py`` holds
        the gate at and just past each bound.
-     - Built for delays and slews. In run ci-08d1201 the worst held-out error is
-       -1.164 ps for delays and -0.271 ps for slews, and the worst over the
-       direct grid of ``tt_traps_worst_1e8`` is +4.715 ps, on ``cell_fall``
-       at (6,6), within its 5%. Setup and hold miss their bounds (row U2)
-       and are left out of every predicted library, pending rows
-       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising`` and
+     - Built for delays, slews and setup. In run ci-5bc33fd the worst held-out
+       error is -1.164 ps for delays, -0.271 ps for slews and -1.019 ps for
+       setup, and the worst over the direct grid of ``tt_traps_worst_1e8`` is
+       +4.715 ps, on ``cell_fall`` at (6,6), within its 5%, and -1.380 ps for
+       setup. Hold misses the direct grid (row U2) and is left out of every
+       predicted library, pending row
        ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising``.
    * - R6
      - high
@@ -263,8 +263,10 @@ the part must follow, and its status says how far the part is built.
        by 3 grid of pairs of index 0, 3 and 6, which holds the rule's four
        pairs, and the held-out pairs include (1,1) and (5,5), as
        ``tests/test_samples.py`` checks. The rule's claim of 0.3% was the
-       script's, on a made-up target, and the direct runs do not meet the
-       bounds (row U2).
+       script's, on a made-up target, and with these samples alone the direct
+       runs did not meet the bounds. The model vectors that train measure the
+       rule's four pairs and (3,3) as well, and setup then meets its bounds
+       while hold does not (row U2).
    * - 2\. The setup criterion lets a disabled clock gate emit a runt pulse,
        and does not fit latches.
      - ICGx1 was enabled with CLK low, then ENA fell near the rising CLK edge.
@@ -521,8 +523,9 @@ of its own, described in *Design review of the architecture*, section *Review
 of the sample and regression plan*. Its finding U1 belongs to the ageing models
 and stands in `Review of the ageing models`_. The numbers of each failing case
 come from the review and were not repeated for this page. The figures of each
-state come from run ci-08d1201, and from the trials exp1 to exp5, made while the
-regression was built to see what the constraint fit lacks. Each trial
+state come from runs ci-08d1201 (the plan as first built) and ci-5bc33fd,
+and from the trials exp1 to exp5, made while the regression was built to see
+what the constraint fit lacks. Each trial
 fitted the training samples of the flow together with direct runs of its own,
 and was judged on the held-out points and on the direct grid of
 ``tt_traps_worst_1e8``. The trials are not part of the product, and none of
@@ -552,11 +555,11 @@ their samples is in the fit.
        ``tt_traps_worst_1e8`` as a direct aged corner on the full grid and
        compares every entry with its prediction.
      - The held-out gate and the full-grid comparison of
-       ``tt_traps_worst_1e8`` in run ci-08d1201. ``tests/test_fit.py`` works the
+       ``tt_traps_worst_1e8`` in run ci-5bc33fd. ``tests/test_fit.py`` works the
        features out by hand, and ``tests/test_samples.py`` checks the pairs
        of each sample.
-     - Built as planned, and setup and hold still miss their bounds. In run
-       ci-08d1201 the held-out worst is -4.712 ps for setup
+     - Built, with one change to the plan. As planned, in run ci-08d1201,
+       setup and hold missed their bounds: the held-out worst was -4.712 ps for setup
        (``reaction_diffusion_worst_1e07``, falling D at (5,5)) and +4.156 ps
        for hold, and over the direct grid -15.02 ps for setup and +15.29 ps
        for hold. The run's learning curve gives -4.229 ps for setup at 31
@@ -580,12 +583,17 @@ their samples is in the fit.
        bounds (-1.03 to +1.20 ps) and so did rising-D hold, while falling-D
        hold missed by -2.06 ps at data slew 320 ps. Trial exp5 added clock
        slew index 4 and 5 to those 30 samples, and falling-D hold still
-       missed by -2.3 to -2.4 ps. Model vectors at the grid would so let the
-       libraries hold setup, at about 5,200 more transients a CI run, which
-       the 60-minute budget on 2 cores does not leave room for beside the
-       samples of the plan. Setup and hold are left out of every predicted
-       library, pending rows
-       ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising`` and
+       missed by -2.3 to -2.4 ps. The 3 by 3 grid on 26 model vectors costs
+       about 4,500 more transients a CI run, so the model vectors that train
+       (the 9 reaction-diffusion samples, the stress sample and the 16 trap
+       training samples of k below 20) measure setup and hold at (3,3) and
+       its neighbours (0,3), (6,3), (3,0) and (3,6), about 2,700 more
+       transients, and the samples of the plan are kept. In run ci-5bc33fd setup
+       meets its bounds (held-out worst -1.019 ps, ``traps_10``, falling D at
+       (5,5), and -1.380 ps over the direct grid, rising D at (6,0)) and is
+       written. Hold meets its held-out bounds (worst -0.907 ps) and misses
+       the direct grid at 2 of its 49 falling-D entries (-2.002 ps at (6,1)),
+       so it is left out of every predicted library, pending row
        ``spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising``.
    * - U3
      - high
@@ -604,10 +612,11 @@ their samples is in the fit.
        3.01 ps, passes a missed class only when it is left out, and fails a
        class left out that meets its bounds. signoff ``arcs`` on the
        predicted libraries.
-     - Built. Setup and hold miss their bounds in run ci-08d1201 (row U2), so no
-       predicted library holds them, and signoff's ``arcs`` check meets no
-       predicted setup or hold to judge. Its ``liberty`` check notes the
-       left-out arcs.
+     - Built. Hold misses its bounds in run ci-5bc33fd (row U2), so no predicted
+       library holds it, and signoff's ``liberty`` check notes the left-out
+       arc. Setup meets them and is written, and signoff's ``arcs`` check
+       works the cell at each predicted setup of the aged corners and of
+       ``tt_stress`` at one grid point.
    * - U4
      - medium
      - Single trap draws of the first card reach 86 mV at the median, 121 mV
@@ -625,8 +634,8 @@ their samples is in the fit.
        ``tests/test_predict.py`` runs ``wearsheet predict`` with no ngspice
        on ``PATH`` on a shifts file beyond the reach, which names the one
        transistor past it, and on one inside it, which names none. The sample
-       report of run ci-08d1201.
-     - Built. In run ci-08d1201 ``R`` is 136.7 mV against an ``S`` of 100.0 mV,
+       report of run ci-5bc33fd.
+     - Built. In run ci-5bc33fd ``R`` is 136.7 mV against an ``S`` of 100.0 mV,
        a ``|u|`` of 0.406, and no sample passes it.
    * - U5
      - medium
@@ -645,9 +654,9 @@ their samples is in the fit.
        boundary lies 80 ps from its start, with a carried change and with
        changes that grow with slew. ``tests/test_budget.py`` holds the
        samples' trials at and just past the budget. The transient counts of
-       each source in the report of run ci-08d1201.
-     - Built. In run ci-08d1201 an aged setup or hold entry of the samples took
-       5.43 trials on the mean over 936 entries, and at most 11.
+       each source in the report of run ci-5bc33fd.
+     - Built. In run ci-5bc33fd an aged setup or hold entry of the samples took
+       5.46 trials on the mean over 1352 entries, and at most 12.
 
 
 Probes of the second review

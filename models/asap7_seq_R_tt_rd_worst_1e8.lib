@@ -1,6 +1,6 @@
 library (asap7_seq_R_tt_rd_worst_1e8) {
-  /* Written by wearsheet for run dev15c. */
-  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run dev15c from the fresh tables at tt and 122 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. DFFHQNx1_ASAP7_75t_R: hold left out, since the held-out comparison of run dev15c missed its bounds. */
+  /* Written by wearsheet for run ci-5bc33fd. */
+  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run ci-5bc33fd from the fresh tables at tt and 122 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. DFFHQNx1_ASAP7_75t_R: hold left out, since the held-out comparison of run ci-5bc33fd missed its bounds. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";

@@ -252,7 +252,8 @@ def test_sample_figures_by_hand(tmp_path):
     assert "| traps | 0.000 | 0.200 | 0.400 | traps_04 (0.400, M3) |" in text
     assert "| tt_rd_worst_1e8 | 0.09 | 5.9 (tt_traps_worst_1e8) | 3933 |" in text
     assert "| delay | 128 | -1.164 | traps_30 | traps | CLK-QN/data/cell_rise | (5, 4) | 0.127 | yes |" in text
-    assert "Setup misses its bounds, so every predicted library leaves it out, and it stands on the pending list" in text
+    assert ("Setup misses its bounds at the held-out points or over the direct grid below, so every predicted library "
+            "leaves it out, and it stands on the pending list with this error. The delay tables are written") in text
     assert "| CLK-QN/data/cell_fall | 49 | +4.715 | (6, 6) | yes |" in text
 
 

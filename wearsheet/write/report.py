@@ -387,11 +387,13 @@ def sample_lines(flow, run, build, summary):
                      f"{'yes' if found['met'] else 'no'} |")
     if holdout.get("left_out"):
         one = len(holdout["left_out"]) == 1
+        written = [kind for kind in holdout["kinds"] if kind not in holdout["left_out"]]
         lines += ["", f"{' and '.join(holdout['left_out']).capitalize()} "
-                  f"{'misses its bounds' if one else 'miss their bounds'}, so every predicted library leaves "
-                  f"{'it' if one else 'them'} out, and {'it stands' if one else 'they stand'} on the pending list with "
-                  f"{'this error' if one else 'these errors'}. The delay and slew tables are written, and the gate holds "
-                  "them to their bounds."]
+                  f"{'misses its bounds' if one else 'miss their bounds'} at the held-out points or over the direct "
+                  f"grid below, so every predicted library leaves {'it' if one else 'them'} out, and "
+                  f"{'it stands' if one else 'they stand'} on the pending list with {'this error' if one else 'these errors'}. "
+                  f"The {', '.join(written[:-1]) + ' and ' + written[-1] if len(written) > 1 else written[0]} tables are "
+                  "written, and the gate holds them to their bounds."]
     grid = holdout["grid"]
     lines += ["", f"Every entry of {grid['corner']}, measured directly (its mean-shift vector is none of the samples), "
               "against its prediction, with the same bounds:", "",

@@ -2,7 +2,7 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on 138 aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-08d1201 the predicted delays and slews meet their bounds against direct runs. The predicted setup and hold do not, so every predicted library leaves them out and they stand in `signoff/pending` with their measured error.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on 138 aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-5bc33fd the predicted delays, slews and setup meet their bounds against direct runs. The predicted hold misses them at two entries of the directly measured corner, so every predicted library leaves hold out and it stands in `signoff/pending` with its measured error.
 
 A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
@@ -13,7 +13,7 @@ On a fresh machine you need two commands.
 | `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the transient budget, the held-out gate, the committed sample and the planted faults, runs signoff on the libraries and writes a report and plots under `build/` |
 | `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`. It took 39.1 minutes on 2 cores in run ci-08d1201, most of it the 138 aged samples.
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. It took 42.9 minutes on 2 cores in run ci-5bc33fd, most of it the 138 aged samples.
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
@@ -145,38 +145,38 @@ All physical parameters are in `cards/bti.toml`, each with its unit and meaning.
 
 A card with a missing parameter, a wrong unit or a value that is not a number is refused with the parameter's name. So is a card whose shift at duty 1 and 1e8 s would pass a third of the supply at any corner of the kit (tt, ss, ff, tt_0p63 and tt_0p77, each at its own temperature), and the message names the corner. The oxide field takes the tt threshold at every corner and the full supply in every stressed state, which the card states as an assumption.
 
-The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. The stress card is checked against a third of the supply only where it is used, at tt with its own workload and lifetime. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the regression), with no simulation. Like every predicted library it holds the delays, slews and fresh pin capacitances, and leaves setup and hold out. Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it. `make stress-faults` runs each fault's hand-worked shifts directly, and `wearsheet check faults` requires each run to differ from the fault-free stress library by more than the bound, 5% or 2 ps, at every point of the named table. In run ci-08d1201 the least ratio of that move to the bound over the CLK to QN rise table is 2.038 for `chi_swapped`, 2.714 for `pmos_sign` and 1.318 for `no_relaxation`, each at slew 320 ps and load 0.72 fF, and signoff caught all three faults.
+The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/stress.toml` shifts every PMOS by S, about -100 mV, and every NMOS by 0, and `tests/cases/stress_shifts.toml` works S out by hand. The stress card is checked against a third of the supply only where it is used, at tt with its own workload and lifetime. signoff simulates a netlist written from those hand-worked shifts, while `make stress-lib` builds the library by the product path (card, workload, model, a netlist under `build/stress/`, then the regression), with no simulation. Like every predicted library it holds the delays, slews, setup and fresh pin capacitances, and leaves hold out. Each patch under `tests/faults/` plants a fault in the model, and signoff must see the named CLK to QN item of the stress library fail with it. `make stress-faults` runs each fault's hand-worked shifts directly, and `wearsheet check faults` requires each run to differ from the fault-free stress library by more than the bound, 5% or 2 ps, at every point of the named table. In run ci-5bc33fd the least ratio of that move to the bound over the CLK to QN rise table is 2.038 for `chi_swapped`, 2.714 for `pmos_sign` and 1.318 for `no_relaxation`, each at slew 320 ps and load 0.72 fF, and signoff caught all three faults.
 
 ## Aged samples and the regression
 
 An aged sample is one set of threshold shifts, a signed value for each transistor, with a direct ngspice run of the cell on it. The regression learns from the samples how each table moves from its fresh value. An aged library is then the fresh tables with the predicted change at every entry, and no simulation of its own. The design is that of *wearsheet architecture*, section "Aged samples and the regression", and the findings of its review are recorded in the project's *Design review*, section "Review of the sample and regression plan".
 
-Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the 3 by 3 subgrid of index 0, 3 and 6 on both axes (slew and load), and setup and hold at index pair (3,3) (data slew and clock slew). A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (1,1) and (5,5), so it is judged at a shift vector and at points that the fit never saw. DFFHQNx1 at tt and 0.70 V has 138 samples, and their roles are fixed by the seed and the source, never by the commit.
+Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the 3 by 3 subgrid of index 0, 3 and 6 on both axes (slew and load), and setup and hold at index pair (3,3) (data slew and clock slew). The training samples of the models, those of reaction-diffusion, the stress card and the trap samples of k below 20, measure setup and hold at (0,3), (6,3), (3,0) and (3,6) as well, so that the fit sees how a model-like vector moves setup and hold along both slews. A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (1,1) and (5,5), so it is judged at a shift vector and at points that the fit never saw. DFFHQNx1 at tt and 0.70 V has 138 samples, and their roles are fixed by the seed and the source, never by the commit.
 
 | Source | Samples | Shifts | Measures | Role |
 | --- | --- | --- | --- | --- |
 | `design_one` | 48 | each transistor alone at R and at R/2, with its own sign | delays and slews only | training |
 | `design_uniform` | 24 | every transistor drawn between 0 and R, with its sign | delays and slews, and setup and hold at the 3 by 3 pairs of index 0, 3 and 6 in the first 12, at (3,3) in the other 12 | training |
-| `reaction_diffusion` | 15 | the presets `best`, `mid` and `worst`, each at 1, 1e3, 1e4, 1e7 and 1e8 s | the points of its role | the 9 at 1, 1e4 and 1e8 s training, the 6 at 1e3 and 1e7 s held out |
-| `traps` | 50 | one Monte Carlo draw each, with a lifetime log-uniform over 1 to 1e8 s and a preset drawn after the traps from `numpy.random.default_rng([seed, cell index, k])` | the points of its role | sample `k` held out when `k mod 5 = 0` (10), the other 40 training |
-| `stress` | 1 | the stress card, `nbti_half` at 1e8 s | the points of its role | training |
+| `reaction_diffusion` | 15 | the presets `best`, `mid` and `worst`, each at 1, 1e3, 1e4, 1e7 and 1e8 s | the points of its role, and setup and hold on both axes when training | the 9 at 1, 1e4 and 1e8 s training, the 6 at 1e3 and 1e7 s held out |
+| `traps` | 50 | one Monte Carlo draw each, with a lifetime log-uniform over 1 to 1e8 s and a preset drawn after the traps from `numpy.random.default_rng([seed, cell index, k])` | the points of its role, and setup and hold on both axes when training with `k` below 20 | sample `k` held out when `k mod 5 = 0` (10), the other 40 training |
+| `stress` | 1 | the stress card, `nbti_half` at 1e8 s | the points of its role, and setup and hold on both axes | training |
 
-The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. Single draws reach well past S, and a design that stopped there would leave them outside it. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run ci-08d1201. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
+The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. Single draws reach well past S, and a design that stopped there would leave them outside it. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run ci-5bc33fd. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
 
-A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. In run ci-08d1201 an aged setup or hold entry of the samples took 5.43 trials on the mean over 936 entries, with the reference runs counted apart as the budget counts them, against the budget of 6 that `wearsheet check budget` holds.
+A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. In run ci-5bc33fd an aged setup or hold entry of the samples took 5.46 trials on the mean over 1352 entries, with the reference runs counted apart as the budget counts them, against the budget of 6 that `wearsheet check budget` holds.
 
 There is one ridge regression for each cell, arc, table kind and supply. For each transistor its inputs are the loss of gate drive `u = -ln(1 - |dVth| / (Vdd - |Vth0|))` with the sign of the shift, the products of `u` with both index values and with their logarithms, and `u` squared. `StandardScaler` scales them, and `RidgeCV` chooses alpha by `GroupKFold` over samples in 5 folds, so that the rows of one sample never validate one another. A delay or slew fit predicts the relative change from the fresh table, and a setup or hold fit the change in ps. The fit refuses a held-out sample or the direct reference vector of `tt_traps_worst_1e8` among its training samples, and a training set with fewer than 3 vectors (delays and slews) or 2 (setup and hold) that move a transistor.
 
 `wearsheet check holdout` compares every held-out point with its prediction, and every entry of `tt_traps_worst_1e8`, measured directly, with its prediction under the same bounds. The error is the prediction less the direct value, so a negative setup or hold error is optimistic.
 
-| Class | Bound | Held-out worst in run ci-08d1201 | Worst over `tt_traps_worst_1e8` in run ci-08d1201 | In the predicted libraries |
+| Class | Bound | Held-out worst in run ci-5bc33fd | Worst over `tt_traps_worst_1e8` in run ci-5bc33fd | In the predicted libraries |
 | --- | --- | --- | --- | --- |
 | Delay | 5% or 2 ps, whichever is larger | -1.164 ps, `traps_30`, `cell_rise` at (5,4) | +4.715 ps, `cell_fall` at (6,6), within 5% | written |
 | Slew | 5% or 2 ps, whichever is larger | -0.271 ps, `traps_30`, `rise_transition` at (4,1) | -0.454 ps, `rise_transition` at (1,3) | written |
-| Setup | 3 ps pessimistic, 1.5 ps optimistic | -4.712 ps, `reaction_diffusion_worst_1e07`, falling D at (5,5) | -15.02 ps, falling D at (6,6) | left out |
-| Hold | 3 ps pessimistic, 1.5 ps optimistic | +4.156 ps, `reaction_diffusion_worst_1e07`, falling D at (5,5) | +15.29 ps, falling D at (6,6) | left out |
+| Setup | 3 ps pessimistic, 1.5 ps optimistic | -1.019 ps, `traps_10`, falling D at (5,5) | -1.380 ps, rising D at (6,0) | written |
+| Hold | 3 ps pessimistic, 1.5 ps optimistic | -0.907 ps, `reaction_diffusion_worst_1e07`, falling D at (2,4) | -2.002 ps, falling D at (6,1), 2 of 49 entries past the bound | left out |
 
-A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, or if a class that meets its bounds is left out. In run ci-08d1201 it passes with setup and hold left out. The report also gives the learning curve, the held-out worst of each class at 31, 61, 92 and 122 training samples, and draws it in `build/plots/learning_curve.png`.
+A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, or if a class that meets its bounds is left out. In run ci-5bc33fd it passes with hold left out. The report also gives the learning curve, the held-out worst of each class at 31, 61, 92 and 122 training samples, and draws it in `build/plots/learning_curve.png`.
 
 ### Writing an aged library
 
@@ -201,9 +201,9 @@ The command prints a line for each transistor beyond the reach and writes the li
 
 ### Special cases
 
-A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's, 0.406 in run ci-08d1201, and no sample of that run passes it.
+A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's, 0.406 in run ci-5bc33fd, and no sample of that run passes it.
 
-Setup and hold are left out of every predicted library today, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, because both classes miss the held-out gate. signoff's `liberty` check notes the left-out arcs, and the pending rows `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/setup_rising` and `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising` hold the measured error. The trials that looked for what the constraint fit lacks are in the project's *Design review*, section "Review of the sample and regression plan", row U2.
+Hold is left out of every predicted library today, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, because it misses the held-out gate on the direct grid. signoff's `liberty` check notes the left-out arc, and the pending row `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising` holds the measured error. Setup is written, and signoff's `arcs` check runs it on the aged netlists. The trials that looked for what the constraint fit lacks are in the project's *Design review*, section "Review of the sample and regression plan", row U2.
 
 `wearsheet predict` reads `build/fit/tt/CELL.json`, `build/tables/tt/CELL.json` and `build/kit/tt/CELL.json`, and with `--corner` also the recorded states in `build/states/tt/CELL.json`, so it needs a finished `make datasheet` or `make test`. A shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive or names another cell is refused with the file's name, and no library is written.
 
