@@ -61,7 +61,7 @@ def test_heldout_rows_by_hand(fresh):
                   constraints=[dict(pin=entry["pin"], related=entry["related"], timing_type=entry["timing_type"],
                                     condition=entry.get("condition", "data"), edge="fall", index=[2, 4],
                                     at=[entry["index_1"][2], entry["index_2"][4]], value=-3.0, trials=5)])
-    rows = predict.heldout_rows([record], models_of(fresh), fresh, devices, VDD)
+    rows = predict.heldout_rows([record], models_of(fresh), fresh, devices, VDD, card)
     fresh_delay = arc["states"][0]["cell_rise"][5][4]
     fresh_setup = entry["fall_constraint"][2][4]
     print(f"  u {u:.5f}: delay {fresh_delay} ps times {1 + 0.5 * u:.5f}, setup {fresh_setup} ps plus {10 * u:.4f} ps")

@@ -279,11 +279,11 @@ def write_json(path, content):
 
 # Comparisons
 
-def heldout_rows(records, models, fresh, devices, vdd):
+def heldout_rows(records, models, fresh, devices, vdd, found_card):
     """Held-out direct points against their predictions"""
     rows = []
     for record in records:
-        u = fit.losses(record["shifts"], devices, vdd, card())
+        u = fit.losses(record["shifts"], devices, vdd, found_card)
         for point in fit.rows_of(record, fresh):
             model = fit.model_of(models, point["key"])
             value = float(fit.predicted(model, u, point["fresh"], [point["at"][0]], [point["at"][1]])[0])
@@ -327,7 +327,7 @@ def compare_cell(cell, base, build, run, direct_corner):
     devices = content["devices"]
     heldout = [record for record in found["samples"] if record["role"] == samples.HELDOUT]
     judged = [record for record in heldout if not record["failed"]]
-    points = heldout_rows(judged, content["models"], fresh, devices, base.vdd)
+    points = heldout_rows(judged, content["models"], fresh, devices, base.vdd, card())
 
     # full grid of the direct corner
     predicted = json.loads((Path(build) / "tables" / direct_corner / f"{cell}.json").read_text())
@@ -379,20 +379,21 @@ def missed_classes(points, grid):
 
 def learning_curve(training, heldout, fresh, devices, base, reference):
     """Held-out worst error of each class against the number of training samples, in a fixed order"""
-    order = numpy.random.default_rng([card().traps["seed"], LEARNING_STREAM]).permutation(len(training))
+    found_card = card()
+    order = numpy.random.default_rng([found_card.traps["seed"], LEARNING_STREAM]).permutation(len(training))
     rows = []
     for share in SHARES:
         count = math.ceil(share * len(training))
         chosen = [training[index] for index in sorted(order[:count])]
         row = dict(share=share, samples=count, kinds={}, refused=None)
         try:
-            models = fit.train(chosen, fresh, devices, base.vdd, card(), reference)
+            models = fit.train(chosen, fresh, devices, base.vdd, found_card, reference)
         except fit.FitError as error:
             row["refused"] = str(error)
             rows.append(row)
             print(f"learning curve: {count} training samples: the fit refuses, {error}", flush=True)
             continue
-        points = heldout_rows(heldout, models, fresh, devices, base.vdd)
+        points = heldout_rows(heldout, models, fresh, devices, base.vdd, found_card)
         judged = holdout.judge(holdout_rows(points))
         for kind in KINDS:
             worst = judged["kinds"][kind]["worst"]
