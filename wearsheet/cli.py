@@ -55,12 +55,12 @@ def tables_path(build, corner, cell):
     return Path(build) / "tables" / corner / f"{cell}.json"
 
 
-def planned(setting, description, constraints=True):
+def planned(setting, description):
     """Every job of one cell at one corner"""
     fine_slews = plan.midpoints(setting.grid.slews)
     fine_loads = plan.midpoints(setting.grid.loads)
     delay = plan.delay_jobs(setting, fine_slews, fine_loads)
-    constraint = plan.constraint_jobs(setting) if constraints else []
+    constraint = plan.constraint_jobs(setting)
     capacitance = plan.capacitance_job(setting)
     return dict(setting=setting, description=description, fine_slews=fine_slews, fine_loads=fine_loads, delay=delay,
                 constraint=constraint, capacitance=capacitance)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from wearsheet import ageing, corners, fit, kit, samples
+from wearsheet import ageing, corners, fit, samples
 from wearsheet.cells import load_cell
 from wearsheet.check import holdout
 from wearsheet.write.liberty import write_library
