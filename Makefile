@@ -63,11 +63,12 @@ rebuilt-libs:
 			--out build/rebuilt/$$cell/asap7_seq_R_tt.lib || exit 1; \
 	done
 
-# transient budget, the held-out gate and the committed sample
+# transient budgets, the held-out gate and the committed sample
 CI_CELL = DFFHQNx1_ASAP7_75t_R
 
 counts:
-	$(WEARSHEET) check budget --summary build/runs/$(RUN)/summary.json --out build/checks/budget.json
+	$(WEARSHEET) check budget --summary build/runs/$(RUN)/summary.json --summary build/runs/$(RUN)-faults/summary.json \
+		--out build/checks/budget.json $(if $(filter flows/ci.toml,$(FLOW)),,--outside-ci)
 	$(WEARSHEET) check holdout --comparisons build/fit/tt/$(CI_CELL).comparisons.json --out build/checks/holdout.json
 	$(WEARSHEET) check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
 		--out build/checks/sample.json

@@ -2,7 +2,8 @@
     start-up of ngspice is paid once. The delays come first, one group for each arc and related slew, as the
     delay point macros measure them. Each setup and hold table then starts at its fresh entries plus the
     change that the searches before it found, and carries its own change on to the next table of the same
-    pin, kind and data edge. #}
+    pin, kind and data edge. A flip-flop's or clock gate's reference trial takes the grid's first data slew,
+    as the fresh tables do, whatever rows the table holds. #}
 {% extends "base.sp.j2" %}
 {% import "bisection.sp.j2" as bisection %}
 {% import "constraint_trial.sp.j2" as trials with context %}
@@ -36,6 +37,10 @@ alter cload_{{ entry.c.output | lower }} = {{ '%.6e' % entry.c.load }}
                               entry.c.most_widenings, entry.starts, each_point=entry.c.latch, carried=entry.carried,
                               scales=('data_ramps', 'clock_ramps')) %}
 {% if step == 'reference' %}
+{% if entry.reference_point is not none %}
+* The reference takes the grid's first data slew, as the fresh tables do.
+let point = {{ entry.reference_point }}
+{% endif %}
 {{ trials.reference_trial(entry.c) }}
 {% else %}
 {{ trials.trial(entry.c) }}

@@ -1,6 +1,6 @@
 library (asap7_seq_R_tt_rd_worst_1e8) {
-  /* Written by wearsheet for run ci-5bc33fd. */
-  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run ci-5bc33fd from the fresh tables at tt and 122 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. DFFHQNx1_ASAP7_75t_R: hold left out, since the held-out comparison of run ci-5bc33fd missed its bounds. */
+  /* Written by wearsheet for run dev20a. */
+  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run dev20a from the fresh tables at tt and 135 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -88,26 +88,56 @@ library (asap7_seq_R_tt_rd_worst_1e8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.06249, 7.60209, 5.57093, 2.39825, -2.10746, -8.80424, -18.4582", \
-            "10.8406, 9.38025, 6.87408, 3.70141, -0.804303, -7.02608, -16.68", \
-            "12.9887, 11.5282, 9.49709, 6.32441, 1.8187, -4.87808, -14.532", \
-            "16.8263, 15.3659, 12.8598, 9.2121, 4.70639, -1.51539, -11.6443", \
-            "22.1434, 20.208, 17.7018, 13.5792, 8.59845, 1.90167, -7.75224", \
-            "28.5192, 27.0588, 24.0776, 19.48, 13.5493, 5.90248, -4.22643", \
-            "36.0625, 34.6021, 31.1459, 26.0733, 19.6676, 11.0708, -0.483128" \
+            "9.66748, 8.01334, 5.78714, 2.4413, -2.15914, -8.7448, -17.8066", \
+            "11.3114, 9.65877, 6.95988, 3.6164, -0.983905, -7.10212, -16.1915", \
+            "13.325, 11.6733, 9.45231, 6.11345, 1.51786, -5.07508, -14.1796", \
+            "17.0441, 15.3906, 12.6966, 8.88858, 4.30224, -1.80627, -11.3852", \
+            "22.2974, 20.1595, 17.462, 13.1828, 8.13328, 1.56826, -7.51682", \
+            "28.752, 27.0611, 23.8698, 19.1087, 13.1167, 5.62528, -3.89782", \
+            "36.7055, 34.9448, 31.2225, 25.9488, 19.4679, 11.0417, 0.140656" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.82487, 1.49328, -1.38858, -7.84595, -18.1293, -32.2648, -52.6795", \
-            "4.09152, 2.75992, -0.121933, -6.57931, -16.3877, -30.5232, -50.9378", \
-            "7.19476, 5.86317, 2.50631, -3.47606, -13.2844, -27.8949, -48.3096", \
-            "13.0212, 11.6896, 8.33277, 2.3504, -7.93298, -22.5435, -43.4331", \
-            "23.3441, 22.0125, 18.6556, 12.1983, 1.91486, -13.6456, -35.4852", \
-            "40.2848, 38.9532, 35.5964, 28.664, 18.3806, 2.34508, -21.3945", \
-            "68.0862, 66.2796, 62.9227, 56.4654, 45.707, 29.1965, 4.50686" \
+            "3.1349, 1.61993, -1.47493, -8.16775, -18.6794, -32.9554, -53.2308", \
+            "4.32917, 2.81993, -0.264861, -6.94014, -16.946, -31.167, -51.3423", \
+            "7.47821, 5.97525, 2.42692, -3.75323, -13.724, -28.3583, -48.4236", \
+            "13.4601, 11.9633, 8.42755, 2.27033, -8.13518, -22.6993, -43.1163", \
+            "23.9784, 22.486, 18.9626, 12.3556, 1.99586, -13.4377, -34.6643", \
+            "40.9411, 39.4471, 35.9325, 28.8752, 18.5658, 2.74892, -20.2166", \
+            "68.0594, 66.0732, 62.5553, 55.9906, 45.2558, 29.0645, 5.33234" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-3.02936, -1.5907, 0.41814, 3.53398, 8.34165, 14.5663, 23.0554", \
+            "-4.63904, -3.20387, -0.724724, 2.38451, 6.70742, 13.3919, 21.8565", \
+            "-6.54386, -5.11415, -2.64199, 0.457867, 5.24256, 11.4325, 19.8669", \
+            "-9.0771, -7.65632, -5.19506, -2.10918, 2.65676, 8.82029, 17.6906", \
+            "-12.4462, -10.5655, -8.12203, -4.583, -0.320011, 6.281, 14.6235", \
+            "-16.1384, -14.2842, -11.8709, -7.89244, -3.19811, 3.34701, 12.0895", \
+            "-19.6346, -17.8285, -15.4683, -11.5502, -6.45197, 0.00591478, 9.11153" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "12.1502, 13.6796, 16.7611, 22.9376, 31.9658, 44.7784, 63.7082", \
+            "9.88759, 11.3993, 14.4639, 20.6345, 29.6918, 43.0973, 62.3489", \
+            "6.19111, 7.6733, 11.1777, 17.3146, 26.36, 39.8237, 59.3111", \
+            "1.66974, 3.10809, 6.07851, 12.6198, 21.5979, 35.5129, 55.1167", \
+            "-5.24946, -3.87045, -0.987705, 5.43567, 15.2226, 29.0028, 48.5592", \
+            "-16.6787, -15.8464, -13.0823, -6.35932, 4.14168, 18.5896, 39.3015", \
+            "-34.8242, -34.0619, -31.4412, -25.9056, -15.2803, 0.595874, 22.1681" \
           );
         }
       }
@@ -126,52 +156,52 @@ library (asap7_seq_R_tt_rd_worst_1e8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "55.9609, 61.9049, 71.553, 87.6303, 116.36, 172.417, 286.533", \
-            "57.4316, 63.3649, 72.9884, 89.0264, 117.643, 173.556, 286.705", \
-            "60.6518, 66.5764, 76.1829, 92.1762, 120.734, 176.533, 289.537", \
-            "66.8791, 72.8067, 82.4136, 98.4209, 126.909, 182.646, 295.638", \
-            "76.643, 82.5974, 92.2143, 108.21, 136.773, 192.504, 305.668", \
-            "90.6629, 96.6445, 106.323, 122.345, 151.007, 206.9, 320.465", \
-            "110.598, 116.664, 126.426, 142.66, 171.559, 227.85, 342.279" \
+            "56.0611, 61.708, 71.0038, 86.6449, 114.848, 170.493, 285.846", \
+            "57.7748, 63.4268, 72.7295, 88.3905, 116.594, 172.321, 287.164", \
+            "61.2429, 66.8908, 76.1962, 91.8584, 120.101, 175.919, 291.045", \
+            "67.7254, 73.3608, 82.6643, 98.3618, 126.602, 182.523, 298", \
+            "77.7007, 83.3198, 92.5985, 108.265, 136.593, 192.585, 308.443", \
+            "91.6962, 97.2583, 106.512, 122.118, 150.452, 206.504, 322.637", \
+            "110.813, 116.309, 125.469, 141.068, 169.343, 225.327, 341.503" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.9984, 29.2944, 44.3715, 72.6633, 129.578, 246.417, 483.648", \
-            "21.0002, 29.3242, 44.2254, 72.3833, 129.591, 246.442, 483.739", \
-            "20.9916, 29.3238, 44.3777, 72.7237, 129.598, 246.512, 483.823", \
-            "21.0174, 29.2025, 44.3259, 72.6723, 129.581, 246.544, 483.946", \
-            "21.0594, 29.306, 44.34, 72.773, 129.694, 246.652, 484.125", \
-            "21.0974, 29.2935, 44.345, 72.8097, 129.649, 246.745, 484.342", \
-            "21.071, 29.4019, 44.5348, 72.4764, 129.842, 247.02, 484.77" \
+            "21.0139, 29.1888, 44.0415, 71.9124, 128.096, 244.191, 483.82", \
+            "21.0966, 29.3306, 44.0644, 71.9084, 128.595, 245.137, 485.714", \
+            "21.1596, 29.4297, 44.3656, 72.4899, 129.033, 246.023, 487.397", \
+            "21.239, 29.3816, 44.425, 72.6197, 129.337, 246.663, 488.712", \
+            "21.2982, 29.509, 44.4741, 72.7777, 129.552, 246.963, 489.267", \
+            "21.2801, 29.4185, 44.3621, 72.6235, 129.169, 246.415, 488.228", \
+            "21.0505, 29.2463, 44.1294, 71.6079, 128.145, 244.385, 484.14" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.3241, 53.8241, 62.4949, 75.3852, 96.866, 136.501, 213.955", \
-            "49.8714, 55.3746, 64.049, 76.9677, 98.4537, 138.159, 215.712", \
-            "53.0236, 58.5139, 67.2026, 80.1497, 101.688, 141.45, 219.145", \
-            "58.9485, 64.4987, 73.1897, 86.2054, 107.757, 147.686, 225.636", \
-            "68.414, 73.9544, 82.6878, 95.7854, 117.471, 157.594, 236.016", \
-            "82.2563, 87.8496, 96.6845, 109.909, 131.879, 172.395, 251.715", \
-            "102.839, 108.505, 117.514, 131.009, 153.49, 194.87, 275.891" \
+            "48.4488, 53.8527, 62.4088, 75.1592, 96.4748, 135.967, 213.646", \
+            "50.0425, 55.4513, 64.0158, 76.8034, 98.1413, 137.738, 215.587", \
+            "53.2436, 58.6373, 67.2167, 80.0374, 101.44, 141.123, 219.179", \
+            "59.2199, 64.6645, 73.2393, 86.1255, 107.546, 147.415, 225.778", \
+            "68.7241, 74.1403, 82.7401, 95.693, 117.237, 157.3, 236.154", \
+            "82.5391, 87.9762, 96.6439, 109.689, 131.481, 171.896, 251.595", \
+            "102.878, 108.334, 117.115, 130.361, 152.577, 193.734, 274.93" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.4913, 25.9226, 36.3111, 55.4276, 93.0019, 170.068, 326.755", \
-            "19.4605, 25.8978, 36.3072, 55.4627, 93.2543, 170.14, 326.842", \
-            "19.4695, 25.9036, 36.3316, 55.4226, 93.1889, 170.194, 326.991", \
-            "19.494, 25.9648, 36.3582, 55.3224, 93.1752, 170.259, 327.092", \
-            "19.5428, 25.8888, 36.3421, 55.4111, 93.1014, 170.301, 327.192", \
-            "19.6036, 26.0358, 36.454, 55.5538, 93.1265, 170.367, 327.406", \
-            "19.6745, 26.0541, 36.6222, 55.7678, 93.169, 170.441, 327.489" \
+            "19.4942, 25.8972, 36.239, 55.2749, 92.716, 169.642, 326.703", \
+            "19.4939, 25.9125, 36.2911, 55.3949, 93.11, 169.973, 327.289", \
+            "19.5303, 25.9547, 36.366, 55.4317, 93.1732, 170.261, 327.892", \
+            "19.5766, 26.0446, 36.4326, 55.3917, 93.2605, 170.51, 328.348", \
+            "19.6355, 25.9815, 36.4347, 55.5082, 93.2331, 170.637, 328.612", \
+            "19.6831, 26.1112, 36.522, 55.6136, 93.1956, 170.588, 328.605", \
+            "19.6935, 26.0497, 36.579, 55.659, 92.9573, 170.15, 327.698" \
           );
         }
       }

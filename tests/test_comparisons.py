@@ -25,10 +25,11 @@ def devices_of(count=24):
 
 def model(kind, target, weight):
     """A fit whose change is weight times the first transistor's u, before scaling"""
-    size = 6 * 24
+    form = "constraint" if kind in ("setup", "hold") else "delay"
+    size = (11 if form == "constraint" else 6) * 24
     coef = numpy.zeros(size)
     coef[0] = weight
-    return dict(key="", kind=kind, target=target, alpha=1.0, mean=[0.0] * size, scale=[1.0] * size,
+    return dict(key="", kind=kind, form=form, target=target, alpha=1.0, mean=[0.0] * size, scale=[1.0] * size,
                 coef=coef.tolist(), intercept=0.0)
 
 

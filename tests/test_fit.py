@@ -18,6 +18,12 @@ VDD = 0.70
 SUBGRID = [(row, column) for row in (0, 3, 6) for column in (0, 3, 6)]
 HELDOUT = [(1, 2), (2, 5), (4, 1), (5, 4)]
 
+# The constraint form's ten slew terms of each u take more than the three values of each slew on the 3 by 3
+# subgrid, so a fit that must recover them exactly trains on four rows and four columns, and is judged at
+# the plan's held-out pairs, each off those rows or columns.
+CONSTRAINT_GRID = [(row, column) for row in (0, 2, 3, 6) for column in (0, 3, 5, 6)]
+HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (6, 1), (1, 6)]
+
 # three transistors of unequal type and fins
 DEVICES = [dict(name="MP", type="pmos", nfin=1), dict(name="MN", type="nmos", nfin=2),
            dict(name="MQ", type="pmos", nfin=2)]
@@ -149,6 +155,37 @@ def test_features_by_hand():
     assert found[0] == pytest.approx(hand, rel=1e-12)
 
 
+def test_constraint_features_by_hand():
+    print("two transistors at one point give the twelve delay features, then u sqrt x1, u sqrt x2, u ln(x1) x2, "
+          "u x1 ln(x2) and u sqrt(x1 x2), twenty-two columns")
+    u = [0.2, -0.1]
+    first, second = 40.0, 5.76
+    found = fit.constraint_features(numpy.array(u), [first], [second])
+    hand = [
+        # u
+        0.2, -0.1,
+        # u x1, u x2
+        0.2 * 40.0, -0.1 * 40.0, 0.2 * 5.76, -0.1 * 5.76,
+        # u ln x1, u ln x2
+        0.2 * math.log(40.0), -0.1 * math.log(40.0), 0.2 * math.log(5.76), -0.1 * math.log(5.76),
+        # u^2
+        0.04, 0.01,
+        # u sqrt x1, u sqrt x2
+        0.2 * math.sqrt(40.0), -0.1 * math.sqrt(40.0), 0.2 * math.sqrt(5.76), -0.1 * math.sqrt(5.76),
+        # u ln(x1) x2, u x1 ln(x2)
+        0.2 * math.log(40.0) * 5.76, -0.1 * math.log(40.0) * 5.76, 0.2 * 40.0 * math.log(5.76),
+        -0.1 * 40.0 * math.log(5.76),
+        # u sqrt(x1 x2)
+        0.2 * math.sqrt(40.0 * 5.76), -0.1 * math.sqrt(40.0 * 5.76)]
+    assert found.shape == (1, 22)
+    for column, (value, by_hand) in enumerate(zip(found[0], hand)):
+        print(f"  column {column:2d}: found {value:+.9f}, by hand {by_hand:+.9f}")
+        assert value == pytest.approx(by_hand, rel=1e-12), column
+
+    # The first columns are the delay features.
+    assert found[0][:12] == pytest.approx(fit.features(numpy.array(u), [first], [second])[0], rel=1e-15)
+
+
 # Refusals of a training set
 
 def good_records(fresh, delays=("cell_rise",), constraints=()):
@@ -226,13 +263,22 @@ def hand_features(u, first, second):
     return numpy.concatenate([u, u * first, u * second, u * math.log(first), u * math.log(second), u * u])
 
 
+def hand_constraint_features(u, first, second):
+    u = numpy.asarray(u)
+    return numpy.concatenate([hand_features(u, first, second), u * math.sqrt(first), u * math.sqrt(second),
+                              u * math.log(first) * second, u * first * math.log(second),
+                              u * math.sqrt(first * second)])
+
+
 def test_exact_linear_targets_are_recovered(fresh, card):
-    print("targets that are an exact linear function of the features train fits that predict unseen vectors "
-          f"within {DELAY_TOLERANCE:g} of the fresh delay and {CONSTRAINT_TOLERANCE_PS:g} ps of setup")
+    print("targets that are an exact linear function of the features of each form train fits that predict "
+          f"unseen vectors within {DELAY_TOLERANCE:g} of the fresh delay and {CONSTRAINT_TOLERANCE_PS:g} ps of "
+          "setup, the delays on the 3 by 3 subgrid and setup on four rows and four columns")
     rng = numpy.random.default_rng(7)
     scales = numpy.repeat([1.0, 1e-3, 1e-2, 0.1, 0.1, 1.0], len(DEVICES))
     delay_weights, delay_intercept = rng.normal(0.0, 1.0, scales.size) * scales, 0.002
-    setup_weights, setup_intercept = rng.normal(0.0, 1.0, scales.size) * scales * 10, 0.3
+    constraint_scales = numpy.concatenate([scales, numpy.repeat([0.1, 0.1, 1e-3, 1e-3, 1e-2], len(DEVICES))])
+    setup_weights, setup_intercept = rng.normal(0.0, 1.0, constraint_scales.size) * constraint_scales * 10, 0.3
     arc = fresh["delays"][0]
     (setup,) = [entry for entry in fresh["constraints"] if entry["timing_type"] == "setup_rising"]
 
@@ -240,33 +286,36 @@ def test_exact_linear_targets_are_recovered(fresh, card):
         u = fit.losses(shifts, DEVICES, VDD, card)
         delay = fresh_value(fresh, "cell_rise", row, column) * (1 + hand_features(
             u, arc["index_1"][row], arc["index_2"][column]) @ delay_weights + delay_intercept)
-        constraint = fresh_value(fresh, ("setup_rising", "rise"), row, column) + hand_features(
+        constraint = fresh_value(fresh, ("setup_rising", "rise"), row, column) + hand_constraint_features(
             u, setup["index_1"][row], setup["index_2"][column]) @ setup_weights + setup_intercept
         return delay, constraint
 
-    # train on the subgrid
+    # train the delays on the subgrid and setup on its grid
     records = []
     for number, shifts in enumerate(moving(30, rng)):
-        points, pairs = [], []
-        for row, column in SUBGRID:
-            delay, constraint = exact(shifts, row, column)
-            points.append(delay_point(fresh, "cell_rise", row, column, delay))
-            pairs.append(constraint_point(fresh, "setup_rising", "rise", row, column, constraint))
+        points = [delay_point(fresh, "cell_rise", row, column, exact(shifts, row, column)[0])
+                  for row, column in SUBGRID]
+        pairs = [constraint_point(fresh, "setup_rising", "rise", row, column, exact(shifts, row, column)[1])
+                 for row, column in CONSTRAINT_GRID]
         records.append(dict(name=f"linear_{number}", role="training", shifts=shifts, failed=[], delays=points,
                             constraints=pairs))
     models = fit.train(records, fresh, DEVICES, VDD, card)
     print("  alphas: " + ", ".join(f"{key} {model['alpha']:g}" for key, model in models.items()))
+    assert models["setup_rising/D/data/rise"]["form"] == "constraint"
+    assert models["CLK-QN/data/cell_rise"]["form"] == "delay"
 
-    # predict unseen vectors off the subgrid
+    # predict unseen vectors off the training points
     worst_delay = worst_setup = 0.0
     for shifts in moving(5, numpy.random.default_rng(99)):
         u = fit.losses(shifts, DEVICES, VDD, card)
         for row, column in HELDOUT + [(6, 6)]:
-            delay, constraint = exact(shifts, row, column)
+            delay, _ = exact(shifts, row, column)
             base = fresh_value(fresh, "cell_rise", row, column)
             found = fit.predicted(models["CLK-QN/data/cell_rise"], u, base, [arc["index_1"][row]],
                                   [arc["index_2"][column]])[0]
             worst_delay = max(worst_delay, abs(found - delay) / base)
+        for row, column in HELDOUT_CONSTRAINTS:
+            _, constraint = exact(shifts, row, column)
             base = fresh_value(fresh, ("setup_rising", "rise"), row, column)
             found = fit.predicted(models["setup_rising/D/data/rise"], u, base, [setup["index_1"][row]],
                                   [setup["index_2"][column]])[0]
@@ -282,7 +331,8 @@ def test_exact_linear_targets_are_recovered(fresh, card):
 def single_model(key, target, column, coefficient, width):
     coef = [0.0] * width
     coef[column] = coefficient
-    return dict(key=key, kind="delay" if target == "relative" else "setup", target=target, alpha=1.0,
+    form = "delay" if target == "relative" else "constraint"
+    return dict(key=key, kind="delay" if target == "relative" else "setup", form=form, target=target, alpha=1.0,
                 mean=[0.0] * width, scale=[1.0] * width, coef=coef, intercept=0.0)
 
 
@@ -290,18 +340,18 @@ def test_predict_tables_applies_the_change_at_every_point(fresh):
     print("with one coefficient set, an aged delay is fresh x (1 + change) and an aged setup fresh + change, "
           "off the subgrid in the last row and the last column")
     u = numpy.array([0.05, -0.03, 0.02])
-    width = 6 * len(u)
+    width, constraint_width = 6 * len(u), 11 * len(u)
     models = {}
     for table in fit.DELAY_KINDS:
         models[fit.delay_key("CLK", "QN", "data", table)] = single_model(table, "relative", 0, 0.0, width)
     for timing_type in ("setup_rising", "hold_rising"):
         for edge in ("rise", "fall"):
             key = fit.constraint_key(timing_type, "D", "data", edge)
-            models[key] = single_model(key, "ps", 0, 0.0, width)
+            models[key] = single_model(key, "ps", 0, 0.0, constraint_width)
 
     # change of the delay on u0 x slew, of the setup on u1 x clock slew
     models["CLK-QN/data/cell_rise"] = single_model("cell_rise", "relative", 3, 0.002, width)
-    models["setup_rising/D/data/rise"] = single_model("setup", "ps", 7, 0.5, width)
+    models["setup_rising/D/data/rise"] = single_model("setup", "ps", 7, 0.5, constraint_width)
     arc = fresh["delays"][0]
     (setup,) = [entry for entry in fresh["constraints"] if entry["timing_type"] == "setup_rising"]
     corners_of = [arc["states"][0]["cell_rise"][row][column] for row in (0, 6) for column in (0, 6)]
@@ -329,3 +379,81 @@ def test_predict_tables_applies_the_change_at_every_point(fresh):
     # a missing fit is refused
     del models["hold_rising/D/data/fall"]
     assert "no fit for hold_rising/D/data/fall" in fails(fit.predict_tables, models, fresh, u, "tt_shifts_case", "case")
+
+
+# Constraint form
+
+# a point off the grid, the data slew and the clock slew in ps
+OFF_GRID = (27.5, 113.0)
+
+
+@pytest.fixture(scope="module")
+def constraint_model(fresh, card):
+    """A setup fit trained on the subgrid, whose change rises with u and both slews"""
+    (setup,) = [entry for entry in fresh["constraints"] if entry["timing_type"] == "setup_rising"]
+    records = []
+    for number, shifts in enumerate(moving(8, numpy.random.default_rng(41))):
+        u = fit.losses(shifts, DEVICES, VDD, card)
+        pairs = []
+        for row, column in SUBGRID:
+            first, second = setup["index_1"][row], setup["index_2"][column]
+            change = 4.0 * u[0] * math.sqrt(first) - 2.5 * u[1] * math.log(second) + 0.01 * u[2] * first * second
+            pairs.append(constraint_point(fresh, "setup_rising", "rise", row, column,
+                                          fresh_value(fresh, ("setup_rising", "rise"), row, column) + change))
+        records.append(dict(name=f"constraint_{number}", role="training", shifts=shifts, failed=[], delays=[],
+                            constraints=pairs))
+    with threadpool_limits(1):
+        return fit.train(records, fresh, DEVICES, VDD, card)["setup_rising/D/data/rise"]
+
+
+def test_constraint_fit_keeps_its_form(constraint_model):
+    print("a setup fit keeps the form constraint, with a mean, scale and coefficient for each of its 33 columns")
+    print(f"  form {constraint_model['form']}, {len(constraint_model['coef'])} coefficients, alpha "
+          f"{constraint_model['alpha']:g}")
+    assert constraint_model["form"] == "constraint" and constraint_model["target"] == "ps"
+    assert len(constraint_model["mean"]) == len(constraint_model["scale"]) == len(constraint_model["coef"]) == 33
+
+
+def test_constraint_change_by_hand(constraint_model):
+    print(f"the change of a setup fit at data slew {OFF_GRID[0]} ps and clock slew {OFF_GRID[1]} ps, off the grid, "
+          "from its stored mean, scale, coefficients and intercept by hand")
+    u = numpy.array([-0.12, 0.07, -0.03])
+    first, second = OFF_GRID
+    x = hand_constraint_features(u, first, second)
+    hand = constraint_model["intercept"]
+    for value, mean, scale, coefficient in zip(x, constraint_model["mean"], constraint_model["scale"],
+                                               constraint_model["coef"]):
+        hand += coefficient * (value - mean) / scale
+    found = fit.change(constraint_model, u, [first], [second])[0]
+    print(f"  found {found:+.9f} ps, by hand {hand:+.9f} ps")
+    assert found == pytest.approx(hand, rel=1e-12, abs=1e-12)
+
+    # The slews swapped or the sign of u turned give another change, far past the tolerance.
+    swapped = fit.change(constraint_model, u, [second], [first])[0]
+    turned = fit.change(constraint_model, -u, [first], [second])[0]
+    print(f"  slews swapped {swapped:+.9f} ps, u turned {turned:+.9f} ps")
+    assert abs(swapped - hand) > 1e-3 and abs(turned - hand) > 1e-3
+
+
+@pytest.mark.parametrize("form", ["quadratic", None, "missing"])
+def test_unknown_or_missing_form_is_refused(constraint_model, fresh, form):
+    print(f"a fit whose form is {form} is refused by change and by predict_tables")
+    model = dict(constraint_model)
+    if form == "missing":
+        del model["form"]
+    else:
+        model["form"] = form
+    u = numpy.array([-0.12, 0.07, -0.03])
+    message = fails(fit.change, model, u, [OFF_GRID[0]], [OFF_GRID[1]])
+    assert "setup_rising/D/data/rise has form" in message and "not one of delay, constraint" in message
+
+    # every table of the fresh tables has a fit, the setup rise one of this form
+    models = {}
+    for table in fit.DELAY_KINDS:
+        models[fit.delay_key("CLK", "QN", "data", table)] = single_model(table, "relative", 0, 0.0, 6 * len(u))
+    for timing_type in ("setup_rising", "hold_rising"):
+        for edge in ("rise", "fall"):
+            key = fit.constraint_key(timing_type, "D", "data", edge)
+            models[key] = single_model(key, "ps", 0, 0.0, 11 * len(u))
+    models["setup_rising/D/data/rise"] = model
+    assert "not one of delay, constraint" in fails(fit.predict_tables, models, fresh, u, "tt_shifts_case", "case")

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from wearsheet.check import holdout
 from wearsheet.write import report
 
 CASES = Path(__file__).resolve().parent / "cases" / "report"
+HOLDOUT_CASE = Path(__file__).resolve().parent / "cases" / "holdout"
 FLOW = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt"]}
 
 
@@ -76,6 +78,27 @@ KINDS = {"setup": {"jobs": 2, "entries": 98, "transients": 532, "core_seconds": 
                    "greatest": 1}}
 
 
+SOURCE_TRANSIENTS = {"design_one": 800, "design_uniform": 1400, "reaction_diffusion": 1200, "traps": 2400,
+                     "random_workload": 1600, "stress": 200}
+
+
+def budget_of(total=12800):
+    """A budget verdict whose steps add up to the total, the fresh tables taking what the others leave"""
+    samples = sum(SOURCE_TRANSIENTS.values())
+    counts = {"states": (8, 200), "direct": (20, 1500), "samples": (30, samples), "faults": (6, 500)}
+    counts = dict(fresh=(40, total - sum(transients for _, transients in counts.values())), **counts)
+    names = {"fresh": "fresh tables", "states": "states", "direct": "direct aged corner", "samples": "aged samples",
+             "faults": "fault runs"}
+    steps = [dict(step=step, name=names[step], jobs=jobs, transients=transients)
+             for step, (jobs, transients) in counts.items()]
+    sources = [dict(cell=FLOW["cells"][0], source=source, samples=5, transients=transients)
+               for source, transients in SOURCE_TRANSIENTS.items()]
+    return {"check": "budget", "verdict": "pass" if total <= 12800 else "fail", "bound": 6.0,
+            "rows": [{"cell": FLOW["cells"][0], "corner": "tt", "transients": 1061, "entries": 196,
+                      "greatest": 12, "mean": 1061 / 196, "met": True}],
+            "ceiling": 12800, "aim": 11000, "steps": steps, "sources": sources, "transients": total}
+
+
 def build_folder(tmp_path, run="ci-test", figures=None):
     build = tmp_path / "build"
     (build / "runs" / run).mkdir(parents=True)
@@ -84,10 +107,7 @@ def build_folder(tmp_path, run="ci-test", figures=None):
                "jobs": {"one": {"retried": True}, "two": {"retried": False}}}
     (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
     (build / "checks").mkdir()
-    budget = {"check": "budget", "verdict": "pass", "bound": 6.0,
-              "rows": [{"cell": FLOW["cells"][0], "corner": "tt", "transients": 1061, "entries": 196,
-                        "greatest": 12, "mean": 1061 / 196, "met": True}]}
-    (build / "checks" / "budget.json").write_text(json.dumps(budget))
+    (build / "checks" / "budget.json").write_text(json.dumps(budget_of()))
     sample = {"check": "sample", "verdict": "pass", "bound_ps": 0.5, "committed": "models/asap7_seq_R_tt.lib",
               "greatest": {"cell": FLOW["cells"][0], "pin": "D", "related_pin": "CLK", "timing_type": "hold_rising",
                            "when": None, "table": "fall_constraint", "move_ps": 0.4414, "index_1": 40.0,
@@ -202,8 +222,142 @@ def test_release_report_refuses_a_missing_corner_or_run(tmp_path):
         report.write_release_report(RELEASE, "release-test", build, tmp_path / "reports", folder)
 
 
-def sample_folder(tmp_path):
-    """The CI folder of build_folder with the samples, fits, gate and learning curve of one cell"""
+@pytest.mark.parametrize("total, verdict", [(12800, "met"), (12801, "missed")])
+def test_budget_ceiling(tmp_path, total, verdict):
+    print(f"report: CI's {total} transients meet the ceiling of 12800 or not: {verdict}")
+    build = build_folder(tmp_path)
+    (build / "checks" / "budget.json").write_text(json.dumps(budget_of(total)))
+    text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
+    assert f"| fresh tables | 40 | {total - 9800} |" in text and "| aged samples | 30 | 7600 |" in text
+    assert "| aged samples of design_uniform | 5 | 1400 |" in text and "| aged samples of traps | 5 | 2400 |" in text
+    assert "| fault runs | 6 | 500 |" in text
+    assert f"| Total | 104 | {total} |" in text
+    assert f"| Ceiling of the budget check | | 12800, {verdict} |" in text
+    assert f"| Aim, reported only | | 11000, {total - 11000} over |" in text
+
+
+@pytest.mark.parametrize("total, against", [(10999, "1 under"), (11000, "at the aim"), (11001, "1 over")])
+def test_budget_aim(tmp_path, total, against):
+    print(f"report: CI's {total} transients against the aim of 11000 are {against}, and meet the ceiling")
+    build = build_folder(tmp_path)
+    (build / "checks" / "budget.json").write_text(json.dumps(budget_of(total)))
+    text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
+    assert f"| Aim, reported only | | 11000, {against} |" in text
+    assert "| Ceiling of the budget check | | 12800, met |" in text
+
+
+def no_steps(budget):
+    del budget["steps"]
+
+
+def step_missing(budget):
+    budget["steps"] = [row for row in budget["steps"] if row["step"] != "faults"]
+
+
+def step_garbled(budget):
+    budget["steps"][0]["transients"] = "3000"
+
+
+def total_apart(budget):
+    budget["transients"] += 1
+
+
+def sources_apart(budget):
+    budget["sources"][0]["transients"] += 1
+
+
+def no_sources(budget):
+    budget["sources"] = []
+
+
+def no_ceiling(budget):
+    del budget["ceiling"]
+
+
+@pytest.mark.parametrize("spoil", [no_steps, step_missing, step_garbled, total_apart, sources_apart, no_sources,
+                                   no_ceiling])
+def test_budget_steps_missing_or_garbled(tmp_path, spoil):
+    print(f"report: a budget verdict with {spoil.__name__.replace('_', ' ')} fails")
+    build = build_folder(tmp_path)
+    budget = budget_of()
+    spoil(budget)
+    (build / "checks" / "budget.json").write_text(json.dumps(budget))
+    with pytest.raises(report.ReportError):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+
+
+GATED = ("reaction_diffusion", "traps", "random_workload", "stress")
+UNIFORM = [f"design_uniform_{k:02d}" for k in range(24, 30)]
+REASON = ("the flow leaves out the held-out uniform vectors, which lie outside the validated domain and give a "
+          "figure and no gate, to keep CI's transients under their ceiling, and make datasheet measures them")
+
+
+def gate_class(kind, source, error_ps, sample, met=True, count=8, median_ps=0.2):
+    table = {"delay": "CLK-QN/data/cell_rise", "slew": "CLK-QN/data/rise_transition",
+             "setup": "setup_rising/D/data/fall", "hold": "hold_rising/D/data/rise"}[kind]
+    worst = dict(error_ps=error_ps, sample=sample, source=source, table=table, index=[6, 1])
+    return dict(count=count, worst=worst, median_ps=median_ps, missed=0 if met else 1, met=met)
+
+
+def gate_source(source, names, outside=0, gated=True, error_ps=-0.5):
+    kinds = {kind: gate_class(kind, source, error_ps, names[0]) for kind in report.KINDS} if gated else {}
+    return dict(measured=True, samples=names, outside=outside, gated=gated, kinds=kinds, missed=0)
+
+
+def holdout_of(uniform_first=False, inside=0, measured=True):
+    """The held-out verdict with every source, the uniform source's samples outside the domain but the first
+    inside ones, or the uniform source not measured"""
+    sources = {source: gate_source(source, [f"{source}_a", f"{source}_b"], outside=int(source == "stress"))
+               for source in GATED}
+    sources["traps"]["kinds"]["delay"] = gate_class("delay", "traps", -1.164, "traps_30", count=128, median_ps=0.127)
+    sources["traps"]["kinds"]["hold"] = gate_class("hold", "traps", -2.0, "traps_35", met=False)
+    uniform = gate_source("design_uniform", UNIFORM, outside=len(UNIFORM) - inside, gated=inside > 0, error_ps=-0.25)
+    sources = dict(design_uniform=uniform, **sources) if uniform_first else dict(sources, design_uniform=uniform)
+    figures = {kind: gate_class(kind, "design_uniform", 7.5, UNIFORM[-1], met=False) for kind in report.KINDS}
+    outside = dict(samples=UNIFORM[inside:], figures=dict(design_uniform=dict(samples=UNIFORM[inside:], kinds=figures)))
+    if not measured:
+        sources["design_uniform"] = dict(measured=False, reason=REASON)
+        outside = dict(samples=[], figures={})
+    worst = dict(error_ps=-1.164, sample="traps_30", source="traps", table="CLK-QN/data/cell_rise", index=[5, 4])
+    return dict(check="holdout", verdict="pass", left_out=["hold"], sources=sources, outside=outside,
+                kinds={"delay": dict(count=128, worst=worst, median_ps=0.127, met=True),
+                       "hold": dict(count=128, worst=worst, median_ps=0.127, met=False)},
+                grid=dict(corner="tt_traps_worst_1e8",
+                          tables=[dict(table="CLK-QN/data/cell_fall", count=49, met=True,
+                                       worst=dict(error_ps=4.715, index=[6, 6]))]))
+
+
+def comparisons_of(inside=0, measured=True):
+    names = {source: [f"{source}_a", f"{source}_b"] for source in GATED}
+    names["design_uniform"] = UNIFORM
+    outside = UNIFORM[inside:] + ["stress_a"]
+    not_measured = {}
+    if not measured:
+        del names["design_uniform"]
+        outside, not_measured = ["stress_a"], {"design_uniform": REASON}
+    return dict(run="ci-test", heldout=dict(samples=[name for group in names.values() for name in group], failed=[],
+                                            sources=names, outside=outside,
+                                            distances={name: 1.0 for group in names.values() for name in group},
+                                            not_measured=not_measured),
+                domain=dict(limit=24.5, farthest="traps worst 1e+08 s", vectors=412))
+
+
+def curve_of(measured=True):
+    rows = []
+    for count, error in ((31, 2.0), (122, -0.5)):
+        sources = {source: {kind: dict(error_ps=error, sample=f"{source}_a", ratio=0.25) for kind in report.KINDS}
+                   for source in GATED + ("design_uniform",)}
+        sources["design_uniform"]["setup"]["error_ps"] = 9.25
+        if not measured:
+            del sources["design_uniform"]
+        rows.append(dict(share=count / 122, samples=count, refused=None, sources=sources,
+                         kinds={kind: dict(error_ps=error, sample="traps_05", ratio=0.25) for kind in report.KINDS}))
+    return dict(rows=rows)
+
+
+def sample_folder(tmp_path, uniform_first=False, inside=0, measured=True):
+    """The CI folder of build_folder with the samples, fits, gate, comparisons and learning curve of one cell,
+    the held-out uniform vectors measured or not"""
     build = build_folder(tmp_path)
     cell = FLOW["cells"][0]
     path = build / "samples" / "tt" / f"{cell}.json"
@@ -218,19 +372,14 @@ def sample_folder(tmp_path):
                    reach_u=0.35, sources=sources, samples=records)
     path.write_text(json.dumps(samples))
     (build / "fit" / "tt").mkdir(parents=True)
-    fitted = dict(models={"CLK-QN/data/cell_rise": dict(rows=1098, samples=122, alpha=1.78)}, left_out={})
-    (build / "fit" / "tt" / f"{cell}.json").write_text(json.dumps(fitted))
-    curve = dict(rows=[dict(share=1.0, samples=122, refused=None,
-                            kinds={kind: dict(error_ps=-0.5, sample="traps_05", ratio=0.25)
-                                   for kind in ("delay", "slew", "setup", "hold")})])
-    (build / "fit" / "tt" / f"{cell}.learning.json").write_text(json.dumps(curve))
-    worst = dict(error_ps=-1.164, sample="traps_30", source="traps", table="CLK-QN/data/cell_rise", index=[5, 4])
-    holdout = dict(check="holdout", verdict="pass", left_out=["setup"],
-                   kinds={"delay": dict(count=128, worst=worst, median_ps=0.127, met=True)},
-                   grid=dict(corner="tt_traps_worst_1e8",
-                             tables=[dict(table="CLK-QN/data/cell_fall", count=49, met=True,
-                                          worst=dict(error_ps=4.715, index=[6, 6]))]))
-    (build / "checks" / "holdout.json").write_text(json.dumps(holdout))
+    models = {"CLK-QN/data/cell_rise": dict(kind="delay", form="delay", rows=1098, samples=122, alpha=1.78),
+              "CLK-QN/data/rise_transition": dict(kind="slew", form="delay", rows=1098, samples=122, alpha=0.0562),
+              "hold_rising/D/data/rise": dict(kind="hold", form="constraint", rows=274, samples=74, alpha=0.0178),
+              "setup_rising/D/data/fall": dict(kind="setup", form="constraint", rows=274, samples=74, alpha=0.1)}
+    (build / "fit" / "tt" / f"{cell}.json").write_text(json.dumps(dict(models=models, left_out={})))
+    (build / "fit" / "tt" / f"{cell}.comparisons.json").write_text(json.dumps(comparisons_of(inside, measured)))
+    (build / "fit" / "tt" / f"{cell}.learning.json").write_text(json.dumps(curve_of(measured)))
+    (build / "checks" / "holdout.json").write_text(json.dumps(holdout_of(uniform_first, inside, measured)))
     summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
     summary["samples"] = [dict(cell=cell, corner="tt", path=str(path), sources=sources)]
     summary["predictions"] = [dict(corner="tt_rd_worst_1e8", seconds=0.09)]
@@ -240,27 +389,318 @@ def sample_folder(tmp_path):
     return build
 
 
+def sample_text(build, flow=None):
+    flow = flow or dict(FLOW, samples=True, direct=["tt_traps_worst_1e8"])
+    summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
+    return "\n".join(report.sample_lines(flow, "ci-test", build, summary))
+
+
 def test_sample_figures_by_hand(tmp_path):
     print("report: 1616 trials over 320 aged entries are 5.05 an entry, 900 s over 2400 transients of a 0.15 s "
           "yardstick is 2.50, and 354 s of direct run over a 0.09 s prediction is a ratio of 3933")
-    build = sample_folder(tmp_path)
-    flow = dict(FLOW, samples=True, direct=["tt_traps_worst_1e8"])
-    lines = report.sample_lines(flow, "ci-test", build, json.loads((build / "runs" / "ci-test" / "summary.json").read_text()))
-    text = "\n".join(lines)
+    text = sample_text(sample_folder(tmp_path))
     assert "| traps | 50 | 40 | 10 | 0 | 2400 | 320 | 5.05 | 6 | 15.0 | 2.50 |" in text
     assert "All sources: 2400 transients, 5.05 trials an aged setup or hold entry on the mean over 320 entries" in text
     assert "| traps | 0.000 | 0.200 | 0.400 | traps_04 (0.400, M3) |" in text
     assert "| tt_rd_worst_1e8 | 0.09 | 5.9 (tt_traps_worst_1e8) | 3933 |" in text
-    assert "| delay | 128 | -1.164 | traps_30 | traps | CLK-QN/data/cell_rise | (5, 4) | 0.127 | yes |" in text
-    assert ("Setup misses its bounds at the held-out points or over the direct grid below, so every predicted library "
+    assert ("Hold misses its bounds at the held-out points or over the direct grid below, so every predicted library "
             "leaves it out, and it stands on the pending list with this error. The delay tables are written") in text
     assert "| CLK-QN/data/cell_fall | 49 | +4.715 | (6, 6) | yes |" in text
+
+
+def test_heldout_rows_of_each_source(tmp_path):
+    print("report: the held-out table has a row for each gated source and class, met or not, and the held-out "
+          "points are those of the sample design")
+    text = sample_text(sample_folder(tmp_path))
+    assert "setup and hold at (2,4), (4,2), (6,1) and (1,6)" in text and "(1,1)" not in text
+    assert "train at the corners and the centre of the grid" in text
+    for source in GATED:
+        for kind in report.KINDS:
+            assert f"| {source} | {kind} | " in text, f"no row of {kind} of {source}"
+    assert ("| traps | delay | 128 | -1.164 | traps_30 | CLK-QN/data/cell_rise | (6, 1) | 0.127 | yes |") in text
+    assert "| traps | hold | 8 | -2.000 | traps_35 | hold_rising/D/data/rise | (6, 1) | 0.200 | no |" in text
+    assert "| stress | setup | 8 | -0.500 | stress_a | setup_rising/D/data/fall | (6, 1) | 0.200 | yes |" in text
+    assert ("The gate holds every held-out sample of reaction_diffusion, traps, random_workload and stress. A held-out "
+            "sample of design_uniform is gated only inside the validated domain") in text
+
+
+@pytest.mark.parametrize("uniform_first", [False, True])
+def test_uniform_source_outside_the_domain(tmp_path, uniform_first):
+    print(f"report: design_uniform {'first' if uniform_first else 'last'} in the verdict is shown last, outside the "
+          "domain and not gated, with its figure and not a verdict")
+    text = sample_text(sample_folder(tmp_path, uniform_first=uniform_first))
+    rows = text.split("| Source | Class |")[1].split("\n\n")[0].split("\n")[2:]
+    sources = [row.split(" | ")[0].removeprefix("| ") for row in rows]
+    assert len(sources) == 5 * 4
+    assert sources[-4:] == ["design_uniform (outside the validated domain, not gated)"] * 4
+    assert all(not source.startswith("design_uniform") for source in sources[:-4])
+    assert ("| design_uniform (outside the validated domain, not gated) | setup | 8 | +7.500 | design_uniform_29 | "
+            "setup_rising/D/data/fall | (6, 1) | 0.200 | figure outside the domain |") in text
+    assert "| 122 | design_uniform (outside the domain) | +9.250 | -0.500 |" in text
+
+
+def test_uniform_source_partly_inside(tmp_path):
+    print("report: design_uniform with 2 of 6 samples inside the domain has gated rows and rows of its figure")
+    text = sample_text(sample_folder(tmp_path, inside=2))
+    assert ("| design_uniform (inside the validated domain, gated) | hold | 8 | -0.250 | design_uniform_24 | "
+            "hold_rising/D/data/rise | (6, 1) | 0.200 | yes |") in text
+    assert "| design_uniform (outside the validated domain, not gated) | hold | 8 | +7.500 |" in text
+    assert "| 31 | design_uniform (4 of 6 outside the domain) | +9.250 | +2.000 |" in text
+    assert "and 4 of 6 of design_uniform." in text
+
+
+UNMEASURED_ROW = (f"| design_uniform | every class | none | not measured in this run, {REASON} | | | | | "
+                  "not measured |")
+
+
+@pytest.mark.parametrize("uniform_first", [False, True])
+def test_uniform_source_not_measured(tmp_path, uniform_first):
+    print(f"report: design_uniform not measured, {'first' if uniform_first else 'last'} in the verdict, has one row "
+          "last in the held-out table with its reason, and the domain sentence and learning curve go without it")
+    build = sample_folder(tmp_path, uniform_first=uniform_first, measured=False)
+    verdict = json.loads((build / "checks" / "holdout.json").read_text())
+    assert (list(verdict["sources"])[0] == "design_uniform") is uniform_first
+    text = sample_text(build)
+    rows = text.split("| Source | Class |")[1].split("\n\n")[0].split("\n")[2:]
+    print(f"  {rows[-1]}")
+    assert len(rows) == 4 * 4 + 1 and rows[-1] == UNMEASURED_ROW
+    assert ("The gate holds every held-out sample of reaction_diffusion, traps, random_workload and stress. The "
+            "held-out samples of design_uniform were not measured in this run, so it gives neither a gate nor a "
+            "figure. The gate's verdict is pass.") in text
+    assert "gated only inside the validated domain" not in text
+    assert ("Outside it lie 0 of 2 held-out samples of reaction_diffusion, 0 of 2 of traps, 0 of 2 of "
+            "random_workload and 1 of 2 of stress.") in text
+    assert "| 31 | stress (1 of 2 outside the domain) | +2.000 | +2.000 |" in text
+    assert "| 122 | random_workload | -0.500 | -0.500 |" in text
+    assert "design_uniform was not measured in this run." in text and "no held-out points" not in text
+    assert not any(line.startswith("| 31 | design_uniform") or line.startswith("| 122 | design_uniform")
+                   for line in text.splitlines())
+
+
+def test_report_without_uniform_writes(tmp_path):
+    print("report: the whole report of a run that did not measure design_uniform is written with its row")
+    build = sample_folder(tmp_path, measured=False)
+    flow = dict(FLOW, samples=True, direct=["tt_traps_worst_1e8"])
+    path = report.write_report(flow, "ci-test", build, tmp_path / "reports")
+    text = path.read_text()
+    print(f"  wrote {path}, {len(text.splitlines())} lines")
+    assert path.name == "ci-test.md" and UNMEASURED_ROW in text and "## Learning curve" in text
+
+
+@pytest.mark.parametrize("measured", [True, False])
+def test_gate_verdict_as_the_check_writes_it(tmp_path, measured):
+    state = "measured" if measured else "not measured"
+    print(f"report: the held-out gate's own verdict on its case, design_uniform {state}, gives the held-out table")
+    comparisons = json.loads((HOLDOUT_CASE / "comparisons.json").read_text())
+    heldout = comparisons["heldout"]
+    if not measured:
+        names = heldout["sources"].pop("design_uniform")
+        heldout["samples"] = [name for name in heldout["samples"] if name not in names]
+        heldout["outside"] = [name for name in heldout["outside"] if name not in names]
+        heldout["not_measured"] = {"design_uniform": REASON}
+        comparisons["points"] = [row for row in comparisons["points"] if row["source"] != "design_uniform"]
+    (tmp_path / "comparisons.json").write_text(json.dumps(comparisons))
+    out = tmp_path / "holdout.json"
+    assert holdout.main(["--comparisons", str(tmp_path / "comparisons.json"), "--out", str(out)]) == 0
+    found = report.gate_sources(json.loads(out.read_text()))
+    _, table = report.gate_lines(json.loads(out.read_text()), found)
+    print(f"  {table[-1]}")
+    assert [entry["source"] for entry in found] == list(GATED) + ["design_uniform"]
+    if measured:
+        assert table[-1].startswith("| design_uniform (outside the validated domain, not gated) | hold | 2 |")
+        assert len(table) == 2 + 4 * 4 + 4 + 4
+    else:
+        assert table[-1] == UNMEASURED_ROW and len(table) == 2 + 4 * 4 + 1
+
+
+def test_gated_class_without_points(tmp_path):
+    print("report: a gated source without hold points says so and is not met")
+    build = sample_folder(tmp_path)
+    spoil_json(build / "checks" / "holdout.json", lambda content: content["sources"]["traps"]["kinds"].pop("hold"))
+    text = sample_text(build)
+    assert "| traps | hold | none | no points | | | | | no |" in text
+
+
+def test_validated_domain_sentence(tmp_path):
+    print("report: the domain's limit, its farthest vector, its count and each source's samples outside it")
+    text = sample_text(sample_folder(tmp_path))
+    assert "is built from 412 vectors" in text
+    assert "is at most the limit 24.5, the distance of traps worst 1e+08 s, the farthest of them" in text
+    assert "| 31 | stress (1 of 2 outside the domain) | +2.000 | +2.000 |" in text
+    assert ("Outside it lie 0 of 2 held-out samples of reaction_diffusion, 0 of 2 of traps, 0 of 2 of "
+            "random_workload, 1 of 2 of stress and 6 of 6 of design_uniform.") in text
+
+
+def test_learning_curve_by_source(tmp_path):
+    print("report: the learning curve gives the gated worst of each class and each source's setup and hold")
+    text = sample_text(sample_folder(tmp_path))
+    assert "| 31 | +2.000 | +2.000 | +2.000 | +2.000 |" in text
+    assert "| 122 | -0.500 | -0.500 | -0.500 | -0.500 |" in text
+    assert "| 31 | traps | +2.000 | +2.000 |" in text and "| 122 | random_workload | -0.500 | -0.500 |" in text
+    assert "| 31 | design_uniform (outside the domain) | +9.250 | +2.000 |" in text
+
+
+def test_regression_forms(tmp_path):
+    print("report: the regression paragraph says setup and hold take the constraint form, from each fit's form")
+    text = sample_text(sample_folder(tmp_path))
+    assert ("Delay and slew take the delay form, the features above, and setup and hold take the constraint form, "
+            "which adds u times the square root of each slew") in text
+    assert "| setup_rising/D/data/fall | constraint | 274 | 74 | 0.1 |" in text
+    assert "| CLK-QN/data/cell_rise | delay | 1098 | 122 | 1.78 |" in text
+
+    # a hold fit of the delay form is named apart
+    fitted = {"models": {"a": dict(kind="setup", form="constraint"), "b": dict(kind="hold", form="delay")}}
+    assert report.form_text(fitted, "fit") == ("Hold takes the delay form, the features above, and setup takes "
+                                               "the constraint form, which adds u times the square root of each "
+                                               "slew, u times the logarithm of the data slew times the clock slew, "
+                                               "u times the data slew times the logarithm of the clock slew and u "
+                                               "times the square root of the product of the slews.")
 
 
 def test_sample_lines_need_the_gate(tmp_path):
     print("report: a run with samples and no held-out verdict fails")
     build = sample_folder(tmp_path)
     (build / "checks" / "holdout.json").unlink()
-    summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
     with pytest.raises(report.ReportError):
-        report.sample_lines(dict(FLOW, samples=True), "ci-test", build, summary)
+        sample_text(build)
+
+
+def spoil_json(path, spoil):
+    content = json.loads(path.read_text())
+    spoil(content)
+    path.write_text(json.dumps(content))
+
+
+COMPARISON_SPOILS = {
+    "no sources": (lambda content: content["heldout"].pop("sources"), "have no sources"),
+    "sources not a table": (lambda content: content["heldout"].update(sources=["traps_a"]), "have no sources"),
+    "no list of samples outside": (lambda content: content["heldout"].pop("outside"), "are not listed"),
+    "a sample outside that is not held out": (lambda content: content["heldout"]["outside"].append("nokit_00"),
+                                              "nokit_00"),
+    "no domain": (lambda content: content.pop("domain"), "no validated domain"),
+    "a limit that is no number": (lambda content: content["domain"].update(limit="far"), "no validated domain"),
+}
+
+
+@pytest.mark.parametrize("name", COMPARISON_SPOILS)
+def test_comparisons_missing_or_garbled(tmp_path, name):
+    print(f"report: comparisons with {name} fail")
+    build = sample_folder(tmp_path)
+    spoil, pattern = COMPARISON_SPOILS[name]
+    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.comparisons.json", spoil)
+    with pytest.raises(report.ReportError, match=pattern):
+        sample_text(build)
+
+
+def uniform_not_measured(content):
+    content["sources"]["design_uniform"] = dict(measured=False, reason=REASON)
+    content["outside"]["figures"].pop("design_uniform")
+
+
+HOLDOUT_SPOILS = {
+    "a source that does not say whether it was measured": (
+        lambda content: content["sources"]["traps"].pop("measured"), "whether source traps was measured"),
+    "a measured flag that is text": (lambda content: content["sources"]["stress"].update(measured="yes"),
+                                     "whether source stress was measured"),
+    "a source not measured with its results": (lambda content: content["sources"]["design_uniform"].update(
+        measured=False, reason=REASON), "source design_uniform is not measured and carries results"),
+    "a source not measured without a reason": (lambda content: content["sources"]["traps"].update(measured=False),
+                                               "source traps is not measured and gives no reason"),
+    "figures of a source not measured": (lambda content: content["sources"].update(
+        design_uniform=dict(measured=False, reason=REASON)), "figures of design_uniform, which it did not measure"),
+    "every source not measured": (lambda content: [
+        uniform_not_measured(content), content["sources"].update(
+            {source: dict(measured=False, reason=REASON) for source in GATED})], "gates every sample of no source"),
+    "no sources": (lambda content: content.pop("sources"), "wrote no sources"),
+    "no figures outside the domain": (lambda content: content.pop("outside"), "no figures outside"),
+    "an ungated source without figures": (lambda content: content["outside"]["figures"].pop("design_uniform"),
+                                          "neither gates design_uniform"),
+    "a class without its worst": (lambda content: content["sources"]["traps"]["kinds"]["setup"].pop("worst"),
+                                  "setup of source traps has no worst"),
+    "a worst error that is no number": (lambda content: content["sources"]["stress"]["kinds"]["hold"]["worst"]
+                                        .update(error_ps="large"), "hold of source stress is garbled"),
+    "an unknown class": (lambda content: content["sources"]["traps"]["kinds"].update(
+        capacitance=content["sources"]["traps"]["kinds"]["delay"]), "class 'capacitance'"),
+    "figures of an unknown source": (lambda content: content["outside"]["figures"].update(
+        nokit=content["outside"]["figures"]["design_uniform"]), "figures of nokit"),
+    "figures of every source": (lambda content: content["outside"]["figures"].update(
+        {source: dict(samples=entry["samples"][:entry["outside"]], kinds={})
+         for source, entry in content["sources"].items() if source in GATED}), "gates every sample of no source"),
+}
+
+
+@pytest.mark.parametrize("name", HOLDOUT_SPOILS)
+def test_holdout_missing_or_garbled(tmp_path, name):
+    print(f"report: a held-out verdict with {name} fails")
+    build = sample_folder(tmp_path)
+    spoil, pattern = HOLDOUT_SPOILS[name]
+    spoil_json(build / "checks" / "holdout.json", spoil)
+    with pytest.raises(report.ReportError, match=pattern):
+        sample_text(build)
+
+
+LEARNING_SPOILS = {
+    "no sources": (lambda content: content["rows"][0].pop("sources"),
+                   "no setup and hold worst of reaction_diffusion"),
+    "a source without hold": (lambda content: content["rows"][1]["sources"]["stress"].pop("hold"),
+                              "no setup and hold worst of stress"),
+    "a source the gate has not": (lambda content: content["rows"][0]["sources"].update(
+        nokit=content["rows"][0]["sources"]["traps"]), "sources nokit"),
+    "a class without its worst": (lambda content: content["rows"][0]["kinds"].pop("slew"), "no worst of each class"),
+}
+
+
+@pytest.mark.parametrize("name", LEARNING_SPOILS)
+def test_learning_curve_missing_or_garbled(tmp_path, name):
+    print(f"report: a learning curve with {name} fails")
+    build = sample_folder(tmp_path)
+    spoil, pattern = LEARNING_SPOILS[name]
+    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.learning.json", spoil)
+    with pytest.raises(report.ReportError, match=pattern):
+        sample_text(build)
+
+
+def uniform_in_the_curve(content):
+    for row in content["rows"]:
+        row["sources"]["design_uniform"] = dict(row["sources"]["traps"])
+
+
+def uniform_in_the_comparisons(content):
+    content["heldout"]["sources"]["design_uniform"] = UNIFORM
+    content["heldout"]["samples"] += UNIFORM
+
+
+UNMEASURED_SPOILS = {
+    "a learning curve with the source not measured": (
+        "learning.json", uniform_in_the_curve,
+        "at 31 samples has sources design_uniform, which the holdout check did not measure"),
+    "a learning curve without a measured source": (
+        "learning.json", lambda content: content["rows"][1]["sources"].pop("stress"),
+        "at 122 samples has no setup and hold worst of stress"),
+    "comparisons with the source not measured": (
+        "comparisons.json", uniform_in_the_comparisons,
+        "have sources design_uniform, which the holdout check did not measure"),
+}
+
+
+@pytest.mark.parametrize("name", UNMEASURED_SPOILS)
+def test_not_measured_missing_or_garbled(tmp_path, name):
+    print(f"report: with design_uniform not measured, {name} fails")
+    build = sample_folder(tmp_path, measured=False)
+    suffix, spoil, pattern = UNMEASURED_SPOILS[name]
+    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.{suffix}", spoil)
+    with pytest.raises(report.ReportError, match=pattern) as raised:
+        sample_text(build)
+    print(f"  {raised.value}")
+
+
+def test_fit_without_form(tmp_path):
+    print("report: a fit without its form, or of an unknown form, fails")
+    build = sample_folder(tmp_path)
+    path = build / "fit" / "tt" / f"{FLOW['cells'][0]}.json"
+    spoil_json(path, lambda content: content["models"]["hold_rising/D/data/rise"].pop("form"))
+    with pytest.raises(report.ReportError):
+        sample_text(build)
+    spoil_json(path, lambda content: content["models"]["hold_rising/D/data/rise"].update(form="quadratic"))
+    with pytest.raises(report.ReportError):
+        sample_text(build)

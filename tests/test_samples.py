@@ -1,5 +1,6 @@
 """Aged sample tests"""
 
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wearsheet import ageing, bti, corners, kit, runner, samples, tables, workload
+from wearsheet import ageing, bti, corners, kit, plan, runner, samples, tables, workload
 from wearsheet.bti import traps
 from wearsheet.samples import SampleError
 from wearsheet.setting import built_setting
@@ -22,10 +23,24 @@ TT = kit.CORNERS["tt"]
 # DFFHQNx1 comes first in the specification's cell order.
 CELL_INDEX = 0
 
-# the specification's points, (index_1, index_2) of the 7 by 7 grid
+# the plan's points, (index_1, index_2) of the 7 by 7 grid
 SUBGRID = [(row, column) for row in (0, 3, 6) for column in (0, 3, 6)]
+CORNERS_AND_CENTRE = [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]
 HELDOUT_DELAYS = [(1, 2), (2, 5), (4, 1), (5, 4)]
-HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (1, 1), (5, 5)]
+HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (6, 1), (1, 6)]
+
+# setup and hold pairs of a training model vector whose largest |u| reaches 0.05
+LEAST_U = 0.05
+MODEL_PAIRS = {"reaction_diffusion": SUBGRID, "stress": SUBGRID, "random_workload": SUBGRID,
+               "traps": CORNERS_AND_CENTRE}
+STEP = 1e-6
+
+# streams of the draws beside the trap streams [seed, cell index, k]
+UNIFORM_STREAM = 1
+RANDOM_STREAM = 3
+
+# threshold of each type on the BTI card, in V
+VTH0 = dict(pmos=0.27, nmos=0.29)
 
 # reach of the design
 DRAWS = 1000
@@ -58,6 +73,21 @@ def by_source(drawn, source):
     return [sample for sample in drawn if sample.source == source]
 
 
+def bti_card():
+    return bti.load_card(ROOT / "cards" / "bti.toml")
+
+
+def largest_u(shifts, devices):
+    """The largest |u| of a shift vector, u = -ln(1 - |dVth| / (Vdd - Vth0)) by hand"""
+    return max(-math.log(1 - abs(shifts[device["name"]]) / (TT.vdd - VTH0[device["type"]])) for device in devices)
+
+
+def shift_of_loss(u, kind):
+    """The shift whose loss of drive is u, PMOS negative"""
+    size = (TT.vdd - VTH0[kind]) * -math.expm1(-u)
+    return -size if kind == "pmos" else size
+
+
 @pytest.fixture(scope="module")
 def drawn():
     devices, sets = committed_states()
@@ -82,8 +112,8 @@ def fresh():
 # Draws
 
 def test_samples_of_each_source_and_role(drawn):
-    print("DFFHQNx1 at tt: 48 design_one, 24 design_uniform, 15 reaction_diffusion, 50 traps (10 held out), "
-          "1 stress, all training but the held-out reaction_diffusion and traps samples")
+    print("DFFHQNx1 at tt: 48 design_one, 30 design_uniform (6 held out), 18 reaction_diffusion (6 held out), "
+          "50 traps (10 held out), 20 random_workload (10 held out), 2 stress (1 held out)")
     devices, _, found, _ = drawn
     counts = {}
     for sample in found:
@@ -92,37 +122,79 @@ def test_samples_of_each_source_and_role(drawn):
     for (source, role), count in sorted(counts.items()):
         print(f"  {source} {role}: {count}")
     assert len(devices) == 24
-    assert counts == {("design_one", "training"): 48, ("design_uniform", "training"): 24,
-                      ("reaction_diffusion", "training"): 9, ("reaction_diffusion", "heldout"): 6,
-                      ("traps", "training"): 40, ("traps", "heldout"): 10, ("stress", "training"): 1}
-    assert len({sample.name for sample in found}) == len(found) == 138
+    assert counts == {("design_one", "training"): 48,
+                      ("design_uniform", "training"): 24, ("design_uniform", "heldout"): 6,
+                      ("reaction_diffusion", "training"): 12, ("reaction_diffusion", "heldout"): 6,
+                      ("traps", "training"): 40, ("traps", "heldout"): 10,
+                      ("random_workload", "training"): 10, ("random_workload", "heldout"): 10,
+                      ("stress", "training"): 1, ("stress", "heldout"): 1}
+    assert len({sample.name for sample in found}) == len(found) == 168
+    assert [sample.source for sample in found] == sorted((sample.source for sample in found),
+                                                         key=samples.SOURCES.index)
 
 
 def test_training_and_heldout_points(drawn):
-    print("training samples measure delays on the (0,3,6) subgrid, held-out ones delays at (1,2),(2,5),(4,1),(5,4) "
-          "and constraints at (2,4),(4,2),(1,1),(5,5), and the model vectors that train take setup and hold at (3,3) "
-          "and its neighbours at index 0 and 6, but for the trap samples of k from 20 on")
+    print("training samples measure delays at the corners and the centre, held-out ones delays at "
+          "(1,2),(2,5),(4,1),(5,4) and setup and hold at (2,4),(4,2),(6,1),(1,6), and a training design vector "
+          "measures no setup or hold")
     _, _, found, _ = drawn
     for sample in found:
         if sample.role == "training":
-            assert sorted(sample.delays) == SUBGRID, sample.name
+            assert sorted(sample.delays) == CORNERS_AND_CENTRE, sample.name
+            if sample.source.startswith("design"):
+                assert sample.constraints == [], sample.name
         else:
             assert sorted(sample.delays) == sorted(HELDOUT_DELAYS), sample.name
             assert sorted(sample.constraints) == sorted(HELDOUT_CONSTRAINTS), sample.name
     heldout = [sample.name for sample in found if sample.role == "heldout"]
     print(f"  held out: {', '.join(heldout)}")
+    assert len(heldout) == 33
 
-    # Model vectors that train take (3,3) and its neighbours at index 0 and 6, but for the trap samples of
-    # k from 20 on, which take (3,3) alone.
-    axes = sorted([(3, 3), (0, 3), (6, 3), (3, 0), (3, 6)])
-    on_axes = []
+
+def test_model_vectors_measure_setup_and_hold_by_their_size(drawn):
+    print("a training model vector measures setup and hold where its largest |u|, by hand, is at least 0.05: "
+          "reaction_diffusion, stress and random_workload on the 3 by 3 grid, traps at the corners and the centre")
+    devices, _, found, _ = drawn
+    measured, small = [], []
     for sample in found:
-        if sample.role == "training" and sample.source in ("reaction_diffusion", "traps", "stress"):
-            late_trap = sample.source == "traps" and int(sample.name.split("_")[1]) >= 20
-            assert sorted(sample.constraints) == ([(3, 3)] if late_trap else axes), sample.name
-            on_axes += [] if late_trap else [sample.name]
-    print(f"  model vectors on both axes: {len(on_axes)}")
-    assert len(on_axes) == 9 + 1 + 16
+        if sample.role != "training" or sample.source not in MODEL_PAIRS:
+            continue
+        largest = largest_u(sample.shifts, devices)
+        expected = MODEL_PAIRS[sample.source] if largest >= LEAST_U else []
+        assert sorted(sample.constraints) == sorted(expected), f"{sample.name}, largest |u| {largest:.5f}"
+        (measured if expected else small).append(f"{sample.name} ({largest:.4f})")
+    print(f"  measured {len(measured)}: {', '.join(measured)}")
+    print(f"  delays only {len(small)}: {', '.join(small)}")
+    assert measured and small
+    assert len(measured) + len(small) == 12 + 40 + 10 + 1
+
+
+@pytest.mark.parametrize("source", ["reaction_diffusion", "traps", "random_workload", "stress"])
+def test_size_rule_just_under_and_just_over(drawn, source):
+    print(f"a {source} training vector with its largest |u| 1e-6 under 0.05 measures delays only, one 1e-6 over "
+          "measures setup and hold, whichever transistor holds it, and a held-out one always does")
+    devices, _, _, _ = drawn
+    card = ageing.card_of(corners.lookup("tt_traps_worst_1e8"))
+    sizing = dict(devices=devices, vdd=TT.vdd, card=card)
+
+    # the largest on the first transistor, an NMOS, or on the last, a PMOS, beside a smaller one
+    first, last = devices[0], devices[-1]
+    assert (first["type"], last["type"]) == ("nmos", "pmos")
+    for share, measures in ((1 - STEP, False), (1 + STEP, True)):
+        for large, other in ((first, last), (last, first)):
+            shifts = {device["name"]: 0.0 for device in devices}
+            shifts[large["name"]] = shift_of_loss(LEAST_U * share, large["type"])
+            shifts[other["name"]] = shift_of_loss(LEAST_U * 0.5, other["type"])
+            found = samples.role_sample("case", source, "training", shifts, 1e8, "worst", **sizing)
+            print(f"  {large['name']} at {share:.6f} x 0.05, {other['name']} at half: {len(found.constraints)} pairs")
+            assert sorted(found.constraints) == (sorted(MODEL_PAIRS[source]) if measures else [])
+            assert sorted(found.delays) == CORNERS_AND_CENTRE
+
+    # a held-out vector measures its pairs at any size
+    shifts = {device["name"]: 0.0 for device in devices}
+    shifts[first["name"]] = shift_of_loss(LEAST_U * (1 - STEP), first["type"])
+    found = samples.role_sample("case", source, "heldout", shifts, 1e8, "worst", **sizing)
+    assert sorted(found.constraints) == sorted(HELDOUT_CONSTRAINTS)
 
 
 def test_design_one_moves_one_transistor_at_r_and_half_r(drawn):
@@ -139,53 +211,69 @@ def test_design_one_moves_one_transistor_at_r_and_half_r(drawn):
             moved = numpy.flatnonzero(values)
             assert moved.tolist() == [number], sample.name
             assert values[number] == sign * share * volts, sample.name
-            assert sample.constraints == [] and sorted(sample.delays) == SUBGRID, sample.name
+            assert sample.constraints == [] and sorted(sample.delays) == CORNERS_AND_CENTRE, sample.name
+            assert sample.role == "training", sample.name
         print(f"  {device['name']} {device['type']}: {pair[0].shifts[device['name']] * 1e3:+.3f} mV and "
               f"{pair[1].shifts[device['name']] * 1e3:+.3f} mV")
 
 
-def test_design_uniform_between_zero_and_r(drawn):
-    print("design_uniform: every transistor between 0 and R with its sign, the first 12 with constraints on the "
-          "3 by 3 grid, the other 12 at (3,3) alone")
+def test_design_uniform_from_its_own_stream(drawn):
+    print("design_uniform: sample k is every transistor uniform between 0 and R with its sign from "
+          "default_rng([seed, cell index, 1, k]), k 0 to 23 training with delays only, k 24 to 29 held out")
     devices, _, found, reach = drawn
     uniform = by_source(found, "design_uniform")
-    assert len(uniform) == 24
+    assert len(uniform) == 30
+    seed = bti_card().traps["seed"]
     sign = numpy.array([-1.0 if device["type"] == "pmos" else 1.0 for device in devices])
-    for number, sample in enumerate(uniform):
-        values = vector(sample, devices)
-        assert (values * sign >= 0).all() and (numpy.abs(values) <= reach["volts"]).all(), sample.name
-        assert (values != 0).all(), sample.name
-        expected = SUBGRID if number < 12 else [(3, 3)]
-        assert sorted(sample.constraints) == expected, sample.name
-        assert sorted(sample.delays) == SUBGRID, sample.name
+    for k, sample in enumerate(uniform):
+        rng = numpy.random.default_rng([seed, CELL_INDEX, UNIFORM_STREAM, k])
+        expected = sign * rng.uniform(0.0, reach["volts"], len(devices))
+        assert sample.name == f"design_uniform_{k:02d}"
+        assert vector(sample, devices) == pytest.approx(expected, rel=1e-15, abs=0), sample.name
+        assert (vector(sample, devices) * sign > 0).all(), sample.name
+        if k < 24:
+            assert sample.role == "training" and sample.constraints == [], sample.name
+            assert sorted(sample.delays) == CORNERS_AND_CENTRE, sample.name
+        else:
+            assert sample.role == "heldout", sample.name
+            assert sorted(sample.constraints) == sorted(HELDOUT_CONSTRAINTS), sample.name
+            assert sorted(sample.delays) == sorted(HELDOUT_DELAYS), sample.name
+    print("  held out: " + ", ".join(sample.name for sample in uniform if sample.role == "heldout"))
     magnitudes = numpy.abs([vector(sample, devices) for sample in uniform])
     print(f"  |shift| from {magnitudes.min() * 1e3:.3f} mV to {magnitudes.max() * 1e3:.3f} mV, "
           f"R {reach['volts'] * 1e3:.3f} mV")
 
 
-def test_reaction_diffusion_presets_and_lifetimes(drawn):
-    print("reaction_diffusion: each preset at 1, 1e4, 1e8 s training and 1e3, 1e7 s held out, each the "
-          "model's shifts at the preset's duties")
+def test_reaction_diffusion_workloads_and_lifetimes(drawn):
+    print("reaction_diffusion: each preset at 1, 1e4, 1e8 s training and 1e3, 1e7 s held out, gated at the "
+          "training lifetimes alone, each the model's shifts at the workload's duties")
     devices, sets, found, _ = drawn
-    card = bti.load_card(ROOT / "cards" / "bti.toml")
+    card = bti_card()
     roles = {1.0: "training", 1e4: "training", 1e8: "training", 1e3: "heldout", 1e7: "heldout"}
     diffusion = by_source(found, "reaction_diffusion")
-    assert sorted((sample.workload, sample.lifetime) for sample in diffusion) == sorted(
-        (preset, lifetime) for preset in ("best", "mid", "worst") for lifetime in roles)
+    expected = [(preset, lifetime) for preset in ("best", "mid", "worst") for lifetime in roles]
+    expected += [("gated", lifetime) for lifetime in (1.0, 1e4, 1e8)]
+    assert sorted((sample.workload, sample.lifetime) for sample in diffusion) == sorted(expected)
+    workloads = workload.load_workloads()
     for sample in diffusion:
-        duties = workload.duties_of_sets(devices, sets, workload.preset(sample.workload))
-        expected = bti.shifts(card, "reaction_diffusion", devices, duties, [sample.lifetime], TT.vdd,
-                              TT.temperature, CELL)[0]
+        duties = workload.duties_of_sets(devices, sets, workloads[sample.workload])
+        values = bti.shifts(card, "reaction_diffusion", devices, duties, [sample.lifetime], TT.vdd,
+                            TT.temperature, CELL)[0]
         assert sample.role == roles[sample.lifetime], sample.name
-        assert vector(sample, devices) == pytest.approx(numpy.asarray(expected), rel=1e-12, abs=0), sample.name
+        assert sample.model == "reaction_diffusion", sample.name
+        assert vector(sample, devices) == pytest.approx(numpy.asarray(values), rel=1e-12, abs=0), sample.name
         print(f"  {sample.name} {sample.role}: largest |shift| {numpy.abs(vector(sample, devices)).max() * 1e3:.3f} mV")
+    gated = [sample for sample in diffusion if sample.workload == "gated"]
+    assert {sample.role for sample in gated} == {"training"}
+    assert [sample.name for sample in gated] == ["reaction_diffusion_gated_1e00", "reaction_diffusion_gated_1e04",
+                                                 "reaction_diffusion_gated_1e08"]
 
 
 def test_trap_samples_from_their_own_streams(drawn):
     print("traps: sample k is traps.draw and traps.held from default_rng([seed, cell index, k]), at a lifetime "
           "and preset drawn after its traps, held out when k mod 5 = 0")
     devices, sets, found, _ = drawn
-    card = bti.load_card(ROOT / "cards" / "bti.toml")
+    card = bti_card()
     pmos = numpy.array([device["type"] == "pmos" for device in devices])
     nfin = numpy.array([device["nfin"] for device in devices])
     duties = {name: workload.duties_of_sets(devices, sets, workload.preset(name)) for name in ("best", "mid", "worst")}
@@ -203,7 +291,7 @@ def test_trap_samples_from_their_own_streams(drawn):
 
         assert sample.name == f"traps_{k:02d}"
         assert sample.role == ("heldout" if k % 5 == 0 else "training"), sample.name
-        assert (sample.lifetime, sample.workload) == (lifetime, preset), sample.name
+        assert (sample.lifetime, sample.workload, sample.model) == (lifetime, preset, "traps"), sample.name
         assert vector(sample, devices) == pytest.approx(expected, rel=1e-12, abs=0), sample.name
         assert 1.0 <= sample.lifetime <= 1e8, sample.name
         lifetimes.append(sample.lifetime)
@@ -215,17 +303,63 @@ def test_trap_samples_from_their_own_streams(drawn):
     assert [sample.role for sample in trap_samples].count("heldout") == 10
 
 
-def test_stress_sample_is_the_stress_card(drawn):
-    print("stress: one training sample with the stress card's shifts by the product path")
+def test_random_workloads_from_their_own_stream(drawn):
+    print("random_workload: sample k draws active, clock and data uniform over the card's ranges, an idle reading "
+          "and a lifetime log-uniform over 1 to 1e8 s from default_rng([seed, cell index, 3, k]); even k take "
+          "reaction-diffusion and odd k the mean of trap samples 0 to 49, k under 10 train")
+    devices, sets, found, _ = drawn
+    card = bti_card()
+    pmos = numpy.array([device["type"] == "pmos" for device in devices])
+    nfin = numpy.array([device["nfin"] for device in devices])
+    random = by_source(found, "random_workload")
+    assert len(random) == 20
+    idles = []
+    for k, sample in enumerate(random):
+        # draw sample k independently
+        rng = numpy.random.default_rng([card.traps["seed"], CELL_INDEX, RANDOM_STREAM, k])
+        active, clock, data = (float(rng.uniform(*workload.RANGES[key])) for key in ("active", "clock", "data"))
+        idle = ("off", "clock_low")[int(rng.integers(2))]
+        lifetime = float(10.0 ** rng.uniform(0.0, 8.0))
+        chosen = workload.Workload(f"random_{k:02d}", active=active, clock=clock, data=data, idle=idle)
+        duties = workload.duties_of_sets(devices, sets, chosen)
+        duty = numpy.array([duties[device["name"]] for device in devices])
+        model = "reaction_diffusion" if k % 2 == 0 else "traps"
+        if model == "traps":
+            expected = sum(traps.sample(card, pmos, nfin, duty, [lifetime], TT.vdd, TT.temperature, CELL_INDEX,
+                                        draw)[0] for draw in range(50)) / 50
+        else:
+            expected = bti.shifts(card, model, devices, duties, [lifetime], TT.vdd, TT.temperature, CELL)[0]
+
+        assert sample.name == f"random_workload_{k:02d}" and sample.workload == f"random_{k:02d}"
+        assert sample.role == ("training" if k < 10 else "heldout"), sample.name
+        assert (sample.model, sample.lifetime) == (model, lifetime), sample.name
+        assert sample.extra == dict(active=active, clock=clock, data=data, idle=idle), sample.name
+        assert vector(sample, devices) == pytest.approx(numpy.asarray(expected), rel=1e-12, abs=1e-18), sample.name
+        assert 1.0 <= lifetime <= 1e8 and all(0.0 <= share <= 1.0 for share in (active, clock, data))
+        idles.append(idle)
+        print(f"  {sample.name} {sample.role} {model}: active {active:.3f}, clock {clock:.3f}, data {data:.3f}, "
+              f"{idle}, {lifetime:.4g} s, largest |shift| {numpy.abs(expected).max() * 1e3:.3f} mV")
+    print(f"  idle readings: {idles.count('off')} off, {idles.count('clock_low')} clock_low")
+
+
+def test_stress_samples_are_the_stress_card(drawn):
+    print("stress: a training sample with the stress card's shifts by the product path at 1e8 s, and one held out "
+          "at 1e6 s")
     devices, _, found, _ = drawn
-    (stress,) = by_source(found, "stress")
+    stress, later = by_source(found, "stress")
     corner = corners.lookup("tt_stress")
-    _, shifts, _ = ageing.shifts_of(corner, CELL, devices, [], ageing.card_of(corner))
-    print(f"  {stress.name}: {stress.workload}, {stress.lifetime:g} s, M12 {stress.shifts['M12'] * 1e3:.3f} mV, "
-          f"M0 {stress.shifts['M0'] * 1e3:.3f} mV")
-    assert stress.role == "training"
-    assert stress.shifts == shifts
-    assert (stress.workload, stress.lifetime) == ("nbti_half", 1e8)
+    card = ageing.card_of(corner)
+    _, shifts, _ = ageing.shifts_of(corner, CELL, devices, [], card)
+    _, held_shifts, _ = ageing.shifts_of(dataclasses.replace(corner, lifetime=1e6), CELL, devices, [], card)
+    for sample in (stress, later):
+        print(f"  {sample.name} {sample.role}: {sample.workload}, {sample.lifetime:g} s, "
+              f"M12 {sample.shifts['M12'] * 1e3:.3f} mV, M0 {sample.shifts['M0'] * 1e3:.3f} mV")
+    assert (stress.name, stress.role, stress.workload, stress.lifetime) == ("stress", "training", "nbti_half", 1e8)
+    assert stress.shifts == shifts and stress.model == "reaction_diffusion"
+    assert (later.name, later.role, later.workload, later.lifetime) == ("stress_1e06", "heldout", "nbti_half", 1e6)
+    assert later.shifts == held_shifts
+    assert abs(later.shifts["M12"]) < abs(stress.shifts["M12"])
+    assert sorted(later.constraints) == sorted(HELDOUT_CONSTRAINTS)
 
 
 def test_draws_are_fixed(drawn):
@@ -244,7 +378,7 @@ def test_draws_are_fixed(drawn):
 
 def trap_percentile(devices, sets):
     """The 99th percentile of the largest |shift| of single trap samples 0 to 999, worst preset, 1e8 s"""
-    card = bti.load_card(ROOT / "cards" / "bti.toml")
+    card = bti_card()
     duties = workload.duties_of_sets(devices, sets, workload.preset("worst"))
     pmos = numpy.array([device["type"] == "pmos" for device in devices])
     nfin = numpy.array([device["nfin"] for device in devices])
@@ -352,25 +486,100 @@ def test_fresh_tables_refused(fresh, tmp_path):
 
 # Constraint tables
 
-def test_constraint_groups():
-    print("the 3 by 3 grid is one table, (3,3) alone is one, the held-out pairs are four tables by index sum")
-    grid = samples.constraint_groups(SUBGRID)
-    print(f"  grid: {grid}")
-    assert grid == [([0, 3, 6], [0, 3, 6], "grid")]
-    assert samples.constraint_groups(list(reversed(SUBGRID))) == grid
+@pytest.mark.parametrize("pairs, expected", [
+    (SUBGRID, [([0, 3, 6], [0, 3, 6], "grid")]),
+    (CORNERS_AND_CENTRE, [([0, 6], [0, 6], "grid"), ([3], [3], "at_3_3")]),
+    ([(3, 3)], [([3], [3], "at_3_3")]),
+    (HELDOUT_CONSTRAINTS, [([2], [4], "at_2_4"), ([4], [2], "at_4_2"), ([1], [6], "at_1_6"), ([6], [1], "at_6_1")]),
+    ([(0, 0), (0, 6), (6, 0), (6, 6)], [([0, 6], [0, 6], "grid")]),
+    (SUBGRID + [(1, 6)], [([0, 3, 6], [0, 3, 6], "grid"), ([1], [6], "at_1_6")]),
+    ([(0, 0), (0, 6)], [([0], [0], "at_0_0"), ([0], [6], "at_0_6")]),
+    ([(0, 0), (0, 6), (6, 6)], [([0], [0], "at_0_0"), ([0], [6], "at_0_6"), ([6], [6], "at_6_6")]),
+])
+def test_constraint_groups(pairs, expected):
+    print(f"constraint_groups of {pairs}: one grid of the rows and columns that hold two or more pairs where they "
+          "fill it, and a table for each other pair by index sum")
+    found = samples.constraint_groups(pairs)
+    print(f"  {found}")
+    assert found == expected
+    assert samples.constraint_groups(list(reversed(pairs))) == expected
 
-    single = samples.constraint_groups([(3, 3)])
-    print(f"  (3,3): {single}")
-    assert single == [([3], [3], "at_3_3")]
 
-    heldout = samples.constraint_groups(HELDOUT_CONSTRAINTS)
-    print(f"  held out: {heldout}")
-    assert heldout == [([1], [1], "at_1_1"), ([2], [4], "at_2_4"), ([4], [2], "at_4_2"), ([5], [5], "at_5_5")]
-
-    # eight of the nine grid pairs fill no grid
+def test_constraint_groups_of_a_grid_short_of_a_pair():
+    print("eight of the nine pairs of the 3 by 3 grid fill no grid and give eight tables")
     partial = samples.constraint_groups(SUBGRID[:-1])
-    print(f"  grid less (6,6): {len(partial)} tables")
+    print(f"  {partial}")
     assert len(partial) == 8 and all(label.startswith("at_") for _, _, label in partial)
+    assert sorted((rows[0], columns[0]) for rows, columns, _ in partial) == sorted(SUBGRID[:-1])
+
+
+def searches_of(setting, fresh, pairs):
+    sample = samples.Sample("case", "traps", "training", {}, [], pairs)
+    return samples.searches(setting, fresh, sample)
+
+
+def test_reference_point_of_a_table_off_the_first_row(setting, fresh):
+    print("a flip-flop table whose first row is not index 0 runs its reference at the grid's first data slew, "
+          "the extra data slew at the end of its data slews; one that starts at row 0 has none")
+    data = setting.grid.constraint_data
+    found = searches_of(setting, fresh, CORNERS_AND_CENTRE + HELDOUT_CONSTRAINTS)
+    assert len(found) == 4 * 6
+    for entry in found:
+        slews = [slew / PICO for slew in entry["c"]["data_slews"]]
+        if entry["rows"][0] == 0:
+            assert entry["reference_point"] is None, entry["name"]
+            assert slews == pytest.approx([data[row] for row in entry["rows"]], rel=1e-12), entry["name"]
+        else:
+            assert entry["reference_point"] == len(entry["rows"]) == 1, entry["name"]
+            assert slews == pytest.approx([data[entry["rows"][0]], data[0]], rel=1e-12), entry["name"]
+        if entry["timing_type"] == "setup_rising" and entry["edge"] == "rise":
+            print(f"  {entry['name']}: rows {entry['rows']}, data slews {slews} ps, reference point "
+                  f"{entry['reference_point']}")
+    labels = sorted({entry["name"].split("rise_")[-1] for entry in found if entry["name"].startswith("setup_d_rise")})
+    assert labels == ["at_1_6", "at_2_4", "at_3_3", "at_4_2", "at_6_1", "grid"]
+
+
+def test_reference_point_in_the_deck(drawn, setting, fresh):
+    print("the deck of a sample whose tables start off row 0 sets the reference point, and one whose tables all "
+          "start at row 0 does not")
+    _, _, found, _ = drawn
+    moved = "* The reference takes the grid's first data slew, as the fresh tables do.\n  let point = 1\n"
+    heldout = samples.sample_job(setting, fresh, named(found, "traps_00")).deck
+    grid = samples.sample_job(setting, fresh, named(found, "reaction_diffusion_worst_1e08")).deck
+    print(f"  traps_00: {heldout.count(moved)} references moved, reaction_diffusion_worst_1e08: {grid.count(moved)}")
+    assert heldout.count(moved) == 4 * 4
+    assert grid.count(moved) == 0 and "first data slew" not in grid
+
+
+def other_cell(tmp_path_factory, cell):
+    """The setting of another cell at tt, and fresh tables of its every setup and hold"""
+    build = tmp_path_factory.mktemp(cell.split("_")[0])
+    kit.setup(cell, "tt", build)
+    found, _ = built_setting(cell, "tt", build)
+    constraints = []
+    for arc in found.cell["constraint"]:
+        for state in plan.conditions(found.cell, arc):
+            for timing_type in arc["types"]:
+                constraints.append(dict(timing_type=timing_type, pin=arc["pin"], condition=state["name"],
+                                        rise_constraint=[[10.0] * 7] * 7, fall_constraint=[[12.0] * 7] * 7))
+    return found, dict(cell=cell, constraints=constraints)
+
+
+@pytest.mark.parametrize("cell, moved", [("ICGx1_ASAP7_75t_R", True), ("DHLx1_ASAP7_75t_R", False)])
+def test_reference_point_of_a_clock_gate_and_a_latch(tmp_path_factory, cell, moved):
+    told = "runs its reference at the first data slew" if moved else "keeps each point's own reference, as a latch does"
+    print(f"{cell}: a table at (3,3) {told}")
+    found_setting, found_fresh = other_cell(tmp_path_factory, cell)
+    entries = searches_of(found_setting, found_fresh, [(3, 3)])
+    assert entries
+    data = found_setting.grid.constraint_data
+    for entry in entries:
+        slews = [slew / PICO for slew in entry["c"]["data_slews"]]
+        print(f"  {entry['name']}: data slews {slews} ps, reference point {entry['reference_point']}")
+        if moved:
+            assert entry["reference_point"] == 1 and slews == pytest.approx([data[3], data[0]], rel=1e-12)
+        else:
+            assert entry["reference_point"] is None and slews == pytest.approx([data[3]], rel=1e-12)
 
 
 # Reading a sample's run
@@ -408,8 +617,10 @@ def named(found, name):
     return sample
 
 
-@pytest.mark.parametrize("name, columns, entries", [("design_uniform_12", 4, 4), ("design_uniform_00", 12, 36),
-                                                    ("traps_00", 16, 16), ("design_one_m0_full", 0, 0)])
+@pytest.mark.parametrize("name, columns, entries", [("traps_01", 12, 20), ("reaction_diffusion_worst_1e08", 12, 36),
+                                                    ("traps_00", 16, 16), ("design_uniform_24", 16, 16),
+                                                    ("reaction_diffusion_best_1e00", 0, 0),
+                                                    ("design_one_m0_full", 0, 0)])
 def test_read_sample_counts_its_transients(drawn, setting, fresh, name, columns, entries):
     print(f"read_sample of {name}: every value filled, and the transient count of the yardstick, the delay "
           "points, the references and the trials adds up")
@@ -434,33 +645,40 @@ def test_read_sample_counts_its_transients(drawn, setting, fresh, name, columns,
 def test_failed_setup_entry_fails_the_sample(drawn, setting, fresh):
     print("a nonzero status of a setup entry fails the sample with the entry named and its value left empty")
     _, _, found, _ = drawn
-    sample = named(found, "design_uniform_12")
+    sample = named(found, "traps_01")
     job = samples.sample_job(setting, fresh, sample)
     values = fake_values(job)
     assert "setup_d_rise_at_3_3_0_0" in job.optional
     values["setup_d_rise_at_3_3_0_0_status"] = 1.0
     del values["setup_d_rise_at_3_3_0_0"]
-    record = samples.read_sample(sample, job, result(values, hand_count(sample, 4, 4)), setting, fresh)
+    record = samples.read_sample(sample, job, result(values, hand_count(sample, 12, 20)), setting, fresh)
     print(f"  failed: {record['failed']}")
     assert record["failed"] == ["setup_rising D rise at data slew 40 ps, clock slew 40 ps: "
                                 + tables.STATUS_REASONS[1]]
-    kept = [(point["timing_type"], point["edge"]) for point in record["constraints"]]
-    print(f"  filled: {kept}")
+    kept = [(point["timing_type"], point["edge"]) for point in record["constraints"] if point["index"] == [3, 3]]
+    print(f"  filled at (3,3): {kept}")
     assert ("setup_rising", "rise") not in kept
     assert sorted(kept) == [("hold_rising", "fall"), ("hold_rising", "rise"), ("setup_rising", "fall")]
+    assert len(record["constraints"]) == 19
 
 
 def test_missing_value_is_refused(drawn, setting, fresh):
     print("a delay value, a status or a trial count missing from the run is refused")
     _, _, found, _ = drawn
-    sample = named(found, "design_uniform_12")
+    sample = named(found, "traps_01")
     job = samples.sample_job(setting, fresh, sample)
     for name in ("cell_rise_data_0_3_3", "hold_d_fall_at_3_3_0_0_status", "setup_d_fall_at_3_3_0_0_trials",
-                 "setup_d_rise_at_3_3_0_0"):
+                 "setup_d_rise_at_3_3_0_0", "hold_d_rise_grid_1_1"):
         values = fake_values(job)
         del values[name]
         with pytest.raises(tables.TableError) as caught:
-            samples.read_sample(sample, job, result(values, hand_count(sample, 4, 4)), setting, fresh)
+            samples.read_sample(sample, job, result(values, hand_count(sample, 12, 20)), setting, fresh)
         print(f"  fails: {caught.value}")
         assert f"has no value {name}" in str(caught.value)
 
+
+    # The runner refuses a missing reference, which the job expects.
+    references = [name for name in job.expects if "_reference_" in name]
+    print(f"  references the job expects: {len(references)}")
+    assert "setup_d_fall_grid_reference_1" in references and "hold_d_rise_at_3_3_reference_0" in references
+    assert len(references) == 12

@@ -70,7 +70,14 @@ def jobs_of(plans):
     return [job for entry in plans for job in entry["constraint"] + entry["delay"] + [entry["capacitance"]]]
 
 
-def gather(plans, results, run, build, summary):
+def record_job(summary, job, result, step):
+    """Keep a job's counts in the run's summary, under the CI step it belongs to"""
+    summary["jobs"][job.name] = dict(kind=job.kind, step=step, entries=job.entries, seconds=result.seconds,
+                                     transients=result.transients, yardstick_seconds=result.yardstick_seconds,
+                                     retried=result.retried)
+
+
+def gather(plans, results, run, build, summary, step):
     """Write the tables of each planned cell and add its counts to the summary"""
     for entry in plans:
         setting = entry["setting"]
@@ -90,10 +97,7 @@ def gather(plans, results, run, build, summary):
             print(f"  {kind}: {count['transients']} transients for {count['entries']} entries, "
                   f"{count['transients'] / count['entries']:.2f} an entry, greatest {count['greatest']}", flush=True)
         for job in cell_jobs:
-            result = results[job.name]
-            summary["jobs"][job.name] = dict(kind=job.kind, entries=job.entries, seconds=result.seconds,
-                                             transients=result.transients,
-                                             yardstick_seconds=result.yardstick_seconds, retried=result.retried)
+            record_job(summary, job, results[job.name], step)
 
 
 def fresh_starts(build, base, cell):
@@ -128,6 +132,14 @@ def aged_plan(flow):
     return chosen, aged, direct
 
 
+def uniform_heldout(flow):
+    """Whether a flow measures the held-out uniform vectors, which give a figure outside the validated domain"""
+    chosen = flow.get("uniform_heldout", True)
+    if not isinstance(chosen, bool):
+        raise FlowError(f"'uniform_heldout' is {chosen!r}, not true or false")
+    return chosen
+
+
 def characterise(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
@@ -156,12 +168,9 @@ def characterise(arguments):
     jobs = jobs_of(plans) + list(states_jobs.values())
     print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
     results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
-    gather(plans, results, arguments.run, build, summary)
+    gather(plans, results, arguments.run, build, summary, "fresh")
     for job in states_jobs.values():
-        result = results[job.name]
-        summary["jobs"][job.name] = dict(kind=job.kind, entries=job.entries, seconds=result.seconds,
-                                         transients=result.transients, yardstick_seconds=result.yardstick_seconds,
-                                         retried=result.retried)
+        record_job(summary, job, results[job.name], "states")
 
     # keep the stressed transistors of each state
     sets = {}
@@ -192,15 +201,17 @@ def characterise(arguments):
         for cell_name in flow["cells"]:
             job = states_jobs[(cell_name, base)]
             sampled.append(samples.plan_samples(cell_name, corners.lookup(base), build, job.devices,
-                                                sets[(cell_name, base)]))
+                                                sets[(cell_name, base)], uniform_heldout(flow)))
 
     # run the samples and the direct corners together
     jobs = jobs_of(plans) + [job for entry in sampled for _, job, _ in entry["jobs"]]
     if jobs:
         print(f"running {len(jobs)} aged jobs of run {arguments.run}", flush=True)
         results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
-        gather(plans, results, arguments.run, build / "direct" if predicted else build, summary)
+        gather(plans, results, arguments.run, build / "direct" if predicted else build, summary, "direct")
         for entry in sampled:
+            for _, job, _ in entry["jobs"]:
+                record_job(summary, job, results[job.name], "samples")
             summary["samples"] = summary.get("samples", []) + [
                 samples.gather_samples(entry, results, arguments.run, build)]
 
@@ -387,6 +398,14 @@ def stress_faults(arguments):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(dict(run=arguments.run, corner=corner.name, cells=found), indent=1) + "\n")
     print(f"wrote {path}", flush=True)
+
+    # keep the runner's counts for the budget
+    summary = {"run": arguments.run, "cells": [], "jobs": {}}
+    for job in jobs:
+        record_job(summary, job, results[job.name], "faults")
+    counts = build / "runs" / arguments.run / "summary.json"
+    counts.write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"wrote {counts}", flush=True)
     return 0
 
 

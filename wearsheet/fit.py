@@ -59,6 +59,23 @@ def features(u, first, second):
     return numpy.hstack([u, u * first, u * second, u * numpy.log(first), u * numpy.log(second), u * u])
 
 
+def constraint_features(u, first, second):
+    """The delay features, and each u times the square root of each slew, of their product, and each slew times
+    the other's logarithm
+
+    A constraint's change rises with a slow slew more as its square root does than as its logarithm, and the
+    two slews act together at the slow corners, which a sum of terms of one slew each cannot follow (the trials
+    under row V6 of the project's Design review)."""
+    u = numpy.atleast_2d(u)
+    first = numpy.asarray(first, dtype=float)[:, None]
+    second = numpy.asarray(second, dtype=float)[:, None]
+    return numpy.hstack([features(u, first[:, 0], second[:, 0]), u * numpy.sqrt(first), u * numpy.sqrt(second),
+                         u * numpy.log(first) * second, u * first * numpy.log(second), u * numpy.sqrt(first * second)])
+
+
+FORMS = {"delay": features, "constraint": constraint_features}
+
+
 # Rows
 
 def delay_key(related, output, state, table):
@@ -148,13 +165,14 @@ def train_one(key, rows, devices):
         raise FitError(f"fit {key} has fewer than {least} training vectors that move {', '.join(short)}")
 
     # scale, then ridge with alpha by folds over samples
-    x = features(u, [row["at"][0] for _, _, row in rows], [row["at"][1] for _, _, row in rows])
+    form = "constraint" if kind in ("setup", "hold") else "delay"
+    x = FORMS[form](u, [row["at"][0] for _, _, row in rows], [row["at"][1] for _, _, row in rows])
     y = numpy.array([row["target"] for _, _, row in rows])
     folds = min(FOLDS, len(vectors))
     splits = list(GroupKFold(n_splits=folds).split(x, y, names))
     scaler = StandardScaler().fit(x)
     ridge = RidgeCV(alphas=ALPHAS, cv=splits, scoring="neg_mean_squared_error").fit(scaler.transform(x), y)
-    return dict(key=key, kind=kind, target="ps" if kind in ("setup", "hold") else "relative",
+    return dict(key=key, kind=kind, form=form, target="ps" if kind in ("setup", "hold") else "relative",
                 alpha=float(ridge.alpha_), mean=scaler.mean_.tolist(), scale=scaler.scale_.tolist(),
                 coef=ridge.coef_.tolist(), intercept=float(ridge.intercept_), rows=len(rows), samples=len(vectors),
                 moved=moved)
@@ -164,7 +182,12 @@ def train_one(key, rows, devices):
 
 def change(model, u, first, second):
     """Predicted change at index values, relative for delays and slews, in ps for setup and hold"""
-    x = features(numpy.broadcast_to(u, (len(first), len(u))), first, second)
+    if model.get("form") not in FORMS:
+        raise FitError(f"fit {model.get('key')} has form {model.get('form')!r}, not one of {', '.join(FORMS)}")
+    x = FORMS[model["form"]](numpy.broadcast_to(u, (len(first), len(u))), first, second)
+    if x.shape[1] != len(model["coef"]):
+        raise FitError(f"fit {model.get('key')} of form {model['form']} has {len(model['coef'])} coefficients, and "
+                       f"its form gives {x.shape[1]} features")
     scaled = (x - numpy.array(model["mean"])) / numpy.array(model["scale"])
     return scaled @ numpy.array(model["coef"]) + model["intercept"]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from wearsheet import ageing, corners, fit, samples
+from wearsheet import ageing, corners, domain, fit, samples
 from wearsheet.cells import load_cell
 from wearsheet.check import holdout
 from wearsheet.write.liberty import write_library
@@ -19,6 +19,10 @@ MILLI = 1e3
 SHARES = (0.25, 0.5, 0.75, 1.0)
 LEARNING_STREAM = 2
 KINDS = ("delay", "slew", "setup", "hold")
+
+# why a flow without the held-out uniform vectors has none
+NOT_MEASURED = ("the flow leaves out the held-out uniform vectors, which lie outside the validated domain and give a "
+                "figure and no gate, to keep CI's transients under their ceiling, and make datasheet measures them")
 
 
 class PredictError(Exception):
@@ -68,12 +72,25 @@ def train_cell(cell, base, build, run, reference=None):
     except fit.FitError as error:
         raise PredictError(f"{cell} at {base.name}: {error}") from None
     content = dict(run=run, cell=cell, corner=base.name, vdd=base.vdd, devices=devices, reach=found["reach"],
-                   training=[record["name"] for record in training], models=models)
+                   training=[record["name"] for record in training], models=models,
+                   domain=validated_domain(cell, base, build, devices, training))
     fit.write_fit(fit_path(build, base.name, cell), content)
+    print(f"fit {cell}: validated domain of {content['domain']['vectors']} vectors, limit "
+          f"{content['domain']['limit']:.4g} at {content['domain']['farthest']}", flush=True)
     for key, model in models.items():
         print(f"fit {cell} {key}: {model['rows']} rows of {model['samples']} samples, alpha {model['alpha']:.3g}",
               flush=True)
     return content
+
+
+def validated_domain(cell, base, build, devices, training):
+    """The domain of the training model vectors and of the card's model vectors at the base corner"""
+    _, sets = ageing.read_states(cell, base, build)
+    named = [(record["name"], record["shifts"]) for record in training if record["source"] in samples.MODEL_SOURCES]
+    try:
+        return domain.build(named + domain.model_vectors(cell, devices, sets, base), devices, base.vdd, card())
+    except domain.DomainError as error:
+        raise PredictError(f"{cell} at {base.name}: {error}") from None
 
 
 def reference_vector(build, corner, cell):
@@ -90,12 +107,28 @@ def beyond_reach(shifts, reach):
     return [name for name, value in shifts.items() if abs(value) > reach["volts"]]
 
 
-def extrapolation_note(shifts, reach):
+def outside_domain(shifts, content):
+    """The distance of a shift vector from the fresh cell in the validated domain's measure, and whether it
+    passes the domain's limit"""
+    try:
+        found, inside = domain.judge(content["domain"], shifts, content["devices"], content["vdd"], card())
+    except (KeyError, domain.DomainError) as error:
+        raise PredictError(f"the fit of run {content.get('run')} has no usable validated domain: {error}") from None
+    return found, not inside
+
+
+def extrapolation_note(shifts, content):
+    reach = content["reach"]
+    parts = []
     names = beyond_reach(shifts, reach)
-    if not names:
-        return None
-    listed = ", ".join(f"{name} ({shifts[name] * MILLI:.1f} mV)" for name in names)
-    return f"Extrapolated beyond the design's reach of {reach['volts'] * MILLI:.1f} mV for {listed}."
+    if names:
+        listed = ", ".join(f"{name} ({shifts[name] * MILLI:.1f} mV)" for name in names)
+        parts.append(f"Extrapolated beyond the design's reach of {reach['volts'] * MILLI:.1f} mV for {listed}.")
+    found, outside = outside_domain(shifts, content)
+    if outside:
+        parts.append(f"Extrapolated outside the validated domain: the shift vector's distance is {found:.4g} "
+                     f"against the domain's limit of {content['domain']['limit']:.4g}.")
+    return " ".join(parts) or None
 
 
 def predict_cell(cell, base, build, shifts, corner_name, run):
@@ -107,6 +140,9 @@ def predict_cell(cell, base, build, shifts, corner_name, run):
         unknown = sorted(set(shifts) - {device["name"] for device in content["devices"]})
         if unknown:
             raise fit.FitError(f"{', '.join(unknown)} {'is not a transistor' if len(unknown) == 1 else 'are not transistors'} of {cell}")
+
+        # The domain is judged before anything is written, so a fit without a usable one writes nothing.
+        outside_domain(shifts, content)
         return fit.predict_tables(content["models"], fresh, u, corner_name, run or content["run"]), content
     except fit.FitError as error:
         raise PredictError(f"{cell} at {corner_name}: {error}") from None
@@ -125,7 +161,7 @@ def predict_tables(cell, corner, build, shifts, run, notes):
     tables, content = predict_cell(cell, corner.base, build, shifts, corner.name, run)
     path = Path(build) / "tables" / corner.name / f"{cell}.json"
     write_json(path, tables)
-    note = extrapolation_note(shifts, content["reach"])
+    note = extrapolation_note(shifts, content)
     if note:
         print(f"{cell} at {corner.name}: {note}", flush=True)
         notes.append(f"{cell}: {note}")
@@ -249,10 +285,14 @@ def predict_file(cell, base, build, shifts_file, out, run=None):
     tables, content = predict_cell(cell, base, build, shifts, name, run)
     path = Path(build) / "tables" / name / f"{cell}.json"
     write_json(path, tables)
-    note = extrapolation_note(shifts, content["reach"])
+    note = extrapolation_note(shifts, content)
     for transistor in beyond_reach(shifts, content["reach"]):
         print(f"extrapolation: {transistor} shifts by {shifts[transistor] * MILLI:.1f} mV, beyond the design's reach "
               f"of {content['reach']['volts'] * MILLI:.1f} mV", flush=True)
+    found, outside = outside_domain(shifts, content)
+    if outside:
+        print(f"extrapolation: the shift vector lies outside the validated domain, distance {found:.4g} against "
+              f"the limit {content['domain']['limit']:.4g}", flush=True)
     description = kit_description(build, base.name, cell)
     text = f"Aged from {base.name} by the shifts of {Path(shifts_file).name}, a signed value for each transistor."
     out = Path(out)
@@ -329,6 +369,16 @@ def compare_cell(cell, base, build, run, direct_corner):
     judged = [record for record in heldout if not record["failed"]]
     points = heldout_rows(judged, content["models"], fresh, devices, base.vdd, card())
 
+    # place each held-out vector against the validated domain
+    distances, outside = {}, []
+    for record in heldout:
+        distances[record["name"]], beyond = outside_domain(record["shifts"], content)
+        if beyond:
+            outside.append(record["name"])
+    sources = {source: [record["name"] for record in heldout if record["source"] == source]
+               for source in samples.SOURCES if any(record["source"] == source for record in heldout)}
+    not_measured = {} if found.get("uniform_heldout", True) else {"design_uniform": NOT_MEASURED}
+
     # full grid of the direct corner
     predicted = json.loads((Path(build) / "tables" / direct_corner / f"{cell}.json").read_text())
     direct = json.loads(direct_path(build, direct_corner, cell).read_text())
@@ -337,7 +387,7 @@ def compare_cell(cell, base, build, run, direct_corner):
     grid = grid_rows(direct_corner, predicted, direct)
 
     # leave out the constraint classes that miss
-    left_out = missed_classes(points, grid)
+    left_out = missed_classes(gated(points, outside), grid)
     content["left_out"] = left_out
     fit.write_fit(fit_path(build, base.name, cell), content)
     for kind, figures in left_out.items():
@@ -345,17 +395,30 @@ def compare_cell(cell, base, build, run, direct_corner):
               f"worst of {direct_corner} {figures['grid_ps']:+.2f} ps", flush=True)
     comparisons = dict(run=run, cell=cell, corner=base.name,
                        heldout=dict(samples=[record["name"] for record in heldout],
-                                    failed=[record["name"] for record in heldout if record["failed"]]),
+                                    failed=[record["name"] for record in heldout if record["failed"]],
+                                    sources=sources, outside=outside, distances=distances,
+                                    not_measured=not_measured),
+                       domain=dict(limit=content["domain"]["limit"], farthest=content["domain"]["farthest"],
+                                   vectors=content["domain"]["vectors"]),
                        left_out=sorted(left_out), points=points, grid=dict(corner=direct_corner, points=grid))
     write_json(comparisons_path(build, base.name, cell), comparisons)
     print(f"wrote {comparisons_path(build, base.name, cell)}: {len(points)} held-out points, "
-          f"{len(comparisons['grid']['points'])} entries of {direct_corner}", flush=True)
+          f"{len(comparisons['grid']['points'])} entries of {direct_corner}, {len(outside)} held-out samples outside "
+          "the validated domain", flush=True)
 
     # learning curve
     training = [record for record in found["samples"] if record["name"] in set(content["training"])]
-    curve = learning_curve(training, judged, fresh, devices, base, reference_vector(build, direct_corner, cell))
+    curve = learning_curve(training, judged, fresh, devices, base, reference_vector(build, direct_corner, cell),
+                           outside)
     write_json(learning_path(build, base.name, cell), dict(run=run, cell=cell, corner=base.name, rows=curve))
     return comparisons
+
+
+def gated(points, outside):
+    """The held-out points that the gate holds: every point of a model vector's source, and any other inside
+    the validated domain"""
+    outside = set(outside)
+    return [point for point in points if point["source"] in samples.MODEL_SOURCES or point["sample"] not in outside]
 
 
 def missed_classes(points, grid):
@@ -377,15 +440,16 @@ def missed_classes(points, grid):
     return left_out
 
 
-def learning_curve(training, heldout, fresh, devices, base, reference):
-    """Held-out worst error of each class against the number of training samples, in a fixed order"""
+def learning_curve(training, heldout, fresh, devices, base, reference, outside=()):
+    """Held-out worst error of each class, over the gated points and for each source, against the number of
+    training samples, in a fixed order"""
     found_card = card()
     order = numpy.random.default_rng([found_card.traps["seed"], LEARNING_STREAM]).permutation(len(training))
     rows = []
     for share in SHARES:
         count = math.ceil(share * len(training))
         chosen = [training[index] for index in sorted(order[:count])]
-        row = dict(share=share, samples=count, kinds={}, refused=None)
+        row = dict(share=share, samples=count, kinds={}, sources={}, refused=None)
         try:
             models = fit.train(chosen, fresh, devices, base.vdd, found_card, reference)
         except fit.FitError as error:
@@ -394,11 +458,16 @@ def learning_curve(training, heldout, fresh, devices, base, reference):
             print(f"learning curve: {count} training samples: the fit refuses, {error}", flush=True)
             continue
         points = heldout_rows(heldout, models, fresh, devices, base.vdd, found_card)
-        judged = holdout.judge(holdout_rows(points))
+        judged = holdout.judge(holdout_rows(gated(points, outside)))
         for kind in KINDS:
             worst = judged["kinds"][kind]["worst"]
             row["kinds"][kind] = dict(error_ps=float(worst["error_ps"]), sample=worst["sample"],
                                       ratio=float(worst["ratio"]))
+        for source in dict.fromkeys(point["source"] for point in points):
+            by_source = holdout.judge(holdout_rows([point for point in points if point["source"] == source]))
+            row["sources"][source] = {kind: dict(error_ps=float(summary["worst"]["error_ps"]),
+                                                 sample=summary["worst"]["sample"], ratio=float(summary["worst"]["ratio"]))
+                                      for kind, summary in by_source["kinds"].items()}
         rows.append(row)
         print(f"learning curve: {count} training samples: " + ", ".join(
             f"{kind} {row['kinds'][kind]['error_ps']:+.2f} ps" for kind in KINDS), flush=True)

@@ -18,32 +18,52 @@ FEMTO = 1e-15
 
 TRAINING = "training"
 HELDOUT = "heldout"
-SOURCES = ("design_one", "design_uniform", "reaction_diffusion", "traps", "stress")
+SOURCES = ("design_one", "design_uniform", "reaction_diffusion", "traps", "random_workload", "stress")
+
+MODEL_SOURCES = ("reaction_diffusion", "traps", "random_workload", "stress")
 
 # points of each role, (index_1, index_2) of the 7 by 7 grid
 SUBGRID = (0, 3, 6)
-TRAINING_DELAYS = [(row, column) for row in SUBGRID for column in SUBGRID]
+CORNERS_AND_CENTRE = [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]
+TRAINING_DELAYS = CORNERS_AND_CENTRE
 HELDOUT_DELAYS = [(1, 2), (2, 5), (4, 1), (5, 4)]
-TRAINING_CONSTRAINTS = [(3, 3)]
 GRID_CONSTRAINTS = [(row, column) for row in SUBGRID for column in SUBGRID]
-HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (1, 1), (5, 5)]
+
+# The held-out pairs reach both slews' last index, where the errors of a constraint fit gather
+# (review finding V8).
+HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (6, 1), (1, 6)]
+
+# Setup and hold train on model vectors alone, those of reaction-diffusion, the stress card and random
+# workloads on the 3 by 3 grid of pairs and trap draws at the corners and the centre. A vector whose
+# largest |u| is under the least below moves setup and hold by little more than the search's
+# resolution, so it measures delays and slews only, and so do the design vectors, which lie outside the
+# validated domain.
+MODEL_PAIRS = {"reaction_diffusion": GRID_CONSTRAINTS, "stress": GRID_CONSTRAINTS,
+               "random_workload": GRID_CONSTRAINTS, "traps": CORNERS_AND_CENTRE}
+CONSTRAINT_LEAST_U = 0.05
 
 # sources of the specification
 UNIFORM_SAMPLES = 24
-UNIFORM_ON_GRID = 12
+UNIFORM_HELDOUT = 6
 TRAP_SAMPLES = 50
 HELDOUT_EVERY = 5
-
-# Model vectors that train measure setup and hold at (3,3) and its four neighbours on the axes of index 0
-# and 6: the samples of reaction-diffusion and the stress card, and the trap samples of k below 20. The
-# uniform vectors alone leave the slew terms of a model-like vector unseen (review finding U2).
-MODEL_CONSTRAINTS = [(3, 3), (0, 3), (6, 3), (3, 0), (3, 6)]
-TRAPS_ON_AXES = 20
 RD_LIFETIMES = {1.0: TRAINING, 1e3: HELDOUT, 1e4: TRAINING, 1e7: HELDOUT, 1e8: TRAINING}
 LOG10_LIFETIME = (0.0, 8.0)
 
-# The uniform draws take a stream of their own beside the trap streams [seed, cell index, k].
+# The uniform and random-workload draws take streams of their own beside the trap streams
+# [seed, cell index, k].
 UNIFORM_STREAM = 1
+RANDOM_STREAM = 3
+
+# Random workloads, drawn over the card's ranges, train on the first indices and are held out on the
+# rest, each model on every other index. The presets never stress some transistors, which a workload
+# by its numbers can (review finding V9).
+RANDOM_SAMPLES = 20
+RANDOM_TRAINING = 10
+RANDOM_MODELS = ("reaction_diffusion", "traps")
+
+# the stress card's workload held out at another lifetime (review finding V10)
+STRESS_HELDOUT_LIFETIME = 1e6
 
 # reach of the design
 REACH_DRAWS = 1000
@@ -66,6 +86,7 @@ class Sample:
     constraints: list
     lifetime: float | None = None
     workload: str | None = None
+    model: str | None = None
     extra: dict = field(default_factory=dict)
 
 
@@ -90,10 +111,14 @@ def preset_duties(devices, sets):
         raise SampleError(str(error)) from None
 
 
-def stress_shifts(cell, devices):
-    """The stress card's shifts by the product path, and S, the greatest of them"""
+def stress_shifts(cell, devices, lifetime=None):
+    """The stress card's shifts by the product path, and S, the greatest of them, at the card's lifetime or
+    another"""
     corner = corners.lookup(corners.STRESS)
-    _, shifts, _ = ageing.shifts_of(corner, cell, devices, [], ageing.card_of(corner))
+    card = ageing.card_of(corner)
+    if lifetime is not None:
+        corner = dataclasses.replace(corner, lifetime=lifetime)
+    _, shifts, _ = ageing.shifts_of(corner, cell, devices, [], card)
     return shifts, max(abs(value) for value in shifts.values())
 
 
@@ -116,14 +141,16 @@ def by_name(devices, values):
     return {device["name"]: float(value) for device, value in zip(devices, values)}
 
 
-def draw_samples(cell, devices, sets, base):
-    """Every aged sample of a cell at a base corner, with the design's reach"""
+def draw_samples(cell, devices, sets, base, uniform_heldout=True):
+    """Every aged sample of a cell at a base corner, with the design's reach. The held-out uniform vectors, which
+    give a figure outside the validated domain and no gate, are drawn only where asked for."""
     card = ageing.card_of(corners.lookup(f"{base.name}_traps_worst_1e8"))
     duties = preset_duties(devices, sets)
     found_reach = reach(card, cell, devices, duties, base)
     sign = signs(devices)
     index = traps.cell_index(cell)
     seed = card.traps["seed"]
+    sizing = dict(devices=devices, vdd=base.vdd, card=card)
     samples = []
 
     # one transistor at a time at R and R/2
@@ -134,20 +161,27 @@ def draw_samples(cell, devices, sets, base):
             samples.append(Sample(f"design_one_{device['name']}_{label}".lower(), "design_one", TRAINING,
                                   by_name(devices, values), TRAINING_DELAYS, []))
 
-    # uniform between zero and R, half of them with the constraints on the 3 by 3 grid
-    for k in range(UNIFORM_SAMPLES):
+    # uniform between zero and R, the last ones held out
+    for k in range(UNIFORM_SAMPLES + (UNIFORM_HELDOUT if uniform_heldout else 0)):
         rng = numpy.random.default_rng([seed, index, UNIFORM_STREAM, k])
         values = sign * rng.uniform(0.0, found_reach["volts"], len(devices))
-        pairs = GRID_CONSTRAINTS if k < UNIFORM_ON_GRID else TRAINING_CONSTRAINTS
-        samples.append(Sample(f"design_uniform_{k:02d}", "design_uniform", TRAINING, by_name(devices, values),
-                              TRAINING_DELAYS, pairs))
+        name = f"design_uniform_{k:02d}"
+        if k >= UNIFORM_SAMPLES:
+            samples.append(Sample(name, "design_uniform", HELDOUT, by_name(devices, values), HELDOUT_DELAYS,
+                                  HELDOUT_CONSTRAINTS))
+            continue
+        samples.append(Sample(name, "design_uniform", TRAINING, by_name(devices, values), TRAINING_DELAYS, []))
 
-    # reaction-diffusion at each preset and lifetime
-    for preset in workload.PRESETS:
+    # reaction-diffusion at each preset and lifetime, and the card's other workloads at the training lifetimes
+    for name, chosen in card_workloads().items():
+        chosen_duties = duties_of(devices, sets, chosen)
         for lifetime, role in RD_LIFETIMES.items():
-            shifted = model_shifts(card, "reaction_diffusion", devices, duties[preset], lifetime, base, cell)
-            samples.append(role_sample(f"reaction_diffusion_{preset}_{lifetime:.0e}".replace("+", ""),
-                                       "reaction_diffusion", role, shifted, lifetime, preset, on_axes=True))
+            if role == HELDOUT and name not in workload.PRESETS:
+                continue
+            shifted = model_shifts(card, "reaction_diffusion", devices, chosen_duties, lifetime, base, cell)
+            samples.append(role_sample(f"reaction_diffusion_{name}_{lifetime:.0e}".replace("+", ""),
+                                       "reaction_diffusion", role, shifted, lifetime, name,
+                                       model="reaction_diffusion", **sizing))
 
     # trap-based Monte Carlo, each with a lifetime and a preset drawn after its traps
     pmos, nfin = arrays(devices)
@@ -160,31 +194,73 @@ def draw_samples(cell, devices, sets, base):
         values = traps.held(card, pmos, drawn, duty, numpy.array([lifetime]), base.vdd, base.temperature)[0]
         role = HELDOUT if k % HELDOUT_EVERY == 0 else TRAINING
         samples.append(role_sample(f"traps_{k:02d}", "traps", role, by_name(devices, values), lifetime, preset,
-                                   on_axes=k < TRAPS_ON_AXES))
+                                   model="traps", **sizing))
 
-    # the stress card
+    # random workloads over the card's ranges, each model's vector as an aged corner gives it
+    for k in range(RANDOM_SAMPLES):
+        rng = numpy.random.default_rng([seed, index, RANDOM_STREAM, k])
+        chosen, lifetime = random_workload(rng, k)
+        model = RANDOM_MODELS[k % len(RANDOM_MODELS)]
+        shifted = model_shifts(card, model, devices, duties_of(devices, sets, chosen), lifetime, base, cell)
+        role = TRAINING if k < RANDOM_TRAINING else HELDOUT
+        sample = role_sample(f"random_workload_{k:02d}", "random_workload", role, shifted, lifetime, chosen.name,
+                             model=model, **sizing)
+        sample.extra = dict(active=chosen.active, clock=chosen.clock, data=chosen.data, idle=chosen.idle)
+        samples.append(sample)
+
+    # the stress card, and its workload at another lifetime held out
     shifts, _ = stress_shifts(cell, devices)
     stress_corner = corners.lookup(corners.STRESS)
     samples.append(role_sample("stress", "stress", TRAINING, shifts, stress_corner.lifetime,
-                               stress_corner.workload, on_axes=True))
+                               stress_corner.workload, model=stress_corner.model, **sizing))
+    shifts, _ = stress_shifts(cell, devices, STRESS_HELDOUT_LIFETIME)
+    samples.append(role_sample(f"stress_{STRESS_HELDOUT_LIFETIME:.0e}".replace("+", ""), "stress", HELDOUT, shifts,
+                               STRESS_HELDOUT_LIFETIME, stress_corner.workload, model=stress_corner.model, **sizing))
     return samples, found_reach
+
+
+def card_workloads():
+    try:
+        return workload.load_workloads()
+    except workload.WorkloadError as error:
+        raise SampleError(str(error)) from None
+
+
+def duties_of(devices, sets, chosen):
+    try:
+        return workload.duties_of_sets(devices, sets, chosen)
+    except workload.WorkloadError as error:
+        raise SampleError(str(error)) from None
+
+
+def random_workload(rng, k):
+    """A workload by its numbers, each share uniform over the card's range and either idle reading, and a
+    lifetime log-uniform over 1 to 1e8 s"""
+    shares = {key: float(rng.uniform(*workload.RANGES[key])) for key in ("active", "clock", "data")}
+    idle = workload.IDLE[int(rng.integers(len(workload.IDLE)))]
+    lifetime = float(10.0 ** rng.uniform(*LOG10_LIFETIME))
+    return workload.Workload(f"random_{k:02d}", idle=idle, **shares), lifetime
 
 
 def model_shifts(card, model, devices, duties, lifetime, base, cell):
     try:
-        values = bti.shifts(card, model, devices, duties, [lifetime], base.vdd, base.temperature, cell)[0]
+        values = bti.shifts(card, model, devices, duties, [lifetime], base.vdd, base.temperature, cell,
+                            samples=ageing.SAMPLES)[0]
     except bti.BtiError as error:
         raise SampleError(f"{cell}: {error}") from None
     return by_name(devices, values)
 
 
-def role_sample(name, source, role, shifts, lifetime, preset, on_axes=False):
-    """A model sample with the points of its role, and setup and hold on both axes where it trains on them"""
+def role_sample(name, source, role, shifts, lifetime, chosen, model=None, devices=None, vdd=None, card=None):
+    """A model sample with the points of its role. A training vector measures setup and hold at its source's
+    pairs where its largest |u| reaches the least."""
     if role == HELDOUT:
         return Sample(name, source, role, shifts, HELDOUT_DELAYS, HELDOUT_CONSTRAINTS, lifetime=lifetime,
-                      workload=preset)
-    pairs = MODEL_CONSTRAINTS if on_axes else TRAINING_CONSTRAINTS
-    return Sample(name, source, role, shifts, TRAINING_DELAYS, pairs, lifetime=lifetime, workload=preset)
+                      workload=chosen, model=model)
+    largest = float(numpy.max(numpy.abs(fit.losses(shifts, devices, vdd, card))))
+    pairs = MODEL_PAIRS[source] if largest >= CONSTRAINT_LEAST_U else []
+    return Sample(name, source, role, shifts, TRAINING_DELAYS, pairs, lifetime=lifetime, workload=chosen,
+                  model=model)
 
 
 # Fresh tables
@@ -220,13 +296,17 @@ def fresh_constraint(fresh, timing_type, pin, condition, edge):
 # Decks
 
 def constraint_groups(pairs):
-    """Tables of a sample's constraint pairs: one grid where the pairs fill one, else one table a pair, the
-    smaller slews first, so that each carries its change to the next"""
-    rows = sorted({row for row, _ in pairs})
-    columns = sorted({column for _, column in pairs})
-    if len(pairs) > 1 and sorted(pairs) == [(row, column) for row in rows for column in columns]:
-        return [(rows, columns, "grid")]
-    return [([row], [column], f"at_{row}_{column}") for row, column in sorted(pairs, key=lambda pair: (sum(pair), pair))]
+    """Tables of a sample's constraint pairs: one grid of the rows and columns that hold two or more of the
+    pairs where they fill it, and one table for each other pair, the smaller slews first, so that each
+    carries its change to the next"""
+    rows = sorted({row for row, _ in pairs if sum(other == row for other, _ in pairs) > 1})
+    columns = sorted({column for _, column in pairs if sum(other == column for _, other in pairs) > 1})
+    grid = [(row, column) for row in rows for column in columns]
+    if len(rows) < 2 or len(columns) < 2 or not set(grid) <= set(pairs):
+        grid = []
+    groups = [(rows, columns, "grid")] if grid else []
+    alone = sorted(set(pairs) - set(grid), key=lambda pair: (sum(pair), pair))
+    return groups + [([row], [column], f"at_{row}_{column}") for row, column in alone]
 
 
 def searches(setting, fresh, sample):
@@ -241,13 +321,22 @@ def searches(setting, fresh, sample):
                     _, table = fresh_constraint(fresh, timing_type, arc["pin"], state["name"], edge)
                     carried = f"{kind}_{arc['pin']}{plan.constraint_name(state)}_{edge}".lower()
                     for rows, columns, label in constraint_groups(sample.constraints):
+                        data_slews = [grid.constraint_data[index] for index in rows]
+
+                        # A column's reference trial takes the grid's first data slew, as in the fresh
+                        # tables, whatever rows the table holds (a latch's takes each point's own).
+                        reference_point = None
+                        if cell["kind"] != "latch" and rows[0] != 0:
+                            reference_point = len(data_slews)
+                            data_slews.append(grid.constraint_data[0])
                         parameters = plan.constraint_parameters(
                             setting, arc, timing_type, edge, [grid.constraint_clock[index] for index in columns],
-                            [grid.constraint_data[index] for index in rows], state["name"])
+                            data_slews, state["name"])
                         starts = [[table[row][column] * PICO for row in rows] for column in columns]
                         found.append(dict(c=parameters, name=f"{carried}_{label}", carried=carried, starts=starts,
                                           rows=rows, columns=columns, arc=arc, timing_type=timing_type,
-                                          condition=state["name"], edge=edge, kind=kind))
+                                          condition=state["name"], edge=edge, kind=kind,
+                                          reference_point=reference_point))
     return found
 
 
@@ -318,7 +407,7 @@ def read_sample(sample, job, result, setting, fresh):
     """The record of a sample's run, with its failed entries named"""
     values = result.values
     record = dict(name=sample.name, source=sample.source, role=sample.role, lifetime=sample.lifetime,
-                  workload=sample.workload, shifts=sample.shifts, delays=[], constraints=[], failed=[],
+                  workload=sample.workload, model=sample.model, drawn=sample.extra, shifts=sample.shifts, delays=[], constraints=[], failed=[],
                   transients=result.transients, core_seconds=result.seconds,
                   yardstick_seconds=result.yardstick_seconds, retried=result.retried)
 
@@ -393,10 +482,10 @@ def read_samples(path):
 
 # Stage
 
-def plan_samples(cell, base, build, devices, sets):
+def plan_samples(cell, base, build, devices, sets, uniform_heldout=True):
     """Draw the samples of a cell at a base corner, write their netlists and plan one job each"""
     fresh = fresh_tables(Path(build) / "tables" / base.name / f"{cell}.json", base, cell)
-    drawn, found_reach = draw_samples(cell, devices, sets, base)
+    drawn, found_reach = draw_samples(cell, devices, sets, base, uniform_heldout)
     base_setting, _ = built_setting(cell, base.name, build)
     root = Path(build) / "samples" / base.name
     jobs = []
@@ -406,7 +495,8 @@ def plan_samples(cell, base, build, devices, sets):
     print(f"{cell} at {base.name}: {len(drawn)} aged samples, reach {found_reach['volts'] * 1e3:.1f} mV "
           f"(S {found_reach['stress'] * 1e3:.1f} mV, 99th percentile of single trap samples "
           f"{found_reach['trap_percentile'] * 1e3:.1f} mV)", flush=True)
-    return dict(cell=cell, base=base, devices=devices, reach=found_reach, fresh=fresh, jobs=jobs)
+    return dict(cell=cell, base=base, devices=devices, reach=found_reach, fresh=fresh, jobs=jobs,
+                uniform_heldout=uniform_heldout)
 
 
 def gather_samples(entry, results, run, build):
@@ -440,7 +530,7 @@ def gather_samples(entry, results, run, build):
                             core_seconds=sum(record["core_seconds"] for record in chosen),
                             yardstick_seconds=float(numpy.median([record["yardstick_seconds"] for record in chosen]))))
     content = dict(run=run, cell=cell, corner=base.name, vdd=base.vdd, devices=devices, reach=entry["reach"],
-                   reach_u=reach_u, sources=sources, samples=records)
+                   reach_u=reach_u, sources=sources, samples=records, uniform_heldout=entry["uniform_heldout"])
     path = Path(build) / "samples" / base.name / f"{cell}.json"
     write_samples(path, content)
     for row in sources:

@@ -41,6 +41,9 @@ WORKLOADS = Path(__file__).resolve().parents[1] / "cards" / "workloads.toml"
 # readings of the idle share of life
 IDLE = ("off", "clock_low")
 
+# The card's ranges of a workload by its numbers, which the random workloads of the samples are drawn over
+RANGES = {"active": (0.0, 1.0), "clock": (0.0, 1.0), "data": (0.0, 1.0)}
+
 # fields of a workload by its mix and by its numbers
 MIX_FIELDS = ("name", "memory", "reads", "sequence", "idle")
 NUMBER_FIELDS = ("name", "active", "clock", "data", "idle")

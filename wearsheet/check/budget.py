@@ -1,4 +1,4 @@
-"""Transient budget of the constraint tables"""
+"""Transient budget of CI and of its constraint tables"""
 
 import argparse
 import json
@@ -8,6 +8,16 @@ from pathlib import Path
 # the specification's budget for constraint tables, fresh and aged, reference trials included
 CONSTRAINT_TRANSIENTS_PER_ENTRY = 6.0
 CONSTRAINT_KINDS = ("setup", "hold")
+
+# The ceiling on CI's ngspice transients keeps CI within 60 minutes on 2 cores at 0.44 s a transient, and
+# the aim leaves room for later checks within 45 (wearsheet architecture, Budgets).
+CI_CEILING = 12800
+CI_AIM = 11000
+
+# CI's steps that run ngspice, each of which a CI run must count
+STEPS = ("fresh", "states", "direct", "samples", "faults")
+STEP_NAMES = {"fresh": "fresh tables", "states": "states", "direct": "direct aged corner", "samples": "aged samples",
+              "faults": "fault runs"}
 
 
 class BudgetError(Exception):
@@ -57,13 +67,70 @@ def sample_rows(summary, where):
     return rows
 
 
-def check(summary_path, out):
-    # read the run's counts
-    summary_path = Path(summary_path)
+def whole(number):
+    return isinstance(number, int) and not isinstance(number, bool) and number >= 0
+
+
+def step_counts(summaries):
+    """Transients of every job of CI's runs by step, as the runner counted them"""
+    steps = {step: 0 for step in STEPS}
+    jobs = {step: 0 for step in STEPS}
+    for path, summary in summaries:
+        found = summary.get("jobs") if isinstance(summary, dict) else None
+        if not isinstance(found, dict) or not found:
+            raise BudgetError(f"{path}: no jobs")
+        for name, job in found.items():
+            step = job.get("step") if isinstance(job, dict) else None
+            transients = job.get("transients") if isinstance(job, dict) else None
+            if step not in STEPS:
+                raise BudgetError(f"{path}: job {name} has step {step!r}, not one of {', '.join(STEPS)}")
+            if not whole(transients):
+                raise BudgetError(f"{path}: job {name} counted {transients!r} transients, not a whole number")
+            steps[step] += transients
+            jobs[step] += 1
+    missing = [STEP_NAMES[step] for step in STEPS if not jobs[step]]
+    if missing:
+        raise BudgetError(f"no jobs of {', '.join(missing)} in {', '.join(str(path) for path, _ in summaries)}")
+    return [dict(step=step, name=STEP_NAMES[step], jobs=jobs[step], transients=steps[step]) for step in STEPS]
+
+
+def source_counts(summary, where):
+    """Transients of the aged samples by source, for the report"""
+    rows = []
+    for entry in summary.get("samples", []):
+        for source in entry.get("sources", []):
+            if not whole(source.get("transients")):
+                raise BudgetError(f"{where}: samples of {source.get('source')} counted {source.get('transients')!r} "
+                                  "transients, not a whole number")
+            rows.append(dict(cell=entry.get("cell"), source=source.get("source"), samples=source.get("samples"),
+                             transients=source["transients"]))
+    return rows
+
+
+def read_summary(path):
+    path = Path(path)
     try:
-        summary = json.loads(summary_path.read_text())
+        return path, json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BudgetError(f"{path}: {error}") from None
+
+
+def check(summary_paths, out, outside_ci=False):
+    """Judge the constraint tables of the first summary and the transients of every summary against CI's ceiling.
+    The first summary is the flow's, the others those of CI's other ngspice runs. Outside CI the total is
+    reported against the ceiling and not judged, since the ceiling holds CI's run alone."""
+    if isinstance(summary_paths, (str, Path)):
+        summary_paths = [summary_paths]
+    steps, sources, total = [], [], None
+
+    # read the runs' counts
+    try:
+        summaries = [read_summary(path) for path in summary_paths]
+        summary_path, summary = summaries[0]
         rows = count(summary, summary_path) + sample_rows(summary, summary_path)
-    except (OSError, json.JSONDecodeError, BudgetError) as error:
+        steps = step_counts(summaries)
+        sources = source_counts(summary, summary_path)
+    except BudgetError as error:
         print(f"budget: fail, {error}", flush=True)
         rows, verdict = [], "fail"
     else:
@@ -78,18 +145,39 @@ def check(summary_path, out):
               f"constraint entries, {row['mean']:.3f} an entry, greatest {row['greatest']}, "
               f"bound {CONSTRAINT_TRANSIENTS_PER_ENTRY:g}, {'met' if row['met'] else 'missed'}", flush=True)
 
+    # judge CI's transients by step
+    if steps:
+        for row in steps:
+            print(f"budget: {row['name']}: {row['transients']} transients in {row['jobs']} jobs", flush=True)
+        for row in sources:
+            print(f"budget:   samples of {row['source']}: {row['transients']} transients in {row['samples']} samples",
+                  flush=True)
+        total = sum(row["transients"] for row in steps)
+        met = total <= CI_CEILING
+        if not met and not outside_ci:
+            verdict = "fail"
+        state = ("met" if met else "missed") if not outside_ci else (
+            f"{'under' if met else 'over'} it, not judged outside CI")
+        print(f"budget: the run's ngspice work: {total} transients, CI's ceiling {CI_CEILING} ({state}), "
+              f"aim {CI_AIM} ({total - CI_AIM:+d} against it)", flush=True)
+
     # write the verdict
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(dict(check="budget", summary=str(summary_path), verdict=verdict,
-                                   bound=CONSTRAINT_TRANSIENTS_PER_ENTRY, rows=rows), indent=2) + "\n")
+    out.write_text(json.dumps(dict(check="budget", summaries=[str(path) for path in summary_paths], verdict=verdict,
+                                   bound=CONSTRAINT_TRANSIENTS_PER_ENTRY, rows=rows, ceiling=CI_CEILING, aim=CI_AIM,
+                                   steps=steps, sources=sources, transients=total, judged=not outside_ci),
+                              indent=2) + "\n")
     print(f"budget: {verdict}", flush=True)
     return 0 if verdict == "pass" else 1
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wearsheet check budget")
-    parser.add_argument("--summary", required=True, help="summary.json of the run")
+    parser.add_argument("--summary", required=True, action="append",
+                        help="summary.json of the flow's run, then of each other ngspice run of CI")
     parser.add_argument("--out", required=True, help="verdict file")
+    parser.add_argument("--outside-ci", action="store_true",
+                        help="report the total against CI's ceiling without judging it, for a run that is not CI's")
     arguments = parser.parse_args(argv)
-    return check(arguments.summary, arguments.out)
+    return check(arguments.summary, arguments.out, arguments.outside_ci)

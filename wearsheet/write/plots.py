@@ -79,7 +79,7 @@ def shift_plot(cell, base, devices, sets, run, path):
 
 
 def learning_curve_plot(rows, cell, run, path):
-    """Held-out worst |error| of each class against the number of training samples"""
+    """Held-out worst |error| of each class over the gated points against the number of training samples"""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure, axis = pyplot.subplots(figsize=(6, 3.8))
@@ -88,7 +88,7 @@ def learning_curve_plot(rows, cell, run, path):
         axis.plot([row["samples"] for row in fitted], [abs(row["kinds"][kind]["error_ps"]) for row in fitted],
                   marker="o", color=colour, label=kind)
     axis.set_xlabel("training samples")
-    axis.set_ylabel("held-out worst |error| (ps)")
+    axis.set_ylabel("gated held-out worst |error| (ps)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     axis.set_title(f"{cell}, run {run}")

@@ -3,6 +3,7 @@
 import csv
 import dataclasses
 import json
+import math
 import os
 from pathlib import Path
 
@@ -12,6 +13,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from wearsheet import ageing, bti, corners, workload  # noqa: E402
+from wearsheet.check.budget import STEPS  # noqa: E402
 from wearsheet.tables import DELAY_TABLES  # noqa: E402
 from wearsheet.write import plots  # noqa: E402
 from wearsheet.write.liberty import constraint_groups, slowest  # noqa: E402
@@ -19,6 +21,7 @@ from wearsheet.write.liberty import constraint_groups, slowest  # noqa: E402
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 KIND_NAMES = {"setup": "setup", "hold": "hold", "delay": "delay and slew", "capacitance": "pin capacitance"}
 BINS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
+KINDS = ("delay", "slew", "setup", "hold")
 
 # the operating point of specify values, index 2 on both axes
 SPECIFY_POINT = (20.0, 2.88)
@@ -306,6 +309,347 @@ def ageing_lines(flow, run, build):
     return lines
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def listed(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
+def step_lines(budget, path):
+    """CI's ngspice transients by step, the samples by source, against the ceiling and the aim"""
+    steps = budget.get("steps")
+    named = [row.get("step") if isinstance(row, dict) else None for row in steps] if isinstance(steps, list) else None
+    if named != list(STEPS):
+        raise ReportError(f"{path}: no counts of the steps {', '.join(STEPS)}")
+    for row in steps:
+        if not isinstance(row.get("name"), str) or not whole(row.get("jobs")) or not whole(row.get("transients")):
+            raise ReportError(f"{path}: the count of step {row['step']} is garbled")
+    sources = budget.get("sources")
+    if not isinstance(sources, list) or not sources or not all(
+            isinstance(row, dict) and isinstance(row.get("source"), str) and whole(row.get("samples"))
+            and whole(row.get("transients")) for row in sources):
+        raise ReportError(f"{path}: no counts of the samples by source")
+    total, ceiling, aim = budget.get("transients"), budget.get("ceiling"), budget.get("aim")
+    if not all(whole(value) for value in (total, ceiling, aim)) or not ceiling or not aim:
+        raise ReportError(f"{path}: total {total!r}, ceiling {ceiling!r} or aim {aim!r} is not a whole number")
+
+    # check the sums
+    counted = sum(row["transients"] for row in steps)
+    if counted != total:
+        raise ReportError(f"{path}: the steps count {counted} transients, the total {total}")
+    samples = next(row for row in steps if row["step"] == "samples")
+    by_source = sum(row["transients"] for row in sources)
+    if by_source != samples["transients"]:
+        raise ReportError(f"{path}: the sources count {by_source} transients of the samples, the step "
+                          f"{samples['transients']}")
+
+    # table of the steps
+    several = len({row.get("cell") for row in sources}) > 1
+    lines = ["## CI's ngspice transients", "",
+             f"Every transient of CI's ngspice runs by step, as the runner counted them. The budget check fails CI "
+             f"past the ceiling of {ceiling:,}, and the aim of {aim:,} is only reported.", "",
+             "| Step | Jobs | Transients |", "| --- | --- | --- |"]
+    for row in steps:
+        lines.append(f"| {row['name']} | {row['jobs']} | {row['transients']} |")
+        if row["step"] != "samples":
+            continue
+        for found in sources:
+            cell = f" of {found.get('cell')}" if several else ""
+            lines.append(f"| aged samples of {found['source']}{cell} | {found['samples']} | {found['transients']} |")
+
+    # total against the ceiling and the aim
+    against = "at the aim" if total == aim else f"{abs(total - aim)} {'over' if total > aim else 'under'}"
+    lines += [f"| Total | {sum(row['jobs'] for row in steps)} | {total} |",
+              f"| Ceiling of the budget check | | {ceiling}, {'met' if total <= ceiling else 'missed'} |",
+              f"| Aim, reported only | | {aim}, {against} |", ""]
+    return lines
+
+
+def checked_class(found, where):
+    """A class of the held-out gate, refused when garbled"""
+    if not isinstance(found, dict) or not isinstance(found.get("worst"), dict):
+        raise ReportError(f"the holdout check's {where} has no worst point")
+    worst, index = found["worst"], found["worst"].get("index")
+    readable = (whole(found.get("count")) and number(found.get("median_ps")) and isinstance(found.get("met"), bool)
+                and number(worst.get("error_ps")) and isinstance(worst.get("sample"), str)
+                and isinstance(worst.get("table"), str) and isinstance(index, list) and len(index) == 2)
+    if not readable:
+        raise ReportError(f"the holdout check's {where} is garbled")
+
+
+def checked_kinds(kinds, where):
+    if not isinstance(kinds, dict):
+        raise ReportError(f"the holdout check's {where} has no classes")
+    for kind, found in kinds.items():
+        if kind not in KINDS:
+            raise ReportError(f"the holdout check's {where} has a class {kind!r}, not one of {', '.join(KINDS)}")
+        checked_class(found, f"{kind} of {where}")
+
+
+def unmeasured_source(source, entry, figures):
+    """A source of the held-out gate that the flow did not measure, with its reason"""
+    reason = entry.get("reason")
+    if not isinstance(reason, str) or not reason.strip():
+        raise ReportError(f"the holdout check's source {source} is not measured and gives no reason")
+    if set(entry) != {"measured", "reason"}:
+        raise ReportError(f"the holdout check's source {source} is not measured and carries results")
+    if source in figures:
+        raise ReportError(f"the holdout check gives figures of {source}, which it did not measure")
+    return dict(source=source, measured=False, reason=reason.strip(), gated=False, kinds={}, samples=0, outside=0,
+                figures=None)
+
+
+def gate_sources(holdout):
+    """The sources of the held-out gate, each with its gated classes, how many of its samples lie outside the
+    validated domain and its figures there, or the reason it was not measured. The sources without figures come
+    first and those not measured last."""
+    sources = holdout.get("sources")
+    if not isinstance(sources, dict) or not sources:
+        raise ReportError("the holdout check wrote no sources")
+    outside = holdout.get("outside")
+    figures = outside.get("figures") if isinstance(outside, dict) else None
+    if not isinstance(figures, dict):
+        raise ReportError("the holdout check wrote no figures outside the validated domain")
+    strangers = [source for source in figures if source not in sources]
+    if strangers:
+        raise ReportError(f"the holdout check gives figures of {', '.join(strangers)}, which are not its sources")
+
+    # read each source and its figures
+    found = []
+    for source, entry in sources.items():
+        measured = entry.get("measured") if isinstance(entry, dict) else None
+        if not isinstance(measured, bool):
+            raise ReportError(f"the holdout check does not say whether source {source} was measured")
+        if not measured:
+            found.append(unmeasured_source(source, entry, figures))
+            continue
+        readable = (isinstance(entry.get("gated"), bool)
+                    and isinstance(entry.get("samples"), list) and entry["samples"] and whole(entry.get("outside"))
+                    and entry["outside"] <= len(entry["samples"]))
+        if not readable:
+            raise ReportError(f"the holdout check's source {source} is garbled")
+        checked_kinds(entry.get("kinds"), f"source {source}")
+        figure = figures.get(source)
+        if figure is not None:
+            if not isinstance(figure, dict) or not isinstance(figure.get("samples"), list) \
+                    or len(figure["samples"]) != entry["outside"]:
+                raise ReportError(f"the holdout check's figures of {source} are garbled")
+            checked_kinds(figure.get("kinds"), f"figures of {source}")
+        elif not entry["gated"]:
+            raise ReportError(f"the holdout check neither gates {source} nor gives its figures")
+        found.append(dict(source=source, measured=True, gated=entry["gated"], kinds=entry["kinds"],
+                          samples=len(entry["samples"]), outside=entry["outside"], figures=figure))
+    found.sort(key=lambda entry: (not entry["measured"], entry["figures"] is not None))
+    if not found[0]["measured"] or not found[0]["gated"] or found[0]["figures"] is not None:
+        raise ReportError("the holdout check gates every sample of no source")
+    return found
+
+
+def class_rows(name, kinds, gated):
+    """A row of the held-out table for each class of a source's gated points or of its figures"""
+    rows = []
+    for kind in KINDS:
+        found = kinds.get(kind)
+        if found is None:
+            rows.append(f"| {name} | {kind} | none | no points | | | | | {'no' if gated else 'no points'} |")
+            continue
+        worst = found["worst"]
+        met = ("yes" if found["met"] else "no") if gated else "figure outside the domain"
+        rows.append(f"| {name} | {kind} | {found['count']} | {worst['error_ps']:+.3f} | {worst['sample']} | "
+                    f"{worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | {found['median_ps']:.3f} | "
+                    f"{met} |")
+    return rows
+
+
+def gate_lines(holdout, found):
+    """The held-out gate's sentence and its table by source and class"""
+    held = [entry["source"] for entry in found if entry["measured"] and entry["figures"] is None]
+    figured = [entry["source"] for entry in found if entry["figures"] is not None]
+    absent = [entry["source"] for entry in found if not entry["measured"]]
+    lines = ["Every held-out sample is compared with its prediction at points the fit never saw. Delays and slews "
+             "train at the corners and the centre of the grid and are compared at (1,2), (2,5), (4,1) and (5,4), "
+             "setup and hold at (2,4), (4,2), (6,1) and (1,6). Delays and slews must lie within 5% or 2 ps, "
+             "whichever is larger, setup and hold within 3 ps and within 1.5 ps on the optimistic side. The gate "
+             f"holds every held-out sample of {listed(held)}."
+             + (f" A held-out sample of {listed(figured)} is gated only inside the validated domain, and outside it "
+                "its errors give a figure only." if figured else "")
+             + (f" The held-out samples of {listed(absent)} were not measured in this run, so "
+                f"{'it gives' if len(absent) == 1 else 'they give'} neither a gate nor a figure." if absent else "")
+             + f" The gate's verdict is {holdout['verdict']}.", ""]
+    table = ["| Source | Class | Points | Worst error (ps) | Sample | Table | Point | Median of abs error (ps) | Met |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for entry in found:
+        source, figures = entry["source"], entry["figures"]
+        if not entry["measured"]:
+            table.append(f"| {source} | every class | none | not measured in this run, {entry['reason']} | | | | | "
+                         "not measured |")
+            continue
+        if entry["gated"]:
+            name = source if figures is None else f"{source} (inside the validated domain, gated)"
+            table += class_rows(name, entry["kinds"], True)
+        if figures is not None and figures["samples"]:
+            table += class_rows(f"{source} (outside the validated domain, not gated)", figures["kinds"], False)
+    return lines, table
+
+
+def domain_lines(comparisons, cell, base, order, absent=()):
+    """The validated domain of a cell and the held-out samples of each measured source outside it"""
+    where = f"comparisons of {cell} at {base}"
+    heldout = comparisons.get("heldout") if isinstance(comparisons, dict) else None
+    sources = heldout.get("sources") if isinstance(heldout, dict) else None
+    if not isinstance(sources, dict) or not sources or not all(
+            isinstance(names, list) and names and all(isinstance(name, str) for name in names)
+            for names in sources.values()):
+        raise ReportError(f"{where}: the held-out samples have no sources")
+    unmeasured = [source for source in sources if source in absent]
+    if unmeasured:
+        raise ReportError(f"{where}: the held-out samples have sources {', '.join(unmeasured)}, which the holdout "
+                          "check did not measure")
+    outside = heldout.get("outside")
+    if not isinstance(outside, list) or not all(isinstance(name, str) for name in outside):
+        raise ReportError(f"{where}: the held-out samples outside the validated domain are not listed")
+    known = {name for names in sources.values() for name in names}
+    strangers = [name for name in outside if name not in known]
+    if strangers:
+        raise ReportError(f"{where}: the samples outside the validated domain name {', '.join(strangers)}, which "
+                          "are not held out")
+    domain = comparisons.get("domain")
+    if not isinstance(domain, dict) or not number(domain.get("limit")) or not domain["limit"] > 0 \
+            or not isinstance(domain.get("farthest"), str) or not whole(domain.get("vectors")) \
+            or not domain["vectors"]:
+        raise ReportError(f"{where}: no validated domain")
+
+    # count each source's samples outside
+    rank = {source: place for place, source in enumerate(order)}
+    counts = []
+    for source in sorted(sources, key=lambda source: rank.get(source, len(rank))):
+        beyond = sum(name in outside for name in sources[source])
+        counts.append(f"{beyond} of {len(sources[source])}" + (" held-out samples" if not counts else "")
+                      + f" of {source}")
+    return [f"The validated domain of {cell} at {base} is built from {domain['vectors']} vectors, the model "
+            "vectors that train the fit and those of workloads over the card's ranges and of the stress card. A shift "
+            "vector lies inside it when the distance u M^-1 u of its losses of drive u, with M the second moment of "
+            f"theirs, is at most the limit {domain['limit']:.4g}, the distance of {domain['farthest']}, the farthest "
+            f"of them. Outside it lie {listed(counts)}.", ""]
+
+
+def error_of(holder, kind):
+    """The worst error of a class in a row of the learning curve, or None"""
+    found = holder.get(kind) if isinstance(holder, dict) else None
+    return found.get("error_ps") if isinstance(found, dict) else None
+
+
+def source_label(entry):
+    """A source's name, with how many of its held-out samples lie outside the validated domain"""
+    if not entry["outside"]:
+        return entry["source"]
+    if entry["outside"] == entry["samples"]:
+        return f"{entry['source']} (outside the domain)"
+    return f"{entry['source']} ({entry['outside']} of {entry['samples']} outside the domain)"
+
+
+def learning_lines(curve, cell, run, build, found):
+    """Held-out worst error of each class over the gated points, and of setup and hold by source, against the
+    number of training samples"""
+    rows = curve.get("rows")
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"the learning curve of {cell} has no rows")
+    for row in rows:
+        if not isinstance(row, dict) or not whole(row.get("samples")):
+            raise ReportError(f"the learning curve of {cell} has a garbled row")
+    fitted = [row for row in rows if not row.get("refused")]
+
+    # A source whose held-out samples all failed has no points in the gate nor in the curve, and a source not
+    # measured has no row in the curve.
+    measured = [entry for entry in found if entry["measured"]]
+    known = {entry["source"] for entry in measured}
+    absent = {entry["source"] for entry in found if not entry["measured"]}
+    pointed = [entry for entry in measured
+               if entry["kinds"] or (entry["figures"] is not None and entry["figures"]["kinds"])]
+    empty = [entry["source"] for entry in measured if entry not in pointed]
+
+    # check each fitted row against the gate's sources
+    for row in fitted:
+        kinds, sources = row.get("kinds"), row.get("sources")
+        if not all(number(error_of(kinds, kind)) for kind in KINDS):
+            raise ReportError(f"the learning curve of {cell} at {row['samples']} samples has no worst of each class")
+        unmeasured = [source for source in sources if source in absent] if isinstance(sources, dict) else []
+        if unmeasured:
+            raise ReportError(f"the learning curve of {cell} at {row['samples']} samples has sources "
+                              f"{', '.join(unmeasured)}, which the holdout check did not measure")
+        strangers = [source for source in sources if source not in known] if isinstance(sources, dict) else []
+        if strangers:
+            raise ReportError(f"the learning curve of {cell} has sources {', '.join(strangers)}, which the holdout "
+                              "check has not")
+        for entry in pointed:
+            errors = sources.get(entry["source"]) if isinstance(sources, dict) else None
+            if not all(number(error_of(errors, kind)) for kind in ("setup", "hold")):
+                raise ReportError(f"the learning curve of {cell} at {row['samples']} samples has no setup and hold "
+                                  f"worst of {entry['source']}")
+
+    # table of the gated worst
+    plot = plots.learning_curve_plot(rows, cell, run, build / "plots" / "learning_curve.png")
+    lines = ["## Learning curve", "",
+             f"The held-out worst error of each class over the gated points for a fit on the first quarter, half, "
+             f"three quarters and all of the training samples of {cell} in one fixed order (the plot is `{plot}`):",
+             "", "| Training samples | Delay (ps) | Slew (ps) | Setup (ps) | Hold (ps) |",
+             "| --- | --- | --- | --- | --- |"]
+    for row in rows:
+        if row.get("refused"):
+            lines.append(f"| {row['samples']} | the fit refuses: {row['refused']} | | | |")
+            continue
+        lines.append(f"| {row['samples']} | " + " | ".join(f"{row['kinds'][kind]['error_ps']:+.3f}"
+                                                         for kind in KINDS) + " |")
+
+    # table of each source's setup and hold
+    lines += ["", "The worst setup and hold error of each source's held-out samples for the same fits, inside the "
+              "validated domain or not:", "",
+              "| Training samples | Source | Setup (ps) | Hold (ps) |", "| --- | --- | --- | --- |"]
+    for row in fitted:
+        for entry in pointed:
+            errors = row["sources"][entry["source"]]
+            lines.append(f"| {row['samples']} | {source_label(entry)} | {errors['setup']['error_ps']:+.3f} | "
+                         f"{errors['hold']['error_ps']:+.3f} |")
+    if empty:
+        lines += ["", f"{listed(empty)} {'has' if len(empty) == 1 else 'have'} no held-out points."]
+    if absent:
+        lines += ["", f"{listed(sorted(absent))} {'was' if len(absent) == 1 else 'were'} not measured in this run."]
+    lines.append("")
+    return lines
+
+
+FORM_TEXTS = {"delay": "the delay form, the features above",
+              "constraint": "the constraint form, which adds u times the square root of each slew, u times the "
+                            "logarithm of the data slew times the clock slew, u times the data slew times the "
+                            "logarithm of the clock slew and u times the square root of the product of the slews"}
+
+
+def form_text(fitted, path):
+    """A sentence naming the classes of each form of features, from the fits"""
+    models = fitted.get("models")
+    if not isinstance(models, dict) or not models:
+        raise ReportError(f"{path}: no models")
+    forms = {form: {} for form in FORM_TEXTS}
+    for key, model in models.items():
+        form = model.get("form") if isinstance(model, dict) else None
+        kind = model.get("kind") if isinstance(model, dict) else None
+        if form not in FORM_TEXTS or kind not in KINDS:
+            raise ReportError(f"{path}: fit {key} has form {form!r} and class {kind!r}, not one of "
+                              f"{', '.join(FORM_TEXTS)} and of {', '.join(KINDS)}")
+        forms[form][kind] = None
+    parts = [f"{listed(sorted(kinds, key=KINDS.index))} {'takes' if len(kinds) == 1 else 'take'} {FORM_TEXTS[form]}"
+             for form, kinds in forms.items() if kinds]
+    sentence = ", and ".join(parts) + "."
+    return sentence[0].upper() + sentence[1:]
+
+
 def sample_lines(flow, run, build, summary):
     """Samples, fits, held-out gate, full-grid comparison, learning curve and prediction time of a run"""
     if not summary.get("samples"):
@@ -366,25 +710,23 @@ def sample_lines(flow, run, build, summary):
                   f"One ridge regression for each arc and table kind of {cell} at {base}, on the loss of gate drive "
                   "u of each transistor, its products with both index values and their logarithms, and its square, "
                   "after StandardScaler. Alpha is chosen by GroupKFold over samples. Delays and slews predict the "
-                  "relative change from the fresh table, setup and hold the change in ps.", "",
-                  "| Fit | Rows | Training samples | Alpha |", "| --- | --- | --- | --- |"]
+                  "relative change from the fresh table, setup and hold the change in ps. "
+                  + form_text(fitted, build / "fit" / base / f"{cell}.json"), "",
+                  "| Fit | Form | Rows | Training samples | Alpha |", "| --- | --- | --- | --- | --- |"]
         for key, model in fitted["models"].items():
-            lines.append(f"| {key} | {model['rows']} | {model['samples']} | {model['alpha']:.3g} |")
+            lines.append(f"| {key} | {model['form']} | {model['rows']} | {model['samples']} | {model['alpha']:.3g} |")
         lines.append("")
 
     # held-out gate
-    lines += ["## Held-out gate", "",
-              "Every held-out sample is compared with its prediction at points the fit never saw (delays at (1,2), "
-              "(2,5), (4,1) and (5,4), setup and hold at (2,4), (4,2), (1,1) and (5,5)). Delays and slews must lie "
-              "within 5% or 2 ps, whichever is larger, setup and hold within 3 ps and within 1.5 ps on the "
-              f"optimistic side. The gate's verdict is {holdout['verdict']}.", "",
-              "| Class | Points | Worst error (ps) | Sample | Source | Table | Point | Median of abs error (ps) | Met |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for kind, found in holdout["kinds"].items():
-        worst = found["worst"]
-        lines.append(f"| {kind} | {found['count']} | {worst['error_ps']:+.3f} | {worst['sample']} | {worst['source']} | "
-                     f"{worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | {found['median_ps']:.3f} | "
-                     f"{'yes' if found['met'] else 'no'} |")
+    found = gate_sources(holdout)
+    order = [entry["source"] for entry in found if entry["measured"]]
+    absent = [entry["source"] for entry in found if not entry["measured"]]
+    sentence, table = gate_lines(holdout, found)
+    lines += ["## Held-out gate", ""] + sentence
+    for entry in summary.get("samples", []):
+        comparisons = read_json(build / "fit" / entry["corner"] / f"{entry['cell']}.comparisons.json")
+        lines += domain_lines(comparisons, entry["cell"], entry["corner"], order, absent)
+    lines += table
     if holdout.get("left_out"):
         one = len(holdout["left_out"]) == 1
         written = [kind for kind in holdout["kinds"] if kind not in holdout["left_out"]]
@@ -408,18 +750,7 @@ def sample_lines(flow, run, build, summary):
     for entry in summary.get("samples", []):
         cell, base = entry["cell"], entry["corner"]
         curve = read_json(build / "fit" / base / f"{cell}.learning.json")
-        plot = plots.learning_curve_plot(curve["rows"], cell, run, build / "plots" / "learning_curve.png")
-        lines += ["## Learning curve", "",
-                  f"The held-out worst error of each class for a fit on the first quarter, half, three quarters and all "
-                  f"of the training samples of {cell} in one fixed order (the plot is `{plot}`):", "",
-                  "| Training samples | Delay (ps) | Slew (ps) | Setup (ps) | Hold (ps) |", "| --- | --- | --- | --- | --- |"]
-        for row in curve["rows"]:
-            if row["refused"]:
-                lines.append(f"| {row['samples']} | the fit refuses: {row['refused']} | | | |")
-                continue
-            lines.append(f"| {row['samples']} | " + " | ".join(f"{row['kinds'][kind]['error_ps']:+.3f}"
-                                                             for kind in ("delay", "slew", "setup", "hold")) + " |")
-        lines.append("")
+        lines += learning_lines(curve, cell, run, build, found)
 
     # prediction time
     direct = [cell for cell in summary["cells"] if cell["corner"] in flow.get("direct", [])]
@@ -587,6 +918,7 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
         lines.append("| CI wall time | not measured in this run |")
     lines.append("")
 
+    lines += step_lines(budget, build / "checks" / "budget.json")
     lines += table_lines(flow, summary, signoff, signoff_folder, run, build)
     lines += ["Setup and hold are compared only roughly by signoff. One entry of each is held to a "
               "0.1 ps sweep and the capacitance of D to a small-signal integral by `tests/flow`.", ""]

@@ -149,34 +149,40 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 
 ## Aged samples and the regression
 
-An aged sample is one set of threshold shifts, a signed value for each transistor, with a direct ngspice run of the cell on it. The regression learns from the samples how each table moves from its fresh value. An aged library is then the fresh tables with the predicted change at every entry, and no simulation of its own. The design is that of *wearsheet architecture*, section "Aged samples and the regression", and the findings of its review are recorded in the project's *Design review*, section "Review of the sample and regression plan".
+An aged sample is one set of threshold shifts, a signed value for each transistor, with a direct ngspice run of the cell on it. The regression learns from the samples how each table moves from its fresh value. An aged library is then the fresh tables with the predicted change at every entry, and no simulation of its own. The design is that of *wearsheet architecture*, section "Aged samples and the regression", and the findings of its reviews are recorded in the project's *Design review*, sections "Review of the sample and regression plan" and "Review of the supply, ageing-model and format plan".
 
-Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the 3 by 3 subgrid of index 0, 3 and 6 on both axes (slew and load), and setup and hold at index pair (3,3) (data slew and clock slew). The training samples of the models, those of reaction-diffusion, the stress card and the trap samples of k below 20, measure setup and hold at (0,3), (6,3), (3,0) and (3,6) as well, so that the fit sees how a model-like vector moves setup and hold along both slews. A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (1,1) and (5,5), so it is judged at a shift vector and at points that the fit never saw. DFFHQNx1 at tt and 0.70 V has 138 samples, and their roles are fixed by the seed and the source, never by the commit.
+Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the corners and the centre of the grid, index pairs (0,0), (0,6), (3,3), (6,0) and (6,6) of slew and load. Setup and hold train on model vectors alone. A training vector of reaction-diffusion, the stress card or a random workload measures them on the 3 by 3 grid of data slew and clock slew index 0, 3 and 6, and a trap draw at the corners and the centre, where the vector's largest loss of gate drive `|u|` is at least 0.05. A smaller vector moves setup and hold by little more than the resolution of the search, so it trains delays and slews only. A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (6,1) and (1,6), so it is judged at a shift vector and at points that the fit never saw. The roles are fixed by the seed, the source and the index, never by the commit.
 
-| Source | Samples | Shifts | Measures | Role |
-| --- | --- | --- | --- | --- |
-| `design_one` | 48 | each transistor alone at R and at R/2, with its own sign | delays and slews only | training |
-| `design_uniform` | 24 | every transistor drawn between 0 and R, with its sign | delays and slews, and setup and hold at the 3 by 3 pairs of index 0, 3 and 6 in the first 12, at (3,3) in the other 12 | training |
-| `reaction_diffusion` | 15 | the presets `best`, `mid` and `worst`, each at 1, 1e3, 1e4, 1e7 and 1e8 s | the points of its role, and setup and hold on both axes when training | the 9 at 1, 1e4 and 1e8 s training, the 6 at 1e3 and 1e7 s held out |
-| `traps` | 50 | one Monte Carlo draw each, with a lifetime log-uniform over 1 to 1e8 s and a preset drawn after the traps from `numpy.random.default_rng([seed, cell index, k])` | the points of its role, and setup and hold on both axes when training with `k` below 20 | sample `k` held out when `k mod 5 = 0` (10), the other 40 training |
-| `stress` | 1 | the stress card, `nbti_half` at 1e8 s | the points of its role, and setup and hold on both axes | training |
+| Source | Samples | Shifts | Role |
+| --- | --- | --- | --- |
+| `design_one` | 48 | each transistor alone at R and at R/2, with its own sign | training, delays and slews only |
+| `design_uniform` | 24, and 6 held out | every transistor drawn between 0 and R, with its sign | the 24 training, delays and slews only, and 6 more held out (k 24 to 29), which `make datasheet` measures and CI does not |
+| `reaction_diffusion` | 18 | every workload of the card at 1, 1e4 and 1e8 s, and the presets `best`, `mid` and `worst` at 1e3 and 1e7 s | the 12 at 1, 1e4 and 1e8 s training, the 6 at 1e3 and 1e7 s held out |
+| `traps` | 50 | one Monte Carlo draw each, with a lifetime log-uniform over 1 to 1e8 s and a preset drawn after the traps from `numpy.random.default_rng([seed, cell index, k])` | sample `k` held out when `k mod 5 = 0` (10), the other 40 training |
+| `random_workload` | 20 | a workload by its numbers, each share uniform over the card's range of 0 to 1 and either idle reading, at a lifetime log-uniform over 1 to 1e8 s, with the reaction-diffusion model on even `k` and the trap-based model (the mean of 50 samples, as an aged corner takes it) on odd `k`, from `default_rng([seed, cell index, 3, k])` | `k` below 10 training, 10 to 19 held out |
+| `stress` | 2 | the stress card, `nbti_half`, at 1e8 s and at 1e6 s | the one at 1e8 s training, the one at 1e6 s held out |
 
-The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. Single draws reach well past S, and a design that stopped there would leave them outside it. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run ci-5bc33fd. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
+The presets never stress some transistors of DFFHQNx1 (M2 to M5, M10 and M11), which a workload with data probability 1 or `clock_low` idle stresses for most of its life, so the random workloads and the card's `gated` workload train as well as test.
 
-A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. In run ci-5bc33fd an aged setup or hold entry of the samples took 5.46 trials on the mean over 1352 entries, with the reference runs counted apart as the budget counts them, against the budget of 6 that `wearsheet check budget` holds.
+The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run CIRUN. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
 
-There is one ridge regression for each cell, arc, table kind and supply. For each transistor its inputs are the loss of gate drive `u = -ln(1 - |dVth| / (Vdd - |Vth0|))` with the sign of the shift, the products of `u` with both index values and with their logarithms, and `u` squared. `StandardScaler` scales them, and `RidgeCV` chooses alpha by `GroupKFold` over samples in 5 folds, so that the rows of one sample never validate one another. A delay or slew fit predicts the relative change from the fresh table, and a setup or hold fit the change in ps. The fit refuses a held-out sample or the direct reference vector of `tt_traps_worst_1e8` among its training samples, and a training set with fewer than 3 vectors (delays and slews) or 2 (setup and hold) that move a transistor.
+A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. A flip-flop's or clock gate's table takes its reference trial at the grid's first data slew, as the fresh tables do, whatever rows it holds, so that a sample with no shift repeats its fresh entries. FIGURE_TRIALS
 
-`wearsheet check holdout` compares every held-out point with its prediction, and every entry of `tt_traps_worst_1e8`, measured directly, with its prediction under the same bounds. The error is the prediction less the direct value, so a negative setup or hold error is optimistic.
+There is one ridge regression for each cell, arc, table kind and supply. For each transistor its inputs are the loss of gate drive `u = -ln(1 - |dVth| / (Vdd - |Vth0|))` with the sign of the shift, the products of `u` with both index values and with their logarithms, and `u` squared. A setup or hold fit adds the products of `u` with the square root of each slew and of their product, and with each slew times the other's logarithm, because a constraint's change rises with a slow slew more as a square root does than as a logarithm, and the two slews act together at the slow corners. `StandardScaler` scales the inputs, and `RidgeCV` chooses alpha by `GroupKFold` over samples in 5 folds, so that the rows of one sample never validate one another. A delay or slew fit predicts the relative change from the fresh table, and a setup or hold fit the change in ps. The fit refuses a held-out sample or the direct reference vector of `tt_traps_worst_1e8` among its training samples, and a training set with fewer than 3 vectors (delays and slews) or 2 (setup and hold) that move a transistor.
 
-| Class | Bound | Held-out worst in run ci-5bc33fd | Worst over `tt_traps_worst_1e8` in run ci-5bc33fd | In the predicted libraries |
-| --- | --- | --- | --- | --- |
-| Delay | 5% or 2 ps, whichever is larger | -1.164 ps, `traps_30`, `cell_rise` at (5,4) | +4.715 ps, `cell_fall` at (6,6), within 5% | written |
-| Slew | 5% or 2 ps, whichever is larger | -0.271 ps, `traps_30`, `rise_transition` at (4,1) | -0.454 ps, `rise_transition` at (1,3) | written |
-| Setup | 3 ps pessimistic, 1.5 ps optimistic | -1.019 ps, `traps_10`, falling D at (5,5) | -1.380 ps, rising D at (6,0) | written |
-| Hold | 3 ps pessimistic, 1.5 ps optimistic | -0.907 ps, `reaction_diffusion_worst_1e07`, falling D at (2,4) | -2.002 ps, falling D at (6,1), 2 of 49 entries past the bound | left out |
+### Validated domain
 
-A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, or if a class that meets its bounds is left out. In run ci-5bc33fd it passes with hold left out. The report also gives the learning curve, the held-out worst of each class at 31, 61, 92 and 122 training samples, and draws it in `build/plots/learning_curve.png`.
+The fit is held to its bounds on vectors of the kinds that the models give, and the product states where that holds. A shift vector lies in the validated domain when `u M^-1 u`, with `u` its losses of gate drive, is no greater than the domain's limit. `M` is the second moment of the losses of drive of the training model vectors and of the card's model vectors: every workload of the card, and workloads by their numbers at the ends and the middle of the card's ranges with both idle readings, with both models at 1 to 1e8 s, and the stress workload at the same lifetimes. The limit is the distance of the farthest of those vectors. `tests/test_domain.py` finds every workload of the card with both models at 1 s and 1e8 s, the stress vector at both, and 400 random workloads of the card's ranges at lifetimes from 1 to 1e8 s inside it, and the uniform vectors of the design outside. FIGURE_DOMAIN
+
+A vector outside the domain is still predicted, and `wearsheet predict` prints it and names it an extrapolation in the library's header, as it names a shift beyond the reach. Setup and hold of model vectors are never left out because of vectors outside it.
+
+### Held-out gate
+
+`wearsheet check holdout` compares every held-out point with its prediction, each source apart, and every entry of `tt_traps_worst_1e8`, measured directly, with its prediction under the same bounds. The error is the prediction less the direct value, so a negative setup or hold error is optimistic. The model-vector sources (`reaction_diffusion`, `traps`, `random_workload` and `stress`) gate, each with rows of every class, and a held-out trap draw outside the domain is gated all the same. The uniform source gives a figure outside the domain and never gates.
+
+FIGURE_GATE
+
+A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, if a class that meets its bounds is left out, or if a model-vector source has no rows of a class. The report also gives the learning curve, the held-out worst of each class at a quarter, a half, three quarters and all of the training samples, over the gated sources and for each source, and draws it in `build/plots/learning_curve.png`.
 
 ### Writing an aged library
 
@@ -201,9 +207,9 @@ The command prints a line for each transistor beyond the reach and writes the li
 
 ### Special cases
 
-A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's, 0.406 in run ci-5bc33fd, and no sample of that run passes it.
+A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's. A vector outside the validated domain is named the same way, with its distance and the domain's limit.
 
-Hold is left out of every predicted library today, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, because it misses the held-out gate on the direct grid. signoff's `liberty` check notes the left-out arc, and the pending row `spec:aged_arc:DFFHQNx1_ASAP7_75t_R/hold_rising` holds the measured error. Setup is written, and signoff's `arcs` check runs it on the aged netlists. The trials that looked for what the constraint fit lacks are in the project's *Design review*, section "Review of the sample and regression plan", row U2.
+Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, while they meet the held-out gate, and signoff's `arcs` check runs both on the aged netlists. The trials that found the constraint form and the sample plan are in the project's *Design review*, section "Review of the supply, ageing-model and format plan", row V6.
 
 `wearsheet predict` reads `build/fit/tt/CELL.json`, `build/tables/tt/CELL.json` and `build/kit/tt/CELL.json`, and with `--corner` also the recorded states in `build/states/tt/CELL.json`, so it needs a finished `make datasheet` or `make test`. A shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive or names another cell is refused with the file's name, and no library is written.
 
