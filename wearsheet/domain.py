@@ -97,27 +97,35 @@ def build(named, devices, vdd, card):
     return found
 
 
-def read(domain):
+def second_moment(domain):
     """The second moment of a domain as an array, refused when garbled"""
     if not isinstance(domain, dict):
         raise DomainError(f"domain is {domain!r}, not a table")
     try:
         moment = numpy.array(domain["second_moment"], dtype=float)
-        limit = float(domain["limit"])
         count = len(domain["transistors"])
     except (KeyError, TypeError, ValueError) as error:
         raise DomainError(f"the domain is garbled ({error})") from None
     if moment.shape != (count, count) or not numpy.all(numpy.isfinite(moment)):
         raise DomainError(f"the domain's second moment is of shape {moment.shape} and not a finite matrix of its "
                           f"{count} transistors")
+    return moment
+
+
+def limit_of(domain):
+    """The limit of a domain, refused unless a finite number above zero"""
+    try:
+        limit = float(domain["limit"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DomainError(f"the domain has no limit ({error})") from None
     if not limit > 0 or not numpy.isfinite(limit):
         raise DomainError(f"the domain's limit {limit!r} is not a finite number above zero")
-    return moment, limit
+    return limit
 
 
 def distance(domain, u):
     """u M^-1 u of a vector of losses of drive in the domain's transistor order"""
-    moment, _ = read(dict(domain, limit=domain.get("limit") or 1.0))
+    moment = second_moment(domain)
     u = numpy.asarray(u, dtype=float)
     if u.shape != (len(moment),):
         raise DomainError(f"a vector of {u.shape[0] if u.ndim else 0} losses of drive against a domain of "
@@ -127,7 +135,8 @@ def distance(domain, u):
 
 def judge(domain, shifts, devices, vdd, card):
     """The distance of a shift vector and whether it lies inside the domain"""
-    _, limit = read(domain)
+    limit = limit_of(domain)
+    second_moment(domain)
     if [device["name"] for device in devices] != list(domain["transistors"]):
         raise DomainError(f"the domain is of {', '.join(domain['transistors'])}, not of the cell's transistors")
     unknown = sorted(set(shifts) - set(domain["transistors"]))

@@ -18,6 +18,9 @@ OPERATING_POINT_WRITTEN = "operating_point.ic"
 NODESET = "nodeset.sp"
 COUNTER = "transients"
 
+# the CI steps that a run's summary files its jobs under, each of which a CI run counts
+STEPS = ("fresh", "states", "direct", "samples", "faults")
+
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.+-]*")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 VALUE = re.compile(r"\s*(\S+)\s*=\s*(\S+)")

@@ -5,6 +5,8 @@ import json
 import math
 from pathlib import Path
 
+from wearsheet import runner
+
 # the specification's budget for constraint tables, fresh and aged, reference trials included
 CONSTRAINT_TRANSIENTS_PER_ENTRY = 6.0
 CONSTRAINT_KINDS = ("setup", "hold")
@@ -14,8 +16,7 @@ CONSTRAINT_KINDS = ("setup", "hold")
 CI_CEILING = 12800
 CI_AIM = 11000
 
-# CI's steps that run ngspice, each of which a CI run must count
-STEPS = ("fresh", "states", "direct", "samples", "faults")
+STEPS = runner.STEPS
 STEP_NAMES = {"fresh": "fresh tables", "states": "states", "direct": "direct aged corner", "samples": "aged samples",
               "faults": "fault runs"}
 

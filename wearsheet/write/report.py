@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from wearsheet import ageing, bti, corners, workload  # noqa: E402
-from wearsheet.check.budget import STEPS  # noqa: E402
+from wearsheet.runner import STEPS  # noqa: E402
 from wearsheet.tables import DELAY_TABLES  # noqa: E402
 from wearsheet.write import plots  # noqa: E402
 from wearsheet.write.liberty import constraint_groups, slowest  # noqa: E402

@@ -2,7 +2,7 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on 138 aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-5bc33fd the predicted delays, slews and setup meet their bounds against direct runs. The predicted hold misses them at two entries of the directly measured corner, so every predicted library leaves hold out and it stands in `signoff/pending` with its measured error.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run CIRUN the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
 
 A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
@@ -10,10 +10,10 @@ On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
-| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the transient budget, the held-out gate, the committed sample and the planted faults, runs signoff on the libraries and writes a report and plots under `build/` |
+| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
 | `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`. It took 42.9 minutes on 2 cores in run ci-5bc33fd, most of it the 138 aged samples.
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. FIGURE_CITIME
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
@@ -203,7 +203,7 @@ After a finished `make datasheet` or `make test` you write an aged library with 
 .venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --out build/lib/asap7_seq_R_tt_shifts_example.lib
 ```
 
-The command prints a line for each transistor beyond the reach and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
+The command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, as this example does (distance 1241 against the limit of 614.7 with the fit of run CIRUN), and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
 
 ### Special cases
 
@@ -227,9 +227,11 @@ Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_tr
 | Capacitance of D against small-signal capacitance over the swing | 5% | `tests/flow` |
 | Setup and hold entries against the committed sample `models/asap7_seq_R_tt.lib` | 0.5 ps at every entry | `wearsheet check sample` |
 | Transients a setup or hold entry of DFFHQNx1 at each measured corner, the mean over the four tables | 6 | `wearsheet check budget`, from the decks' own counters |
+| Every ngspice transient of CI, fresh tables, states, the direct corner, the samples and the fault runs | 12,800, with an aim of 11,000 that is reported and not judged | `wearsheet check budget`, from the runner's counts |
 | Aged delays and slews at and between grid points, both models and the stress corner | 5% or 2 ps | signoff `arcs` |
-| Held-out delays and slews, each held-out sample at points the fit never saw | worst within 5% or 2 ps, whichever is larger | `wearsheet check holdout` |
-| Held-out setup and hold | worst within 3 ps pessimistic and 1.5 ps optimistic, or the class left out of every predicted library and pending | `wearsheet check holdout` |
+| Held-out delays and slews, each source of model vectors apart, at points the fit never saw | worst within 5% or 2 ps, whichever is larger | `wearsheet check holdout` |
+| Held-out setup and hold, each source of model vectors apart | worst within 3 ps pessimistic and 1.5 ps optimistic, or the class left out of every predicted library and pending | `wearsheet check holdout` |
+| Every workload of the card and the stress vector at 1 s and 1e8 s, and 400 random workloads, against the validated domain | inside it, and the uniform design vectors outside | `tests/test_domain.py` |
 | Every entry of `tt_traps_worst_1e8`, measured directly, against its prediction | the held-out bounds of its class | `wearsheet check holdout` |
 | Trials an aged setup or hold entry of the samples, the mean over every source with the reference runs counted apart | 6 | `wearsheet check budget`, from the decks' own counters |
 | Each planted fault's named table, a direct run of the fault's hand-worked shifts against the fault-free stress library | differs by more than 5% or 2 ps at every point | `wearsheet check faults` |
