@@ -246,6 +246,16 @@ def test_budget_aim(tmp_path, total, against):
     assert "| Ceiling of the budget check | | 12800, met |" in text
 
 
+def test_budget_outside_ci_is_not_judged(tmp_path):
+    print("report: a run that is not CI's shows 12801 transients against the ceiling as not judged")
+    build = build_folder(tmp_path)
+    budget = dict(budget_of(12801), judged=False, verdict="pass")
+    (build / "checks" / "budget.json").write_text(json.dumps(budget))
+    text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
+    assert "| Ceiling of the budget check | | 12800, missed, not judged |" in text
+    assert "does not judge it" in text
+
+
 def no_steps(budget):
     del budget["steps"]
 
@@ -274,8 +284,12 @@ def no_ceiling(budget):
     del budget["ceiling"]
 
 
+def judged_garbled(budget):
+    budget["judged"] = "no"
+
+
 @pytest.mark.parametrize("spoil", [no_steps, step_missing, step_garbled, total_apart, sources_apart, no_sources,
-                                   no_ceiling])
+                                   no_ceiling, judged_garbled])
 def test_budget_steps_missing_or_garbled(tmp_path, spoil):
     print(f"report: a budget verdict with {spoil.__name__.replace('_', ' ')} fails")
     build = build_folder(tmp_path)

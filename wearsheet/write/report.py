@@ -350,11 +350,19 @@ def step_lines(budget, path):
         raise ReportError(f"{path}: the sources count {by_source} transients of the samples, the step "
                           f"{samples['transients']}")
 
+    # A run that is not CI's, such as make datasheet, reports its total against CI's ceiling unjudged.
+    judged = budget.get("judged", True)
+    if not isinstance(judged, bool):
+        raise ReportError(f"{path}: 'judged' is {judged!r}, not true or false")
+
     # table of the steps
     several = len({row.get("cell") for row in sources}) > 1
-    lines = ["## CI's ngspice transients", "",
-             f"Every transient of CI's ngspice runs by step, as the runner counted them. The budget check fails CI "
-             f"past the ceiling of {ceiling:,}, and the aim of {aim:,} is only reported.", "",
+    held = (f"The budget check fails CI past the ceiling of {ceiling:,}" if judged else
+            f"This run is not CI's, so the budget check reports it against CI's ceiling of {ceiling:,} and does "
+            "not judge it")
+    lines = ["## ngspice transients", "",
+             f"Every transient of the run's ngspice jobs by step, as the runner counted them. {held}, and the aim "
+             f"of {aim:,} is only reported.", "",
              "| Step | Jobs | Transients |", "| --- | --- | --- |"]
     for row in steps:
         lines.append(f"| {row['name']} | {row['jobs']} | {row['transients']} |")
@@ -367,7 +375,8 @@ def step_lines(budget, path):
     # total against the ceiling and the aim
     against = "at the aim" if total == aim else f"{abs(total - aim)} {'over' if total > aim else 'under'}"
     lines += [f"| Total | {sum(row['jobs'] for row in steps)} | {total} |",
-              f"| Ceiling of the budget check | | {ceiling}, {'met' if total <= ceiling else 'missed'} |",
+              f"| Ceiling of the budget check | | {ceiling}, {'met' if total <= ceiling else 'missed'}"
+              f"{'' if judged else ', not judged'} |",
               f"| Aim, reported only | | {aim}, {against} |", ""]
     return lines
 
