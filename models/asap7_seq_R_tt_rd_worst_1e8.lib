@@ -1,6 +1,6 @@
 library (asap7_seq_R_tt_rd_worst_1e8) {
-  /* Written by wearsheet for run dev20a. */
-  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run dev20a from the fresh tables at tt and 135 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. */
+  /* Written by wearsheet for run dev20c. */
+  /* Aged from tt by the reaction-diffusion model of bti.toml, workload worst of workloads.toml (idle off), lifetime 1e+08 s. The card's parameters are assumptions, not fitted to silicon. The tables are predicted by the regression of run dev20c from the fresh tables at tt and 135 training samples, with no simulation of this corner. The pin capacitances are the fresh ones. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -88,26 +88,26 @@ library (asap7_seq_R_tt_rd_worst_1e8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.66748, 8.01334, 5.78714, 2.4413, -2.15914, -8.7448, -17.8066", \
-            "11.3114, 9.65877, 6.95988, 3.6164, -0.983905, -7.10212, -16.1915", \
-            "13.325, 11.6733, 9.45231, 6.11345, 1.51786, -5.07508, -14.1796", \
-            "17.0441, 15.3906, 12.6966, 8.88858, 4.30224, -1.80627, -11.3852", \
-            "22.2974, 20.1595, 17.462, 13.1828, 8.13328, 1.56826, -7.51682", \
-            "28.752, 27.0611, 23.8698, 19.1087, 13.1167, 5.62528, -3.89782", \
-            "36.7055, 34.9448, 31.2225, 25.9488, 19.4679, 11.0417, 0.140656" \
+            "9.68121, 8.01873, 5.78834, 2.44317, -2.15188, -8.72963, -17.7884", \
+            "11.3124, 9.65272, 6.95105, 3.60848, -0.990351, -7.11549, -16.2422", \
+            "13.3174, 11.6603, 9.43931, 6.10416, 1.51053, -5.09717, -14.2686", \
+            "17.0327, 15.3751, 12.6844, 8.88548, 4.30672, -1.8156, -11.4771", \
+            "22.2867, 20.143, 17.4511, 13.1879, 8.15662, 1.58904, -7.5767", \
+            "28.7439, 27.0369, 23.8476, 19.1071, 13.1471, 5.6746, -3.90666", \
+            "36.6934, 34.8857, 31.1449, 25.8846, 19.4451, 11.0651, 0.148928" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "3.1349, 1.61993, -1.47493, -8.16775, -18.6794, -32.9554, -53.2308", \
-            "4.32917, 2.81993, -0.264861, -6.94014, -16.946, -31.167, -51.3423", \
-            "7.47821, 5.97525, 2.42692, -3.75323, -13.724, -28.3583, -48.4236", \
-            "13.4601, 11.9633, 8.42755, 2.27033, -8.13518, -22.6993, -43.1163", \
-            "23.9784, 22.486, 18.9626, 12.3556, 1.99586, -13.4377, -34.6643", \
-            "40.9411, 39.4471, 35.9325, 28.8752, 18.5658, 2.74892, -20.2166", \
-            "68.0594, 66.0732, 62.5553, 55.9906, 45.2558, 29.0645, 5.33234" \
+            "3.1636, 1.68376, -1.37807, -8.04312, -18.539, -32.825, -53.165", \
+            "4.33315, 2.85783, -0.195303, -6.84471, -16.838, -31.0754, -51.3286", \
+            "7.46216, 5.99075, 2.47167, -3.68535, -13.6474, -28.3046, -48.4605", \
+            "13.4323, 11.9622, 8.45091, 2.312, -8.09023, -22.6849, -43.2056", \
+            "23.9541, 22.478, 18.9692, 12.3709, 2.00489, -13.4702, -34.8158", \
+            "40.9484, 39.4491, 35.9285, 28.8603, 18.5254, 2.64772, -20.4587", \
+            "68.1515, 66.1156, 62.5486, 55.9315, 45.1318, 28.8416, 4.93" \
           );
         }
       }
@@ -118,26 +118,26 @@ library (asap7_seq_R_tt_rd_worst_1e8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.02936, -1.5907, 0.41814, 3.53398, 8.34165, 14.5663, 23.0554", \
-            "-4.63904, -3.20387, -0.724724, 2.38451, 6.70742, 13.3919, 21.8565", \
-            "-6.54386, -5.11415, -2.64199, 0.457867, 5.24256, 11.4325, 19.8669", \
-            "-9.0771, -7.65632, -5.19506, -2.10918, 2.65676, 8.82029, 17.6906", \
-            "-12.4462, -10.5655, -8.12203, -4.583, -0.320011, 6.281, 14.6235", \
-            "-16.1384, -14.2842, -11.8709, -7.89244, -3.19811, 3.34701, 12.0895", \
-            "-19.6346, -17.8285, -15.4683, -11.5502, -6.45197, 0.00591478, 9.11153" \
+            "-2.94631, -1.51009, 0.493332, 3.59867, 8.38689, 14.5759, 22.9997", \
+            "-4.6176, -3.18441, -0.709098, 2.39341, 6.70493, 13.3703, 21.8028", \
+            "-6.579, -5.15153, -2.68228, 0.414011, 5.19488, 11.3819, 19.8171", \
+            "-9.15856, -7.74179, -5.28398, -2.19983, 2.56862, 8.74432, 17.6478", \
+            "-12.5533, -10.6815, -8.24496, -4.70871, -0.439558, 6.18631, 14.5921", \
+            "-16.2293, -14.3952, -11.9986, -8.02999, -3.3316, 3.24568, 12.0768", \
+            "-19.6252, -17.8633, -15.5423, -11.6535, -6.56535, -0.0795072, 9.12942" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.1502, 13.6796, 16.7611, 22.9376, 31.9658, 44.7784, 63.7082", \
-            "9.88759, 11.3993, 14.4639, 20.6345, 29.6918, 43.0973, 62.3489", \
-            "6.19111, 7.6733, 11.1777, 17.3146, 26.36, 39.8237, 59.3111", \
-            "1.66974, 3.10809, 6.07851, 12.6198, 21.5979, 35.5129, 55.1167", \
-            "-5.24946, -3.87045, -0.987705, 5.43567, 15.2226, 29.0028, 48.5592", \
-            "-16.6787, -15.8464, -13.0823, -6.35932, 4.14168, 18.5896, 39.3015", \
-            "-34.8242, -34.0619, -31.4412, -25.9056, -15.2803, 0.595874, 22.1681" \
+            "12.0557, 13.6037, 16.7007, 22.8887, 31.9238, 44.7393, 63.6704", \
+            "9.77578, 11.3057, 14.3861, 20.5704, 29.642, 43.0696, 62.3676", \
+            "6.06394, 7.56362, 11.083, 17.234, 26.2983, 39.7987, 59.3709", \
+            "1.53264, 2.98771, 5.97154, 12.5256, 21.5234, 35.484, 55.2021", \
+            "-5.38342, -3.98734, -1.09273, 5.34028, 15.144, 28.9717, 48.6602", \
+            "-16.7803, -15.9267, -13.1501, -6.42053, 4.09111, 18.5806, 39.4283", \
+            "-34.8306, -34.0328, -31.3912, -25.8476, -15.2178, 0.687611, 22.3838" \
           );
         }
       }

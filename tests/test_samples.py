@@ -31,8 +31,9 @@ HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (6, 1), (1, 6)]
 
 # setup and hold pairs of a training model vector whose largest |u| reaches 0.05
 LEAST_U = 0.05
+TRAP_CONSTRAINTS = [(0, 6), (3, 3), (6, 0)]
 MODEL_PAIRS = {"reaction_diffusion": SUBGRID, "stress": SUBGRID, "random_workload": SUBGRID,
-               "traps": CORNERS_AND_CENTRE}
+               "traps": TRAP_CONSTRAINTS}
 STEP = 1e-6
 
 # streams of the draws beside the trap streams [seed, cell index, k]
@@ -617,7 +618,7 @@ def named(found, name):
     return sample
 
 
-@pytest.mark.parametrize("name, columns, entries", [("traps_01", 12, 20), ("reaction_diffusion_worst_1e08", 12, 36),
+@pytest.mark.parametrize("name, columns, entries", [("traps_01", 12, 12), ("reaction_diffusion_worst_1e08", 12, 36),
                                                     ("traps_00", 16, 16), ("design_uniform_24", 16, 16),
                                                     ("reaction_diffusion_best_1e00", 0, 0),
                                                     ("design_one_m0_full", 0, 0)])
@@ -651,7 +652,7 @@ def test_failed_setup_entry_fails_the_sample(drawn, setting, fresh):
     assert "setup_d_rise_at_3_3_0_0" in job.optional
     values["setup_d_rise_at_3_3_0_0_status"] = 1.0
     del values["setup_d_rise_at_3_3_0_0"]
-    record = samples.read_sample(sample, job, result(values, hand_count(sample, 12, 20)), setting, fresh)
+    record = samples.read_sample(sample, job, result(values, hand_count(sample, 12, 12)), setting, fresh)
     print(f"  failed: {record['failed']}")
     assert record["failed"] == ["setup_rising D rise at data slew 40 ps, clock slew 40 ps: "
                                 + tables.STATUS_REASONS[1]]
@@ -659,7 +660,7 @@ def test_failed_setup_entry_fails_the_sample(drawn, setting, fresh):
     print(f"  filled at (3,3): {kept}")
     assert ("setup_rising", "rise") not in kept
     assert sorted(kept) == [("hold_rising", "fall"), ("hold_rising", "rise"), ("setup_rising", "fall")]
-    assert len(record["constraints"]) == 19
+    assert len(record["constraints"]) == 11
 
 
 def test_missing_value_is_refused(drawn, setting, fresh):
@@ -668,11 +669,11 @@ def test_missing_value_is_refused(drawn, setting, fresh):
     sample = named(found, "traps_01")
     job = samples.sample_job(setting, fresh, sample)
     for name in ("cell_rise_data_0_3_3", "hold_d_fall_at_3_3_0_0_status", "setup_d_fall_at_3_3_0_0_trials",
-                 "setup_d_rise_at_3_3_0_0", "hold_d_rise_grid_1_1"):
+                 "setup_d_rise_at_3_3_0_0", "hold_d_rise_at_6_0_0_0"):
         values = fake_values(job)
         del values[name]
         with pytest.raises(tables.TableError) as caught:
-            samples.read_sample(sample, job, result(values, hand_count(sample, 12, 20)), setting, fresh)
+            samples.read_sample(sample, job, result(values, hand_count(sample, 12, 12)), setting, fresh)
         print(f"  fails: {caught.value}")
         assert f"has no value {name}" in str(caught.value)
 
@@ -680,5 +681,5 @@ def test_missing_value_is_refused(drawn, setting, fresh):
     # The runner refuses a missing reference, which the job expects.
     references = [name for name in job.expects if "_reference_" in name]
     print(f"  references the job expects: {len(references)}")
-    assert "setup_d_fall_grid_reference_1" in references and "hold_d_rise_at_3_3_reference_0" in references
+    assert "setup_d_fall_at_0_6_reference_0" in references and "hold_d_rise_at_3_3_reference_0" in references
     assert len(references) == 12

@@ -34,12 +34,13 @@ GRID_CONSTRAINTS = [(row, column) for row in SUBGRID for column in SUBGRID]
 HELDOUT_CONSTRAINTS = [(2, 4), (4, 2), (6, 1), (1, 6)]
 
 # Setup and hold train on model vectors alone, those of reaction-diffusion, the stress card and random
-# workloads on the 3 by 3 grid of pairs and trap draws at the corners and the centre. A vector whose
-# largest |u| is under the least below moves setup and hold by little more than the search's
-# resolution, so it measures delays and slews only, and so do the design vectors, which lie outside the
-# validated domain.
+# workloads on the 3 by 3 grid of pairs, and trap draws at the two corners where one slew is the slowest
+# and the other the fastest, and at the centre. A vector whose largest |u| is under the least below moves
+# setup and hold by little more than the search's resolution, so it measures delays and slews only, and
+# so do the design vectors, which lie outside the validated domain.
+TRAP_CONSTRAINTS = [(0, 6), (3, 3), (6, 0)]
 MODEL_PAIRS = {"reaction_diffusion": GRID_CONSTRAINTS, "stress": GRID_CONSTRAINTS,
-               "random_workload": GRID_CONSTRAINTS, "traps": CORNERS_AND_CENTRE}
+               "random_workload": GRID_CONSTRAINTS, "traps": TRAP_CONSTRAINTS}
 CONSTRAINT_LEAST_U = 0.05
 
 # sources of the specification

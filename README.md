@@ -151,7 +151,7 @@ The stress corner `tt_stress` serves the planted-fault checks. Its card `cards/s
 
 An aged sample is one set of threshold shifts, a signed value for each transistor, with a direct ngspice run of the cell on it. The regression learns from the samples how each table moves from its fresh value. An aged library is then the fresh tables with the predicted change at every entry, and no simulation of its own. The design is that of *wearsheet architecture*, section "Aged samples and the regression", and the findings of its reviews are recorded in the project's *Design review*, sections "Review of the sample and regression plan" and "Review of the supply, ageing-model and format plan".
 
-Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the corners and the centre of the grid, index pairs (0,0), (0,6), (3,3), (6,0) and (6,6) of slew and load. Setup and hold train on model vectors alone. A training vector of reaction-diffusion, the stress card or a random workload measures them on the 3 by 3 grid of data slew and clock slew index 0, 3 and 6, and a trap draw at the corners and the centre, where the vector's largest loss of gate drive `|u|` is at least 0.05. A smaller vector moves setup and hold by little more than the resolution of the search, so it trains delays and slews only. A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (6,1) and (1,6), so it is judged at a shift vector and at points that the fit never saw. The roles are fixed by the seed, the source and the index, never by the commit.
+Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of the sample, so ngspice starts once a sample. A training sample measures delays and slews at the corners and the centre of the grid, index pairs (0,0), (0,6), (3,3), (6,0) and (6,6) of slew and load. Setup and hold train on model vectors alone. A training vector of reaction-diffusion, the stress card or a random workload measures them on the 3 by 3 grid of data slew and clock slew index 0, 3 and 6, and a trap draw at (0,6), (3,3) and (6,0), the two corners where one slew is the slowest and the other the fastest and the centre, where the vector's largest loss of gate drive `|u|` is at least 0.05. A smaller vector moves setup and hold by little more than the resolution of the search, so it trains delays and slews only. A held-out sample measures delays and slews at (1,2), (2,5), (4,1) and (5,4), and setup and hold at (2,4), (4,2), (6,1) and (1,6), so it is judged at a shift vector and at points that the fit never saw. The roles are fixed by the seed, the source and the index, never by the commit.
 
 | Source | Samples | Shifts | Role |
 | --- | --- | --- | --- |
