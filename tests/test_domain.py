@@ -240,31 +240,21 @@ def test_garbled_domain_is_refused(built):
 
 
 def test_shifts_of_another_transistor_set_are_refused(built):
-    print("shifts missing a transistor, shifts of other names and shifts with a transistor more than the domain's "
-          "are refused")
+    print("shifts missing a transistor, of other names or with a transistor more than the domain's, and a cell whose "
+          "transistors come in another order or lack one, and a vector of fewer losses of drive, are refused")
     devices, shifts = built["devices"], dict(built["named"][0][1])
-    found = built["domain"]
-
-    print("  M23 missing:")
-    assert "M23" in fails(domain.judge, found, {name: value for name, value in shifts.items() if name != "M23"},
-                          devices, TT.vdd, card())
-    print("  other names:")
-    fails(domain.judge, found, {f"X{name}": value for name, value in shifts.items()}, devices, TT.vdd, card())
-    print("  M24 more:")
-    fails(domain.judge, found, dict(shifts, M24=0.01), devices, TT.vdd, card())
-
-
-def test_cell_of_other_transistors_is_refused(built):
-    print("a cell whose transistors come in another order or lack one, and a vector of fewer losses of drive than the "
-          "domain's transistors, are refused")
-    devices, shifts = built["devices"], dict(built["named"][0][1])
-    found = built["domain"]
-    print("  transistors in another order:")
-    fails(domain.judge, found, shifts, list(reversed(devices)), TT.vdd, card())
-    print("  a transistor fewer:")
-    fails(domain.judge, found, shifts, devices[:-1], TT.vdd, card())
+    cases = [
+        ("M23 missing", {name: value for name, value in shifts.items() if name != "M23"}, devices, "M23"),
+        ("other names", {f"X{name}": value for name, value in shifts.items()}, devices, ""),
+        ("M24 more", dict(shifts, M24=0.01), devices, ""),
+        ("transistors in another order", shifts, list(reversed(devices)), ""),
+        ("a transistor fewer", shifts, devices[:-1], ""),
+    ]
+    for label, given, order, named in cases:
+        print(f"  {label}:")
+        assert named in fails(domain.judge, built["domain"], given, order, TT.vdd, card())
     print("  a vector of 23 losses of drive:")
-    assert "23 losses of drive against a domain of 24" in fails(domain.distance, found, numpy.full(23, 0.01))
+    assert "23 losses of drive against a domain of 24" in fails(domain.distance, built["domain"], numpy.full(23, 0.01))
 
 
 def test_build_refuses_no_vectors_and_a_vector_with_no_drive(built):

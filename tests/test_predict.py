@@ -282,16 +282,21 @@ def fit_domain(root):
     return fit.read_fit(predict.fit_path(root, "tt", CELL))["domain"]
 
 
+def judged(root, name):
+    devices, _ = committed_states()
+    _, shifts = predict.read_shifts(DOMAIN / name, devices)
+    found = fit_domain(root)
+    distance, inside = domain.judge(found, shifts, devices, TT.vdd, predict.card())
+    print(f"  distance {distance:.6g} against the limit {found['limit']:.6g}")
+    return shifts, found, distance, inside
+
+
 def test_predict_file_outside_the_validated_domain(build, without_ngspice, tmp_path):
     print("every transistor at 60 mV with its sign, inside the reach, is predicted, printed and named in the "
           "library header as outside the validated domain, with its distance and the limit")
     root, reach = build
-    devices, _ = committed_states()
-    _, shifts = predict.read_shifts(DOMAIN / "shifts_outside.toml", devices)
+    shifts, found, distance, inside = judged(root, "shifts_outside.toml")
     assert max(abs(value) for value in shifts.values()) < reach["volts"]
-    found = fit_domain(root)
-    distance, inside = domain.judge(found, shifts, devices, TT.vdd, predict.card())
-    print(f"  distance {distance:.6g} against the limit {found['limit']:.6g}")
     assert not inside
 
     out = tmp_path / "outside.lib"
@@ -313,11 +318,7 @@ def test_predict_file_inside_the_validated_domain_names_nothing(build, without_n
     print("the card's reaction-diffusion vector of the worst preset at 1e8 s lies inside the validated domain and "
           "the reach, and its library names no extrapolation")
     root, _ = build
-    devices, _ = committed_states()
-    _, shifts = predict.read_shifts(DOMAIN / "shifts_inside.toml", devices)
-    found = fit_domain(root)
-    distance, inside = domain.judge(found, shifts, devices, TT.vdd, predict.card())
-    print(f"  distance {distance:.6g} against the limit {found['limit']:.6g}")
+    _, _, _, inside = judged(root, "shifts_inside.toml")
     assert inside
 
     out = tmp_path / "inside.lib"

@@ -585,6 +585,13 @@ def spoil_json(path, spoil):
     path.write_text(json.dumps(content))
 
 
+def spoiled_report_fails(build, relative, spoil, pattern):
+    spoil_json(build / relative, spoil)
+    with pytest.raises(report.ReportError, match=pattern) as raised:
+        sample_text(build)
+    print(f"  {raised.value}")
+
+
 COMPARISON_SPOILS = {
     "no sources": (lambda content: content["heldout"].pop("sources"), "have no sources"),
     "sources not a table": (lambda content: content["heldout"].update(sources=["traps_a"]), "have no sources"),
@@ -594,16 +601,6 @@ COMPARISON_SPOILS = {
     "no domain": (lambda content: content.pop("domain"), "no validated domain"),
     "a limit that is no number": (lambda content: content["domain"].update(limit="far"), "no validated domain"),
 }
-
-
-@pytest.mark.parametrize("name", COMPARISON_SPOILS)
-def test_comparisons_missing_or_garbled(tmp_path, name):
-    print(f"report: comparisons with {name} fail")
-    build = sample_folder(tmp_path)
-    spoil, pattern = COMPARISON_SPOILS[name]
-    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.comparisons.json", spoil)
-    with pytest.raises(report.ReportError, match=pattern):
-        sample_text(build)
 
 
 def uniform_not_measured(content):
@@ -643,16 +640,6 @@ HOLDOUT_SPOILS = {
 }
 
 
-@pytest.mark.parametrize("name", HOLDOUT_SPOILS)
-def test_holdout_missing_or_garbled(tmp_path, name):
-    print(f"report: a held-out verdict with {name} fails")
-    build = sample_folder(tmp_path)
-    spoil, pattern = HOLDOUT_SPOILS[name]
-    spoil_json(build / "checks" / "holdout.json", spoil)
-    with pytest.raises(report.ReportError, match=pattern):
-        sample_text(build)
-
-
 LEARNING_SPOILS = {
     "no sources": (lambda content: content["rows"][0].pop("sources"),
                    "no setup and hold worst of reaction_diffusion"),
@@ -664,14 +651,19 @@ LEARNING_SPOILS = {
 }
 
 
-@pytest.mark.parametrize("name", LEARNING_SPOILS)
-def test_learning_curve_missing_or_garbled(tmp_path, name):
-    print(f"report: a learning curve with {name} fails")
-    build = sample_folder(tmp_path)
-    spoil, pattern = LEARNING_SPOILS[name]
-    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.learning.json", spoil)
-    with pytest.raises(report.ReportError, match=pattern):
-        sample_text(build)
+SPOILED_INPUTS = {
+    "comparisons": (Path("fit", "tt", f"{FLOW['cells'][0]}.comparisons.json"), COMPARISON_SPOILS),
+    "a held-out verdict": (Path("checks", "holdout.json"), HOLDOUT_SPOILS),
+    "a learning curve": (Path("fit", "tt", f"{FLOW['cells'][0]}.learning.json"), LEARNING_SPOILS),
+}
+
+
+@pytest.mark.parametrize("input_name, name", [(input_name, name) for input_name, (_, spoils) in SPOILED_INPUTS.items()
+                                              for name in spoils])
+def test_input_missing_or_garbled(tmp_path, input_name, name):
+    print(f"report: {input_name} with {name} fails")
+    relative, spoils = SPOILED_INPUTS[input_name]
+    spoiled_report_fails(sample_folder(tmp_path), relative, *spoils[name])
 
 
 def uniform_in_the_curve(content):
@@ -700,12 +692,9 @@ UNMEASURED_SPOILS = {
 @pytest.mark.parametrize("name", UNMEASURED_SPOILS)
 def test_not_measured_missing_or_garbled(tmp_path, name):
     print(f"report: with design_uniform not measured, {name} fails")
-    build = sample_folder(tmp_path, measured=False)
     suffix, spoil, pattern = UNMEASURED_SPOILS[name]
-    spoil_json(build / "fit" / "tt" / f"{FLOW['cells'][0]}.{suffix}", spoil)
-    with pytest.raises(report.ReportError, match=pattern) as raised:
-        sample_text(build)
-    print(f"  {raised.value}")
+    spoiled_report_fails(sample_folder(tmp_path, measured=False),
+                         Path("fit", "tt", f"{FLOW['cells'][0]}.{suffix}"), spoil, pattern)
 
 
 def test_fit_without_form(tmp_path):
