@@ -659,6 +659,218 @@ their samples is in the fit.
        5.46 trials on the mean over 1352 entries, and at most 12.
 
 
+Review of the supply, ageing-model and format plan
+---------------------------------------------------
+
+Before the other supplies, the committed ageing models and the written formats
+were handed out, the plan had a review of its own, described in *Design review
+of the architecture*, section *Review of the supply, ageing-model and format
+plan*. A random draw at that review predicted two shift vectors within the
+reach with ``wearsheet predict`` and measured them with a deck of its own. It
+found the case of row V6, and issue 20 of the project repaired it with rows V2
+and V7 to V10. Rows V1 and V3 to V5 belong to the committed ageing models and
+the written formats, which are not built yet and stand on the pending list
+under ``spec:corner:tt_0p63``, ``spec:corner:tt_0p77``, ``spec:lib:aged``,
+``spec:format:sdf``, ``spec:format:verilog_specify`` and
+``spec:check:icarus``. The numbers of each failing case come from the review
+and were not repeated for this page, except where a row names a run.
+
+The repair was found by trials on stored samples, listed after the table. Each
+trial refitted the samples of a run with a fit of its own, and was judged as the
+gate judges, on every held-out source apart and on every entry of
+``tt_traps_worst_1e8``, measured directly. A ratio below is an error over its
+bound, so that 1 is the bound. The trials are not part of the product, and none
+of their samples is in the fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 27 27 20 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - V6
+     - high
+     - The held-out set held presets and trap draws alone, whose largest
+       ``|u|`` is 0.25 against the reach's 0.41, and the product predicted
+       far outside them without a warning. A vector drawn like the uniform
+       design samples, inside the reach on every transistor, had predicted
+       setup 7.8 to 8.8 ps pessimistic for falling D at data slew 320 ps and
+       clock slew 10 ps and 12.1 to 13.1 ps for rising D there, and a
+       heavy-tailed vector 9.0 to 9.5 ps for falling D. Left out one at a
+       time, uniform training samples were missed by up to 19.6 ps on setup
+       and 21.2 ps on hold (repeated on the samples of run dev20base, which
+       are those of run ci-5bc33fd).
+     - Held-out sources of random workloads, of the stress workload at 1e6 s
+       and of uniform vectors, and a gate that judges every source apart. The
+       model-vector sources meet the gate, and the product states its
+       validated domain. A shift vector lies inside it when ``u M^-1 u`` is
+       no greater than the domain's limit, where ``M`` is the second moment
+       of the losses of drive ``u`` of the training model vectors and of the
+       card's model vectors (every workload of the card and workloads by
+       their numbers at the ends and middle of the card's ranges, both idle
+       readings, both models, 1 to 1e8 s, and the stress workload), and the
+       limit is the farthest of those vectors. A vector outside is still
+       predicted and named an extrapolation. Setup and hold train on model
+       vectors alone, with the constraint form of ``fit.constraint_features``
+       and the pairs of the trials below.
+     - ``tests/test_domain.py`` holds a vector just inside and just past the
+       limit, every workload of the card with both models at 1 s and 1e8 s,
+       the stress vector at 1 s and 1e8 s and 400 random workloads inside,
+       and the uniform and box vectors outside. ``tests/test_predict.py``
+       names a shifts file outside the domain in the command's output and
+       the library's header. ``tests/test_holdout_check.py`` holds the gate
+       of each source. The held-out gate of run ci-82a9c6d.
+     - Built. In run ci-82a9c6d every model-vector source meets the gate.
+       Its held-out worst errors are -1.320 ps for setup
+       (``random_workload_19``, falling D at (6,1)) and -1.183 ps for hold
+       (``traps_45``, rising D at (1,6)), and over the direct grid -0.844 ps
+       for setup and -1.307 ps for hold (falling D at (2,5)), so both are
+       written in every predicted library. The domain's limit is 614.7, set
+       by ``traps_18``, and one held-out trap draw, ``traps_45``, lies outside
+       it (3103) and is gated all the same. The uniform held-out vectors lie
+       at 29,902 and more, and in run datasheet-b797025, made with the trap
+       draws of the first plan below, they were missed by up to -33.24 ps on
+       setup and -42.23 ps on hold, a figure outside the domain.
+   * - V2
+     - high
+     - The budget booked 7,300 sample transients where the CI run measured
+       9,947, and left out the new checks of committed models. At 0.44 s a
+       transient that is about 57 minutes on 2 cores.
+     - ``wearsheet check budget`` holds every ngspice transient of CI (fresh
+       tables, states, the direct corner, the samples and the fault runs),
+       as the runner counts them, to a ceiling of 12,800, and reports the
+       count by step against the ceiling and the aim of 11,000.
+     - ``tests/test_budget.py`` passes 12,800 and fails 12,801, and fails a
+       missing, garbled or negative count, a job with no step, and a missing
+       step. The budget section of the report of run ci-82a9c6d.
+     - Built, and the plan not met. In run ci-82a9c6d CI ran 11,164
+       transients, under the ceiling of 12,800 and 164 over the aim of
+       11,000, and took 49.3 minutes on 2 cores against the plan of 45. Its
+       yardstick transients ran at a median of 143 ms, against 142 ms in run
+       ci-5bc33fd, but its aged samples took 56.8 core-minutes of ngspice jobs
+       for 8,485 transients, 0.40 s a transient against 0.32 s for 9,947
+       there. More of their setup and hold trials now lie at index 6, where
+       the slow slews lengthen a transient, though no run measured that
+       apart. The miss stands in the pending list as ``plan:ci_time``.
+   * - V7
+     - high
+     - The new held-out sources add about 1,630 transients to about 12,600,
+       so the aim of 11,000 needed a cut of about 3,230, and a pending count
+       had no ceiling under the specification's 60 minutes.
+     - The ceiling of row V2 fails CI and never stands on the pending list.
+       The training delay points are the corners and the centre of the grid,
+       setup and hold train on model vectors alone and only where their
+       largest ``|u|`` is at least 0.05, and the held-out uniform vectors,
+       which give a figure outside the domain, are measured by ``make
+       datasheet`` and not in CI.
+     - ``tests/test_samples.py`` checks the points of each role and the size
+       rule just under and just over 0.05. The budget section of the report
+       of run ci-82a9c6d.
+     - Built. The counts of each step in run ci-82a9c6d are in its report,
+       and their total misses the aim by 164 (row V2).
+   * - V8
+     - high
+     - The held-out pairs (1,1), (2,4), (4,2) and (5,5) keep both slews
+       between 10 and 160 ps, while left-out uniform errors gather at data
+       slew 320 ps and the direct grid's hold miss is at (6,1).
+     - Held-out pairs (2,4), (4,2), (6,1) and (1,6).
+     - ``tests/test_samples.py`` checks the pairs of each held-out sample. The
+       held-out gate of run ci-82a9c6d.
+     - Built. The worst held-out setup and hold errors of run ci-82a9c6d lie at
+       (6,1) and (1,6).
+   * - V9
+     - high
+     - The presets never stress M2 to M5, M10 and M11 of DFFHQNx1, so a
+       workload with data probability 1 or ``clock_low`` idle moves them 2.4
+       to 4.9 times further than any training model vector, and the card's
+       ``gated`` workload was in no source.
+     - A source of random workloads, 10 training and 10 held out, each drawn
+       over the card's ranges (every share uniform in [0, 1], either idle
+       reading, a lifetime log-uniform over 1 to 1e8 s, the models on
+       alternate indices), and ``gated`` among the reaction-diffusion
+       training lifetimes.
+     - ``tests/test_samples.py`` draws each random workload again from its
+       stream. ``tests/test_domain.py`` holds every workload of the card
+       inside the domain. The held-out gate of run ci-82a9c6d.
+     - Built. In run ci-82a9c6d the random-workload source's worst errors are
+       -1.320 ps for setup and -0.999 ps for hold.
+   * - V10
+     - medium
+     - A bound on the total loss of drive cannot serve as the domain: the
+       stress vector's total is 3.18, between two uniform vectors of 3.11
+       and 3.20 whose left-out hold errors are +3.49 ps and -9.49 ps.
+     - The domain of row V6 is a second moment, not a total, and a held-out
+       ``nbti_half`` vector at 1e6 s tests the stress direction.
+     - ``tests/test_domain.py`` holds the stress vector at 1 s and 1e8 s
+       inside and the uniform vectors outside. The held-out gate of run
+       ci-82a9c6d.
+     - Built. In run ci-82a9c6d the stress vector at 1e6 s is missed by -1.052 ps on
+       setup and -1.095 ps on hold, and lies at 53.8 against the limit.
+
+The trials, in the order they were made. Runs dev20base to dev20ref measured
+samples with decks of the product in a scratch folder, and their reports were
+not kept.
+
+- Run dev20base repeated run ci-5bc33fd with its code, and gave its figures to
+  every digit. The left-out uniform errors of row V6 come from its samples.
+- Run dev20x measured 172 samples: those of the old plan with the new sources
+  (random workloads, ``gated``, the stress vector at 1e6 s, 6 held-out uniform
+  vectors), every training model and uniform vector with setup and hold on the
+  3 by 3 grid, and every held-out vector at (2,4), (4,2), (6,1), (1,6), (1,1)
+  and (5,5). With the old plan's pairs and form the new sources gave setup
+  -1.46 ps and hold -2.51 ps (``traps_30``, (6,1)), and the 3 by 3 grid on
+  every training vector still left hold at -1.97 ps over the direct grid at
+  (2,5). Even a fit of the old form to all 49 entries of the direct corner
+  alone misses falling-D hold by -1.90 to +1.43 ps, because its terms of one
+  slew each cannot follow a change whose rise with clock slew depends on the
+  data slew. Fitted to one training vector's own 3 by 3 pairs, the old form
+  misses falling-D hold by up to 5.44 ps and a form with the product of the
+  slews by 1.12 ps.
+- Run dev20y measured the training vectors of dev20x at the pairs of index 5,
+  (0,5), (3,5), (5,0), (5,3), (5,5), (5,6) and (6,5). With the square roots
+  and cross terms of ``fit.constraint_features`` and the 4 by 4 grid of index
+  0, 3, 5 and 6 on every training model vector, every source and the grid met
+  the gate (worst ratio 0.96), at about 19,400 transients of setup and hold
+  training, far past the ceiling. A reduced-rank fit of the same terms (rank 2
+  to 5) gave worst ratios of 0.97 to 1.10, no better than the full form.
+- Cheaper plans on the same samples: dropping setup and hold from the uniform
+  training vectors kept every model-vector source within the gate (worst
+  ratio 0.96 against 0.94 with them), training vectors whose largest ``|u|``
+  is under 0.05 added nothing, and every trap draw that trains needed its own
+  corner pairs (with pairs on the draws of k below 20 alone the trap source
+  missed at ratio 1.30 for setup and 1.22 for hold). Random
+  workloads, reaction-diffusion and the stress vector on the 3 by 3 grid and
+  trap draws at the corners and the centre, each where ``|u|`` reaches 0.05,
+  met the gate at ratio 0.90 for setup and 0.87 for hold, at about 5,800
+  transients. The same with the trap draws at the corners alone missed hold
+  at ratio 1.15, and with the trap draws at (0,6), (3,3) and (6,0) it met
+  the gate at ratio 0.88 and 0.87 at about 4,350 transients. Run dev20a
+  measured the first plan, and CI took 68.9 minutes on 2 cores on it (run
+  ci-b797025), so the trap draws took the second.
+- Delays and slews trained at the corners and the centre alone met their
+  bounds on every model-vector source at ratio 0.38 and 0.29, against 0.35
+  and 0.21 with the 3 by 3 points.
+- Runs dev20boxr and dev20boxs measured 16 held-out vectors drawn uniformly
+  with each NMOS within 34.8 mV, the greatest reaction-diffusion NMOS shift
+  of any workload at 1e8 s, and each PMOS within 136.7 mV or within 100 mV.
+  The fit as built misses them by up to 6.9 ps on setup and 4.9 ps on hold,
+  so a bound on each transistor or each type cannot serve as the domain
+  either. The domain of row V6 places them at distances of 4,778 and more
+  against its limit of 614.7, and the 30 uniform vectors at 29,902 and more.
+- Run dev20ref measured 8 held-out vectors again with the reference trial of
+  each table at the grid's first data slew, as the fresh tables take it. The
+  sample deck had taken it at the table's own first data slew, so a vector
+  with no shift read +0.475 ps from its fresh entry at (6,1) of falling-D
+  hold, and 0 after the change.
+- Run dev20a measured the first plan, with the held-out uniform vectors, and
+  run dev20c measured the trap draws that train again at (0,6), (3,3) and
+  (6,0).
+
+
 Probes of the second review
 ---------------------------
 

@@ -2,7 +2,7 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run CIRUN the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-82a9c6d the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
 
 A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
@@ -13,7 +13,7 @@ On a fresh machine you need two commands.
 | `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
 | `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`. FIGURE_CITIME
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. It took 49.3 minutes on 2 cores in run ci-82a9c6d, most of it the 162 aged samples, with 11,164 ngspice transients against the ceiling of 12,800 that `wearsheet check budget` holds. That misses the plan of 45 minutes and the aim of 11,000 transients, and the row `plan:ci_time` of `signoff/pending` holds both.
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
@@ -164,15 +164,15 @@ Each sample is one deck, `decks/sample.sp.j2`, that carries every measurement of
 
 The presets never stress some transistors of DFFHQNx1 (M2 to M5, M10 and M11), which a workload with data probability 1 or `clock_low` idle stresses for most of its life, so the random workloads and the card's `gated` workload train as well as test.
 
-The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run CIRUN. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
+The design's reach R is the larger of the stress card's S and the 99th percentile, over 1000 single trap samples at the worst preset and 1e8 s, of a sample's largest shift. For DFFHQNx1 at tt, R is 136.7 mV against an S of 100.0 mV in run ci-82a9c6d. The sampler refuses the samples of a supply that has no fresh table, because their changes would have nothing to refer to.
 
-A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. A flip-flop's or clock gate's table takes its reference trial at the grid's first data slew, as the fresh tables do, whatever rows it holds, so that a sample with no shift repeats its fresh entries. FIGURE_TRIALS
+A sample's setup and hold entries are searched as a directly measured aged table's are, from the fresh entry plus the change already found. In a sample deck the line through the changes before is drawn against the slew rather than the position, because an aged change grows roughly in proportion to slew. A table's first entry starts from the change that the deck's earlier table of the same pin, kind and data edge carried. A flip-flop's or clock gate's table takes its reference trial at the grid's first data slew, as the fresh tables do, whatever rows it holds, so that a sample with no shift repeats its fresh entries. In run ci-82a9c6d an aged setup or hold entry of the samples took 5.58 trials on the mean over 1164 entries, with the reference runs counted apart as the budget counts them, against the budget of 6 that `wearsheet check budget` holds.
 
 There is one ridge regression for each cell, arc, table kind and supply. For each transistor its inputs are the loss of gate drive `u = -ln(1 - |dVth| / (Vdd - |Vth0|))` with the sign of the shift, the products of `u` with both index values and with their logarithms, and `u` squared. A setup or hold fit adds the products of `u` with the square root of each slew and of their product, and with each slew times the other's logarithm, because a constraint's change rises with a slow slew more as a square root does than as a logarithm, and the two slews act together at the slow corners. `StandardScaler` scales the inputs, and `RidgeCV` chooses alpha by `GroupKFold` over samples in 5 folds, so that the rows of one sample never validate one another. A delay or slew fit predicts the relative change from the fresh table, and a setup or hold fit the change in ps. The fit refuses a held-out sample or the direct reference vector of `tt_traps_worst_1e8` among its training samples, and a training set with fewer than 3 vectors (delays and slews) or 2 (setup and hold) that move a transistor.
 
 ### Validated domain
 
-The fit is held to its bounds on vectors of the kinds that the models give, and the product states where that holds. A shift vector lies in the validated domain when `u M^-1 u`, with `u` its losses of gate drive, is no greater than the domain's limit. `M` is the second moment of the losses of drive of the training model vectors and of the card's model vectors: every workload of the card, and workloads by their numbers at the ends and the middle of the card's ranges with both idle readings, with both models at 1 to 1e8 s, and the stress workload at the same lifetimes. The limit is the distance of the farthest of those vectors. `tests/test_domain.py` finds every workload of the card with both models at 1 s and 1e8 s, the stress vector at both, and 400 random workloads of the card's ranges at lifetimes from 1 to 1e8 s inside it, and the uniform vectors of the design outside. FIGURE_DOMAIN
+The fit is held to its bounds on vectors of the kinds that the models give, and the product states where that holds. A shift vector lies in the validated domain when `u M^-1 u`, with `u` its losses of gate drive, is no greater than the domain's limit. `M` is the second moment of the losses of drive of the training model vectors and of the card's model vectors, which are every workload of the card and the workloads by their numbers at the ends and the middle of the card's ranges with both idle readings, each with both models at 1 to 1e8 s, and the stress workload at the same lifetimes. The limit is the distance of the farthest of those vectors. `tests/test_domain.py` finds every workload of the card with both models at 1 s and 1e8 s, the stress vector at both, and 400 random workloads of the card's ranges at lifetimes from 1 to 1e8 s inside it, and the uniform vectors of the design outside. For DFFHQNx1 at tt in run ci-82a9c6d the domain is built from 648 vectors and its limit is 614.7, the distance of the training trap draw `traps_18`. The held-out vectors of the models lie inside it but for one trap draw, `traps_45` at 3103, which is gated all the same, and the uniform vectors of the design lie at 29,902 and more. Vectors drawn uniformly with each NMOS within 34.8 mV and each PMOS within 100 or 136.7 mV, held out in trial runs dev20boxs and dev20boxr, lie at 4,778 and more, and the fit misses them by up to 6.9 ps on setup, so neither a bound on each transistor nor a bound on each type could serve as the domain.
 
 A vector outside the domain is still predicted, and `wearsheet predict` prints it and names it an extrapolation in the library's header, as it names a shift beyond the reach. Setup and hold of model vectors are never left out because of vectors outside it.
 
@@ -180,7 +180,16 @@ A vector outside the domain is still predicted, and `wearsheet predict` prints i
 
 `wearsheet check holdout` compares every held-out point with its prediction, each source apart, and every entry of `tt_traps_worst_1e8`, measured directly, with its prediction under the same bounds. The error is the prediction less the direct value, so a negative setup or hold error is optimistic. The model-vector sources (`reaction_diffusion`, `traps`, `random_workload` and `stress`) gate, each with rows of every class, and a held-out trap draw outside the domain is gated all the same. The uniform source gives a figure outside the domain and never gates.
 
-FIGURE_GATE
+| Source | Delay | Slew | Setup | Hold |
+| --- | --- | --- | --- | --- |
+| `reaction_diffusion`, 6 samples | -1.174 ps, `reaction_diffusion_worst_1e07` | -0.298 ps | -0.407 ps, `reaction_diffusion_best_1e07` | -0.914 ps, `reaction_diffusion_worst_1e07` |
+| `traps`, 10 samples | -1.664 ps, `traps_30` | -0.290 ps | -1.232 ps, `traps_45` at (6,1) | -1.183 ps, `traps_45` at (1,6) |
+| `random_workload`, 10 samples | -1.270 ps, `random_workload_19` | -0.436 ps | -1.320 ps, `random_workload_19` at (6,1) | -0.999 ps, `random_workload_19` at (2,4) |
+| `stress`, 1 sample at 1e6 s | -0.914 ps | +1.340 ps | -1.052 ps at (1,6) | -1.095 ps at (6,1) |
+| every entry of `tt_traps_worst_1e8` | -3.327 ps, `cell_rise` at (6,4), within 5% | -1.573 ps, `rise_transition` at (0,4) | -0.844 ps, rising D at (5,1) | -1.307 ps, falling D at (2,5) |
+| `design_uniform`, 6 samples, outside the domain | +5.151 ps | +2.184 ps | -33.24 ps at (6,1) | -42.23 ps at (6,1) |
+
+The table gives the worst error of each held-out source and class in run ci-82a9c6d, against 5% or 2 ps for delays and slews and 3 ps pessimistic and 1.5 ps optimistic for setup and hold, so every class of the model vectors meets its bounds and is written. The uniform row is a figure outside the domain from run datasheet-b797025 of `make datasheet`, whose trap draws trained setup and hold at the corners and the centre. CI does not measure it.
 
 A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, if a class that meets its bounds is left out, or if a model-vector source has no rows of a class. The report also gives the learning curve, the held-out worst of each class at a quarter, a half, three quarters and all of the training samples, over the gated sources and for each source, and draws it in `build/plots/learning_curve.png`.
 
@@ -203,7 +212,7 @@ After a finished `make datasheet` or `make test` you write an aged library with 
 .venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --out build/lib/asap7_seq_R_tt_shifts_example.lib
 ```
 
-The command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, as this example does (distance 1241 against the limit of 614.7 with the fit of run CIRUN), and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
+The command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, as this example does (distance 1241 against the limit of 614.7 with the fit of run ci-82a9c6d), and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
 
 ### Special cases
 
