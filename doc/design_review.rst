@@ -869,6 +869,16 @@ not kept.
 - Run dev20a measured the first plan, with the held-out uniform vectors, and
   run dev20c measured the trap draws that train again at (0,6), (3,3) and
   (6,0).
+- After run ci-82a9c6d missed the aim and the plan of row V2, trial
+  dev20pairs refitted its samples with fewer training pairs of setup and
+  hold, and first as built, which gave its figures to every digit (worst
+  ratio 0.88 for setup and 0.87 for hold). Random workloads at the corners
+  and the centre alone raised the worst setup ratio of the trap draws from
+  0.82 to 0.94, and at (0,6), (3,3) and (6,0) the random source's to 1.02.
+  Reaction-diffusion at the corners and the centre raised the trap draws'
+  to 0.93, both sources there took the grid's setup to 1.24, and both on the
+  3 by 3 grid less (6,6) took the grid's hold to 1.63. Each cut traded
+  accuracy for its transients, so the plan stands and the aim is missed.
 
 
 Probes of the second review
