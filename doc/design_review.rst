@@ -749,8 +749,10 @@ of their samples is in the fit.
        step. The budget section of the report of run ci-82a9c6d.
      - Built, and the plan not met. In run ci-82a9c6d CI ran 11,164
        transients, under the ceiling of 12,800 and 164 over the aim of
-       11,000, and took 49.3 minutes on 2 cores against the plan of 45, and
-       the same work took 52.8 minutes in run ci-f34b4d5. Its
+       11,000, and took 49.3 minutes on 2 cores against the plan of 45. The
+       same work took 52.8 minutes in run ci-f34b4d5 and 61.1 in run
+       ci-f48b797, past the specification's 60, where its aged samples took
+       68.4 core-minutes on a machine that had slowed. Run ci-82a9c6d's
        yardstick transients ran at a median of 143 ms, against 142 ms in run
        ci-5bc33fd, but its aged samples took 56.8 core-minutes of ngspice jobs
        for 8,485 transients, 0.40 s a transient against 0.32 s for 9,947
