@@ -127,8 +127,8 @@ def build_folder(tmp_path, run="ci-test", figures=None):
     (folder / "report.json").write_text(json.dumps(signoff))
     (folder / "models" / "reference.tt.csv").write_text((CASES / "reference.tt.csv").read_text())
     (build / "tables" / "tt").mkdir(parents=True)
-    tables = {"constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise_constraint": [[1.0]],
-                               "fall_constraint": [[2.0]]}]}
+    tables = {"delays": DELAYS, "constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising",
+                                                 "rise_constraint": [[1.0]], "fall_constraint": [[2.0]]}]}
     (build / "tables" / "tt" / f"{FLOW['cells'][0]}.json").write_text(json.dumps(tables))
     return build
 
@@ -181,6 +181,13 @@ def test_report_refuses_another_run_or_missing_figure(tmp_path):
         report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
 
 
+# Each side state is the slower one at one point of each table, so a range taken from one state alone shows.
+DELAYS = [{"related": "CLK", "output": "QN", "states": [
+    {"name": "a", "cell_rise": [[10.0, 30.0]], "rise_transition": [[5.0, 7.0]], "cell_fall": [[12.0, 20.0]],
+     "fall_transition": [[6.0, 8.0]]},
+    {"name": "b", "cell_rise": [[11.0, 25.0]], "rise_transition": [[4.0, 9.0]], "cell_fall": [[13.0, 19.0]],
+     "fall_transition": [[3.0, 9.0]]}]}]
+
 RELEASE = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt", "ss"]}
 RELEASE_FIGURES = {"kit_median_error_tt_plain_pct": 4.0, "kit_median_error_ss_plain_pct": 6.5}
 
@@ -189,8 +196,8 @@ def release_folder(tmp_path, figures=RELEASE_FIGURES):
     """The CI folder of build_folder with an ss corner added to the tables and signoff's comparison"""
     build = build_folder(tmp_path, run="release-test", figures=figures)
     (build / "tables" / "ss").mkdir()
-    tables = {"constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise_constraint": [[-3.0, 7.5]],
-                               "fall_constraint": [[2.0, 2.5]]}]}
+    tables = {"delays": DELAYS, "constraints": [{"pin": "D", "related": "CLK", "timing_type": "setup_rising",
+                                                 "rise_constraint": [[-3.0, 7.5]], "fall_constraint": [[2.0, 2.5]]}]}
     (build / "tables" / "ss" / f"{RELEASE['cells'][0]}.json").write_text(json.dumps(tables))
     folder = build / "signoff" / "wearsheet"
     (folder / "models" / "reference.ss.csv").write_text((CASES / "reference.tt.csv").read_text())
@@ -205,8 +212,24 @@ def test_release_report_names_its_run(tmp_path):
     assert path.name == "release-test.md" and "# Release run release-test" in text
     assert "| tt | 4.00% | 10% |" in text and "| ss | 6.50% | 10% |" in text
     assert "| ss | D | any | setup_rising | rise | -3.0 | 7.5 |" in text
+    assert "| ss | CLK to QN | cell_rise | 11.0 | 30.0 |" in text and "| ss | CLK to QN | rise_transition | 4.0 | 7.0 |" in text
+    assert "| ss | CLK to QN | cell_fall | 13.0 | 20.0 |" in text and "| ss | CLK to QN | fall_transition | 3.0 | 8.0 |" in text
     assert "| DFFHQNx1_ASAP7_75t_R | tt | setup | 2 | 98 | 532 | 5.43 | 12 | 2.7 | 200 | 1.50 |" in text
     assert "10.0 core-minutes" in text and "| signoff | PASS |" in text
+
+
+def test_release_report_of_a_supply_without_kit_tables(tmp_path):
+    print("report: a release corner at 0.63 V has no kit median, and gives its delay ranges and transient counts")
+    build, folder = release_folder(tmp_path)
+    (build / "tables" / "ss").rename(build / "tables" / "tt_0p63")
+    summary = json.loads((build / "runs" / "release-test" / "summary.json").read_text())
+    summary["cells"] = [dict(entry, corner="tt_0p63") for entry in summary["cells"]]
+    (build / "runs" / "release-test" / "summary.json").write_text(json.dumps(summary))
+    flow = {"cells": RELEASE["cells"], "corners": ["tt_0p63"]}
+    text = report.write_release_report(flow, "release-test", build, tmp_path / "reports", folder).read_text()
+    assert "| tt_0p63 | the kit has no tables at this corner | none |" in text
+    assert "| tt_0p63 | CLK to QN | cell_rise | 11.0 | 30.0 |" in text
+    assert "| DFFHQNx1_ASAP7_75t_R | tt_0p63 | setup | 2 | 98 | 532 | 5.43 | 12 | 2.7 | 200 | 1.50 |" in text
 
 
 def test_release_report_refuses_a_missing_corner_or_run(tmp_path):

@@ -103,6 +103,18 @@ def constraint_ranges(tables):
     return rows
 
 
+def delay_ranges(tables):
+    """Least and greatest entry of each written delay and slew table, the slowest side state at each point"""
+    rows = []
+    for arc in tables["delays"]:
+        picked = slowest(arc["states"])
+        for table in DELAY_TABLES:
+            values = [value for row in picked[table] for value in row if value is not None]
+            if values:
+                rows.append((f"{arc['related']} to {arc['output']}", table, min(values), max(values)))
+    return rows
+
+
 def check_rows(signoff):
     rows = []
     for name, check in signoff["checks"].items():
@@ -832,6 +844,17 @@ def table_lines(flow, summary, signoff, signoff_folder, run, build):
     lines += [f"| {name} | {status} | {text} |" for name, status, text in arc_rows(signoff)]
     lines.append("")
 
+    # delays and slews
+    lines += ["## Delay and slew ranges", "",
+              "Each written table is the slowest side state at every point.", "",
+              "| Corner | Arc | Table | Least (ps) | Greatest (ps) |", "| --- | --- | --- | --- | --- |"]
+    for corner in flow["corners"]:
+        for cell in flow["cells"]:
+            tables = read_json(build / "tables" / corner / f"{cell}.json")
+            for arc, table, least, greatest in delay_ranges(tables):
+                lines.append(f"| {corner} | {arc} | {table} | {least:.1f} | {greatest:.1f} |")
+    lines.append("")
+
     # setup and hold
     lines += ["## Setup and hold", "",
               "A condition gives the levels of the cell's other data pins under which the table was measured. "
@@ -971,8 +994,8 @@ def write_release_report(flow, run, build, reports, signoff_folder):
               "value and is disturbed 30% short of it.", ""]
 
     # not run
-    lines += ["## Not run", "", "A release run characterises the fresh tables of one cell. Its aged samples and "
-              "libraries, the supplies without kit tables, SDF, Verilog and the timed paths are not built yet. "
-              "Each stands in `signoff/pending` with its reason.", ""]
+    lines += ["## Not run", "", "A release run characterises the fresh tables of one cell. Its aged samples, fits "
+              "and ageing models are the work of `make ageing`, which writes a report of its own. SDF, Verilog and "
+              "the timed paths are not built yet, and each stands in `signoff/pending` with its reason.", ""]
 
     return save_report(lines, reports, run)
