@@ -153,6 +153,27 @@ def test_aged_plan_of_the_ci_flow():
     assert predicted == ["tt_rd_worst_1e8", "tt_traps_worst_1e8"] and direct == ["tt_traps_worst_1e8"]
 
 
+def test_aged_plan_of_the_ageing_flow():
+    print("flow: the ageing flow measures one aged corner directly at each of the three supplies")
+    from wearsheet.cli import aged_plan, direct_of, load_flow
+    _, predicted, direct = aged_plan(load_flow("flows/ageing.toml"))
+    print(f"  predicted {predicted}, direct {direct}")
+    assert direct == ["tt_0p63_traps_worst_1e8", "tt_traps_worst_1e8", "tt_0p77_traps_worst_1e8"]
+    assert set(direct) <= set(predicted)
+    assert direct_of(direct, "tt_0p63") == "tt_0p63_traps_worst_1e8" and direct_of(direct, "tt") == "tt_traps_worst_1e8"
+
+
+@pytest.mark.parametrize("direct", [["tt_0p63_traps_worst_1e8"], ["tt_traps_worst_1e8", "tt_rd_worst_1e8",
+                                                                  "tt_0p63_traps_worst_1e8"]])
+def test_aged_plan_refuses_a_base_without_one_direct_corner(direct):
+    print(f"flow: direct {direct} leaves a base of tt and tt_0p63 with none or two direct corners, and is refused")
+    from wearsheet.cli import FlowError, aged_plan
+    flow = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "samples": True, "direct": direct,
+            "corners": ["tt", "tt_0p63", "tt_rd_worst_1e8", "tt_traps_worst_1e8", "tt_0p63_traps_worst_1e8"]}
+    with pytest.raises(FlowError, match="one aged corner directly for each base"):
+        aged_plan(flow)
+
+
 def test_aged_plan_without_samples_measures_directly():
     print("flow: a flow without samples measures every aged corner directly and predicts none")
     from wearsheet.cli import aged_plan
@@ -161,8 +182,8 @@ def test_aged_plan_without_samples_measures_directly():
 
 
 @pytest.mark.parametrize("extra, words", [
-    ({"samples": True, "direct": []}, "measures one aged corner directly"),
-    ({"samples": True, "direct": ["tt_rd_worst_1e8", "tt_traps_worst_1e8"]}, "measures one aged corner directly"),
+    ({"samples": True, "direct": []}, "measures one aged corner directly for each base"),
+    ({"samples": True, "direct": ["tt_rd_worst_1e8", "tt_traps_worst_1e8"]}, "one aged corner directly for each base"),
     ({"samples": True, "direct": ["tt"]}, "each directly measured corner is an aged corner"),
     ({"samples": True, "direct": ["tt_rd_mid_1e3"]}, "each directly measured corner is an aged corner"),
     ({"direct": ["tt_traps_worst_1e8"]}, "the flow has no samples"),

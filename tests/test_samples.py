@@ -410,7 +410,7 @@ def test_reach_picks_the_larger_in_either_order(drawn, monkeypatch, step):
     devices, sets, _, _ = drawn
     percentile, card = trap_percentile(devices, sets)
     stress = percentile + step
-    monkeypatch.setattr(samples, "stress_shifts", lambda cell, devices: ({}, stress))
+    monkeypatch.setattr(samples, "stress_shifts", lambda cell, devices, base=None: ({}, stress))
     found = samples.reach(card, CELL, devices, samples.preset_duties(devices, sets), TT)
     print(f"  S {stress * 1e3:.3f} mV, percentile {found['trap_percentile'] * 1e3:.3f} mV, "
           f"R {found['volts'] * 1e3:.3f} mV")

@@ -116,20 +116,31 @@ def fresh_starts(build, base, cell):
 
 
 def aged_plan(flow):
-    """The aged corners of a flow that are predicted, and those measured directly"""
+    """The aged corners of a flow that are predicted, and those measured directly, one a base with samples"""
     chosen = ageing.check_corners(flow["corners"])
-    aged = [corner.name for corner in chosen if corners.is_aged(corner)]
+    aged = [corner for corner in chosen if corners.is_aged(corner)]
+    names = [corner.name for corner in aged]
     direct = flow.get("direct", [])
-    if not isinstance(direct, list) or any(name not in aged for name in direct):
+    if not isinstance(direct, list) or any(name not in names for name in direct):
         raise FlowError(f"'direct' is {direct!r}: each directly measured corner is an aged corner of the flow")
     if not flow.get("samples"):
         if direct:
             raise FlowError("'direct' compares a corner with its prediction, and the flow has no samples")
-        return chosen, [], aged
-    if len(direct) != 1:
-        raise FlowError(f"'direct' is {direct!r}: a flow with samples measures one aged corner directly, whose "
-                        "every entry is compared with its prediction")
-    return chosen, aged, direct
+        return chosen, [], names
+
+    # one directly measured corner for each base
+    bases = list(dict.fromkeys(corner.base.name for corner in aged))
+    found = [[name for name in direct if corners.lookup(name).base.name == base] for base in bases]
+    if any(len(names_of_base) != 1 for names_of_base in found) or len(direct) != len(bases):
+        raise FlowError(f"'direct' is {direct!r}: a flow with samples measures one aged corner directly for each "
+                        f"base ({', '.join(bases)}), whose every entry is compared with its prediction")
+    return chosen, names, direct
+
+
+def direct_of(direct, base):
+    """The directly measured corner of a base"""
+    (name,) = [name for name in direct if corners.lookup(name).base.name == base]
+    return name
 
 
 def uniform_heldout(flow):
@@ -218,12 +229,11 @@ def characterise(arguments):
     # fit and predict
     for entry in sampled:
         cell_name, base = entry["cell"], entry["base"]
-        reference = predict.reference_vector(build, direct[0], cell_name) if direct else None
+        reference = predict.reference_vector(build, direct_of(direct, base.name), cell_name)
         predict.train_cell(cell_name, base, build, arguments.run, reference)
     tables_written = [predict.predict_corner(flow["cells"], name, build, arguments.run) for name in predicted]
     for entry in sampled:
-        for name in direct:
-            predict.compare_cell(entry["cell"], entry["base"], build, arguments.run, name)
+        predict.compare_cell(entry["cell"], entry["base"], build, arguments.run, direct_of(direct, entry["base"].name))
     for entry in tables_written:
         _, seconds = predict.write_corner(entry, build)
         summary.setdefault("predictions", []).append(dict(corner=entry["corner"].name, seconds=seconds))

@@ -58,11 +58,11 @@ def model_vectors(cell, devices, sets, base):
     except (workload.WorkloadError, bti.BtiError) as error:
         raise DomainError(f"{cell} at {base.name}: {error}") from None
 
-    # the stress card's workload at each lifetime
+    # the stress card's workload at each lifetime, at the base corner's supply
     stress = corners.lookup(corners.STRESS)
     stress_card = ageing.card_of(stress)
     for lifetime in LIFETIMES:
-        corner = dataclasses.replace(stress, lifetime=lifetime)
+        corner = dataclasses.replace(stress, lifetime=lifetime, base=base)
         try:
             _, shifts, _ = ageing.shifts_of(corner, cell, devices, [], stress_card)
         except ageing.AgeingError as error:

@@ -112,13 +112,16 @@ def preset_duties(devices, sets):
         raise SampleError(str(error)) from None
 
 
-def stress_shifts(cell, devices, lifetime=None):
+def stress_shifts(cell, devices, lifetime=None, base=None):
     """The stress card's shifts by the product path, and S, the greatest of them, at the card's lifetime or
-    another"""
+    another, and at the stress corner's supply or at another base corner's, since the oxide field and the
+    capture times follow the supply"""
     corner = corners.lookup(corners.STRESS)
     card = ageing.card_of(corner)
     if lifetime is not None:
         corner = dataclasses.replace(corner, lifetime=lifetime)
+    if base is not None:
+        corner = dataclasses.replace(corner, base=base)
     _, shifts, _ = ageing.shifts_of(corner, cell, devices, [], card)
     return shifts, max(abs(value) for value in shifts.values())
 
@@ -126,7 +129,7 @@ def stress_shifts(cell, devices, lifetime=None):
 def reach(card, cell, devices, duties, base):
     """The design's reach R, the larger of the stress card's S and the 99th percentile of a single trap
     sample's largest shift at the worst preset and 1e8 s"""
-    _, stress = stress_shifts(cell, devices)
+    _, stress = stress_shifts(cell, devices, base=base)
     pmos, nfin = arrays(devices)
     duty = numpy.array([duties[REACH_PRESET][device["name"]] for device in devices])
     index = traps.cell_index(cell)
@@ -210,11 +213,11 @@ def draw_samples(cell, devices, sets, base, uniform_heldout=True):
         samples.append(sample)
 
     # the stress card, and its workload at another lifetime held out
-    shifts, _ = stress_shifts(cell, devices)
+    shifts, _ = stress_shifts(cell, devices, base=base)
     stress_corner = corners.lookup(corners.STRESS)
     samples.append(role_sample("stress", "stress", TRAINING, shifts, stress_corner.lifetime,
                                stress_corner.workload, model=stress_corner.model, **sizing))
-    shifts, _ = stress_shifts(cell, devices, STRESS_HELDOUT_LIFETIME)
+    shifts, _ = stress_shifts(cell, devices, STRESS_HELDOUT_LIFETIME, base)
     samples.append(role_sample(f"stress_{STRESS_HELDOUT_LIFETIME:.0e}".replace("+", ""), "stress", HELDOUT, shifts,
                                STRESS_HELDOUT_LIFETIME, stress_corner.workload, model=stress_corner.model, **sizing))
     return samples, found_reach
