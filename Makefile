@@ -9,12 +9,13 @@ FLOW ?= flows/ci.toml
 DATASHEET_RUN ?= datasheet-$(COMMIT)
 JOBS ?=
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS),)
+comma := ,
 
 # The package runs from this tree, so a patched copy of the project runs its own code.
 WEARSHEET := PYTHONPATH=$(CURDIR) $(BIN)/python -m wearsheet.cli
 
 .PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending \
-	release rebuilt-libs
+	release rebuilt-libs committed ageing ageing-models
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -28,13 +29,13 @@ install: $(BIN)/wearsheet
 # main job on the built-in default
 datasheet: install
 	$(WEARSHEET) datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
-	$(MAKE) stress rebuilt-libs counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
+	$(MAKE) stress rebuilt-libs committed counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	signoff run signoff/wearsheet.toml
 	$(MAKE) faults RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
 # tests and the CI flow
-test: install unit flow stress rebuilt-libs checks pending signoff faults report
+test: install unit flow stress rebuilt-libs committed checks pending signoff faults report
 
 unit:
 	$(BIN)/pytest -s -p no:cacheprovider tests --ignore=tests/flow
@@ -63,11 +64,28 @@ rebuilt-libs:
 			--out build/rebuilt/$$cell/asap7_seq_R_tt.lib || exit 1; \
 	done
 
-# transient budgets, the held-out gate and the committed sample
+# The committed ageing models: their digests, a library of each other supply predicted for signoff, the 0.70 V
+# library predicted beside CI's own, and one held-out vector of each other supply measured directly.
 CI_CELL = DFFHQNx1_ASAP7_75t_R
+COMMITTED_BASES = tt_0p63 tt_0p77
+COMMITTED_MODELS = $(wildcard models/*/ageing_*.json)
+
+committed:
+	$(WEARSHEET) check digests $(if $(COMMITTED_MODELS),$(foreach path,$(COMMITTED_MODELS),--model $(path)),--model models/$(CI_CELL)/ageing_tt.json) \
+		--out build/checks/digests.json
+	@for base in $(COMMITTED_BASES); do \
+		$(WEARSHEET) predict --flow $(FLOW) --corner $${base}_traps_worst_1e8 || exit 1; \
+	done
+	$(WEARSHEET) predict --flow $(FLOW) --build build/committed --corner tt_rd_worst_1e8
+	$(WEARSHEET) vectors --flow $(FLOW) --run $(RUN)-committed --supplies $(subst $(eval) ,$(comma),$(COMMITTED_BASES)) $(JOBS_OPTION)
+	$(WEARSHEET) check vector $(foreach base,$(COMMITTED_BASES),--vector build/committed/$(base)/$(CI_CELL).vector.json) \
+		--out build/checks/vectors.json
+
+# transient budgets, the held-out gate and the committed sample
 
 counts:
 	$(WEARSHEET) check budget --summary build/runs/$(RUN)/summary.json --summary build/runs/$(RUN)-faults/summary.json \
+		--summary build/runs/$(RUN)-committed/summary.json \
 		--out build/checks/budget.json $(if $(filter flows/ci.toml,$(FLOW)),,--outside-ci)
 	$(WEARSHEET) check holdout --comparisons build/fit/tt/$(CI_CELL).comparisons.json --out build/checks/holdout.json
 	$(WEARSHEET) check sample --built build/lib/asap7_seq_R_tt.lib --committed models/asap7_seq_R_tt.lib \
@@ -102,3 +120,23 @@ release: install
 		cat $(RELEASE_BUILD)/signoff.txt; \
 		$(WEARSHEET) release-report --flow flows/release.toml --cells $(CELL) --build $(RELEASE_BUILD) \
 			--run $(RELEASE_RUN) --signoff build/signoff/release && exit $$status
+
+# one cell's ageing models at the three TT supplies, measured, fitted and gated: make ageing CELL=DFFHQNx1_ASAP7_75t_R
+AGEING_RUN = ageing-$(CELL)-$(COMMIT)
+AGEING_BUILD = build/ageing/$(CELL)
+AGEING_BASES = tt_0p63 tt tt_0p77
+
+ageing: install
+	@test -n "$(CELL)" || { echo "make ageing CELL=NAME, with NAME a cell of flows/ageing.toml"; exit 1; }
+	$(WEARSHEET) datasheet --flow flows/ageing.toml --cells $(CELL) --build $(AGEING_BUILD) --run $(AGEING_RUN) $(JOBS_OPTION)
+	$(MAKE) ageing-models CELL=$(CELL) AGEING_RUN=$(AGEING_RUN)
+
+# the held-out gate of each supply, then the models and the report
+ageing-models:
+	@status=0; for base in $(AGEING_BASES); do \
+		$(WEARSHEET) check holdout --comparisons $(AGEING_BUILD)/fit/$$base/$(CELL).comparisons.json \
+			--out $(AGEING_BUILD)/checks/holdout_$$base.json || status=1; \
+	done; exit $$status
+	$(WEARSHEET) model --flow flows/ageing.toml --cells $(CELL) --build $(AGEING_BUILD) --run $(AGEING_RUN)
+	$(WEARSHEET) ageing-report --flow flows/ageing.toml --cells $(CELL) --build $(AGEING_BUILD) --run $(AGEING_RUN) \
+		$(if $(WEARSHEET_STARTED),--started $(WEARSHEET_STARTED),)

@@ -8,7 +8,7 @@ from wearsheet.check import budget
 
 
 # transients of each CI step in the made-up run, 12,000 in all
-STEP_TRANSIENTS = {"fresh": 1250, "states": 2, "direct": 1230, "samples": 9518}
+STEP_TRANSIENTS = {"fresh": 1250, "states": 2, "direct": 1230, "samples": 9118, "committed": 400}
 FAULT_TRANSIENTS = 170
 
 

@@ -204,7 +204,13 @@ def test_predict_needs_a_corner_or_a_shifts_file(tmp_path, capsys):
     assert main(["predict", "--build", str(tmp_path), "--corner", "tt_rd_worst_1e8", "--shifts", "x.toml"]) == 1
 
 
-def test_predict_without_a_fit_fails_cleanly(tmp_path, capsys):
-    print("predict: a corner with no states or fit under the build folder fails with the missing file named")
-    assert main(["predict", "--build", str(tmp_path), "--corner", "tt_rd_worst_1e8"]) == 1
-    assert "run the flow first" in capsys.readouterr().err
+def test_predict_without_a_model_fails_cleanly(tmp_path, capsys):
+    print("predict: a corner with no ageing model in the models folder fails with the missing file named, and "
+          "writes nothing")
+    build = tmp_path / "build"
+    assert main(["predict", "--build", str(build), "--models", str(tmp_path / "models"), "--corner",
+                 "tt_rd_worst_1e8"]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert f"{tmp_path / 'models' / 'DFFHQNx1_ASAP7_75t_R' / 'ageing_tt.json'}: no such ageing model" in error
+    assert not build.exists()

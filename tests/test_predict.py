@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import parse_liberty
 from threadpoolctl import threadpool_limits
 
-from wearsheet import ageing, cli, domain, fit, kit, predict, runner, samples, workload
+from wearsheet import ageing, cli, domain, fit, kit, model, predict, runner, samples, workload
 from wearsheet.predict import PredictError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -194,6 +194,12 @@ def build(tmp_path_factory):
         content = predict.train_cell(CELL, TT, root, "cases")
     print(f"build fixture: validated domain of {content['domain']['vectors']} vectors, limit "
           f"{content['domain']['limit']:.4g} at {content['domain']['farthest']}")
+
+    # the ageing model of the fit, as make ageing packs one
+    states_record = json.loads((root / "states" / "tt" / f"{CELL}.json").read_text())
+    header = json.loads((root / "kit" / "tt" / f"{CELL}.json").read_text())["header"]
+    packed = model.assemble(CELL, "tt", "cases", content, tables, states_record, header, heldout={})
+    model.write_model(packed, model.model_path(CELL, "tt", root / "models"))
     return root, reach
 
 
@@ -222,7 +228,7 @@ def predicted(build_folder, shifts, out):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
         code = cli.main(["predict", "--cells", CELL, "--shifts", str(shifts), "--out", str(out),
-                         "--build", str(build_folder)])
+                         "--build", str(build_folder), "--models", str(build_folder / "models")])
     lines = printed.getvalue().splitlines()
     for line in lines:
         print(f"  {line}")
@@ -274,7 +280,7 @@ def test_predict_file_inside_the_reach_names_no_transistor(build, without_ngspic
     assert not any(line.startswith("extrapolation:") and "reach" in line for line in lines)
     comment = header_comment(out.read_text())
     print(f"  header: {comment.strip()}")
-    assert "beyond the design's reach" not in comment and "Aged from tt by the shifts of shifts_full.toml" in comment
+    assert "beyond the design's reach" not in comment and "Aged from tt (0.70 V) by the shifts of shifts_full.toml" in comment
     assert f"{reach['volts'] * 1e3:.1f}" not in comment
 
 
@@ -327,7 +333,7 @@ def test_predict_file_inside_the_validated_domain_names_nothing(build, without_n
     assert not any(line.startswith("extrapolation:") for line in lines)
     comment = header_comment(out.read_text())
     print(f"  header: {comment.strip()}")
-    assert "Extrapolated" not in comment and "Aged from tt by the shifts of shifts_inside.toml" in comment
+    assert "Extrapolated" not in comment and "Aged from tt (0.70 V) by the shifts of shifts_inside.toml" in comment
 
 
 def garbled_fits():
@@ -362,9 +368,9 @@ def test_predict_file_refuses_a_fit_without_a_usable_domain(build, without_ngspi
     root, _ = build
     copy = tmp_path / "build"
     shutil.copytree(root, copy, ignore=lambda folder, names: [name for name in names if name.startswith("tt_shifts")])
-    path = predict.fit_path(copy, "tt", CELL)
+    path = model.model_path(CELL, "tt", copy / "models")
     content = json.loads(path.read_text())
-    change(content)
+    change(content["fit"])
     path.write_text(json.dumps(content))
     assert not (copy / "tables" / "tt_shifts_shifts_full").exists()
 

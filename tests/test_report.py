@@ -85,10 +85,11 @@ SOURCE_TRANSIENTS = {"design_one": 800, "design_uniform": 1400, "reaction_diffus
 def budget_of(total=12800):
     """A budget verdict whose steps add up to the total, the fresh tables taking what the others leave"""
     samples = sum(SOURCE_TRANSIENTS.values())
-    counts = {"states": (8, 200), "direct": (20, 1500), "samples": (30, samples), "faults": (6, 500)}
+    counts = {"states": (8, 200), "direct": (20, 1500), "samples": (30, samples), "committed": (2, 400),
+              "faults": (6, 500)}
     counts = dict(fresh=(40, total - sum(transients for _, transients in counts.values())), **counts)
     names = {"fresh": "fresh tables", "states": "states", "direct": "direct aged corner", "samples": "aged samples",
-             "faults": "fault runs"}
+             "committed": "held-out vectors of the committed models", "faults": "fault runs"}
     steps = [dict(step=step, name=names[step], jobs=jobs, transients=transients)
              for step, (jobs, transients) in counts.items()]
     sources = [dict(cell=FLOW["cells"][0], source=source, samples=5, transients=transients)
@@ -120,6 +121,8 @@ def build_folder(tmp_path, run="ci-test", figures=None):
                                           "faulted_ps": 260.0, "move_ps": 40.0, "bound_ps": 15.0},
                           "met": True}]}
     (build / "checks" / "faults.json").write_text(json.dumps(faults))
+    (build / "checks" / "digests.json").write_text(json.dumps(DIGESTS))
+    (build / "checks" / "vectors.json").write_text(json.dumps(VECTORS))
     folder = build / "signoff" / "wearsheet"
     (folder / "models").mkdir(parents=True)
     signoff = {"verdict": "PASS", "figures": figures if figures is not None else {"kit_median_error_tt_plain_pct": 4.0},
@@ -156,7 +159,16 @@ def test_transient_figures_by_hand(tmp_path):
     assert "| DFFHQNx1_ASAP7_75t_R | tt | delay and slew | 13 | 169 | 182 | 1.08 | 1 | 1.5 | 250 | 2.00 |" in text
 
 
-@pytest.mark.parametrize("name", ["budget.json", "sample.json", "faults.json"])
+def test_committed_models_section(tmp_path):
+    print("report: the committed models' section names each model's run and digests and each vector's classes")
+    build = build_folder(tmp_path)
+    text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
+    assert "| `models/DFFHQNx1_ASAP7_75t_R/ageing_tt_0p63.json` | ageing-test | every file unchanged |" in text
+    assert "| tt_0p63 | traps_05 (traps) | hold | 4 | -0.750 | hold_rising/D/data/fall | (6, 1) | 0.375 | yes |" in text
+    assert "The vectors' verdict is pass, the digests' pass." in text
+
+
+@pytest.mark.parametrize("name", ["budget.json", "sample.json", "faults.json", "digests.json", "vectors.json"])
 def test_report_refuses_missing_check(tmp_path, name):
     print(f"report: a missing or empty {name} fails")
     build = build_folder(tmp_path)
@@ -179,6 +191,23 @@ def test_report_refuses_another_run_or_missing_figure(tmp_path):
     (build / "signoff" / "wearsheet" / "report.json").unlink()
     with pytest.raises(report.ReportError):
         report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+
+
+DIGESTS = {"check": "digests", "verdict": "pass", "failure": None,
+           "models": [{"model": "models/DFFHQNx1_ASAP7_75t_R/ageing_tt_0p63.json", "cell": "DFFHQNx1_ASAP7_75t_R",
+                       "run": "ageing-test", "changed": [], "failure": None}]}
+
+
+def vector_kind(error, count=4):
+    return {"count": count, "median_ps": abs(error) / 2, "missed": 0, "met": True,
+            "worst": {"sample": "traps_05", "source": "traps", "table": "hold_rising/D/data/fall", "index": [6, 1],
+                      "error_ps": error}}
+
+
+VECTORS = {"check": "vector", "verdict": "pass", "failure": None,
+           "vectors": [{"corner": "tt_0p63", "sample": "traps_05", "source": "traps", "model": "models/x.json",
+                        "kinds": {"delay": vector_kind(0.5), "slew": vector_kind(-0.25), "setup": vector_kind(1.25),
+                                  "hold": vector_kind(-0.75)}, "missed": []}]}
 
 
 # Each side state is the slower one at one point of each table, so a range taken from one state alone shows.
@@ -251,10 +280,10 @@ def test_budget_ceiling(tmp_path, total, verdict):
     build = build_folder(tmp_path)
     (build / "checks" / "budget.json").write_text(json.dumps(budget_of(total)))
     text = report.write_report(FLOW, "ci-test", build, tmp_path / "reports").read_text()
-    assert f"| fresh tables | 40 | {total - 9800} |" in text and "| aged samples | 30 | 7600 |" in text
+    assert f"| fresh tables | 40 | {total - 10200} |" in text and "| aged samples | 30 | 7600 |" in text
     assert "| aged samples of design_uniform | 5 | 1400 |" in text and "| aged samples of traps | 5 | 2400 |" in text
-    assert "| fault runs | 6 | 500 |" in text
-    assert f"| Total | 104 | {total} |" in text
+    assert "| held-out vectors of the committed models | 2 | 400 |" in text and "| fault runs | 6 | 500 |" in text
+    assert f"| Total | 106 | {total} |" in text
     assert f"| Ceiling of the budget check | | 12800, {verdict} |" in text
     assert f"| Aim, reported only | | 11000, {total - 11000} over |" in text
 
@@ -437,7 +466,8 @@ def test_sample_figures_by_hand(tmp_path):
           "yardstick is 2.50, and 354 s of direct run over a 0.09 s prediction is a ratio of 3933")
     text = sample_text(sample_folder(tmp_path))
     assert "| traps | 50 | 40 | 10 | 0 | 2400 | 320 | 5.05 | 6 | 15.0 | 2.50 |" in text
-    assert "All sources: 2400 transients, 5.05 trials an aged setup or hold entry on the mean over 320 entries" in text
+    assert ("All sources: 2400 transients and 15.0 core-minutes, 5.05 trials an aged setup or hold entry on the mean "
+            "over 320 entries") in text
     assert "| traps | 0.000 | 0.200 | 0.400 | traps_04 (0.400, M3) |" in text
     assert "| tt_rd_worst_1e8 | 0.09 | 5.9 (tt_traps_worst_1e8) | 3933 |" in text
     assert ("Hold misses its bounds at the held-out points or over the direct grid below, so every predicted library "

@@ -8,12 +8,12 @@ import time
 import tomllib
 from pathlib import Path
 
-from wearsheet import ageing, corners, fit, kit, plan, predict, runner, samples, tables, workload
-from wearsheet.check import budget, faults, holdout, sample
+from wearsheet import ageing, committed, corners, fit, kit, model, plan, predict, runner, samples, tables, workload
+from wearsheet.check import budget, digests, faults, holdout, sample, vector
 from wearsheet.cells import CellError, load_cell
 from wearsheet.setting import SettingError, built_setting
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
-from wearsheet.write.report import ReportError, write_release_report, write_report
+from wearsheet.write.report import ReportError, write_ageing_report, write_release_report, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -346,17 +346,20 @@ def stress_lib(arguments):
 
 
 def predict_command(arguments):
-    """An aged library from the fits alone, for a corner name or a file of shifts"""
+    """An aged library from the committed ageing models alone, for a corner name or a file of shifts"""
     flow = load_flow(arguments.flow, arguments.cells)
     build = Path(arguments.build)
     if (arguments.corner is None) == (arguments.shifts is None):
         raise FlowError("give either --corner NAME or --shifts FILE")
     if arguments.corner:
-        predict.write_corner(predict.predict_corner(flow["cells"], arguments.corner, build), build)
+        if arguments.supply is not None:
+            raise FlowError("a corner's name gives its supply, so --supply goes with --shifts only")
+        predict.predict_corner_from_models(flow["cells"], arguments.corner, build, arguments.models)
         return 0
     if len(flow["cells"]) != 1 or arguments.out is None:
         raise FlowError("a shifts file is of one cell: give --cells NAME and --out FILE")
-    predict.predict_file(flow["cells"][0], corners.lookup(arguments.base), build, arguments.shifts, arguments.out)
+    base = kit.CORNERS[model.supply_name(0.70 if arguments.supply is None else arguments.supply)]
+    predict.predict_file(flow["cells"][0], base, arguments.shifts, arguments.out, arguments.models, build)
     return 0
 
 
@@ -419,6 +422,51 @@ def stress_faults(arguments):
     return 0
 
 
+def write_models(arguments):
+    """The ageing model of each cell and supply of an ageing run, from its build folder and held-out verdicts"""
+    flow = load_flow(arguments.flow, arguments.cells)
+    build = Path(arguments.build)
+    _, predicted, _ = aged_plan(flow)
+    bases = list(dict.fromkeys(corners.lookup(name).base.name for name in predicted))
+    if not bases:
+        raise FlowError(f"{arguments.flow}: no aged samples, so no ageing model")
+    for cell in flow["cells"]:
+        for base in bases:
+            content = model.build_model(cell, base, build, arguments.run, build / "checks" / f"holdout_{base}.json")
+            model.write_model(content, model.model_path(cell, base, arguments.models))
+    return 0
+
+
+def committed_vectors(arguments):
+    """One held-out vector of each named supply measured directly and compared with its committed ageing model"""
+    flow = load_flow(arguments.flow, arguments.cells)
+    build = Path(arguments.build)
+    planned = committed.plan(flow["cells"], arguments.supplies, build, arguments.models)
+    jobs = [entry["job"] for entry in planned]
+    print(f"running {len(jobs)} jobs of run {arguments.run}", flush=True)
+    results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
+    committed.gather(planned, results, arguments.run, build)
+
+    # keep the runner's counts for the budget
+    summary = {"run": arguments.run, "cells": [], "jobs": {}}
+    for job in jobs:
+        record_job(summary, job, results[job.name], "committed")
+    counts = build / "runs" / arguments.run / "summary.json"
+    counts.write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"wrote {counts}", flush=True)
+    return 0
+
+
+def ageing_report(arguments):
+    flow = load_flow(arguments.flow, arguments.cells)
+    if len(flow["cells"]) != 1:
+        raise FlowError(f"an ageing report covers one cell, not {len(flow['cells'])}: give --cells NAME")
+    wall_seconds = time.time() - arguments.started if arguments.started else None
+    write_ageing_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), Path(arguments.models),
+                        wall_seconds)
+    return 0
+
+
 def report(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     wall_seconds = time.time() - arguments.started if arguments.started else None
@@ -440,7 +488,8 @@ def datasheet(arguments):
     return 0
 
 
-CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main, "holdout": holdout.main}
+CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main, "holdout": holdout.main,
+          "digests": digests.main, "vector": vector.main}
 
 
 def check(arguments):
@@ -483,13 +532,29 @@ def main(argv=None):
     add("stress-netlist", stress_netlist, "write signoff's stress netlist from the hand-worked shifts", run=False)
     command = add("stress-lib", stress_lib, "predict the stress library by the product path")
     command.add_argument("--jobs", type=int, default=None, help="accepted for make, unused: nothing is simulated")
-    command = add("predict", predict_command, "write an aged library from the fits, with no ngspice run", run=False)
-    command.add_argument("--corner", default=None, help="aged corner, such as tt_rd_mid_1e5")
+    command = add("predict", predict_command, "write an aged library from the committed ageing models, with no "
+                  "ngspice run", run=False)
+    command.add_argument("--corner", default=None, help="aged corner, such as tt_0p63_traps_worst_1e8")
     command.add_argument("--shifts", default=None, help="TOML file with a [shifts] table, a signed value in V a transistor")
-    command.add_argument("--base", default="tt", help="fresh corner of a shifts file")
+    command.add_argument("--supply", type=float, default=None, help="supply in V of a shifts file, 0.63, 0.70 "
+                         "(the default) or 0.77")
+    command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models, models/CELL/"
+                         "ageing_CORNER.json")
     command.add_argument("--out", default=None, help="Liberty file of a shifts file")
     command = add("stress-faults", stress_faults, "run the planted faults' shifts directly")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+
+    command = add("model", write_models, "write the ageing model of each cell and supply of an ageing run")
+    command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models")
+    command = add("vectors", committed_vectors, "measure one held-out vector a supply against its committed model")
+    command.add_argument("--supplies", type=lambda text: text.split(","), default=["tt_0p63", "tt_0p77"],
+                         help="comma-separated base corners of the committed models to check")
+    command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models")
+    command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+    command = add("ageing-report", ageing_report, "write the report of one cell's ageing run")
+    command.add_argument("--reports", default="reports", help="report folder")
+    command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models")
+    command.add_argument("--started", type=float, default=None, help="start of the run, in seconds since the epoch")
 
     command = commands.add_parser("check", help="run one of the project's own checks: " + ", ".join(CHECKS))
     command.add_argument("name", choices=sorted(CHECKS))
@@ -500,7 +565,8 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError, ReportError,
-            LibertyError, ageing.AgeingError, samples.SampleError, fit.FitError, predict.PredictError) as error:
+            LibertyError, ageing.AgeingError, samples.SampleError, fit.FitError, predict.PredictError,
+            model.ModelError, committed.CommittedError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from wearsheet import ageing, corners, domain, fit, samples
+from wearsheet import ageing, corners, domain, fit, model, samples
 from wearsheet.cells import load_cell
 from wearsheet.check import holdout
 from wearsheet.write.liberty import write_library
@@ -131,21 +131,32 @@ def extrapolation_note(shifts, content):
     return " ".join(parts) or None
 
 
-def predict_cell(cell, base, build, shifts, corner_name, run):
-    """Aged tables of a cell from its shifts, the fresh tables and the fits alone"""
-    content = fit.read_fit(fit_path(build, base.name, cell))
-    fresh = samples.fresh_tables(fresh_path(build, base.name, cell), base, cell)
+def predict_with(content, fresh, cell, base, shifts, corner_name, run, source):
+    """Aged tables of a cell from its shifts, a fit and the fresh tables it refers to"""
     try:
         u = fit.losses(shifts, content["devices"], base.vdd, card())
         unknown = sorted(set(shifts) - {device["name"] for device in content["devices"]})
         if unknown:
             raise fit.FitError(f"{', '.join(unknown)} {'is not a transistor' if len(unknown) == 1 else 'are not transistors'} of {cell}")
-
-        # The domain is judged before anything is written, so a fit without a usable one writes nothing.
-        outside_domain(shifts, content)
-        return fit.predict_tables(content["models"], fresh, u, corner_name, run or content["run"]), content
     except fit.FitError as error:
         raise PredictError(f"{cell} at {corner_name}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise PredictError(f"{source}: the fit of {cell} is garbled ({type(error).__name__}: {error})") from None
+
+    # The domain is judged before anything is written, so a fit without a usable one writes nothing.
+    outside_domain(shifts, content)
+    try:
+        return fit.predict_tables(content["models"], fresh, u, corner_name, run or content["run"])
+    except (fit.FitError, KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
+        raise PredictError(f"{source}: the fit of {cell} is garbled ({type(error).__name__}: {error})") from None
+
+
+def predict_cell(cell, base, build, shifts, corner_name, run):
+    """Aged tables of a cell from its shifts, the fresh tables and the fits of a build folder"""
+    path = fit_path(build, base.name, cell)
+    content = fit.read_fit(path)
+    fresh = samples.fresh_tables(fresh_path(build, base.name, cell), base, cell)
+    return predict_with(content, fresh, cell, base, shifts, corner_name, run, path), content
 
 
 def header_note(corner, content, note):
@@ -188,7 +199,8 @@ def write_corner(predicted, build):
     corner = predicted["corner"]
 
     # The comparison may have left classes out since the tables were predicted.
-    found = [(cell, path, fit.read_fit(fit_path(build, corner.base.name, cell))) for cell, path, _ in predicted["found"]]
+    found = [(cell, json.loads(Path(path).read_text()), fit.read_fit(fit_path(build, corner.base.name, cell)))
+             for cell, path, _ in predicted["found"]]
     description = kit_description(build, corner.name, found[0][0])
     path = Path(build) / "lib" / f"asap7_seq_R_{corner.name}.lib"
     write_classes(corner, description["header"], found, path, " ".join(predicted["notes"]))
@@ -208,11 +220,11 @@ def written(tables, cell_name, left_out):
 
 
 def write_classes(corner, header, found, path, notes):
-    """Write a predicted library of (cell, tables path, fit) entries"""
+    """Write a predicted library of (cell, tables, fit) entries"""
     tables_list, cells, texts = [], [], []
-    for cell, tables_path, content in found:
+    for cell, found_tables, content in found:
         left_out = content.get("left_out", {})
-        tables, description = written(json.loads(Path(tables_path).read_text()), cell, left_out)
+        tables, description = written(found_tables, cell, left_out)
         tables_list.append(tables)
         cells.append(description)
         if left_out:
@@ -231,7 +243,8 @@ def predict_stress(cells, build, run=None):
     for cell in cells:
         root, paths, shifts = ageing.stress_product(cell, build)
         print(f"wrote {paths['netlist']} from {ageing.STRESS_CARD.name} by the product path", flush=True)
-        found.append(predict_tables(cell, corner, build, shifts, run, notes))
+        cell, path, content = predict_tables(cell, corner, build, shifts, run, notes)
+        found.append((cell, json.loads(path.read_text()), content))
     description = kit_description(root, corner.name, cells[0])
     library = Path(build) / "lib" / f"asap7_seq_R_{corner.name}.lib"
     write_classes(corner, description["header"], found, library, " ".join(notes))
@@ -274,32 +287,89 @@ def read_shifts(path, devices):
     return content, shifts
 
 
-def predict_file(cell, base, build, shifts_file, out, run=None):
-    """Write the library of a user's shifts file, predicted with no ngspice run"""
+def predict_file(cell, base, shifts_file, out, models, build, run=None):
+    """Write the library of a user's shifts file from a cell's ageing model at a supply, with no ngspice run"""
     started = time.perf_counter()
-    content = fit.read_fit(fit_path(build, base.name, cell))
-    header, shifts = read_shifts(shifts_file, content["devices"])
+    path, content = load_model(cell, base.name, models)
+    found_fit = content["fit"]
+    header, shifts = read_shifts(shifts_file, found_fit["devices"])
     if header.get("cell", cell) != cell:
         raise PredictError(f"{shifts_file}: shifts of {header['cell']}, not of {cell}")
     name = f"{base.name}_shifts_{Path(shifts_file).stem}"
-    tables, content = predict_cell(cell, base, build, shifts, name, run)
-    path = Path(build) / "tables" / name / f"{cell}.json"
-    write_json(path, tables)
-    note = extrapolation_note(shifts, content)
-    for transistor in beyond_reach(shifts, content["reach"]):
+    tables = predict_with(found_fit, content["fresh"], cell, base, shifts, name, run, path)
+    note = extrapolation_note(shifts, found_fit)
+    for transistor in beyond_reach(shifts, found_fit["reach"]):
         print(f"extrapolation: {transistor} shifts by {shifts[transistor] * MILLI:.1f} mV, beyond the design's reach "
-              f"of {content['reach']['volts'] * MILLI:.1f} mV", flush=True)
-    found, outside = outside_domain(shifts, content)
+              f"of {found_fit['reach']['volts'] * MILLI:.1f} mV", flush=True)
+    distance, outside = outside_domain(shifts, found_fit)
     if outside:
-        print(f"extrapolation: the shift vector lies outside the validated domain, distance {found:.4g} against "
-              f"the limit {content['domain']['limit']:.4g}", flush=True)
-    description = kit_description(build, base.name, cell)
-    text = f"Aged from {base.name} by the shifts of {Path(shifts_file).name}, a signed value for each transistor."
+        print(f"extrapolation: the shift vector lies outside the validated domain, distance {distance:.4g} against "
+              f"the limit {found_fit['domain']['limit']:.4g}", flush=True)
+
+    # write the tables and the library
+    write_json(Path(build) / "tables" / name / f"{cell}.json", tables)
+    text = (f"Aged from {base.name} ({base.vdd:.2f} V) by the shifts of {Path(shifts_file).name}, a signed value for "
+            f"each transistor, with the ageing model {path.name}.")
     out = Path(out)
-    write_classes(ShiftsCorner(name, base), description["header"], [(cell, path, content)], out,
+    write_classes(ShiftsCorner(name, base), content["header"], [(cell, tables, found_fit)], out,
                   " ".join(part for part in (text, note) if part))
     print(f"wrote {out} in {time.perf_counter() - started:.2f} s with no ngspice run", flush=True)
     return out
+
+
+# Committed ageing models
+
+def load_model(cell, base_name, models):
+    """A cell's ageing model at a base corner, refused with the file's name"""
+    path = model.model_path(cell, base_name, models)
+    try:
+        content = model.read_model(path)
+        devices, sets = model.states(content, path)
+    except model.ModelError as error:
+        raise PredictError(str(error)) from None
+    if content["cell"] != cell or content["corner"] != base_name:
+        raise PredictError(f"{path}: a model of {content['cell']} at {content['corner']}, not of {cell} at {base_name}")
+    content["devices_and_sets"] = devices, sets
+    return path, content
+
+
+def predict_corner_from_models(cells, corner_name, build, models, run=None):
+    """Write the aged netlists, predicted tables and library of an aged corner from the cells' ageing models,
+    everything computed before anything is written"""
+    corner = corners.lookup(corner_name)
+    if not corners.is_aged(corner) or corner.name == corners.STRESS:
+        raise PredictError(f"corner {corner_name} is not an aged corner of a model, workload and lifetime")
+    started = time.perf_counter()
+    found_card = ageing.card_of(corner)
+
+    # predict each cell
+    computed = []
+    for cell in cells:
+        path, content = load_model(cell, corner.base.name, models)
+        devices, sets = content["devices_and_sets"]
+        _, shifts, _ = ageing.shifts_of(corner, cell, devices, sets, found_card)
+        tables = predict_with(content["fit"], content["fresh"], cell, corner.base, shifts, corner.name, run, path)
+        computed.append((cell, path, content, shifts, tables))
+
+    # write the netlists, tables and library
+    found, notes = [], []
+    for cell, path, content, shifts, tables in computed:
+        devices, sets = content["devices_and_sets"]
+        ageing.setup_aged(cell, corner, build, devices, sets, found_card)
+        write_json(Path(build) / "tables" / corner.name / f"{cell}.json", tables)
+        notes.append(f"{cell}: the fit, the fresh tables and the states come from the ageing model {path.name} of "
+                     f"run {content['run']}.")
+        note = extrapolation_note(shifts, content["fit"])
+        if note:
+            print(f"{cell} at {corner.name}: {note}", flush=True)
+            notes.append(f"{cell}: {note}")
+        found.append((cell, tables, content["fit"]))
+    library = Path(build) / "lib" / f"asap7_seq_R_{corner.name}.lib"
+    write_classes(corner, computed[0][2]["header"], found, library, " ".join(notes))
+    seconds = time.perf_counter() - started
+    print(f"wrote {library} from {', '.join(str(entry[1]) for entry in computed)} in {seconds:.2f} s with no "
+          "ngspice run", flush=True)
+    return library, seconds
 
 
 def kit_description(build, corner, cell):

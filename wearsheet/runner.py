@@ -19,7 +19,7 @@ NODESET = "nodeset.sp"
 COUNTER = "transients"
 
 # the CI steps that a run's summary files its jobs under, each of which a CI run counts
-STEPS = ("fresh", "states", "direct", "samples", "faults")
+STEPS = ("fresh", "states", "direct", "samples", "committed", "faults")
 
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.+-]*")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")

@@ -18,6 +18,7 @@ CI_AIM = 11000
 
 STEPS = runner.STEPS
 STEP_NAMES = {"fresh": "fresh tables", "states": "states", "direct": "direct aged corner", "samples": "aged samples",
+              "committed": "held-out vectors of the committed models",
               "faults": "fault runs"}
 
 

@@ -576,9 +576,9 @@ def source_label(entry):
     return f"{entry['source']} ({entry['outside']} of {entry['samples']} outside the domain)"
 
 
-def learning_lines(curve, cell, run, build, found):
+def learning_lines(curve, cell, run, build, found, base=None):
     """Held-out worst error of each class over the gated points, and of setup and hold by source, against the
-    number of training samples"""
+    number of training samples, with the base corner named where a run has several"""
     rows = curve.get("rows")
     if not isinstance(rows, list) or not rows:
         raise ReportError(f"the learning curve of {cell} has no rows")
@@ -616,8 +616,9 @@ def learning_lines(curve, cell, run, build, found):
                                   f"worst of {entry['source']}")
 
     # table of the gated worst
-    plot = plots.learning_curve_plot(rows, cell, run, build / "plots" / "learning_curve.png")
-    lines = ["## Learning curve", "",
+    plot = plots.learning_curve_plot(rows, cell, run, build / "plots" / (f"learning_curve_{base}.png" if base else
+                                                                          "learning_curve.png"))
+    lines = [f"## Learning curve{f' at {base}' if base else ''}", "",
              f"The held-out worst error of each class over the gated points for a fit on the first quarter, half, "
              f"three quarters and all of the training samples of {cell} in one fixed order (the plot is `{plot}`):",
              "", "| Training samples | Delay (ps) | Slew (ps) | Setup (ps) | Hold (ps) |",
@@ -671,82 +672,111 @@ def form_text(fitted, path):
     return sentence[0].upper() + sentence[1:]
 
 
-def sample_lines(flow, run, build, summary):
-    """Samples, fits, held-out gate, full-grid comparison, learning curve and prediction time of a run"""
+def sample_lines(flow, run, build, summary, holdout_of=None):
+    """Samples, fits, held-out gate, full-grid comparison and learning curve of each supply of a run, and its
+    prediction times. A run of one supply reads the held-out verdict build/checks/holdout.json, and a run of
+    several supplies a verdict for each."""
     if not summary.get("samples"):
         return []
-    holdout = read_json(build / "checks" / "holdout.json")
-    if holdout.get("check") != "holdout" or not holdout.get("kinds"):
-        raise ReportError("the holdout check wrote no classes")
+    several = len(summary["samples"]) > 1
+    if holdout_of is None:
+        holdout_of = lambda base: build / "checks" / "holdout.json"  # noqa: E731
     lines = []
-    for entry in summary.get("samples", []):
-        cell, base = entry["cell"], entry["corner"]
-        found = read_json(build / "samples" / base / f"{cell}.json")
-        fitted = read_json(build / "fit" / base / f"{cell}.json")
-        reach = found["reach"]
+    for entry in summary["samples"]:
+        holdout = read_json(holdout_of(entry["corner"]))
+        if holdout.get("check") != "holdout" or not holdout.get("kinds"):
+            raise ReportError(f"the holdout check of {entry['corner']} wrote no classes")
+        lines += supply_lines(run, build, entry, holdout, entry["corner"] if several else None)
 
-        # samples by source
-        lines += ["## Aged samples", "",
-                  f"Each aged sample of {cell} is one shift vector at {base} ({found['vdd']:.2f} V) with one deck "
-                  f"that carries all of its measurements. The design's reach R is {1000 * reach['volts']:.1f} mV, "
-                  f"the larger of the stress card's S ({1000 * reach['stress']:.1f} mV) and the "
-                  f"{reach['percentile']}th percentile of the largest shift of {reach['draws']} single trap samples "
-                  f"at the {reach['preset']} preset and {reach['lifetime']:g} s ({1000 * reach['trap_percentile']:.1f} "
-                  f"mV). Its loss of gate drive |u| is {found['reach_u']:.3f} for the type it is greater for. An aged "
-                  "setup or hold entry starts from its fresh entry plus the change found before it in the same deck, "
-                  "and its trials exclude the reference runs, as the budget of 6 counts them.", "",
-                  "| Source | Samples | Training | Held out | Failed | Transients | Aged setup and hold entries | "
-                  "Trials an entry | Greatest | Core-minutes | Transient over yardstick |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-        for row in found["sources"]:
-            mean = f"{row['trials_per_entry']:.2f}" if row["trials_per_entry"] is not None else "none"
-            ratio = row["core_seconds"] / row["transients"] / row["yardstick_seconds"]
-            lines.append(f"| {row['source']} | {row['samples']} | {row['training']} | {row['heldout']} | "
-                         f"{len(row['failed'])} | {row['transients']} | {row['constraint_entries']} | {mean} | "
-                         f"{row['greatest_trials'] if row['greatest_trials'] is not None else 'none'} | "
-                         f"{row['core_seconds'] / 60:.1f} | {ratio:.2f} |")
-        entries = sum(row["constraint_entries"] for row in found["sources"])
-        trials = sum(row["constraint_trials"] for row in found["sources"])
-        transients = sum(row["transients"] for row in found["sources"])
-        lines += ["", f"All sources: {transients} transients, {trials / entries:.2f} trials an aged setup or hold "
-                  f"entry on the mean over {entries} entries (budget 6).", ""]
-        failed = [record["name"] for record in found["samples"] if record["failed"]]
-        lines += [f"Failed samples: {', '.join(failed) if failed else 'none'}.", ""]
+    # prediction time
+    direct = [cell for cell in summary["cells"] if cell["corner"] in flow.get("direct", [])]
+    lines += ["## Prediction time", "", "| Predicted corner | Prediction (s) | Direct run it replaces (core-minutes) | "
+              "Ratio |", "| --- | --- | --- | --- |"]
+    for prediction in summary.get("predictions", []):
+        base = corners.lookup(prediction["corner"]).base.name
+        for cell in direct:
+            if corners.lookup(cell["corner"]).base.name != base:
+                continue
+            lines.append(f"| {prediction['corner']} | {prediction['seconds']:.2f} | {cell['core_seconds'] / 60:.1f} "
+                         f"({cell['corner']}) | {cell['core_seconds'] / prediction['seconds']:.0f} |")
+    lines.append("")
+    return lines
 
-        # largest |u| against the reach
-        lines += ["Largest |u| of each sample against the reach's:", "",
-                  "| Source | Least | Median | Greatest | Samples beyond the reach |", "| --- | --- | --- | --- | --- |"]
-        for source in dict.fromkeys(record["source"] for record in found["samples"]):
-            values = sorted(record["largest_u"] for record in found["samples"] if record["source"] == source)
-            beyond = [record for record in found["samples"]
-                      if record["source"] == source and record["largest_u"] > found["reach_u"] + 1e-12]
-            named = ", ".join(f"{record['name']} ({record['largest_u']:.3f}, {record['largest_transistor']})"
-                              for record in beyond) or "none"
-            lines.append(f"| {source} | {values[0]:.3f} | {values[len(values) // 2]:.3f} | {values[-1]:.3f} | "
-                         f"{named} |")
-        lines.append("")
 
-        # fits
-        lines += ["## Regression", "",
-                  f"One ridge regression for each arc and table kind of {cell} at {base}, on the loss of gate drive "
-                  "u of each transistor, its products with both index values and their logarithms, and its square, "
-                  "after StandardScaler. Alpha is chosen by GroupKFold over samples. Delays and slews predict the "
-                  "relative change from the fresh table, setup and hold the change in ps. "
-                  + form_text(fitted, build / "fit" / base / f"{cell}.json"), "",
-                  "| Fit | Form | Rows | Training samples | Alpha |", "| --- | --- | --- | --- | --- |"]
-        for key, model in fitted["models"].items():
-            lines.append(f"| {key} | {model['form']} | {model['rows']} | {model['samples']} | {model['alpha']:.3g} |")
-        lines.append("")
+def supply_lines(run, build, entry, holdout, named=None):
+    """Samples, fits, held-out gate, full-grid comparison and learning curve of a cell at one base corner, its
+    name in the headings where named"""
+    cell, base = entry["cell"], entry["corner"]
+    at = f" at {named}" if named else ""
+    found = read_json(build / "samples" / base / f"{cell}.json")
+    fitted = read_json(build / "fit" / base / f"{cell}.json")
+    reach = found["reach"]
+
+    # samples by source
+    lines = [f"## Aged samples{at}", "",
+             f"Each aged sample of {cell} is one shift vector at {base} ({found['vdd']:.2f} V) with one deck "
+             f"that carries all of its measurements. The design's reach R is {1000 * reach['volts']:.1f} mV, "
+             f"the larger of the stress card's S ({1000 * reach['stress']:.1f} mV) and the "
+             f"{reach['percentile']}th percentile of the largest shift of {reach['draws']} single trap samples "
+             f"at the {reach['preset']} preset and {reach['lifetime']:g} s ({1000 * reach['trap_percentile']:.1f} "
+             f"mV). Its loss of gate drive |u| is {found['reach_u']:.3f} for the type it is greater for. An aged "
+             "setup or hold entry starts from its fresh entry plus the change found before it in the same deck, "
+             "and its trials exclude the reference runs, as the budget of 6 counts them.", "",
+             "| Source | Samples | Training | Held out | Failed | Transients | Aged setup and hold entries | "
+             "Trials an entry | Greatest | Core-minutes | Transient over yardstick |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in found["sources"]:
+        if not row["samples"]:
+            lines.append(f"| {row['source']} | 0 | 0 | 0 | 0 | 0 | 0 | none | none | 0.0 | none |")
+            continue
+        mean = f"{row['trials_per_entry']:.2f}" if row["trials_per_entry"] is not None else "none"
+        ratio = row["core_seconds"] / row["transients"] / row["yardstick_seconds"]
+        lines.append(f"| {row['source']} | {row['samples']} | {row['training']} | {row['heldout']} | "
+                     f"{len(row['failed'])} | {row['transients']} | {row['constraint_entries']} | {mean} | "
+                     f"{row['greatest_trials'] if row['greatest_trials'] is not None else 'none'} | "
+                     f"{row['core_seconds'] / 60:.1f} | {ratio:.2f} |")
+    entries = sum(row["constraint_entries"] for row in found["sources"])
+    trials = sum(row["constraint_trials"] for row in found["sources"])
+    transients = sum(row["transients"] for row in found["sources"])
+    core_minutes = sum(row["core_seconds"] for row in found["sources"]) / 60
+    lines += ["", f"All sources: {transients} transients and {core_minutes:.1f} core-minutes, {trials / entries:.2f} "
+              f"trials an aged setup or hold entry on the mean over {entries} entries (budget 6).", ""]
+    failed = [record["name"] for record in found["samples"] if record["failed"]]
+    lines += [f"Failed samples: {', '.join(failed) if failed else 'none'}.", ""]
+
+    # largest |u| against the reach
+    lines += ["Largest |u| of each sample against the reach's:", "",
+              "| Source | Least | Median | Greatest | Samples beyond the reach |", "| --- | --- | --- | --- | --- |"]
+    for source in dict.fromkeys(record["source"] for record in found["samples"]):
+        values = sorted(record["largest_u"] for record in found["samples"] if record["source"] == source)
+        beyond = [record for record in found["samples"]
+                  if record["source"] == source and record["largest_u"] > found["reach_u"] + 1e-12]
+        named_samples = ", ".join(f"{record['name']} ({record['largest_u']:.3f}, {record['largest_transistor']})"
+                                  for record in beyond) or "none"
+        lines.append(f"| {source} | {values[0]:.3f} | {values[len(values) // 2]:.3f} | {values[-1]:.3f} | "
+                     f"{named_samples} |")
+    lines.append("")
+
+    # fits
+    lines += [f"## Regression{at}", "",
+              f"One ridge regression for each arc and table kind of {cell} at {base}, on the loss of gate drive "
+              "u of each transistor, its products with both index values and their logarithms, and its square, "
+              "after StandardScaler. Alpha is chosen by GroupKFold over samples. Delays and slews predict the "
+              "relative change from the fresh table, setup and hold the change in ps. "
+              + form_text(fitted, build / "fit" / base / f"{cell}.json"), "",
+              "| Fit | Form | Rows | Training samples | Alpha |", "| --- | --- | --- | --- | --- |"]
+    for key, model in fitted["models"].items():
+        lines.append(f"| {key} | {model['form']} | {model['rows']} | {model['samples']} | {model['alpha']:.3g} |")
+    lines.append("")
 
     # held-out gate
-    found = gate_sources(holdout)
-    order = [entry["source"] for entry in found if entry["measured"]]
-    absent = [entry["source"] for entry in found if not entry["measured"]]
-    sentence, table = gate_lines(holdout, found)
-    lines += ["## Held-out gate", ""] + sentence
-    for entry in summary.get("samples", []):
-        comparisons = read_json(build / "fit" / entry["corner"] / f"{entry['cell']}.comparisons.json")
-        lines += domain_lines(comparisons, entry["cell"], entry["corner"], order, absent)
+    gate = gate_sources(holdout)
+    order = [source["source"] for source in gate if source["measured"]]
+    absent = [source["source"] for source in gate if not source["measured"]]
+    sentence, table = gate_lines(holdout, gate)
+    lines += [f"## Held-out gate{at}", ""] + sentence
+    comparisons = read_json(build / "fit" / base / f"{cell}.comparisons.json")
+    lines += domain_lines(comparisons, cell, base, order, absent)
     lines += table
     if holdout.get("left_out"):
         one = len(holdout["left_out"]) == 1
@@ -761,27 +791,45 @@ def sample_lines(flow, run, build, summary):
     lines += ["", f"Every entry of {grid['corner']}, measured directly (its mean-shift vector is none of the samples), "
               "against its prediction, with the same bounds:", "",
               "| Table | Entries | Worst error (ps) | Point | Met |", "| --- | --- | --- | --- | --- |"]
-    for table in grid["tables"]:
-        worst = table["worst"]
-        lines.append(f"| {table['table']} | {table['count']} | {worst['error_ps']:+.3f} | "
-                     f"({worst['index'][0]}, {worst['index'][1]}) | {'yes' if table['met'] else 'no'} |")
+    for table_entry in grid["tables"]:
+        worst = table_entry["worst"]
+        lines.append(f"| {table_entry['table']} | {table_entry['count']} | {worst['error_ps']:+.3f} | "
+                     f"({worst['index'][0]}, {worst['index'][1]}) | {'yes' if table_entry['met'] else 'no'} |")
     lines.append("")
 
     # learning curve
-    for entry in summary.get("samples", []):
-        cell, base = entry["cell"], entry["corner"]
-        curve = read_json(build / "fit" / base / f"{cell}.learning.json")
-        lines += learning_lines(curve, cell, run, build, found)
+    curve = read_json(build / "fit" / base / f"{cell}.learning.json")
+    lines += learning_lines(curve, cell, run, build, gate, named)
+    return lines
 
-    # prediction time
-    direct = [cell for cell in summary["cells"] if cell["corner"] in flow.get("direct", [])]
-    lines += ["## Prediction time", "", "| Predicted corner | Prediction (s) | Direct run it replaces (core-minutes) | "
-              "Ratio |", "| --- | --- | --- | --- |"]
-    for prediction in summary.get("predictions", []):
-        for cell in direct:
-            lines.append(f"| {prediction['corner']} | {prediction['seconds']:.2f} | {cell['core_seconds'] / 60:.1f} "
-                         f"({cell['corner']}) | {cell['core_seconds'] / prediction['seconds']:.0f} |")
-    lines.append("")
+
+def committed_lines(build):
+    """The digests of the committed ageing models and the held-out vector of each other supply"""
+    found = read_json(build / "checks" / "digests.json")
+    vectors = read_json(build / "checks" / "vectors.json")
+    if found.get("check") != "digests" or not isinstance(found.get("models"), list) or not found["models"]:
+        raise ReportError(f"{build / 'checks' / 'digests.json'}: no models")
+    if vectors.get("check") != "vector" or not isinstance(vectors.get("vectors"), list) or not vectors["vectors"]:
+        raise ReportError(f"{build / 'checks' / 'vectors.json'}: no vectors")
+    lines = ["## Committed ageing models", "",
+             "CI predicts a library of each other supply from its committed ageing model, which signoff's `arcs` "
+             "runs on that corner's aged netlist, and measures one held-out vector of that supply directly at the "
+             "held-out points under the held-out gate's bounds. It recomputes the content digest of each file that "
+             "made each model.", "",
+             "| Model | Run | Digests |", "| --- | --- | --- |"]
+    for row in found["models"]:
+        lines.append(f"| `{row['model']}` | {row['run']} | {row['failure'] or 'every file unchanged'} |")
+    lines += ["", "| Supply | Vector | Class | Points | Worst error (ps) | Table | Point | Median of abs error (ps) | "
+              "Met |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in vectors["vectors"]:
+        checked_kinds(row.get("kinds"), f"vector of {row.get('corner')}")
+        for kind in KINDS:
+            summary = row["kinds"][kind]
+            worst = summary["worst"]
+            lines.append(f"| {row['corner']} | {row['sample']} ({row['source']}) | {kind} | {summary['count']} | "
+                         f"{worst['error_ps']:+.3f} | {worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | "
+                         f"{summary['median_ps']:.3f} | {'yes' if summary['met'] else 'no'} |")
+    lines += ["", f"The vectors' verdict is {vectors['verdict']}, the digests' {found['verdict']}.", ""]
     return lines
 
 
@@ -958,11 +1006,13 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     # ageing
     lines += ageing_lines(flow, run, build)
     lines += sample_lines(flow, run, build, summary)
+    lines += committed_lines(build)
 
     # not run
-    lines += ["## Not run", "", "The samples and fits of the other supplies, the other presets and lifetimes in a "
-              "written library, the other cells' aged libraries, SDF, Verilog and the timed paths are not built yet. "
-              "Each stands in `signoff/pending` with its reason.", ""]
+    lines += ["## Not run", "", "The samples and fits of the other supplies are measured by `make ageing`, and CI "
+              "checks their committed models as above. The other presets and lifetimes in a written library, the other "
+              "cells' aged libraries, SDF, Verilog and the timed paths are not built yet. Each stands in "
+              "`signoff/pending` with its reason.", ""]
 
     return save_report(lines, reports, run)
 
@@ -998,4 +1048,90 @@ def write_release_report(flow, run, build, reports, signoff_folder):
               "and ageing models are the work of `make ageing`, which writes a report of its own. SDF, Verilog and "
               "the timed paths are not built yet, and each stands in `signoff/pending` with its reason.", ""]
 
+    return save_report(lines, reports, run)
+
+
+def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
+    """The report of one cell's ageing run at the three TT supplies"""
+    build, reports = Path(build), Path(reports)
+    summary = read_json(build / "runs" / run / "summary.json")
+    if summary.get("run") != run:
+        raise ReportError(f"{build / 'runs' / run / 'summary.json'}: holds run {summary.get('run')}, not {run}")
+    (cell,) = flow["cells"]
+    entries = {entry["corner"]: entry for entry in summary.get("samples", [])}
+    bases = list(entries)
+    if not bases:
+        raise ReportError(f"run {run} has no aged samples")
+    direct = {corners.lookup(name).base.name: name for name in flow.get("direct", [])}
+    measured = {entry["corner"]: entry for entry in summary["cells"]}
+    lines = [f"# Ageing run {run}", "",
+             f"Run {run} measured the aged samples of {cell} at {', '.join(bases)}, the same sources, roles and "
+             "held-out points at each supply, with the design's reach, the model vectors and the stress card's shifts "
+             "worked out again from the cards at that supply. It fitted one regression a supply against the fresh "
+             "tables of that supply, held each fit to its held-out gate and to a corner measured directly on the "
+             "full grid, and wrote one ageing model a supply. Every figure below comes from run "
+             f"{run}.", ""]
+
+    # what was run
+    lines += ["## What was run", "",
+              "| Supply | Fresh tables | Aged samples | Direct corner | Held-out gate | Ageing model |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    totals = [0, 0.0]
+    for base in bases:
+        fresh, aged = measured[base], measured[direct[base]]
+        sources = entries[base]["sources"]
+        counts = [sum(count["transients"] for count in fresh["kinds"].values()),
+                  sum(row["transients"] for row in sources),
+                  sum(count["transients"] for count in aged["kinds"].values())]
+        minutes = [fresh["core_seconds"] / 60, sum(row["core_seconds"] for row in sources) / 60,
+                   aged["core_seconds"] / 60]
+        totals[0] += sum(counts)
+        totals[1] += sum(minutes)
+        verdict = read_json(build / "checks" / f"holdout_{base}.json")
+        path = Path(models) / cell / f"ageing_{base}.json"
+        size = f"`{path}`, {path.stat().st_size / 1000:.1f} kB" if path.is_file() else "not written"
+        lines.append(f"| {corners.lookup(base).vdd:.2f} V ({base}) | {counts[0]} transients, {minutes[0]:.1f} "
+                     f"core-minutes | {sum(row['samples'] for row in sources)} samples, {counts[1]} transients, "
+                     f"{minutes[1]:.1f} core-minutes | {direct[base]}, {counts[2]} transients, {minutes[2]:.1f} "
+                     f"core-minutes | {verdict['verdict']} | {size} |")
+    states = [job for job in summary["jobs"].values() if job["step"] == "states"]
+    lines += ["", f"The run took {totals[0]} transients and {totals[1]:.1f} core-minutes in the tables and samples, "
+              f"beside {len(states)} states jobs of {sum(job['transients'] for job in states)} transients"
+              + (f", and {wall_seconds / 60:.1f} minutes of wall time on {len(os.sched_getaffinity(0))} cores."
+                 if wall_seconds is not None else ". Its wall time was not measured."), ""]
+
+    # each supply's samples, gate, grid and learning curve
+    lines += sample_lines(flow, run, build, summary, lambda base: build / "checks" / f"holdout_{base}.json")
+
+    # greatest shifts of each preset
+    lines += ["## Shifts of the presets", ""]
+    aged = [name for name in flow["corners"] if corners.is_aged(corners.lookup(name))]
+    for base in bases:
+        first = next(name for name in aged if corners.lookup(name).base.name == base)
+        record = build / "ageing" / first / f"{cell}.json"
+        plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
+        try:
+            _, devices, sets = plots.recorded_states(record)
+            curves = plots.shift_plot(cell, base, devices, sets, run, plot)
+            lines += preset_lines(cell, base, record, devices, sets, curves, plot)
+        except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
+            raise ReportError(str(error)) from None
+
+    # the models
+    lines += ["## Ageing models", "",
+              "Each model holds the fit, the fresh tables, the states record and the kit header of its supply, with "
+              "the content digest of each file that made it, and `wearsheet predict` reads it alone.", "",
+              "| Supply | Model | Training samples | Reach (mV) | Held-out worst delay, slew, setup, hold (ps) | "
+              "Classes left out |", "| --- | --- | --- | --- | --- | --- |"]
+    for base in bases:
+        path = Path(models) / cell / f"ageing_{base}.json"
+        if not path.is_file():
+            lines.append(f"| {base} | not written | | | | |")
+            continue
+        content = read_json(path)
+        worst = ", ".join(f"{content['heldout'][kind]['worst_ps']:+.3f}" for kind in KINDS)
+        lines.append(f"| {base} | `{path}` | {content['training_samples']} | "
+                     f"{1000 * content['reach']['volts']:.1f} | {worst} | {listed(sorted(content['left_out'])) or 'none'} |")
+    lines += ["", "## Not run", "", "The libraries of every workload and lifetime at each supply, SDF, Verilog and the "
+              "timed paths are not built yet. Each stands in `signoff/pending` with its reason.", ""]
     return save_report(lines, reports, run)
