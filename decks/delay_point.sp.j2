@@ -84,10 +84,13 @@ while point lt {{ names | length }}
 {% if sequence == 'latch' %}
     * The data pin moves again once the latch has closed, clear of its hold time.
     let second_data = clock_fall + clock_ramp + 100e-12 + data_ramp / 2
-{% else %}
-    let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
-{% endif %}
     let second_clock = clock_fall + clock_ramp + 50e-12 + clock_ramp / 2
+{% else %}
+    * The clock stays low for the lead time, so the master latch has taken the new data before the second
+    * edge as it had before the first. A low phase of 50 ps left a weakened cell at 0.63 V storing nothing.
+    let second_data = first_clock + clock_ramp / 2 + 50e-12 + data_ramp / 2
+    let second_clock = clock_fall + clock_ramp + lead + clock_ramp / 2
+{% endif %}
     if second_data + lead gt second_clock
       let second_clock = second_data + lead
     end
