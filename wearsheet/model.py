@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from wearsheet import corners, kit, workload
+from wearsheet import kit, workload
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
@@ -189,11 +189,4 @@ def states(content, path):
     if [device.get("name") for device in devices] != [device["name"] for device in content["fit"]["devices"]]:
         raise ModelError(f"{path}: the states section's transistors are not the fit's")
     return devices, sets
-
-
-def base_of(content):
-    corner = corners.lookup(content["corner"])
-    if corners.is_aged(corner):
-        raise ModelError(f"an ageing model is of a fresh base corner, not of {corner.name}")
-    return corner
 
