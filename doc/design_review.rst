@@ -668,9 +668,9 @@ of the architecture*, section *Review of the supply, ageing-model and format
 plan*. A random draw at that review predicted two shift vectors within the
 reach with ``wearsheet predict`` and measured them with a deck of its own. It
 found the case of row V6, and issue 20 of the project repaired it with rows V2
-and V7 to V10. Rows V1 and V3 to V5 belong to the committed ageing models and
-the written formats, which are not built yet and stand on the pending list
-under ``spec:corner:tt_0p63``, ``spec:corner:tt_0p77``, ``spec:lib:aged``,
+and V7 to V10. Issue 21 built the other supplies and the committed ageing
+models with rows V1 and V5. Rows V3 and V4 belong to the written formats,
+which are not built yet and stand on the pending list under
 ``spec:format:sdf``, ``spec:format:verilog_specify`` and
 ``spec:check:icarus``. The numbers of each failing case come from the review
 and were not repeated for this page, except where a row names a run.
@@ -813,6 +813,40 @@ of their samples is in the fit.
        ci-82a9c6d.
      - Built. In run ci-82a9c6d the stress vector at 1e6 s is missed by -1.052 ps on
        setup and -1.095 ps on hold, and lies at 53.8 against the limit.
+   * - V1
+     - high
+     - On a fresh clone ``wearsheet predict`` at 0.63 V stopped with "no
+       states ... run the flow first", because the duty factors need the
+       states record, which only the states deck writes, and the planned
+       model held only the fit and the fresh tables.
+     - The ageing model of a supply, ``models/CELL/ageing_CORNER.json``,
+       holds the fit, the fresh tables, the states record of that supply and
+       the kit header values that the writer needs, and ``wearsheet
+       predict`` reads that file alone, computing every table before it
+       writes anything.
+     - ``tests/test_model.py`` predicts a corner of each supply and a shifts
+       file at each supply with an empty build folder and ngspice off the
+       PATH, and refuses a missing, truncated or garbled model, one without
+       its states or fit, garbled states, a garbled fit and a supply with no
+       model, each with the file's name and nothing written.
+     - V1_STATE
+   * - V5
+     - medium
+     - A change to the capacitance deck moves D's capacitance by 20%. CI
+       rebuilds the 0.70 V model, the committed 0.63 V and 0.77 V models keep
+       the old figure, signoff compares capacitance only within a factor of
+       1.35 and the held-out vector measures no capacitance, so CI passes
+       while the libraries of the supplies disagree.
+     - Each ageing model records the SHA-256 of the decks, the cell
+       description, the netlist writer, the BTI and workload cards and the
+       fit's code with its validated domain. ``wearsheet check digests``
+       recomputes them in CI and fails on a changed, new or missing file,
+       naming the ``make ageing CELL=...`` run that is needed.
+     - ``tests/test_model.py`` fails a model after one changed byte of
+       ``decks/delay.sp.j2``, naming the file, fails a deck added or a cell
+       description gone, fails a model without digests, and passes an
+       unchanged tree and every committed model.
+     - V5_STATE
 
 The trials, in the order they were made. Runs dev20base to dev20ref measured
 samples with decks of the product in a scratch folder, and their reports were

@@ -760,3 +760,62 @@ def test_fit_without_form(tmp_path):
     spoil_json(path, lambda content: content["models"]["hold_rising/D/data/rise"].update(form="quadratic"))
     with pytest.raises(report.ReportError):
         sample_text(build)
+
+
+# Report of an ageing run
+
+AGEING = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt", "tt_traps_worst_1e8"], "samples": True,
+          "direct": ["tt_traps_worst_1e8"]}
+
+
+def ageing_folder(tmp_path):
+    """The sample folder renamed as an ageing run of one supply, with its held-out verdict, its states record and
+    an ageing model"""
+    build = sample_folder(tmp_path)
+    cell = AGEING["cells"][0]
+    summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
+    summary["run"] = "ageing-test"
+    summary["jobs"] = {"tt_states": {"step": "states", "transients": 2}, **summary["jobs"]}
+    (build / "runs" / "ageing-test").mkdir()
+    (build / "runs" / "ageing-test" / "summary.json").write_text(json.dumps(summary))
+    (build / "checks" / "holdout_tt.json").write_text((build / "checks" / "holdout.json").read_text())
+    states = json.loads((CASES.parent / "workload" / "DFFHQNx1_tt_states.json").read_text())
+    record = dict(cell=cell, corner=dict(name="tt_traps_worst_1e8", base="tt"), transistors=states["transistors"],
+                  states=states["states"])
+    (build / "ageing" / "tt_traps_worst_1e8").mkdir(parents=True)
+    (build / "ageing" / "tt_traps_worst_1e8" / f"{cell}.json").write_text(json.dumps(record))
+    models = tmp_path / "models"
+    (models / cell).mkdir(parents=True)
+    heldout = {kind: dict(worst_ps=error) for kind, error in
+               (("delay", -1.5), ("slew", 0.25), ("setup", -1.25), ("hold", 0.75))}
+    model = dict(training_samples=135, reach=dict(volts=0.1367), heldout=heldout, left_out={})
+    (models / cell / "ageing_tt.json").write_text(json.dumps(model))
+    return build, models
+
+
+def test_ageing_report_names_each_supply_and_model(tmp_path):
+    print("report: an ageing report gives each supply's counts by step, its gate and its model: 714 fresh, 2400 "
+          "sample and 714 direct transients make 3828, and 10.0, 15.0 and 5.9 core-minutes make 30.9")
+    build, models = ageing_folder(tmp_path)
+    path = report.write_ageing_report(AGEING, "ageing-test", build, tmp_path / "reports", models)
+    text = path.read_text()
+    assert path.name == "ageing-test.md" and text.startswith("# Ageing run ageing-test")
+    assert ("| 0.70 V (tt) | 714 transients, 10.0 core-minutes | 50 samples, 2400 transients, 15.0 core-minutes | "
+            "tt_traps_worst_1e8, 714 transients, 5.9 core-minutes | pass |") in text
+    assert "The run took 3828 transients and 30.9 core-minutes in the tables and samples" in text
+    assert "Greatest shift of DFFHQNx1_ASAP7_75t_R at tt for each model and preset" in text
+    assert "| reaction-diffusion | worst |" in text and "| trap-based | best |" in text
+    assert f"| tt | `{models / AGEING['cells'][0] / 'ageing_tt.json'}` | 135 | 136.7 | -1.500, +0.250, -1.250, +0.750 | none |" in text
+    assert "beside 1 states jobs of 2 transients" in text
+
+
+def test_ageing_report_refuses_another_run_or_no_samples(tmp_path):
+    print("report: an ageing report of another run, or of a run without samples, fails")
+    build, models = ageing_folder(tmp_path)
+    with pytest.raises(report.ReportError):
+        report.write_ageing_report(AGEING, "ageing-other", build, tmp_path / "reports", models)
+    summary = json.loads((build / "runs" / "ageing-test" / "summary.json").read_text())
+    summary["samples"] = []
+    (build / "runs" / "ageing-test" / "summary.json").write_text(json.dumps(summary))
+    with pytest.raises(report.ReportError, match="no aged samples"):
+        report.write_ageing_report(AGEING, "ageing-test", build, tmp_path / "reports", models)

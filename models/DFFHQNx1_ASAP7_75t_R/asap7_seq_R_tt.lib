@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt) {
-  /* Written by wearsheet for run release-DFFHQNx1_ASAP7_75t_R-1fa3ba9. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run release-DFFHQNx1_ASAP7_75t_R-a448b4f. The tables come from wearsheet's own ngspice runs. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -155,26 +155,26 @@ library (asap7_seq_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9312, 53.9949, 62.2273, 75.9155, 100.23, 147.133, 240.502", \
-            "50.3877, 55.4556, 63.69, 77.3844, 101.675, 148.596, 241.43", \
-            "53.3804, 58.449, 66.6855, 80.372, 104.67, 151.609, 244.551", \
-            "59.016, 64.0866, 72.3284, 86.0408, 110.309, 157.261, 250.335", \
-            "67.7397, 72.8201, 81.0579, 94.7474, 119.069, 166.007, 259.223", \
-            "80.0911, 85.1623, 93.4135, 107.072, 131.396, 178.335, 271.643", \
-            "97.2471, 102.327, 110.562, 124.275, 148.594, 195.501, 288.839" \
+            "48.9329, 53.9959, 62.2247, 75.9221, 100.198, 147.165, 240.465", \
+            "50.3825, 55.445, 63.6818, 77.3763, 101.672, 148.623, 241.931", \
+            "53.381, 58.4458, 66.6761, 80.348, 104.648, 151.611, 244.9", \
+            "59.0097, 64.0785, 72.3086, 86.0163, 110.292, 157.241, 250.555", \
+            "67.7275, 72.8069, 81.0403, 94.7409, 119.038, 165.973, 259.279", \
+            "80.0839, 85.1542, 93.3995, 107.062, 131.387, 178.319, 271.648", \
+            "97.2439, 102.322, 110.555, 124.265, 148.609, 195.492, 288.833" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.5245, 25.6584, 38.5954, 62.7924, 111.329, 210.797, 413.115", \
-            "18.5227, 25.6797, 38.4611, 62.5388, 111.32, 210.78, 413.117", \
-            "18.5112, 25.674, 38.5855, 62.8199, 111.303, 210.797, 413.104", \
-            "18.5291, 25.5612, 38.5307, 62.7597, 111.261, 210.771, 413.107", \
-            "18.5596, 25.6429, 38.5297, 62.8252, 111.32, 210.792, 413.119", \
-            "18.5833, 25.6185, 38.5138, 62.8242, 111.224, 210.763, 413.091", \
-            "18.5434, 25.6904, 38.6445, 62.4817, 111.293, 210.815, 413.098" \
+            "18.5298, 25.6934, 38.4829, 62.771, 111.266, 210.757, 413.103", \
+            "18.5307, 25.5686, 38.5931, 62.7951, 111.288, 210.754, 413.051", \
+            "18.5317, 25.6959, 38.6082, 62.7873, 111.268, 210.752, 413.108", \
+            "18.5381, 25.6586, 38.5996, 62.4938, 111.251, 210.713, 413.053", \
+            "18.5166, 25.6433, 38.1806, 62.7922, 111.299, 210.71, 413.046", \
+            "18.5873, 25.6274, 38.5066, 62.8119, 111.216, 210.745, 413.077", \
+            "18.5436, 25.7554, 38.6487, 62.2576, 111.142, 210.796, 413.097" \
           );
         }
         cell_fall (delay_template_7x7) {

@@ -1094,7 +1094,7 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
                      f"core-minutes | {sum(row['samples'] for row in sources)} samples, {counts[1]} transients, "
                      f"{minutes[1]:.1f} core-minutes | {direct[base]}, {counts[2]} transients, {minutes[2]:.1f} "
                      f"core-minutes | {verdict['verdict']} | {size} |")
-    states = [job for job in summary["jobs"].values() if job["step"] == "states"]
+    states = [job for job in summary["jobs"].values() if job.get("step") == "states"]
     lines += ["", f"The run took {totals[0]} transients and {totals[1]:.1f} core-minutes in the tables and samples, "
               f"beside {len(states)} states jobs of {sum(job['transients'] for job in states)} transients"
               + (f", and {wall_seconds / 60:.1f} minutes of wall time on {len(os.sched_getaffinity(0))} cores."

@@ -2,16 +2,16 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts at 0.70 V. The regression gives the aged library at 0.70 V of any workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI writes two of them, at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. In run ci-82a9c6d the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts. There is one regression a supply, at 0.63, 0.70 and 0.77 V, and each is committed with the fresh tables and states of its supply as an ageing model under `models/`. From those files alone `wearsheet predict` writes the aged library of any supply, workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI trains the 0.70 V regression from its own samples, writes two aged libraries at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. It also checks the committed models of 0.63 and 0.77 V. In run ci-82a9c6d the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
 
-A release run characterises one cell fresh at tt, ss and ff, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff that way. The aged tables of every cell but DFFHQNx1, the supplies without kit tables, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+A release run characterises one cell fresh at tt, ss and ff, and at the TT card's 0.63 and 0.77 V, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff at the three kit corners that way. The aged tables of every cell but DFFHQNx1, the other cells at 0.63 and 0.77 V, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
 | `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
-| `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
+| `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the committed ageing models (their digests, a library of 0.63 and of 0.77 V predicted from them, and one held-out vector of each measured directly), checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
 CI calls `.ci/run`, which checks the tools, installs and runs `make test`. The same work took 49.3, 52.8 and 61.1 minutes on 2 cores in runs ci-82a9c6d, ci-f34b4d5 and ci-f48b797, as the machine slowed, most of it the 162 aged samples, with 11,164 ngspice transients against the ceiling of 12,800 that `wearsheet check budget` holds. That misses the plan of 45 minutes and the aim of 11,000 transients, and the last run passed the specification's 60 minutes. The row `plan:ci_time` of `signoff/pending` holds all three.
 
@@ -19,20 +19,21 @@ A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-min
 
 | Command | What it does |
 | --- | --- |
-| `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss and ff under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
+| `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss, ff, tt_0p63 and tt_0p77 under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
+| `make ageing CELL=DFFHQNx1_ASAP7_75t_R` | measures the cell's aged samples at the three TT supplies under `build/ageing/CELL/`, fits and gates one regression a supply, writes the ageing models `models/CELL/ageing_CORNER.json` and `reports/ageing-CELL-COMMIT.md` (see "Supplies and ageing models") |
 
 Each cell's last release run, from its report under `reports/`:
 
 | Cell | Run | Median error against the kit at tt / ss / ff | signoff `arcs` | Verdict |
 | --- | --- | --- | --- | --- |
-| DFFHQNx1 | release-DFFHQNx1_ASAP7_75t_R-1fa3ba9 | 4.13% / 6.42% / 2.62% | 42 of 42 | SIGNOFF PASS |
+| DFFHQNx1 | release-DFFHQNx1_ASAP7_75t_R-a448b4f, with tt_0p63 and tt_0p77 | 4.13% / 6.36% / 2.61% | 70 of 70 | SIGNOFF PASS |
 | DFFHQNx3 | release-DFFHQNx3_ASAP7_75t_R-1fa3ba9 | 4.31% / 6.47% / 2.89% | 42 of 42 | SIGNOFF PASS |
 | DHLx1 | release-DHLx1_ASAP7_75t_R-1fa3ba9 | 3.53% / 5.45% / 2.22% | 66 of 66 | SIGNOFF PASS |
 | DLLx1 | release-DLLx1_ASAP7_75t_R-1fa3ba9 | 3.43% / 5.09% / 2.17% | 66 of 66 | SIGNOFF PASS |
 | ICGx1 | release-ICGx1_ASAP7_75t_R-1b74c4f | 2.71% / 4.32% / 1.76% | 81 of 81 | SIGNOFF PASS |
 | SDFHx1 | release-SDFHx1_ASAP7_75t_R-0503c1b | 4.17% / 6.65% / 2.76% | 144 of 144 | SIGNOFF PASS |
 
-The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three corners, so a release of tt alone fails. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
+The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three kit corners, so a release of tt alone fails. The corners `tt_0p63` and `tt_0p77` carry `unlike_kit`, since the kit ships no tables at those supplies, and signoff holds their delays and slews to its own runs like any corner's. In run release-DFFHQNx1_ASAP7_75t_R-a448b4f, 27 minutes on 2 workers with signoff, DFFHQNx1's CLK to QN delay spans 59.0 to 350.9 ps at 0.63 V and 41.3 to 249.8 ps at 0.77 V, against 48.2 to 288.8 ps at 0.70 V, and each fresh corner took 7.7 to 11.2 core-minutes of ngspice jobs. The other five cells were released before the release flow gained those two corners. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
 
 ## Tools you need
 
@@ -193,34 +194,51 @@ The table gives the worst error of each held-out source and class in run ci-82a9
 
 A setup or hold class that misses is left out of every predicted library and stands on the pending list with its measured error. The gate fails CI if a delay or slew class misses, if a class that meets its bounds is left out, or if a model-vector source has no rows of a class. The report also gives the learning curve, the held-out worst of each class at a quarter, a half, three quarters and all of the training samples, over the gated sources and for each source, and draws it in `build/plots/learning_curve.png`.
 
+### Supplies and ageing models
+
+The regression is trained at each of the three TT supplies, 0.63, 0.70 and 0.77 V (`tt_0p63`, `tt` and `tt_0p77`, all at 25 C), on samples of that supply and against fresh tables of that supply. The oxide field and the capture times follow the supply, so the design's reach, every model vector and the stress card's shifts are worked out again from the cards at each supply. The sample plan, the roles and the held-out points are those of CI at every supply, and each supply has its own held-out gate and its own corner measured directly on the full grid.
+
+`make ageing CELL=DFFHQNx1_ASAP7_75t_R` runs `flows/ageing.toml` under `build/ageing/CELL/`. It measures the fresh tables and the samples of the three supplies, fits one regression a supply, measures `tt_0p63_traps_worst_1e8`, `tt_traps_worst_1e8` and `tt_0p77_traps_worst_1e8` directly, runs the held-out gate of each supply, and writes the ageing models and the report.
+
+| Output | Content |
+| --- | --- |
+| `models/CELL/ageing_tt_0p63.json`, `ageing_tt.json`, `ageing_tt_0p77.json` | the ageing model of each supply, committed: the fit, the fresh tables, the states record and the kit header values, with the run that made it, its number of training samples, its reach, the held-out worst of each class, the classes left out and a content digest of each file that made it |
+| `reports/ageing-CELL-COMMIT.md` | for each supply the reach, the samples and their transients and core-minutes by source, the held-out worst of each class with its median, the worst of each table of the direct corner, the learning curve and the greatest shift of each preset at 1e8 s with both models |
+
+AGEING_FIGURES
+
+The digests cover the decks, the cell description, the netlist writer, the BTI and workload cards and the fit's code with its validated domain. CI recomputes them for every committed model and fails on a difference, naming the `make ageing CELL=...` run that is needed, because a change to the capacitance deck, for example, would leave the committed models of the other supplies behind while CI rebuilds the 0.70 V one (*Design review*, row V5). CI also predicts `tt_0p63_traps_worst_1e8` and `tt_0p77_traps_worst_1e8` from the committed models, and signoff's `arcs` runs both on their aged netlists, unlike the kit. It measures one held-out model vector of each of these supplies directly at the held-out points, drawn from the card's seed and the supply, and holds it to the held-out gate's bounds with `wearsheet check vector`. At 0.70 V CI trains from its own samples, and the library that it predicts from the committed `ageing_tt.json` must equal the committed sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, as the one CI builds must.
+
 ### Writing an aged library
 
-After a finished `make datasheet` or `make test` you write an aged library with `wearsheet predict`. It takes the fresh tables and the fits alone and runs no ngspice.
+On a fresh clone you write an aged library with `wearsheet predict`. It reads the committed ageing model of the corner's supply alone, needs no `build/` folder and runs no ngspice.
 
 | Option | Use |
 | --- | --- |
-| `--corner NAME` | the aged corner of a model, workload and lifetime, such as `tt_rd_mid_1e5`, with the shifts that the model gives from the cell's recorded states |
+| `--corner NAME` | the aged corner of a supply, model, workload and lifetime, such as `tt_0p63_traps_worst_1e8` or `tt_rd_mid_1e5`, with the shifts that the model gives from the states that the ageing model records |
 | `--shifts FILE` | a TOML file with a `[shifts]` table of one signed value in V for each transistor by name, and an optional `cell = "..."` |
+| `--supply V` | the supply of a shifts file, 0.63, 0.70 (the default) or 0.77 |
 | `--out FILE` | the Liberty file to write from a shifts file |
 | `--cells NAME` | the cell, one cell for a shifts file |
-| `--base NAME` | the fresh corner whose tables and fits a shifts file uses, `tt` by default and the only one with fits today |
+| `--models DIR` | the folder of the ageing models, `models` by default |
 | `--build DIR` | the build folder, `build` by default |
 
-`doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation.
-
 ```
-.venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --out build/lib/asap7_seq_R_tt_shifts_example.lib
+.venv/bin/wearsheet predict --corner tt_0p63_traps_worst_1e8
+.venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --supply 0.63 --out build/lib/asap7_seq_R_tt_0p63_shifts_example.lib
 ```
 
-The command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, as this example does (distance 1241 against the limit of 614.7 with the fit of run ci-82a9c6d), and writes the library at `--out`, with its predicted tables in `build/tables/tt_shifts_STEM/` named by the file's stem, here `build/tables/tt_shifts_DFFHQNx1_shifts/`. The library's header names the run of the fit and its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones. With `--corner` the library is `build/lib/asap7_seq_R_CORNER.lib`, and the corner's aged netlist and its record of duties and shifts are written under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow.
+The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and the corner's aged netlist and its record of duties and shifts under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow. PREDICT_FIGURES
+
+`doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation. The second command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, and writes the library at `--out`, with its predicted tables in `build/tables/tt_0p63_shifts_STEM/` named by the file's stem. The library's header names the ageing model and the run of its fit with its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones.
 
 ### Special cases
 
 A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's. A vector outside the validated domain is named the same way, with its distance and the domain's limit.
 
-Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, while they meet the held-out gate, and signoff's `arcs` check runs both on the aged netlists. The trials that found the constraint form and the sample plan are in the project's *Design review*, section "Review of the supply, ageing-model and format plan", row V6.
+Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, while they meet the held-out gate of their supply, and signoff's `arcs` check runs both on the aged netlists. The trials that found the constraint form and the sample plan are in the project's *Design review*, section "Review of the supply, ageing-model and format plan", row V6.
 
-`wearsheet predict` reads `build/fit/tt/CELL.json`, `build/tables/tt/CELL.json` and `build/kit/tt/CELL.json`, and with `--corner` also the recorded states in `build/states/tt/CELL.json`, so it needs a finished `make datasheet` or `make test`. A shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive or names another cell is refused with the file's name, and no library is written.
+A missing, garbled or truncated ageing model, a model without its fit, states or digests, a garbled fit and a supply with no model are refused with the file's name, and nothing is written. So is a shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive at its supply or names another cell. The flows themselves, `make datasheet` and `make test`, predict their 0.70 V libraries from the fit that they have just trained under `build/fit/`, not from the committed model.
 
 ## Figures
 
@@ -245,7 +263,13 @@ Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_tr
 | Trials an aged setup or hold entry of the samples, the mean over every source with the reference runs counted apart | 6 | `wearsheet check budget`, from the decks' own counters |
 | Each planted fault's named table, a direct run of the fault's hand-worked shifts against the fault-free stress library | differs by more than 5% or 2 ps at every point | `wearsheet check faults` |
 | Each planted fault in a copy of the project | its named item fails | signoff `faults` |
-| The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, predicted, against the one CI builds | 1% or 0.5 ps | signoff `rebuilt` |
+| The committed aged sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, predicted, against the one CI builds and the one CI predicts from the committed `models/DFFHQNx1_ASAP7_75t_R/ageing_tt.json` | 1% or 0.5 ps | signoff `rebuilt` |
+| Fresh delays and slews of DFFHQNx1 at `tt_0p63` and `tt_0p77` in its release run, at and between grid points | 5% or 2 ps | signoff `arcs` of `signoff/release.toml` |
+| Each supply's held-out points and every entry of its directly measured corner in `make ageing` | the held-out bounds of each class | `wearsheet check holdout` |
+| The content digests of every committed ageing model against the files of the tree | every file unchanged | `wearsheet check digests` |
+| `tt_0p63_traps_worst_1e8` and `tt_0p77_traps_worst_1e8`, predicted from the committed models, at and between grid points | 5% or 2 ps | signoff `arcs` |
+| One held-out model vector of 0.63 V and one of 0.77 V, measured directly at the held-out points, against the committed models | the held-out bounds of each class | `wearsheet check vector` |
+| CLK to QN at 0.63 V and 0.77 V at 20 ps and 2.88 fF, fresh from the committed model and aged as predicted, against a deck of the test's own | 1% fresh, 5% or 2 ps aged, and the tables of 0.70 V miss both | `tests/flow` |
 | DHLx1 at tt rebuilt by the writer from the table set of its release run, against `models/DHLx1_ASAP7_75t_R/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read it with no warning | signoff `rebuilt`, `tests/test_latch_writer.py` |
 | ICGx1 and SDFHx1 at tt rebuilt by the writer from the table sets of their release runs, against `models/CELL/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read them with no warning | signoff `rebuilt`, `tests/test_clock_gate_writer.py` |
 | One ICGx1 ENA setup and one hold entry of each data edge, and one SDFHx1 SE setup entry, against a 0.1 ps sweep of a deck of the test's own | 0.5 ps | `tests/flow` |
