@@ -128,8 +128,9 @@ AGEING_BASES = tt_0p63 tt tt_0p77
 
 ageing: install
 	@test -n "$(CELL)" || { echo "make ageing CELL=NAME, with NAME a cell of flows/ageing.toml"; exit 1; }
-	$(WEARSHEET) datasheet --flow flows/ageing.toml --cells $(CELL) --build $(AGEING_BUILD) --run $(AGEING_RUN) $(JOBS_OPTION)
-	$(MAKE) ageing-models CELL=$(CELL) AGEING_RUN=$(AGEING_RUN)
+	started=$$(date +%s); \
+	$(WEARSHEET) datasheet --flow flows/ageing.toml --cells $(CELL) --build $(AGEING_BUILD) --run $(AGEING_RUN) $(JOBS_OPTION) && \
+	$(MAKE) ageing-models CELL=$(CELL) AGEING_RUN=$(AGEING_RUN) WEARSHEET_STARTED=$$started
 
 # the held-out gate of each supply, then the models and the report
 ageing-models:

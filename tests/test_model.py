@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from wearsheet import cli, corners, fit, kit, model, predict, runner, samples, workload
+from wearsheet import cli, committed, corners, fit, kit, model, predict, runner, samples, workload
 from wearsheet.check import digests, vector
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -403,3 +403,25 @@ def test_supply_names():
     with pytest.raises(model.ModelError, match="no TT corner at 0.65 V"):
         model.supply_name(0.65)
     assert corners.lookup("tt_0p63_traps_worst_1e8").vdd == 0.63
+
+
+# The held-out vector that CI measures
+
+def test_the_vector_of_each_supply_is_a_held_out_model_vector_fixed_by_the_seed():
+    print("the vector that CI measures at 0.63 V and at 0.77 V is a held-out model vector, the same at every draw")
+    for base in ("tt_0p63", "tt_0p77"):
+        path, content = predict.load_model(CELL, base, model.MODELS)
+        first = committed.chosen_vector(CELL, content, path, kit.CORNERS[base])
+        second = committed.chosen_vector(CELL, content, path, kit.CORNERS[base])
+        print(f"  {base}: {first.name} ({first.source}), held-out points {first.delays} and {first.constraints}")
+        assert first.name == second.name and first.shifts == second.shifts
+        assert first.role == samples.HELDOUT and first.source in samples.MODEL_SOURCES
+        assert first.constraints == samples.HELDOUT_CONSTRAINTS
+
+
+def test_a_model_whose_reach_is_not_the_cards_is_refused():
+    print("a committed model whose reach differs from the card's at its supply is refused, naming the make ageing run")
+    path, content = predict.load_model(CELL, "tt_0p63", model.MODELS)
+    content["reach"] = dict(content["reach"], volts=content["reach"]["volts"] * 1.001)
+    with pytest.raises(committed.CommittedError, match=f"run make ageing CELL={CELL}"):
+        committed.chosen_vector(CELL, content, path, kit.CORNERS["tt_0p63"])

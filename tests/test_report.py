@@ -805,7 +805,7 @@ def test_ageing_report_names_each_supply_and_model(tmp_path):
     assert "The run took 3828 transients and 30.9 core-minutes in the tables and samples" in text
     assert "Greatest shift of DFFHQNx1_ASAP7_75t_R at tt for each model and preset" in text
     assert "| reaction-diffusion | worst |" in text and "| trap-based | best |" in text
-    assert f"| tt | `{models / AGEING['cells'][0] / 'ageing_tt.json'}` | 135 | 136.7 | -1.500, +0.250, -1.250, +0.750 | none |" in text
+    assert f"| tt | `{report.shown_path(models / AGEING['cells'][0] / 'ageing_tt.json')}` | 135 | 136.7 | -1.500, +0.250, -1.250, +0.750 | none |" in text
     assert "beside 1 states jobs of 2 transients" in text
 
 

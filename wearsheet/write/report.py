@@ -1051,6 +1051,14 @@ def write_release_report(flow, run, build, reports, signoff_folder):
     return save_report(lines, reports, run)
 
 
+def shown_path(path):
+    """A path relative to the working folder where it lies under it"""
+    try:
+        return Path(path).resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return Path(path)
+
+
 def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
     """The report of one cell's ageing run at the three TT supplies"""
     build, reports = Path(build), Path(reports)
@@ -1089,7 +1097,7 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
         totals[1] += sum(minutes)
         verdict = read_json(build / "checks" / f"holdout_{base}.json")
         path = Path(models) / cell / f"ageing_{base}.json"
-        size = f"`{path}`, {path.stat().st_size / 1000:.1f} kB" if path.is_file() else "not written"
+        size = f"`{shown_path(path)}`, {path.stat().st_size / 1000:.1f} kB" if path.is_file() else "not written"
         lines.append(f"| {corners.lookup(base).vdd:.2f} V ({base}) | {counts[0]} transients, {minutes[0]:.1f} "
                      f"core-minutes | {sum(row['samples'] for row in sources)} samples, {counts[1]} transients, "
                      f"{minutes[1]:.1f} core-minutes | {direct[base]}, {counts[2]} transients, {minutes[2]:.1f} "
@@ -1097,7 +1105,7 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
     states = [job for job in summary["jobs"].values() if job.get("step") == "states"]
     lines += ["", f"The run took {totals[0]} transients and {totals[1]:.1f} core-minutes in the tables and samples, "
               f"beside {len(states)} states jobs of {sum(job['transients'] for job in states)} transients"
-              + (f", and {wall_seconds / 60:.1f} minutes of wall time on {len(os.sched_getaffinity(0))} cores."
+              + (f", and {wall_seconds / 60:.1f} minutes of wall time from its start to this report."
                  if wall_seconds is not None else ". Its wall time was not measured."), ""]
 
     # each supply's samples, gate, grid and learning curve
@@ -1130,7 +1138,7 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
             continue
         content = read_json(path)
         worst = ", ".join(f"{content['heldout'][kind]['worst_ps']:+.3f}" for kind in KINDS)
-        lines.append(f"| {base} | `{path}` | {content['training_samples']} | "
+        lines.append(f"| {base} | `{shown_path(path)}` | {content['training_samples']} | "
                      f"{1000 * content['reach']['volts']:.1f} | {worst} | {listed(sorted(content['left_out'])) or 'none'} |")
     lines += ["", "## Not run", "", "The libraries of every workload and lifetime at each supply, SDF, Verilog and the "
               "timed paths are not built yet. Each stands in `signoff/pending` with its reason.", ""]
