@@ -13,7 +13,6 @@ from wearsheet.check import budget, digests, faults, holdout, sample, vector
 from wearsheet.cells import CellError, load_cell
 from wearsheet.setting import SettingError, built_setting
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
-from wearsheet.write.report import ReportError, write_ageing_report, write_release_report, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -457,20 +456,34 @@ def committed_vectors(arguments):
     return 0
 
 
+def report_writer():
+    """The report writer, loaded only when a report is asked for, since matplotlib takes seconds to import"""
+    from wearsheet.write import report as writer
+    return writer
+
+
 def ageing_report(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     if len(flow["cells"]) != 1:
         raise FlowError(f"an ageing report covers one cell, not {len(flow['cells'])}: give --cells NAME")
     wall_seconds = time.time() - arguments.started if arguments.started else None
-    write_ageing_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), Path(arguments.models),
-                        wall_seconds)
+    writer = report_writer()
+    try:
+        writer.write_ageing_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports),
+                                   Path(arguments.models), wall_seconds)
+    except writer.ReportError as error:
+        raise FlowError(str(error)) from None
     return 0
 
 
 def report(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     wall_seconds = time.time() - arguments.started if arguments.started else None
-    write_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), wall_seconds)
+    writer = report_writer()
+    try:
+        writer.write_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), wall_seconds)
+    except writer.ReportError as error:
+        raise FlowError(str(error)) from None
     return 0
 
 
@@ -478,7 +491,12 @@ def release_report(arguments):
     flow = load_flow(arguments.flow, arguments.cells)
     if len(flow["cells"]) != 1:
         raise FlowError(f"a release report covers one cell, not {len(flow['cells'])}: give --cells NAME")
-    write_release_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports), Path(arguments.signoff))
+    writer = report_writer()
+    try:
+        writer.write_release_report(flow, arguments.run, Path(arguments.build), Path(arguments.reports),
+                                    Path(arguments.signoff))
+    except writer.ReportError as error:
+        raise FlowError(str(error)) from None
     return 0
 
 
@@ -564,7 +582,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError, ReportError,
+    except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError,
             LibertyError, ageing.AgeingError, samples.SampleError, fit.FitError, predict.PredictError,
             model.ModelError, committed.CommittedError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)

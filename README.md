@@ -205,7 +205,15 @@ The regression is trained at each of the three TT supplies, 0.63, 0.70 and 0.77 
 | `models/CELL/ageing_tt_0p63.json`, `ageing_tt.json`, `ageing_tt_0p77.json` | the ageing model of each supply, committed: the fit, the fresh tables, the states record and the kit header values, with the run that made it, its number of training samples, its reach, the held-out worst of each class, the classes left out and a content digest of each file that made it |
 | `reports/ageing-CELL-COMMIT.md` | for each supply the reach, the samples and their transients and core-minutes by source, the held-out worst of each class with its median, the worst of each table of the direct corner, the learning curve and the greatest shift of each preset at 1e8 s with both models |
 
-AGEING_FIGURES
+Run ageing-DFFHQNx1_ASAP7_75t_R-8839407 (`reports/ageing-DFFHQNx1_ASAP7_75t_R-8839407.md`) took 33,148 transients and 304.7 core-minutes of ngspice jobs, 72 minutes on 5 workers. Each supply trained on 135 samples, and every model is about 134 kB. The worst errors are the prediction less the direct value, against 5% or 2 ps for delays and slews and 3 ps pessimistic and 1.5 ps optimistic for setup and hold.
+
+| Supply | Reach R | Held-out worst, delay / slew / setup / hold (ps) | Direct corner's worst, setup / hold (ps) | Written |
+| --- | --- | --- | --- | --- |
+| 0.63 V | 129.5 mV (S 79.2 mV) | +1.386 / +2.077 / -1.212 / -1.010 | -1.104 / -0.758 | every class |
+| 0.70 V | 136.7 mV (S 100.0 mV) | -0.894 / +1.340 / -1.320 / -1.183 | -0.844 / -1.307 | every class |
+| 0.77 V | 146.0 mV (S 126.2 mV) | +2.028 / +1.099 / -1.962 / -2.237 | -1.364 / -1.752 | delays and slews |
+
+At 0.77 V setup and hold miss the optimistic bound at three held-out points each, worst at the stress card's vector at 1e6 s, and hold also at two entries of `tt_0p77_traps_worst_1e8`, so every library of 0.77 V leaves both out and they stand on the pending list with these errors. The fit at 0.70 V is the one that CI trains, and its held-out setup and hold are those of run ci-82a9c6d to the last digit.
 
 The digests cover the decks, the cell description, the netlist writer, the BTI and workload cards and the fit's code with its validated domain. CI recomputes them for every committed model and fails on a difference, naming the `make ageing CELL=...` run that is needed, because a change to the capacitance deck, for example, would leave the committed models of the other supplies behind while CI rebuilds the 0.70 V one (*Design review*, row V5). CI also predicts `tt_0p63_traps_worst_1e8` and `tt_0p77_traps_worst_1e8` from the committed models, and signoff's `arcs` runs both on their aged netlists, unlike the kit. It measures one held-out model vector of each of these supplies directly at the held-out points, drawn from the card's seed and the supply, and holds it to the held-out gate's bounds with `wearsheet check vector`. At 0.70 V CI trains from its own samples, and the library that it predicts from the committed `ageing_tt.json` must equal the committed sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, as the one CI builds must.
 
@@ -228,7 +236,7 @@ On a fresh clone you write an aged library with `wearsheet predict`. It reads th
 .venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --supply 0.63 --out build/lib/asap7_seq_R_tt_0p63_shifts_example.lib
 ```
 
-The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and the corner's aged netlist and its record of duties and shifts under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow. PREDICT_FIGURES
+The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and the corner's aged netlist and its record of duties and shifts under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow. The prediction itself took 0.36 to 0.75 s on a fresh clone with ngspice off the PATH, and the command about 5 s, most of it the import of scikit-learn.
 
 `doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation. The second command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, and writes the library at `--out`, with its predicted tables in `build/tables/tt_0p63_shifts_STEM/` named by the file's stem. The library's header names the ageing model and the run of its fit with its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones.
 
