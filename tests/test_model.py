@@ -5,13 +5,12 @@ import io
 import json
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from wearsheet import cli, committed, corners, fit, kit, model, predict, runner, samples, workload
+from wearsheet import cli, committed, corners, fit, kit, model, predict, samples, workload
 from wearsheet.check import digests, vector
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,23 +92,6 @@ def test_stress_samples_follow_the_supply():
 
 
 # Prediction from the committed models alone
-
-@pytest.fixture
-def without_ngspice(tmp_path, monkeypatch):
-    """PATH holds a folder with no ngspice, and every child process or run of jobs is refused"""
-    empty = tmp_path / "bin"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
-    assert shutil.which("ngspice") is None
-
-    def refuse(*arguments, **keywords):
-        raise AssertionError(f"a process was started: {arguments}")
-
-    monkeypatch.setattr(subprocess, "Popen", refuse)
-    monkeypatch.setattr(runner, "run_jobs", refuse)
-    monkeypatch.setattr(runner, "run_job", refuse)
-
 
 def command(*arguments):
     printed = io.StringIO()

@@ -6,7 +6,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -14,7 +13,7 @@ import pytest
 from liberty.parser import parse_liberty
 from threadpoolctl import threadpool_limits
 
-from wearsheet import ageing, cli, domain, fit, kit, model, predict, runner, samples, workload
+from wearsheet import ageing, cli, domain, fit, kit, model, predict, samples, workload
 from wearsheet.predict import PredictError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -201,27 +200,6 @@ def build(tmp_path_factory):
     packed = model.assemble(CELL, "tt", "cases", content, tables, states_record, header, heldout={})
     model.write_model(packed, model.model_path(CELL, "tt", root / "models"))
     return root, reach
-
-
-@pytest.fixture
-def without_ngspice(tmp_path, monkeypatch):
-    """PATH holds a folder with no ngspice, and every child process or run of jobs is caught"""
-    empty = tmp_path / "bin"
-    empty.mkdir()
-    monkeypatch.setenv("PATH", str(empty))
-    monkeypatch.delenv("WEARSHEET_NGSPICE", raising=False)
-    assert shutil.which("ngspice") is None
-    started = []
-
-    # record and refuse any process or job run
-    def refuse(*arguments, **keywords):
-        started.append(arguments)
-        raise AssertionError(f"a process was started: {arguments}")
-
-    monkeypatch.setattr(subprocess, "Popen", refuse)
-    monkeypatch.setattr(runner, "run_jobs", refuse)
-    monkeypatch.setattr(runner, "run_job", refuse)
-    return started
 
 
 def predicted(build_folder, shifts, out):

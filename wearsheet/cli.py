@@ -69,6 +69,16 @@ def jobs_of(plans):
     return [job for entry in plans for job in entry["constraint"] + entry["delay"] + [entry["capacitance"]]]
 
 
+def write_counts(jobs, results, run, build, step):
+    """Keep the runner's counts of a run's jobs for the budget, all under one CI step"""
+    summary = {"run": run, "cells": [], "jobs": {}}
+    for job in jobs:
+        record_job(summary, job, results[job.name], step)
+    counts = Path(build) / "runs" / run / "summary.json"
+    counts.write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"wrote {counts}", flush=True)
+
+
 def record_job(summary, job, result, step):
     """Keep a job's counts in the run's summary, under the CI step it belongs to"""
     summary["jobs"][job.name] = dict(kind=job.kind, step=step, entries=job.entries, seconds=result.seconds,
@@ -411,13 +421,7 @@ def stress_faults(arguments):
     path.write_text(json.dumps(dict(run=arguments.run, corner=corner.name, cells=found), indent=1) + "\n")
     print(f"wrote {path}", flush=True)
 
-    # keep the runner's counts for the budget
-    summary = {"run": arguments.run, "cells": [], "jobs": {}}
-    for job in jobs:
-        record_job(summary, job, results[job.name], "faults")
-    counts = build / "runs" / arguments.run / "summary.json"
-    counts.write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"wrote {counts}", flush=True)
+    write_counts(jobs, results, arguments.run, build, "faults")
     return 0
 
 
@@ -446,13 +450,7 @@ def committed_vectors(arguments):
     results = runner.run_jobs(jobs, arguments.run, workers=arguments.jobs, build=build)
     committed.gather(planned, results, arguments.run, build)
 
-    # keep the runner's counts for the budget
-    summary = {"run": arguments.run, "cells": [], "jobs": {}}
-    for job in jobs:
-        record_job(summary, job, results[job.name], "committed")
-    counts = build / "runs" / arguments.run / "summary.json"
-    counts.write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"wrote {counts}", flush=True)
+    write_counts(jobs, results, arguments.run, build, "committed")
     return 0
 
 

@@ -35,3 +35,11 @@ def write_verdict(report, out, label):
         print(f"{label}: fail, {out}: {error}", flush=True)
         return False
     return True
+
+
+def decide(report, out, label, detail=None):
+    """Write a check's verdict, print its last line and give its exit status"""
+    if not write_verdict(report, out, label):
+        return 1
+    print(f"{label}: {report['verdict']}" + (f", {detail}" if detail else ""), flush=True)
+    return 0 if report["verdict"] == "pass" else 1

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from wearsheet import model
-from wearsheet.check.arguments import CheckArguments, write_verdict
+from wearsheet.check.arguments import CheckArguments, decide
 
 
 class DigestError(Exception):
@@ -41,11 +41,8 @@ def check(paths, out, root=model.ROOT):
         failures.append("no ageing model given")
     verdict = "fail" if failures else "pass"
     report = dict(check="digests", verdict=verdict, models=rows, failure="; ".join(failures) or None)
-    if not write_verdict(report, out, "digests"):
-        return 1
-    print(f"digests: {verdict}" + (f", {len(failures)} of {len(rows)} models fail" if failures else
-                                  f", {len(rows)} models"), flush=True)
-    return 0 if verdict == "pass" else 1
+    detail = f"{len(failures)} of {len(rows)} models fail" if failures else f"{len(rows)} models"
+    return decide(report, out, "digests", detail)
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from wearsheet.check import holdout
-from wearsheet.check.arguments import CheckArguments, write_verdict
+from wearsheet.check.arguments import CheckArguments, decide
 
 
 class VectorError(Exception):
@@ -71,10 +71,7 @@ def check(paths, out):
     # decide
     verdict = "fail" if failures else "pass"
     report = holdout.plain(dict(check="vector", verdict=verdict, vectors=rows, failure="; ".join(failures) or None))
-    if not write_verdict(report, out, "vector"):
-        return 1
-    print(f"vector: {verdict}" + (f", {'; '.join(failures)}" if failures else ""), flush=True)
-    return 0 if verdict == "pass" else 1
+    return decide(report, out, "vector", "; ".join(failures))
 
 
 def main(argv=None):

@@ -226,6 +226,19 @@ def preset_lines(cell, base, record, devices, sets, curves, plot):
     return lines
 
 
+def base_preset_lines(cell, base, aged, run, build):
+    """The preset shifts of a base corner, from the states that the first of its aged corners records"""
+    first = next(name for name in aged if corners.lookup(name).base.name == base)
+    record = build / "ageing" / first / f"{cell}.json"
+    plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
+    try:
+        _, devices, sets = plots.recorded_states(record)
+        curves = plots.shift_plot(cell, base, devices, sets, run, plot)
+    except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
+        raise ReportError(str(error)) from None
+    return preset_lines(cell, base, record, devices, sets, curves, plot)
+
+
 def ageing_lines(flow, run, build):
     """Shifts and CLK to QN change of each aged corner, the stress library and the planted faults"""
     aged = [name for name in flow["corners"] if corners.is_aged(corners.lookup(name))]
@@ -289,15 +302,7 @@ def ageing_lines(flow, run, build):
     # shift against lifetime, from the states of the first aged corner of each base
     for cell in flow["cells"]:
         for base in sorted({corners.lookup(name).base.name for name in aged}):
-            first = next(name for name in aged if corners.lookup(name).base.name == base)
-            record = build / "ageing" / first / f"{cell}.json"
-            plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
-            try:
-                _, devices, sets = plots.recorded_states(record)
-                curves = plots.shift_plot(cell, base, devices, sets, run, plot)
-                lines += preset_lines(cell, base, record, devices, sets, curves, plot)
-            except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
-                raise ReportError(str(error)) from None
+            lines += base_preset_lines(cell, base, aged, run, build)
 
     # stress library and faults
     faults = read_json(build / "checks" / "faults.json")
@@ -1115,15 +1120,7 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
     lines += ["## Shifts of the presets", ""]
     aged = [name for name in flow["corners"] if corners.is_aged(corners.lookup(name))]
     for base in bases:
-        first = next(name for name in aged if corners.lookup(name).base.name == base)
-        record = build / "ageing" / first / f"{cell}.json"
-        plot = build / "plots" / f"shift_lifetime_{cell}_{base}.png"
-        try:
-            _, devices, sets = plots.recorded_states(record)
-            curves = plots.shift_plot(cell, base, devices, sets, run, plot)
-            lines += preset_lines(cell, base, record, devices, sets, curves, plot)
-        except (plots.PlotError, bti.BtiError, workload.WorkloadError) as error:
-            raise ReportError(str(error)) from None
+        lines += base_preset_lines(cell, base, aged, run, build)
 
     # the models
     lines += ["## Ageing models", "",
