@@ -307,7 +307,7 @@ def vector_point(kind, direct, predicted, table=None, index=(2, 4)):
 
 def vector_file(tmp_path, points, **changes):
     content = dict(run="ci-test-committed", cell=CELL, corner="tt_0p63", model="models/x/ageing_tt_0p63.json",
-                   model_run="ageing-test", sample="traps_05", source="traps", failed=[], points=points)
+                   model_run="ageing-test", sample="traps_05", source="traps", failed=[], points=points, left_out=[])
     content.update(changes)
     print(f"  vector file: {content['sample']} ({content['source']}), {len(content['points'])} points, "
           f"failed {content['failed']}")
@@ -328,6 +328,15 @@ def test_vector_check_at_and_past_each_setup_bound(tmp_path, error, met):
     out = tmp_path / "vector.out.json"
     assert vector.check([vector_file(tmp_path, every_kind(error))], out) == (0 if met else 1)
     assert json.loads(out.read_text())["verdict"] == ("pass" if met else "fail")
+
+
+@pytest.mark.parametrize("left_out, status", [(["setup"], 0), (["hold"], 1), (["setup", "hold"], 0)])
+def test_vector_check_holds_only_the_written_classes(tmp_path, left_out, status):
+    print(f"vector: a setup error of -2 ps, past its bound, with {left_out} left out of the supply's libraries, "
+          f"{'passes' if status == 0 else 'fails'}")
+    out = tmp_path / "out.json"
+    assert vector.check([vector_file(tmp_path, every_kind(-2.0), left_out=left_out)], out) == status
+    assert json.loads(out.read_text())["vectors"][0]["left_out"] == left_out
 
 
 @pytest.mark.parametrize("predicted, met", [(105.0, True), (105.001, False)])
@@ -358,6 +367,8 @@ def test_vector_check_picks_the_worst_in_either_order(tmp_path, order):
     ("a uniform vector", dict(source="design_uniform")),
     ("points of another sample", dict(points=[dict(point, sample="traps_10") for point in every_kind()])),
     ("a garbled value", dict(points=[dict(point, direct_ps="fast") for point in every_kind()])),
+    ("delays left out", dict(left_out=["delay"])),
+    ("no list of classes left out", dict(left_out=None)),
 ])
 def test_vector_check_refuses(tmp_path, label, changes):
     print(f"vector: a vector file with {label} fails")

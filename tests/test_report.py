@@ -166,6 +166,8 @@ def test_committed_models_section(tmp_path):
     assert "| `models/DFFHQNx1_ASAP7_75t_R/ageing_tt_0p63.json` | ageing-test | every file unchanged |" in text
     assert "| tt_0p63 | traps_05 (traps) | hold | 4 | -0.750 | hold_rising/D/data/fall | (6, 1) | 0.375 | yes |" in text
     assert "The vectors' verdict is pass, the digests' pass." in text
+    assert ("| tt_0p77 | traps_45 (traps) | hold | 4 | -2.200 | hold_rising/D/data/fall | (6, 1) | 1.100 | no, left out "
+            "of the supply's libraries, not gated |") in text
 
 
 @pytest.mark.parametrize("name", ["budget.json", "sample.json", "faults.json", "digests.json", "vectors.json"])
@@ -207,7 +209,11 @@ def vector_kind(error, count=4):
 VECTORS = {"check": "vector", "verdict": "pass", "failure": None,
            "vectors": [{"corner": "tt_0p63", "sample": "traps_05", "source": "traps", "model": "models/x.json",
                         "kinds": {"delay": vector_kind(0.5), "slew": vector_kind(-0.25), "setup": vector_kind(1.25),
-                                  "hold": vector_kind(-0.75)}, "missed": []}]}
+                                  "hold": vector_kind(-0.75)}, "left_out": [], "missed": []},
+                       {"corner": "tt_0p77", "sample": "traps_45", "source": "traps", "model": "models/y.json",
+                        "kinds": {"delay": vector_kind(0.5), "slew": vector_kind(-0.25), "setup": vector_kind(1.25),
+                                  "hold": dict(vector_kind(-2.2), missed=1, met=False)}, "left_out": ["hold"],
+                        "missed": []}]}
 
 
 # Each side state is the slower one at one point of each table, so a range taken from one state alone shows.

@@ -72,7 +72,8 @@ def gather(planned, results, run, build):
                                           predict.card())
         found = dict(run=run, cell=cell, corner=base.name, model=str(entry["path"]), model_run=content["run"],
                      sample=record["name"], source=record["source"], failed=record["failed"], points=points,
-                     transients=record["transients"], core_seconds=record["core_seconds"])
+                     left_out=sorted(content["fit"].get("left_out", {})), transients=record["transients"],
+                     core_seconds=record["core_seconds"])
         path = comparisons_path(build, base.name, cell)
         predict.write_json(path, found)
         print(f"wrote {path}: {len(points)} points of {record['name']}, {record['transients']} transients", flush=True)

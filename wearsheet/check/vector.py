@@ -27,6 +27,11 @@ def read_vector(path):
         raise VectorError(f"{path}: {found['sample']} is of source {found['source']}, not a model vector's")
     if not isinstance(found.get("failed"), list):
         raise VectorError(f"{path}: 'failed' is {found.get('failed')!r}, not a list")
+
+    # Only setup and hold may be left out of a supply's libraries, by the gate of its ageing run.
+    left_out = found.get("left_out")
+    if not isinstance(left_out, list) or any(kind not in holdout.CONSTRAINT_KINDS for kind in left_out):
+        raise VectorError(f"{path}: 'left_out' is {left_out!r}, not a list of setup and hold classes")
     return found
 
 
@@ -59,12 +64,18 @@ def check(paths, out):
                   f"{holdout.summary_text(kind, summary, source=False)}", flush=True)
         for row in judged["missed"]:
             print("vector: " + holdout.missed_line(row).removeprefix("holdout: "), flush=True)
-        if judged["missed"]:
-            failures.append(f"{path}: {len(judged['missed'])} of {len(judged['rows'])} points of {found['sample']} "
-                            f"miss their bounds against the model {found['model']}")
+        for kind in found["left_out"]:
+            print(f"vector: {kind} at {found['corner']} is left out of every library of that supply, so its points "
+                  "give a figure and no gate", flush=True)
+
+        # count the misses of the written classes
+        written = [row for row in judged["missed"] if row["kind"] not in found["left_out"]]
+        if written:
+            failures.append(f"{path}: {len(written)} of {len(judged['rows'])} points of {found['sample']} miss their "
+                            f"bounds in classes that the libraries hold, against the model {found['model']}")
         rows.append(dict(vector=str(path), cell=found["cell"], corner=found["corner"], model=found["model"],
                          sample=found["sample"], source=found["source"], kinds=judged["kinds"],
-                         missed=judged["missed"]))
+                         left_out=found["left_out"], missed=judged["missed"]))
     if not paths:
         failures.append("no held-out vector given")
 

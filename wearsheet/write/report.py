@@ -831,9 +831,12 @@ def committed_lines(build):
         for kind in KINDS:
             summary = row["kinds"][kind]
             worst = summary["worst"]
+            met = "yes" if summary["met"] else "no"
+            if kind in row.get("left_out", []):
+                met = f"{met}, left out of the supply's libraries, not gated"
             lines.append(f"| {row['corner']} | {row['sample']} ({row['source']}) | {kind} | {summary['count']} | "
                          f"{worst['error_ps']:+.3f} | {worst['table']} | ({worst['index'][0]}, {worst['index'][1]}) | "
-                         f"{summary['median_ps']:.3f} | {'yes' if summary['met'] else 'no'} |")
+                         f"{summary['median_ps']:.3f} | {met} |")
     lines += ["", f"The vectors' verdict is {vectors['verdict']}, the digests' {found['verdict']}.", ""]
     return lines
 

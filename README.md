@@ -215,7 +215,7 @@ Run ageing-DFFHQNx1_ASAP7_75t_R-8839407 (`reports/ageing-DFFHQNx1_ASAP7_75t_R-88
 
 At 0.77 V setup and hold miss the optimistic bound at three held-out points each, worst at the stress card's vector at 1e6 s, and hold also at two entries of `tt_0p77_traps_worst_1e8`, so every library of 0.77 V leaves both out and they stand on the pending list with these errors. The fit at 0.70 V is the one that CI trains, and its held-out setup and hold are those of run ci-82a9c6d to the last digit.
 
-The digests cover the decks, the cell description, the netlist writer, the BTI and workload cards and the fit's code with its validated domain. CI recomputes them for every committed model and fails on a difference, naming the `make ageing CELL=...` run that is needed, because a change to the capacitance deck, for example, would leave the committed models of the other supplies behind while CI rebuilds the 0.70 V one (*Design review*, row V5). CI also predicts `tt_0p63_traps_worst_1e8` and `tt_0p77_traps_worst_1e8` from the committed models, and signoff's `arcs` runs both on their aged netlists, unlike the kit. It measures one held-out model vector of each of these supplies directly at the held-out points, drawn from the card's seed and the supply, and holds it to the held-out gate's bounds with `wearsheet check vector`. At 0.70 V CI trains from its own samples, and the library that it predicts from the committed `ageing_tt.json` must equal the committed sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, as the one CI builds must.
+The digests cover the decks, the cell description, the netlist writer, the BTI and workload cards and the fit's code with its validated domain. CI recomputes them for every committed model and fails on a difference, naming the `make ageing CELL=...` run that is needed, because a change to the capacitance deck, for example, would leave the committed models of the other supplies behind while CI rebuilds the 0.70 V one (*Design review*, row V5). CI also predicts `tt_0p63_traps_worst_1e8` and `tt_0p77_traps_worst_1e8` from the committed models, and signoff's `arcs` runs both on their aged netlists, unlike the kit. It measures one held-out model vector of each of these supplies directly at the held-out points, drawn from the card's seed and the supply, and holds it to the held-out gate's bounds with `wearsheet check vector`, in every class that the libraries of that supply hold. At 0.70 V CI trains from its own samples, and the library that it predicts from the committed `ageing_tt.json` must equal the committed sample `models/asap7_seq_R_tt_rd_worst_1e8.lib`, as the one CI builds must.
 
 ### Writing an aged library
 
