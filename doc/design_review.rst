@@ -829,7 +829,12 @@ of their samples is in the fit.
        PATH, and refuses a missing, truncated or garbled model, one without
        its states or fit, garbled states, a garbled fit and a supply with no
        model, each with the file's name and nothing written.
-     - V1_STATE
+     - Built. In run ci-9252e4a CI predicted
+       ``tt_0p63_traps_worst_1e8`` and ``tt_0p77_traps_worst_1e8`` from the
+       committed models of run ageing-DFFHQNx1_ASAP7_75t_R-8839407 in 0.59 s
+       each, and ``tests/flow`` held their CLK to QN at 20 ps and 2.88 fF
+       to a deck of its own within 0.3 ps, where the tables of 0.70 V miss it
+       by 17% at 0.63 V.
    * - V5
      - medium
      - A change to the capacitance deck moves D's capacitance by 20%. CI
@@ -846,7 +851,8 @@ of their samples is in the fit.
        ``decks/delay.sp.j2``, naming the file, fails a deck added or a cell
        description gone, fails a model without digests, and passes an
        unchanged tree and every committed model.
-     - V5_STATE
+     - Built. In run ci-9252e4a the three committed
+       models' digests matched the tree.
 
 The trials, in the order they were made. Runs dev20base to dev20ref measured
 samples with decks of the product in a scratch folder, and their reports were

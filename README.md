@@ -13,7 +13,7 @@ On a fresh machine you need two commands.
 | `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the committed ageing models as CI does, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
 | `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the committed ageing models (their digests, a library of 0.63 and of 0.77 V predicted from them, and one held-out vector of each measured directly), checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`. The same work took 49.3, 52.8 and 61.1 minutes on 2 cores in runs ci-82a9c6d, ci-f34b4d5 and ci-f48b797, as the machine slowed, most of it the 162 aged samples, with 11,164 ngspice transients against the ceiling of 12,800 that `wearsheet check budget` holds. That misses the plan of 45 minutes and the aim of 11,000 transients, and the last run passed the specification's 60 minutes. The row `plan:ci_time` of `signoff/pending` holds all three.
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. The same work took 49.3, 52.8 and 61.1 minutes on 2 cores in runs ci-82a9c6d, ci-f34b4d5 and ci-f48b797, as the machine slowed, most of it the 162 aged samples. With the checks of the committed ageing models, run ci-9252e4a took 55.3 minutes up to them and 9.1 minutes after them, 64.4 in all on 2 cores, on a machine whose aged samples took 73.8 core-minutes against 56.8 in run ci-82a9c6d. Its 11,396 ngspice transients meet the ceiling of 12,800 that `wearsheet check budget` holds and miss the aim of 11,000. The plan of 45 minutes and the specification's 60 are missed on this machine, and the row `plan:ci_time` of `signoff/pending` holds all three.
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
