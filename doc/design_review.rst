@@ -758,7 +758,10 @@ of their samples is in the fit.
        for 8,485 transients, 0.40 s a transient against 0.32 s for 9,947
        there. More of their setup and hold trials now lie at index 6, where
        the slow slews lengthen a transient, though no run measured that
-       apart. The miss stands in the pending list as ``plan:ci_time``.
+       apart. With the checks of the committed ageing models, run ci-9252e4a
+       ran 11,396 transients, 231 of them for the held-out vectors of those
+       models, and took 64.4 minutes on 2 cores, its aged samples 73.8
+       core-minutes. The miss stands in the pending list as ``plan:ci_time``.
    * - V7
      - high
      - The new held-out sources add about 1,630 transients to about 12,600,
