@@ -236,7 +236,7 @@ On a fresh clone you write an aged library with `wearsheet predict`. It reads th
 .venv/bin/wearsheet predict --cells DFFHQNx1_ASAP7_75t_R --shifts doc/examples/DFFHQNx1_shifts.toml --supply 0.63 --out build/lib/asap7_seq_R_tt_0p63_shifts_example.lib
 ```
 
-The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and the corner's aged netlist and its record of duties and shifts under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow. The prediction itself took 0.36 to 0.75 s on a fresh clone with ngspice off the PATH, and the command about 5 s, most of it the import of scikit-learn.
+The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and the corner's aged netlist and its record of duties and shifts under `build/netlist/` and `build/ageing/`, as for an aged corner of a flow. In run ci-03cee97 CI wrote the libraries of tt_0p63_traps_worst_1e8 and tt_0p77_traps_worst_1e8 from the committed models in 0.50 s and 0.33 s, and in the same run the command as a whole, started with ngspice off the PATH by `tests/test_model.py`, takes a few seconds more, most of them the import of scikit-learn.
 
 `doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation. The second command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, and writes the library at `--out`, with its predicted tables in `build/tables/tt_0p63_shifts_STEM/` named by the file's stem. The library's header names the ageing model and the run of its fit with its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones.
 
