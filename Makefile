@@ -15,7 +15,7 @@ comma := ,
 WEARSHEET := PYTHONPATH=$(CURDIR) $(BIN)/python -m wearsheet.cli
 
 .PHONY: install datasheet test unit flow stress stress-netlist stress-lib stress-faults counts checks faults signoff report pending \
-	release rebuilt-libs committed ageing ageing-models
+	release release-verilog rebuilt-libs committed aged-libs verilog ageing ageing-models
 
 # install into a venv
 $(BIN)/wearsheet: pyproject.toml
@@ -29,13 +29,13 @@ install: $(BIN)/wearsheet
 # main job on the built-in default
 datasheet: install
 	$(WEARSHEET) datasheet --flow flows/default.toml --run $(DATASHEET_RUN) $(JOBS_OPTION)
-	$(MAKE) stress rebuilt-libs committed counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
+	$(MAKE) stress rebuilt-libs committed aged-libs verilog counts RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	signoff run signoff/wearsheet.toml
 	$(MAKE) faults RUN=$(DATASHEET_RUN) FLOW=flows/default.toml
 	$(WEARSHEET) report --flow flows/default.toml --run $(DATASHEET_RUN) --reports build/reports
 
 # tests and the CI flow
-test: install unit flow stress rebuilt-libs committed checks pending signoff faults report
+test: install unit flow stress rebuilt-libs committed aged-libs verilog checks pending signoff faults report
 
 unit:
 	$(BIN)/pytest -s -p no:cacheprovider tests --ignore=tests/flow
@@ -81,6 +81,28 @@ committed:
 	$(WEARSHEET) check vector $(foreach base,$(COMMITTED_BASES),--vector build/committed/$(base)/$(CI_CELL).vector.json) \
 		--out build/checks/vectors.json
 
+# every aged library of a cell from its committed ageing models, with its degradation plots and no simulation:
+# make aged-libs CELL=DFFHQNx1_ASAP7_75t_R, the CI cell by default
+AGED_CELL = $(or $(CELL),$(CI_CELL))
+
+aged-libs: install
+	$(WEARSHEET) aged-libs --flow flows/ageing.toml --cells $(AGED_CELL) --out build/aged --plots build/plots \
+		--started $$(date +%s.%N)
+
+# The Verilog model of each cell of a written library, DFFHQNx1 from CI's fresh library and the other cells from
+# the committed libraries of their release runs, then each model and each library's include held to its library.
+RELEASED_CELLS = DFFHQNx3_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R
+WRITTEN_LIBS = $(wildcard build/lib/*.lib build/committed/lib/*.lib build/rebuilt/*/*.lib build/aged/*.lib)
+
+verilog:
+	$(WEARSHEET) verilog --liberty build/lib/asap7_seq_R_tt.lib --cells $(CI_CELL) --out build/verilog
+	@for cell in $(RELEASED_CELLS); do \
+		$(WEARSHEET) verilog --liberty models/$$cell/asap7_seq_R_tt.lib --cells $$cell --out build/verilog || exit 1; \
+	done
+	@$(WEARSHEET) check specify --model build/verilog/$(CI_CELL).v build/lib/asap7_seq_R_tt.lib \
+		$(foreach cell,$(RELEASED_CELLS),--model build/verilog/$(cell).v models/$(cell)/asap7_seq_R_tt.lib) \
+		$(foreach lib,$(WRITTEN_LIBS),--include $(lib:.lib=.vh) $(lib)) --out build/checks/specify.json
+
 # transient budgets, the held-out gate and the committed sample
 
 counts:
@@ -116,10 +138,18 @@ RELEASE_BUILD = build/release/$(CELL)
 release: install
 	@test -n "$(CELL)" || { echo "make release CELL=NAME, with NAME a cell of flows/release.toml"; exit 1; }
 	$(WEARSHEET) datasheet --flow flows/release.toml --cells $(CELL) --build $(RELEASE_BUILD) --run $(RELEASE_RUN) $(JOBS_OPTION)
+	$(MAKE) release-verilog CELL=$(CELL)
 	signoff run signoff/release.toml -D cell=$(CELL) > $(RELEASE_BUILD)/signoff.txt; status=$$?; \
 		cat $(RELEASE_BUILD)/signoff.txt; \
 		$(WEARSHEET) release-report --flow flows/release.toml --cells $(CELL) --build $(RELEASE_BUILD) \
 			--run $(RELEASE_RUN) --signoff build/signoff/release && exit $$status
+
+# the released cell's Verilog model from its tt library, and its model and every include held to their libraries
+release-verilog:
+	$(WEARSHEET) verilog --liberty $(RELEASE_BUILD)/lib/asap7_seq_R_tt.lib --cells $(CELL) --out build/verilog
+	$(WEARSHEET) check specify --model build/verilog/$(CELL).v $(RELEASE_BUILD)/lib/asap7_seq_R_tt.lib \
+		$(foreach lib,$(wildcard $(RELEASE_BUILD)/lib/*.lib),--include $(lib:.lib=.vh) $(lib)) \
+		--out $(RELEASE_BUILD)/checks/specify.json
 
 # one cell's ageing models at the three TT supplies, measured, fitted and gated: make ageing CELL=DFFHQNx1_ASAP7_75t_R
 AGEING_RUN = ageing-$(CELL)-$(COMMIT)

@@ -504,12 +504,12 @@ def test_numbers_survive_comparison():
 
 
 def test_existing_library_is_replaced(tmp_path):
-    print("checks a library is replaced whole and no partial file is left")
+    print("checks a library is replaced whole beside its Verilog include and no partial file is left")
     path = tmp_path / "asap7_seq_R_tt.lib"
     path.write_text("stale\n")
     write_library(TT, HEADER, [CASES / f"{CELL}.json"], {CELL: load_cell(CELL)}, path)
     assert path.read_text().startswith("library (asap7_seq_R_tt) {")
-    assert [found.name for found in tmp_path.iterdir()] == [path.name]
+    assert sorted(found.name for found in tmp_path.iterdir()) == [path.name, "asap7_seq_R_tt.vh"]
 
 
 # load factor

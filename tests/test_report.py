@@ -1,16 +1,21 @@
 """Run report"""
 
+import atexit
+import functools
 import json
+import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
 
 from wearsheet.check import holdout
-from wearsheet.write import report
+from wearsheet.write import plots, report
 
 CASES = Path(__file__).resolve().parent / "cases" / "report"
 HOLDOUT_CASE = Path(__file__).resolve().parent / "cases" / "holdout"
-FLOW = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt"]}
+AGED_CASE = Path(__file__).resolve().parent / "cases" / "aged" / "summary.json"
+FLOW = {"cells": ["DFFHQNx1_ASAP7_75t_R"], "corners": ["tt"], "direct": ["tt_traps_worst_1e8"]}
 
 
 def test_kit_error_sense():
@@ -100,13 +105,28 @@ def budget_of(total=12800):
             "ceiling": 12800, "aim": 11000, "steps": steps, "sources": sources, "transients": total}
 
 
+@functools.cache
+def aged_plots():
+    """The degradation plots of the aged fixture, drawn once for every report test since a drawing takes seconds"""
+    folder = Path(tempfile.mkdtemp(prefix="wearsheet-report-plots-"))
+    atexit.register(shutil.rmtree, folder, ignore_errors=True)
+    return plots.degradation_plots(json.loads(AGED_CASE.read_text()), folder)
+
+
 def build_folder(tmp_path, run="ci-test", figures=None):
     build = tmp_path / "build"
     (build / "runs" / run).mkdir(parents=True)
     summary = {"run": run, "cells": [{"cell": FLOW["cells"][0], "corner": "tt", "core_seconds": 600, "jobs": 28,
-                                      "failed": 0, "kinds": KINDS}],
+                                      "failed": 0, "kinds": KINDS},
+                                     {"cell": FLOW["cells"][0], "corner": "tt_traps_worst_1e8", "core_seconds": 354.0,
+                                      "jobs": 20, "failed": 0, "kinds": KINDS}],
                "jobs": {"one": {"retried": True}, "two": {"retried": False}}}
     (build / "runs" / run / "summary.json").write_text(json.dumps(summary))
+    (build / "aged").mkdir()
+    (build / "aged" / "summary.json").write_text(AGED_CASE.read_text())
+    (build / "plots").mkdir()
+    for drawn in aged_plots():
+        shutil.copyfile(drawn, build / "plots" / drawn.name)
     (build / "checks").mkdir()
     (build / "checks" / "budget.json").write_text(json.dumps(budget_of()))
     sample = {"check": "sample", "verdict": "pass", "bound_ps": 0.5, "committed": "models/asap7_seq_R_tt.lib",
@@ -168,6 +188,39 @@ def test_committed_models_section(tmp_path):
     assert "The vectors' verdict is pass, the digests' pass." in text
     assert ("| tt_0p77 | traps_45 (traps) | hold | 4 | -2.200 | hold_rising/D/data/fall | (6, 1) | 1.100 | no, left out "
             "of the supply's libraries, not gated |") in text
+
+
+def test_aged_libraries_section(tmp_path):
+    print("report: the section on the aged libraries follows the committed models, its plots are copied beside the "
+          "report, and the Not run paragraph keeps SDF and the timed paths alone")
+    build = build_folder(tmp_path)
+    path = report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+    text = path.read_text()
+    assert text.index("## Committed ageing models") < text.index("## Aged libraries and degradation") \
+        < text.index("## Not run")
+    for base in ("tt", "tt_0p77"):
+        name = f"degradation_DFFHQNx1_ASAP7_75t_R_{base}.png"
+        assert f"(ci-test/{name})" in text and (path.parent / "ci-test" / name).is_file()
+    assert ("The other cells' aged libraries, SDF and the timed paths are not built yet. Each stands in "
+            "`signoff/pending` with its reason.") in text
+    not_run = text[text.index("## Not run"):]
+    assert "Verilog" not in not_run and "other presets and lifetimes" not in not_run
+
+
+def test_report_refuses_a_missing_aged_summary(tmp_path):
+    print("report: the CI report of a build without the summary of make aged-libs fails, naming the file")
+    build = build_folder(tmp_path)
+    (build / "aged" / "summary.json").unlink()
+    with pytest.raises(report.ReportError, match="aged/summary.json: missing"):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
+
+
+def test_report_refuses_a_missing_degradation_plot(tmp_path):
+    print("report: the CI report of a build without a degradation plot of make aged-libs fails, naming the plot")
+    build = build_folder(tmp_path)
+    (build / "plots" / "degradation_DFFHQNx1_ASAP7_75t_R_tt.png").unlink()
+    with pytest.raises(report.ReportError, match="degradation_DFFHQNx1_ASAP7_75t_R_tt.png: missing"):
+        report.write_report(FLOW, "ci-test", build, tmp_path / "reports")
 
 
 @pytest.mark.parametrize("name", ["budget.json", "sample.json", "faults.json", "digests.json", "vectors.json"])
@@ -455,8 +508,6 @@ def sample_folder(tmp_path, uniform_first=False, inside=0, measured=True):
     summary = json.loads((build / "runs" / "ci-test" / "summary.json").read_text())
     summary["samples"] = [dict(cell=cell, corner="tt", path=str(path), sources=sources)]
     summary["predictions"] = [dict(corner="tt_rd_worst_1e8", seconds=0.09)]
-    summary["cells"].append(dict(cell=cell, corner="tt_traps_worst_1e8", core_seconds=354.0, jobs=20, failed=0,
-                                 kinds=KINDS))
     (build / "runs" / "ci-test" / "summary.json").write_text(json.dumps(summary))
     return build
 

@@ -8,8 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from wearsheet import ageing, committed, corners, fit, kit, model, plan, predict, runner, samples, tables, workload
-from wearsheet.check import budget, digests, faults, holdout, sample, vector
+from wearsheet import aged, ageing, committed, corners, fit, kit, model, plan, predict, runner, samples, tables, workload
+from wearsheet.check import budget, digests, faults, holdout, sample, specify, vector
 from wearsheet.cells import CellError, load_cell
 from wearsheet.setting import SettingError, built_setting
 from wearsheet.write.liberty import LibertyError, read_tables, slowest, write_library
@@ -372,6 +372,35 @@ def predict_command(arguments):
     return 0
 
 
+def aged_libs(arguments):
+    """Every aged library of a cell from its committed ageing models, with no ngspice run"""
+    flow = load_flow(arguments.flow, arguments.cells)
+    if len(flow["cells"]) != 1:
+        raise FlowError(f"aged libraries are written one cell at a time, not {len(flow['cells'])}: give --cells NAME")
+    summary = aged.write_aged(flow["cells"][0], Path(arguments.out), arguments.models, arguments.supplies,
+                              arguments.bti, arguments.workloads, arguments.lifetimes, arguments.started)
+
+    # draw the plots, loading matplotlib only now
+    from wearsheet.write import plots
+    try:
+        plots.degradation_plots(summary, Path(arguments.plots))
+    except plots.PlotError as error:
+        raise FlowError(f"{Path(arguments.out) / 'summary.json'}: {error}") from None
+    return 0
+
+
+def verilog_models(arguments):
+    """The Verilog model of each named cell from a written library, its specify values at the stated point"""
+    from wearsheet.write import verilog
+    for cell in arguments.cells:
+        try:
+            path = verilog.write_model(Path(arguments.liberty), cell, Path(arguments.out))
+        except verilog.VerilogError as error:
+            raise FlowError(str(error)) from None
+        print(f"wrote {path} from {arguments.liberty}", flush=True)
+    return 0
+
+
 def stress_faults(arguments):
     """Direct runs of each planted fault's hand-worked shifts, on the base grid of the delay arcs"""
     flow = load_flow(arguments.flow, arguments.cells)
@@ -505,7 +534,7 @@ def datasheet(arguments):
 
 
 CHECKS = {"sample": sample.main, "budget": budget.main, "faults": faults.main, "holdout": holdout.main,
-          "digests": digests.main, "vector": vector.main}
+          "digests": digests.main, "vector": vector.main, "specify": specify.main}
 
 
 def check(arguments):
@@ -557,6 +586,26 @@ def main(argv=None):
     command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models, models/CELL/"
                          "ageing_CORNER.json")
     command.add_argument("--out", default=None, help="Liberty file of a shifts file")
+    command = add("aged-libs", aged_libs, "write every aged library of a cell from its committed ageing models, "
+                  "with no ngspice run", run=False)
+    command.add_argument("--out", default="build/aged", help="folder of the libraries and their summary")
+    command.add_argument("--plots", default="build/plots", help="folder of the degradation plots")
+    command.add_argument("--started", type=float, default=None, help="start of the command, in seconds since the "
+                         "epoch, so that its time counts its imports")
+    command.add_argument("--models", default=str(model.MODELS), help="folder of the ageing models")
+    listed = lambda text: text.split(",")  # noqa: E731
+    command.add_argument("--supplies", type=listed, default=None, help="comma-separated base corners, default "
+                         "tt_0p63,tt,tt_0p77")
+    command.add_argument("--bti", type=listed, default=None, help="comma-separated BTI models, default rd,traps")
+    command.add_argument("--workloads", type=listed, default=None, help="comma-separated workloads of "
+                         "cards/workloads.toml, default every one")
+    command.add_argument("--lifetimes", type=listed, default=None, help="comma-separated lifetimes in s, default "
+                         "1e0 to 1e8 by decades")
+    command = commands.add_parser("verilog", help="write the Verilog model of each cell of a written library")
+    command.add_argument("--liberty", required=True, help="the library whose values the models take")
+    command.add_argument("--cells", type=lambda text: text.split(","), required=True, help="comma-separated cells")
+    command.add_argument("--out", default="build/verilog", help="folder of the models")
+    command.set_defaults(function=verilog_models)
     command = add("stress-faults", stress_faults, "run the planted faults' shifts directly")
     command.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
 
@@ -582,7 +631,7 @@ def main(argv=None):
         return arguments.function(arguments)
     except (kit.KitError, CellError, FlowError, SettingError, runner.RunError, tables.TableError,
             LibertyError, ageing.AgeingError, samples.SampleError, fit.FitError, predict.PredictError,
-            model.ModelError, committed.CommittedError) as error:
+            model.ModelError, committed.CommittedError, aged.AgedError) as error:
         print(f"wearsheet: {error}", file=sys.stderr)
         return 1
 

@@ -230,6 +230,9 @@ def write_classes(corner, header, found, path, notes):
         if left_out:
             texts.append(f"{cell}: {', '.join(sorted(left_out))} left out, since the held-out comparison of run "
                          f"{content['run']} missed its bounds.")
+        else:
+            texts.append(f"{cell}: no class left out, since the held-out comparison of run {content['run']} met "
+                         "its bounds in every class.")
     note = header_note(corner, found[0][2], " ".join(part for part in [notes, *texts] if part))
     write_library(dict(name=corner.name, vdd=corner.vdd, temp=corner.temperature, process=corner.process,
                        ageing=note, predicted=True), header, tables_list, cells, path)
@@ -346,9 +349,7 @@ def predict_corner_from_models(cells, corner_name, build, models, run=None):
     computed = []
     for cell in cells:
         path, content = load_model(cell, corner.base.name, models)
-        devices, sets = content["devices_and_sets"]
-        _, shifts, _ = ageing.shifts_of(corner, cell, devices, sets, found_card)
-        tables = predict_with(content["fit"], content["fresh"], cell, corner.base, shifts, corner.name, run, path)
+        shifts, tables = model_tables(cell, corner, path, content, found_card, run)
         computed.append((cell, path, content, shifts, tables))
 
     # write the netlists, tables and library
@@ -357,12 +358,7 @@ def predict_corner_from_models(cells, corner_name, build, models, run=None):
         devices, sets = content["devices_and_sets"]
         ageing.setup_aged(cell, corner, build, devices, sets, found_card)
         write_json(Path(build) / "tables" / corner.name / f"{cell}.json", tables)
-        notes.append(f"{cell}: the fit, the fresh tables and the states come from the ageing model {path.name} of "
-                     f"run {content['run']}.")
-        note = extrapolation_note(shifts, content["fit"])
-        if note:
-            print(f"{cell} at {corner.name}: {note}", flush=True)
-            notes.append(f"{cell}: {note}")
+        notes += model_notes(cell, corner, path, content, shifts)
         found.append((cell, tables, content["fit"]))
     library = Path(build) / "lib" / f"asap7_seq_R_{corner.name}.lib"
     write_classes(corner, computed[0][2]["header"], found, library, " ".join(notes))
@@ -370,6 +366,25 @@ def predict_corner_from_models(cells, corner_name, build, models, run=None):
     print(f"wrote {library} from {', '.join(str(entry[1]) for entry in computed)} in {seconds:.2f} s with no "
           "ngspice run", flush=True)
     return library, seconds
+
+
+def model_tables(cell, corner, path, content, found_card, run=None):
+    """A cell's shifts and predicted tables at an aged corner, from its ageing model alone"""
+    devices, sets = content["devices_and_sets"]
+    _, shifts, _ = ageing.shifts_of(corner, cell, devices, sets, found_card)
+    tables = predict_with(content["fit"], content["fresh"], cell, corner.base, shifts, corner.name, run, path)
+    return shifts, tables
+
+
+def model_notes(cell, corner, path, content, shifts):
+    """The header notes of a cell predicted from its ageing model: the model's run and any extrapolation"""
+    notes = [f"{cell}: the fit, the fresh tables and the states come from the ageing model {path.name} of run "
+             f"{content['run']}."]
+    note = extrapolation_note(shifts, content["fit"])
+    if note:
+        print(f"{cell} at {corner.name}: {note}", flush=True)
+        notes.append(f"{cell}: {note}")
+    return notes
 
 
 def kit_description(build, corner, cell):

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 from collections.abc import Mapping
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import jinja2
 from wearsheet.cells import condition_words, inputs, load_index, statetable_rows
 from wearsheet.kit import THRESHOLDS, UNITS
 from wearsheet.tables import DELAY_TABLES
+from wearsheet.write.verilog import VerilogError, include_path, include_text, replace_together
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -77,10 +77,14 @@ def write_library(corner, header, tables_list, cells, path):
         reasons = "; ".join(f"{entry['cell']}: {entry['reason']}" for entry in left_out)
         raise LibertyError(f"every cell at {corner['name']} was left out, no library written to {path} ({reasons})")
 
-    # render and replace
+    # render the library and its include, then replace both
     context = library_context(corner, header, kept, descriptions, templates, path)
     text = render(context)
-    replace_atomically(path, text)
+    try:
+        include = include_text(text, path.stem, descriptions)
+    except VerilogError as error:
+        raise LibertyError(f"{path}: no include written: {error}") from None
+    replace_together([(path, text), (include_path(path), include)])
     return left_out
 
 
@@ -541,17 +545,3 @@ def render(context):
     environment.filters["numbers"] = numbers
     environment.filters["attribute"] = attribute
     return environment.get_template("library.lib.j2").render(context)
-
-
-def replace_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # write beside, then rename
-    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
-    try:
-        with open(partial, "w") as stream:
-            stream.write(text)
-        os.replace(partial, path)
-    except BaseException:
-        Path(partial).unlink(missing_ok=True)
-        raise

@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 import os
+import shutil
 from pathlib import Path
 
 import matplotlib
@@ -25,6 +26,11 @@ KINDS = ("delay", "slew", "setup", "hold")
 
 # the operating point of specify values, index 2 on both axes
 SPECIFY_POINT = (20.0, 2.88)
+
+AGED_SUMMARY = Path("aged") / "summary.json"
+STATED_LIFETIME = 1e8
+PAPER = "Comparative Analysis of RD and Atomistic Trap-Based BTI models on SRAM Sense Amplifier"
+MODEL_PHRASES = {"reaction_diffusion": "reaction-diffusion", "traps": "the trap-based model"}
 
 
 class ReportError(Exception):
@@ -1015,12 +1021,12 @@ def write_report(flow, run, build, reports, wall_seconds=None, signoff_folder=No
     lines += ageing_lines(flow, run, build)
     lines += sample_lines(flow, run, build, summary)
     lines += committed_lines(build)
+    lines += aged_lines(flow, run, build, reports, summary)
 
     # not run
     lines += ["## Not run", "", "The samples and fits of the other supplies are measured by `make ageing`, and CI "
-              "checks their committed models as above. The other presets and lifetimes in a written library, the other "
-              "cells' aged libraries, SDF, Verilog and the timed paths are not built yet. Each stands in "
-              "`signoff/pending` with its reason.", ""]
+              "checks their committed models as above. The other cells' aged libraries, SDF and the timed paths are "
+              "not built yet. Each stands in `signoff/pending` with its reason.", ""]
 
     return save_report(lines, reports, run)
 
@@ -1140,6 +1146,258 @@ def write_ageing_report(flow, run, build, reports, models, wall_seconds=None):
         worst = ", ".join(f"{content['heldout'][kind]['worst_ps']:+.3f}" for kind in KINDS)
         lines.append(f"| {base} | `{shown_path(path)}` | {content['training_samples']} | "
                      f"{1000 * content['reach']['volts']:.1f} | {worst} | {listed(sorted(content['left_out'])) or 'none'} |")
-    lines += ["", "## Not run", "", "The libraries of every workload and lifetime at each supply, SDF, Verilog and the "
-              "timed paths are not built yet. Each stands in `signoff/pending` with its reason.", ""]
+    lines += ["", "## Not run", "", "The libraries of every model, workload and lifetime at each supply are written "
+              f"from these models by `make aged-libs CELL={cell}`, with no simulation, and the CI report shows them. "
+              "SDF and the timed paths are not built yet. Each stands in `signoff/pending` with its reason.", ""]
     return save_report(lines, reports, run)
+
+
+# Aged libraries and degradation
+
+def aged_summary(path, flow):
+    """The summary of make aged-libs, refused when missing, garbled or of another cell"""
+    found = read_json(path)
+    try:
+        plots.checked_summary(found)
+    except plots.PlotError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if found["cell"] not in flow["cells"]:
+        raise ReportError(f"{path}: a summary of {found['cell']}, not of {listed(flow['cells'])}")
+    if STATED_LIFETIME not in found["lifetimes"]:
+        raise ReportError(f"{path}: no libraries at {lifetime_text(STATED_LIFETIME)} s")
+    if not {"best", "worst"} <= set(found["workloads"]):
+        raise ReportError(f"{path}: the workloads {', '.join(found['workloads'])} lack the best or worst preset")
+    if set(found["models"]) != set(plots.MODELS) or len(found["supplies"]) < 2:
+        raise ReportError(f"{path}: the trend against the paper needs both models and two supplies")
+    return found
+
+
+def stated_figures(summary):
+    """The figures of every corner at 1e8 s by supply, model and workload"""
+    return {(corner["base"], corner["model"], corner["workload"]): corner["figures"]
+            for corner in summary["corners"] if corner["lifetime"] == STATED_LIFETIME}
+
+
+def change_rows(summary):
+    """Each figure's fresh value and its change from fresh at 1e8 s in ps for each model and preset, None where
+    its class is left out, one row a supply and figure"""
+    aged = stated_figures(summary)
+    presets = [name for name in plots.PRESETS if name in summary["workloads"]]
+    rows = []
+    for supply in summary["supplies"]:
+        for name, fresh in supply["fresh"].items():
+            changes = {}
+            for model in summary["models"]:
+                for preset in presets:
+                    figures = aged[(supply["base"], model, preset)]
+                    changes[(model, preset)] = figures[name] - fresh if name in figures else None
+            rows.append(dict(base=supply["base"], vdd=supply["vdd"], figure=name, fresh=fresh, changes=changes))
+    return rows
+
+
+def change_text(row, key):
+    """One change of the table, in ps and for a delay in percent"""
+    change = row["changes"][key]
+    if change is None:
+        return "left out"
+    if plots.figure_class(row["figure"]) != "delay":
+        return f"{change:+.2f} ps"
+    return f"{change:+.2f} ps, {100 * change / row['fresh']:+.2f}%"
+
+
+def lifetime_text(value):
+    """A lifetime in seconds as 1e8 where it is a power of ten"""
+    exponent = round(math.log10(value))
+    return f"1e{exponent}" if value == 10.0 ** exponent and exponent >= 3 else f"{value:g}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One case of a trend of the paper, a delay figure under one model or preset at one supply or step of supply"""
+    figure: str
+    model: str
+    preset: str
+    span: str
+    holds: bool
+
+
+def case_groups(cases, every):
+    """The cases in words, those of a figure and preset together, with both models and every supply or step of
+    supply named once where they share it"""
+    groups = {}
+    for case in cases:
+        groups.setdefault((case.figure, case.preset), {}).setdefault(case.model, []).append(case.span)
+    spans_of_all = list(dict.fromkeys(case.span for case in every))
+
+    def spans_text(spans):
+        if len(spans) == len(spans_of_all) > 1:
+            return "at every supply" if spans[0].startswith("at ") else "at every step of supply"
+        return listed(spans)
+
+    texts = []
+    for (figure, preset), by_model in groups.items():
+        under = f" under the {preset} preset" if preset else ""
+        shared = {tuple(spans) for spans in by_model.values()}
+        if "" in by_model:
+            texts.append(f"{figure}{under} {spans_text(by_model[''])}")
+        elif len(by_model) == len(plots.MODELS) and len(shared) == 1:
+            texts.append(f"{figure} with both models{under} {spans_text(by_model[next(iter(by_model))])}")
+        else:
+            texts.append(f"{figure} " + " and ".join(f"with {MODEL_PHRASES[model]}{under} {spans_text(spans)}"
+                                                     for model, spans in by_model.items()))
+    return listed(texts)
+
+
+def agreement(cases):
+    """Where a trend of the paper holds among the cases, in words"""
+    held = [case for case in cases if case.holds]
+    missed = [case for case in cases if not case.holds]
+    if not missed:
+        return "in every case, as in the paper"
+    if not held:
+        return "in no case, unlike the paper"
+    if len(missed) <= len(held):
+        return f"in {len(held)} of {len(cases)} cases, as in the paper, but not for {case_groups(missed, cases)}"
+    return (f"in only {len(held)} of {len(cases)} cases, for {case_groups(held, cases)}, where the paper finds it "
+            "throughout")
+
+
+def trend_cases(summary):
+    """The cases of each trend of the paper among the delay figures at 1e8 s"""
+    aged = stated_figures(summary)
+    supplies = sorted(summary["supplies"], key=lambda supply: supply["vdd"])
+    delays = [name for name in supplies[0]["fresh"] if plots.figure_class(name) == "delay"
+              and all(name in supply["fresh"] for supply in supplies)]
+    presets = [name for name in plots.PRESETS if name in summary["workloads"]]
+    if not delays:
+        raise ReportError(f"the summary of {summary['cell']} has no delay figure at every supply")
+
+    def change(supply, model, preset, name):
+        return aged[(supply["base"], model, preset)][name] - supply["fresh"][name]
+
+    # worst degrades most and best least at each supply
+    ordering = []
+    for supply in supplies:
+        for model in plots.MODELS:
+            for name in delays:
+                moved = {preset: change(supply, model, preset, name) for preset in presets}
+                holds = moved["worst"] > max(moved[preset] for preset in presets if preset != "worst") \
+                    and moved["best"] < min(moved[preset] for preset in presets if preset != "best")
+                ordering.append(Case(name, model, "", f"at {supply['vdd']:.2f} V", holds))
+
+    # absolute and relative delay from each supply to the next higher one
+    absolute, relative = [], {model: [] for model in plots.MODELS}
+    for low, high in zip(supplies, supplies[1:]):
+        span = f"from {low['vdd']:.2f} to {high['vdd']:.2f} V"
+        for model in plots.MODELS:
+            for preset in ("worst", "best"):
+                for name in delays:
+                    aged_low = low["fresh"][name] + change(low, model, preset, name)
+                    aged_high = high["fresh"][name] + change(high, model, preset, name)
+                    absolute.append(Case(name, model, preset, span, aged_high < aged_low))
+                    ratio_low = change(low, model, preset, name) / low["fresh"][name]
+                    ratio_high = change(high, model, preset, name) / high["fresh"][name]
+                    grows = ratio_high > ratio_low if model == "traps" else ratio_high < ratio_low
+                    relative[model].append(Case(name, "", preset, span, grows))
+    return delays, ordering, absolute, relative
+
+
+def trend_lines(summary):
+    """The sentence that compares the trend of the delays with the reference paper, worked out from the run"""
+    delays, ordering, absolute, relative = trend_cases(summary)
+    lead = (f"The reference paper, {PAPER}, finds that the sensing delay of its sense amplifier degrades most under "
+            "the worst workload and least under the best with both models (Section IV.B), and that the higher supply "
+            "gives the smaller delay while the relative increase grows with the supply with the trap-based model and "
+            "shrinks with reaction-diffusion, from 10% below the nominal supply to 10% above it (Section IV.C). Below, "
+            "a case of the workload trend is one delay figure, model and supply, and a case of a supply trend is one "
+            "delay figure, model and preset, worst or best, between neighbouring supplies.")
+    sentence = (f"At {lifetime_text(STATED_LIFETIME)} s the {listed(delays)} of {summary['cell']} degrade most under "
+                f"the worst preset and least under the best {agreement(ordering)} (Section IV.B), are shorter at the "
+                f"higher supply {agreement(absolute)}, and increase relatively more at the higher supply with the "
+                f"trap-based model {agreement(relative['traps'])}, and less with reaction-diffusion "
+                f"{agreement(relative['reaction_diffusion'])} (Section IV.C).")
+    return [lead, "", sentence, ""]
+
+
+def direct_rows(flow, summary, cell, path):
+    """The run summary's entries of the corners that the flow measures directly"""
+    rows = [entry for entry in summary["cells"]
+            if entry["cell"] == cell and entry["corner"] in flow.get("direct", [])]
+    if not rows:
+        raise ReportError(f"{path}: the run measured no aged corner of {cell} directly to set beside it")
+    return rows
+
+
+def left_out_lines(summary):
+    """A sentence for each supply whose libraries leave classes out"""
+    lines = []
+    for supply in summary["supplies"]:
+        if supply["left_out"]:
+            classes = listed(sorted(supply["left_out"], key=("setup", "hold").index))
+            lines.append(f"{classes.capitalize()} {'is' if len(supply['left_out']) == 1 else 'are'} left out of every "
+                         f"library of {supply['vdd']:.2f} V ({supply['base']}), as its ageing model leaves "
+                         f"{'it' if len(supply['left_out']) == 1 else 'them'} out, so the plot and the table give "
+                         f"{'it' if len(supply['left_out']) == 1 else 'them'} no aged value.")
+    return [" ".join(lines), ""] if lines else []
+
+
+def aged_lines(flow, run, build, reports, run_summary):
+    """The aged libraries of make aged-libs, their time beside a direct corner, plots, changes at 1e8 s and the
+    trend against the reference paper"""
+    path = build / AGED_SUMMARY
+    summary = aged_summary(path, flow)
+    cell = summary["cell"]
+    direct = direct_rows(flow, run_summary, cell, build / "runs" / run / "summary.json")
+
+    # libraries and time
+    lines = ["## Aged libraries and degradation", "",
+             f"`make aged-libs` wrote {summary['count']} aged libraries of {cell} under `{shown_path(path.parent)}/` "
+             "from its committed ageing models, one for each model, workload and lifetime at each supply, with no "
+             "ngspice run. "
+             f"The workloads are {listed(summary['workloads'])} and the lifetimes "
+             f"{listed(lifetime_text(lifetime) for lifetime in sorted(summary['lifetimes']))} s.", "",
+             "| Work | Libraries | Time |", "| --- | --- | --- |"]
+    for supply in summary["supplies"]:
+        lines.append(f"| `make aged-libs` at {supply['vdd']:.2f} V ({supply['base']}), from `{supply['model']}` of run "
+                     f"{supply['run']} | {supply['count']} | {supply['seconds']:.2f} s |")
+    timed = summary.get("timed", "over the whole command")
+    lines.append(f"| `make aged-libs`, the whole set | {summary['count']} | {summary['seconds']:.2f} s of wall time "
+                 f"{timed} |")
+    for entry in direct:
+        lines.append(f"| {entry['corner']} characterised directly in run {run} | one corner | "
+                     f"{entry['core_seconds'] / 60:.1f} core-minutes of ngspice jobs |")
+    lines += ["", f"The whole set took {summary['seconds']:.1f} s, where one aged corner measured directly took "
+              f"{direct[0]['core_seconds'] / 60:.1f} core-minutes of ngspice jobs in the same run.", ""]
+    lines += left_out_lines(summary)
+
+    # plots of make aged-libs, copied beside the report
+    drawn = [plots.degradation_path(summary, supply["base"], build / "plots") for supply in summary["supplies"]]
+    for drawn_path in drawn:
+        if not drawn_path.is_file():
+            raise ReportError(f"{drawn_path}: missing, the degradation plot that make aged-libs draws")
+    delay, constraint = summary["points"]["delay"], summary["points"]["constraint"]
+    lines += [f"Each plot gives one supply's delays at input slew {delay[0]:g} ps and load {delay[1]:g} fF and its "
+              f"setup and hold at data slew {constraint[0]:g} ps and clock slew {constraint[1]:g} ps against "
+              "lifetime, one line a model and workload, with the fresh value in grey.", ""]
+    folder = Path(reports) / run
+    folder.mkdir(parents=True, exist_ok=True)
+    for supply, drawn_path in zip(summary["supplies"], drawn):
+        shutil.copyfile(drawn_path, folder / drawn_path.name)
+        lines += [f"![Degradation of {cell} at {supply['base']}]({run}/{drawn_path.name})", ""]
+
+    # changes at 1e8 s
+    presets = [name for name in plots.PRESETS if name in summary["workloads"]]
+    keys = [(model, preset) for model in summary["models"] for preset in presets]
+    lines += [f"The change of each figure from fresh at {lifetime_text(STATED_LIFETIME)} s under each preset, in ps "
+              "and for a delay in percent of the fresh value:", "",
+              "| Supply | Figure | Fresh (ps) | " + " | ".join(
+                  f"{ageing.MODEL_NAMES[model].capitalize()}, {preset}" for model, preset in keys) + " |",
+              "| --- | --- | --- | " + " | ".join("---" for _ in keys) + " |"]
+    for row in change_rows(summary):
+        lines.append(f"| {row['vdd']:.2f} V ({row['base']}) | {row['figure']} | {row['fresh']:.2f} | "
+                     + " | ".join(change_text(row, key) for key in keys) + " |")
+    lines.append("")
+
+    # trend against the paper
+    lines += trend_lines(summary)
+    return lines

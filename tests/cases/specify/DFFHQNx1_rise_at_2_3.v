@@ -1,0 +1,39 @@
+// DFFHQNx1 model of models/asap7_seq_R_tt.lib whose tpd_CLK_QN_rise is the cell_rise entry at (2,3), 80.3603, in place of (2,2), written by hand for tests/test_specify_check.py
+`timescale 1ps / 1ps
+
+// fresh limits
+`ifndef DFFHQNx1_ASAP7_75t_R_limits
+`define DFFHQNx1_ASAP7_75t_R_limits "asap7_seq_R_tt"
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_checks_setup
+`define DFFHQNx1_ASAP7_75t_R_checks_setup 1
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_checks_hold
+`define DFFHQNx1_ASAP7_75t_R_checks_hold 1
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_setup_D_CLK_rise
+`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_rise 10.043
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_setup_D_CLK_fall
+`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_fall 0.765625
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_hold_D_CLK_rise
+`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_rise -4.26953
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_hold_D_CLK_fall
+`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_fall 11.8203
+`endif
+
+module DFFHQNx1_ASAP7_75t_R (QN, CLK, D);
+  output QN;
+  input CLK, D;
+
+  specify
+    specparam tpd_CLK_QN_rise = 80.3603;
+    specparam tpd_CLK_QN_fall = 66.9104;
+    specparam tsetup_D_CLK_rise = 10.043;
+    specparam tsetup_D_CLK_fall = 0.765625;
+    specparam thold_D_CLK_rise = -4.26953;
+    specparam thold_D_CLK_fall = 11.8203;
+  endspecify
+endmodule

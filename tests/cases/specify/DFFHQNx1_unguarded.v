@@ -1,0 +1,37 @@
+// DFFHQNx1 model of models/asap7_seq_R_tt.lib whose fresh default of setup_D_CLK_fall stands outside its ifndef block, so an include cannot set it, written by hand for tests/test_specify_check.py
+`timescale 1ps / 1ps
+
+// fresh limits
+`ifndef DFFHQNx1_ASAP7_75t_R_limits
+`define DFFHQNx1_ASAP7_75t_R_limits "asap7_seq_R_tt"
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_checks_setup
+`define DFFHQNx1_ASAP7_75t_R_checks_setup 1
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_checks_hold
+`define DFFHQNx1_ASAP7_75t_R_checks_hold 1
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_setup_D_CLK_rise
+`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_rise 10.043
+`endif
+`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_fall 0.765625
+`ifndef DFFHQNx1_ASAP7_75t_R_hold_D_CLK_rise
+`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_rise -4.26953
+`endif
+`ifndef DFFHQNx1_ASAP7_75t_R_hold_D_CLK_fall
+`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_fall 11.8203
+`endif
+
+module DFFHQNx1_ASAP7_75t_R (QN, CLK, D);
+  output QN;
+  input CLK, D;
+
+  specify
+    specparam tpd_CLK_QN_rise = 66.6862;
+    specparam tpd_CLK_QN_fall = 66.9104;
+    specparam tsetup_D_CLK_rise = 10.043;
+    specparam tsetup_D_CLK_fall = 0.765625;
+    specparam thold_D_CLK_rise = -4.26953;
+    specparam thold_D_CLK_fall = 11.8203;
+  endspecify
+endmodule
