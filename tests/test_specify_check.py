@@ -18,6 +18,8 @@ X3 = ROOT / "models" / "DFFHQNx3_ASAP7_75t_R" / "asap7_seq_R_tt.lib"
 NO_SETUP = CASES / "asap7_seq_R_tt_rd_worst_1e8_no_setup.lib"
 MIDPOINTS = CASES / "asap7_seq_R_tt_midpoints.lib"
 MODEL = CASES / "DFFHQNx1.v"
+SDFH_MODEL = CASES / "SDFHx1.v"
+X3_MODEL = CASES / "DFFHQNx3.v"
 FRESH_INCLUDE = CASES / "asap7_seq_R_tt.vh"
 AGED_INCLUDE = CASES / "asap7_seq_R_tt_rd_worst_1e8.vh"
 DFF = "DFFHQNx1_ASAP7_75t_R"
@@ -25,6 +27,11 @@ DFF = "DFFHQNx1_ASAP7_75t_R"
 RISE = "the library's cell_rise of rising_edge CLK to QN at (20, 2.88) is 66.6862"
 SETUP_FALL = "the library's fall_constraint of setup_rising D to CLK at (20, 20) is 0.765625"
 AGED_SETUP_FALL = "the library's fall_constraint of setup_rising D to CLK at (20, 20) is 2.47167"
+
+# lines of the aged include
+CHECKS_SETUP_0 = (f"{DFF}_checks_setup 1", f"{DFF}_checks_setup 0")
+AGED_SETUP_RISE_LINE = f"`define {DFF}_setup_D_CLK_rise 9.43931\n"
+AGED_SETUP_FALL_LINE = f"`define {DFF}_setup_D_CLK_fall 2.47167\n"
 
 
 def run(tmp_path, models=(), includes=(), argv=None):
@@ -44,6 +51,18 @@ def run(tmp_path, models=(), includes=(), argv=None):
         print(f"  {line}")
     verdict = json.loads(out.read_text()) if out.is_file() else None
     return status, verdict, lines
+
+
+def variant(tmp_path, correct, label, *changes):
+    """Write the correct case with each change made in it into tmp_path, named by the label, and give its path"""
+    text = correct.read_text()
+    for old, new in changes:
+        assert old != new, f"{old!r} is no change"
+        assert text.count(old) == 1, f"{old!r} stands {text.count(old)} times in {correct}, not once"
+        text = text.replace(old, new)
+    path = tmp_path / f"{correct.stem}_{label}{correct.suffix}"
+    path.write_text(text)
+    return path
 
 
 def failures(verdict):
@@ -100,8 +119,9 @@ AGED_NEIGHBOURS = {"3_2": "8.45091", "1_2": "-0.195303", "2_3": "-3.68535", "2_1
 def test_delay_off_by_one_entry(tmp_path, place, point):
     value = RISE_NEIGHBOURS[place]
     print(f"tpd_CLK_QN_rise at the cell_rise entry {point}, {value}, in place of (2,2) fails and names the entry")
-    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is {value}, and {RISE}",
-               models=[(CASES / f"DFFHQNx1_rise_at_{place}.v", FRESH)])
+    model = variant(tmp_path, MODEL, f"tpd_CLK_QN_rise_{value}",
+                    ("tpd_CLK_QN_rise = 66.6862;", f"tpd_CLK_QN_rise = {value};"))
+    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is {value}, and {RISE}", models=[(model, FRESH)])
 
 
 @pytest.mark.parametrize("place, point", NEIGHBOURS)
@@ -109,8 +129,9 @@ def test_constraint_off_by_one_entry(tmp_path, place, point):
     value = SETUP_NEIGHBOURS[place]
     print(f"tsetup_D_CLK_fall at the setup fall_constraint entry {point}, {value}, in place of (2,2) fails and "
           "names the entry")
-    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall is {value}, and {SETUP_FALL}",
-               models=[(CASES / f"DFFHQNx1_setup_at_{place}.v", FRESH)])
+    model = variant(tmp_path, MODEL, f"tsetup_D_CLK_fall_{value}",
+                    ("tsetup_D_CLK_fall = 0.765625;", f"tsetup_D_CLK_fall = {value};"))
+    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall is {value}, and {SETUP_FALL}", models=[(model, FRESH)])
 
 
 @pytest.mark.parametrize("place, point", NEIGHBOURS)
@@ -118,56 +139,70 @@ def test_include_off_by_one_entry(tmp_path, place, point):
     value = AGED_NEIGHBOURS[place]
     print(f"the aged include's setup_D_CLK_fall at the entry {point}, {value}, in place of (2,2) fails and names "
           "the entry")
-    fails_once(tmp_path, f"`{DFF}_setup_D_CLK_fall is {value}, and {AGED_SETUP_FALL}",
-               includes=[(CASES / f"aged_setup_at_{place}.vh", AGED)])
+    include = variant(tmp_path, AGED_INCLUDE, f"setup_D_CLK_fall_{value}",
+                      (f"{DFF}_setup_D_CLK_fall 2.47167", f"{DFF}_setup_D_CLK_fall {value}"))
+    fails_once(tmp_path, f"`{DFF}_setup_D_CLK_fall is {value}, and {AGED_SETUP_FALL}", includes=[(include, AGED)])
 
 
 # Exact text
 
-@pytest.mark.parametrize("case, value", [("digit", "0.765626"), ("form", "0.7656250")])
-def test_value_one_digit_off_or_in_another_form(tmp_path, case, value):
+@pytest.mark.parametrize("value", ["0.765626", "0.7656250"], ids=["digit", "form"])
+def test_value_one_digit_off_or_in_another_form(tmp_path, value):
     print(f"tsetup_D_CLK_fall written {value} against the library's 0.765625 fails, equal as a number or not")
-    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall is {value}, and {SETUP_FALL}",
-               models=[(CASES / f"DFFHQNx1_setup_{case}.v", FRESH)])
+    model = variant(tmp_path, MODEL, f"tsetup_D_CLK_fall_{value}",
+                    ("tsetup_D_CLK_fall = 0.765625;", f"tsetup_D_CLK_fall = {value};"))
+    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall is {value}, and {SETUP_FALL}", models=[(model, FRESH)])
 
 
 def test_fresh_default_one_digit_off(tmp_path):
     print("the model's fresh default of setup_D_CLK_fall one digit off fails, its specparam right")
-    fails_once(tmp_path, f"`{DFF}_setup_D_CLK_fall is 0.765626, and {SETUP_FALL}",
-               models=[(CASES / "DFFHQNx1_default_digit.v", FRESH)])
+    model = variant(tmp_path, MODEL, "default_setup_D_CLK_fall_0.765626",
+                    (f"{DFF}_setup_D_CLK_fall 0.765625", f"{DFF}_setup_D_CLK_fall 0.765626"))
+    fails_once(tmp_path, f"`{DFF}_setup_D_CLK_fall is 0.765626, and {SETUP_FALL}", models=[(model, FRESH)])
 
 
 # Specify block and its specparams
 
 def test_missing_specify_block(tmp_path):
     print("a model with no specify block fails")
-    fails_once(tmp_path, f"module {DFF} has no specify block", models=[(CASES / "DFFHQNx1_no_specify.v", FRESH)])
+
+    # cut the lines from specify to endspecify
+    text = MODEL.read_text()
+    block = text[text.index("  specify\n"):text.index("  endspecify\n") + len("  endspecify\n")]
+    model = variant(tmp_path, MODEL, "without_specify", (block, ""))
+    fails_once(tmp_path, f"module {DFF} has no specify block", models=[(model, FRESH)])
 
 
 def test_missing_specparam(tmp_path):
     print("a model without thold_D_CLK_fall fails and names the entry it lacks")
+    model = variant(tmp_path, MODEL, "without_thold_D_CLK_fall", ("    specparam thold_D_CLK_fall = 11.8203;\n", ""))
     fails_once(tmp_path, "specparam thold_D_CLK_fall is not given, and the library's fall_constraint of hold_rising "
                          "D to CLK at (20, 20) is 11.8203",
-               models=[(CASES / "DFFHQNx1_no_hold_fall.v", FRESH)])
+               models=[(model, FRESH)])
 
 
 def test_specparam_that_names_no_entry(tmp_path):
     print("a model with tpd_D_QN_rise, which names no entry of the library, fails")
+    fall = "    specparam tpd_CLK_QN_fall = 66.9104;\n"
+    model = variant(tmp_path, MODEL, "with_tpd_D_QN_rise", (fall, fall + "    specparam tpd_D_QN_rise = 66.6862;\n"))
     fails_once(tmp_path, f"specparam tpd_D_QN_rise is declared, and it names no entry of {DFF} in {FRESH}",
-               models=[(CASES / "DFFHQNx1_stranger.v", FRESH)])
+               models=[(model, FRESH)])
 
 
 def test_unguarded_default(tmp_path):
     print("a model whose fresh default stands outside its `ifndef block fails, since an include could not set it")
+    default = f"`define {DFF}_setup_D_CLK_fall 0.765625\n"
+    model = variant(tmp_path, MODEL, "unguarded_setup_D_CLK_fall",
+                    (f"`ifndef {DFF}_setup_D_CLK_fall\n{default}`endif\n", default))
     fails_once(tmp_path, f"`define {DFF}_setup_D_CLK_fall stands outside an `ifndef {DFF}_setup_D_CLK_fall block, "
                          "so an include cannot set it",
-               models=[(CASES / "DFFHQNx1_unguarded.v", FRESH)])
+               models=[(model, FRESH)])
 
 
 def test_model_checks_default(tmp_path):
     print("a model whose fresh default of checks_setup is 0, where the fresh library holds setup, fails")
-    fails_once(tmp_path, f"`{DFF}_checks_setup is 0, and the library holds setup of {DFF}",
-               models=[(CASES / "DFFHQNx1_checks_0.v", FRESH)])
+    model = variant(tmp_path, MODEL, "checks_setup_0", (f"{DFF}_checks_setup 1", f"{DFF}_checks_setup 0"))
+    fails_once(tmp_path, f"`{DFF}_checks_setup is 0, and the library holds setup of {DFF}", models=[(model, FRESH)])
 
 
 def test_model_of_a_cell_the_library_lacks(tmp_path):
@@ -207,7 +242,9 @@ def test_model_held_to_the_aged_library(tmp_path):
 
 def test_include_without_setup_passes_with_checks_0(tmp_path):
     print("an include with checks_setup 0 and no setup value passes against the library without setup")
-    status, verdict, lines = run(tmp_path, includes=[(CASES / "no_setup_checks_0.vh", NO_SETUP)])
+    include = variant(tmp_path, AGED_INCLUDE, "checks_setup_0_without_setup_values", CHECKS_SETUP_0,
+                      (AGED_SETUP_RISE_LINE + AGED_SETUP_FALL_LINE, ""))
+    status, verdict, lines = run(tmp_path, includes=[(include, NO_SETUP)])
     assert status == 0
     checks = {row["name"]: row["written"] for row in verdict["includes"][0]["compared"]}
     assert checks[f"{DFF}_checks_setup"] == "0" and checks[f"{DFF}_checks_hold"] == "1"
@@ -216,14 +253,17 @@ def test_include_without_setup_passes_with_checks_0(tmp_path):
 
 def test_include_without_setup_fails_with_checks_1(tmp_path):
     print("an include with checks_setup 1 against the library without setup fails")
+    include = variant(tmp_path, AGED_INCLUDE, "without_setup_values", (AGED_SETUP_RISE_LINE + AGED_SETUP_FALL_LINE, ""))
     fails_once(tmp_path, f"`{DFF}_checks_setup is 1, and the library holds no setup of {DFF}",
-               includes=[(CASES / "no_setup_checks_1.vh", NO_SETUP)])
+               includes=[(include, NO_SETUP)])
 
 
 def test_include_without_setup_fails_with_a_setup_value(tmp_path):
     print("an include with checks_setup 0 that keeps a setup value fails against the library without setup")
+    include = variant(tmp_path, AGED_INCLUDE, "checks_setup_0_without_setup_D_CLK_fall", CHECKS_SETUP_0,
+                      (AGED_SETUP_FALL_LINE, ""))
     fails_once(tmp_path, f"`{DFF}_setup_D_CLK_rise is defined, and the library holds no setup of {DFF}",
-               includes=[(CASES / "no_setup_value.vh", NO_SETUP)])
+               includes=[(include, NO_SETUP)])
 
 
 def test_full_aged_include_against_the_library_without_setup(tmp_path):
@@ -237,7 +277,7 @@ def test_full_aged_include_against_the_library_without_setup(tmp_path):
 
 def test_conditional_groups_pass(tmp_path):
     print("the SDFHx1 model, each conditional group's value named by its [[state]], passes")
-    status, verdict, lines = run(tmp_path, models=[(CASES / "SDFHx1.v", SDFH)])
+    status, verdict, lines = run(tmp_path, models=[(SDFH_MODEL, SDFH)])
     assert status == 0
     names = {row["name"] for row in verdict["models"][0]["compared"]}
     assert "tsetup_SE_CLK_fall_se_d_high" in names and "tsetup_SE_CLK_fall" not in names
@@ -246,31 +286,41 @@ def test_conditional_groups_pass(tmp_path):
 
 def test_conditional_value_of_the_other_condition(tmp_path):
     print("tsetup_SE_CLK_fall_se_d_high at the value of the other condition fails and names its when")
+    model = variant(tmp_path, SDFH_MODEL, "tsetup_SE_CLK_fall_se_d_high_10.1125",
+                    ("tsetup_SE_CLK_fall_se_d_high = 37.468;", "tsetup_SE_CLK_fall_se_d_high = 10.1125;"))
     fails_once(tmp_path, "specparam tsetup_SE_CLK_fall_se_d_high is 10.1125, and the library's fall_constraint of "
                          "setup_rising SE to CLK when D & !SI at (20, 20) is 37.468",
-               models=[(CASES / "SDFHx1_swapped.v", SDFH)])
+               models=[(model, SDFH)])
 
 
 def test_greater_group_has_no_specparam(tmp_path):
     print("a specparam of the group without a when, beside the conditional groups, fails")
+    high = "    specparam tsetup_SE_CLK_fall_se_d_high = 37.468;\n"
+    model = variant(tmp_path, SDFH_MODEL, "with_tsetup_SE_CLK_fall",
+                    (high, high + "    specparam tsetup_SE_CLK_fall = 37.468;\n"))
     fails_once(tmp_path, f"specparam tsetup_SE_CLK_fall is declared, and it names no entry of SDFHx1_ASAP7_75t_R "
                          f"in {SDFH}",
-               models=[(CASES / "SDFHx1_greater.v", SDFH)])
+               models=[(model, SDFH)])
 
 
 # Stated load and midpoints
 
 def test_stated_load_of_a_load_factor(tmp_path):
     print("DFFHQNx3 passes at its stated load of 5.76 fF and fails at the header's 2.88 fF")
-    status, verdict, lines = run(tmp_path, models=[(CASES / "DFFHQNx3.v", X3)])
+    status, verdict, lines = run(tmp_path, models=[(X3_MODEL, X3)])
     assert status == 0
-    status, verdict, lines = run(tmp_path, models=[(CASES / "DFFHQNx3_header_load.v", X3)])
+
+    # take both delays at 2.88 fF
+    model = variant(tmp_path, X3_MODEL, "tpd_CLK_QN_rise_72.0428_fall_79.7938",
+                    ("tpd_CLK_QN_rise = 79.8327;", "tpd_CLK_QN_rise = 72.0428;"),
+                    ("tpd_CLK_QN_fall = 88.1055;", "tpd_CLK_QN_fall = 79.7938;"))
+    status, verdict, lines = run(tmp_path, models=[(model, X3)])
     assert status == 1
     assert failures(verdict) == [
-        f"{CASES / 'DFFHQNx3_header_load.v'}: specparam tpd_CLK_QN_rise is 72.0428, and the library's cell_rise of "
-        "rising_edge CLK to QN at (20, 5.76) is 79.8327",
-        f"{CASES / 'DFFHQNx3_header_load.v'}: specparam tpd_CLK_QN_fall is 79.7938, and the library's cell_fall of "
-        "rising_edge CLK to QN at (20, 5.76) is 88.1055",
+        f"{model}: specparam tpd_CLK_QN_rise is 72.0428, and the library's cell_rise of rising_edge CLK to QN at "
+        "(20, 5.76) is 79.8327",
+        f"{model}: specparam tpd_CLK_QN_fall is 79.7938, and the library's cell_fall of rising_edge CLK to QN at "
+        "(20, 5.76) is 88.1055",
     ]
 
 
@@ -280,8 +330,11 @@ def test_table_with_midpoints(tmp_path):
           "table's template")
     status, verdict, lines = run(tmp_path, models=[(MODEL, MIDPOINTS)])
     assert status == 0
-    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is 59.57, and {RISE}",
-               models=[(CASES / "DFFHQNx1_midpoint_position.v", MIDPOINTS)])
+
+    # take the entry at position (2,2), which is (10, 2.16)
+    model = variant(tmp_path, MODEL, "tpd_CLK_QN_rise_59.57",
+                    ("tpd_CLK_QN_rise = 66.6862;", "tpd_CLK_QN_rise = 59.57;"))
+    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is 59.57, and {RISE}", models=[(model, MIDPOINTS)])
 
 
 # Missing and garbled inputs
@@ -328,37 +381,48 @@ def test_library_with_no_cell(tmp_path):
 
 def test_garbled_verilog_number(tmp_path):
     print("a garbled number in a model and in an include fails as not a number")
-    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is '66.68.62', not a number, and {RISE}",
-               models=[(CASES / "DFFHQNx1_garbled.v", FRESH)])
+    model = variant(tmp_path, MODEL, "tpd_CLK_QN_rise_66.68.62",
+                    ("tpd_CLK_QN_rise = 66.6862;", "tpd_CLK_QN_rise = 66.68.62;"))
+    fails_once(tmp_path, f"specparam tpd_CLK_QN_rise is '66.68.62', not a number, and {RISE}", models=[(model, FRESH)])
+
+    include = variant(tmp_path, AGED_INCLUDE, "hold_D_CLK_fall_11.0.83",
+                      (f"{DFF}_hold_D_CLK_fall 11.083", f"{DFF}_hold_D_CLK_fall 11.0.83"))
     fails_once(tmp_path, f"`{DFF}_hold_D_CLK_fall is '11.0.83', not a number, and the library's fall_constraint of "
                          "hold_rising D to CLK at (20, 20) is 11.083",
-               includes=[(CASES / "aged_garbled.vh", AGED)])
+               includes=[(include, AGED)])
 
 
 def test_include_missing_a_macro(tmp_path):
     print("an include without hold_D_CLK_fall fails, the library's entry not covered")
+    include = variant(tmp_path, AGED_INCLUDE, "without_hold_D_CLK_fall",
+                      (f"`define {DFF}_hold_D_CLK_fall 11.083\n", ""))
     fails_once(tmp_path, f"`{DFF}_hold_D_CLK_fall is not given, and the library's fall_constraint of hold_rising D "
                          "to CLK at (20, 20) is 11.083",
-               includes=[(CASES / "aged_no_hold_fall.vh", AGED)])
+               includes=[(include, AGED)])
 
 
 def test_include_macro_that_names_no_entry(tmp_path):
     print("an include with a macro that names no entry fails")
+    include = variant(tmp_path, AGED_INCLUDE, "with_setup_D_CLK_rise_se_low",
+                      (AGED_SETUP_RISE_LINE, AGED_SETUP_RISE_LINE + f"`define {DFF}_setup_D_CLK_rise_se_low 9.43931\n"))
     fails_once(tmp_path, f"`{DFF}_setup_D_CLK_rise_se_low is defined, and it names no entry of {AGED}",
-               includes=[(CASES / "aged_stranger.vh", AGED)])
+               includes=[(include, AGED)])
 
 
 # Names given twice
 
 def test_specparam_given_twice(tmp_path):
     print("a specparam declared twice fails, though both values are right")
-    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall of module {DFF} is declared twice",
-               models=[(CASES / "DFFHQNx1_twice.v", FRESH)])
+    setup = "    specparam tsetup_D_CLK_fall = 0.765625;\n"
+    model = variant(tmp_path, MODEL, "tsetup_D_CLK_fall_twice", (setup, setup + setup))
+    fails_once(tmp_path, f"specparam tsetup_D_CLK_fall of module {DFF} is declared twice", models=[(model, FRESH)])
 
 
 def test_macro_given_twice(tmp_path):
     print("a macro defined twice in an include fails, though both values are right")
-    fails_once(tmp_path, f"`{DFF}_hold_D_CLK_rise is defined twice", includes=[(CASES / "aged_twice.vh", AGED)])
+    hold = f"`define {DFF}_hold_D_CLK_rise -2.68228\n"
+    include = variant(tmp_path, AGED_INCLUDE, "hold_D_CLK_rise_twice", (hold, hold + hold))
+    fails_once(tmp_path, f"`{DFF}_hold_D_CLK_rise is defined twice", includes=[(include, AGED)])
 
 
 def test_file_given_twice(tmp_path):

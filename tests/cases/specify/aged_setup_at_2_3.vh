@@ -1,8 +1,0 @@
-// aged include of models/asap7_seq_R_tt_rd_worst_1e8.lib whose setup_D_CLK_fall is the setup fall_constraint entry at (2,3), -3.68535, in place of (2,2), written by hand for tests/test_specify_check.py
-`define DFFHQNx1_ASAP7_75t_R_limits "asap7_seq_R_tt_rd_worst_1e8"
-`define DFFHQNx1_ASAP7_75t_R_checks_setup 1
-`define DFFHQNx1_ASAP7_75t_R_checks_hold 1
-`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_rise 9.43931
-`define DFFHQNx1_ASAP7_75t_R_setup_D_CLK_fall -3.68535
-`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_rise -2.68228
-`define DFFHQNx1_ASAP7_75t_R_hold_D_CLK_fall 11.083
