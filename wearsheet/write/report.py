@@ -1056,11 +1056,14 @@ def write_release_report(flow, run, build, reports, signoff_folder):
     lines += table_lines(flow, summary, signoff, signoff_folder, run, build)
     lines += ["Setup and hold are compared only roughly by signoff, which checks that the cell works at each "
               "value and is disturbed 30% short of it.", ""]
+    lines += ["The cell's Verilog model, `build/verilog/CELL.v`, was written from its tt library, and `wearsheet check "
+              "specify` held its specify values and the include of every library of the run to their libraries' "
+              "entries at the stated point before signoff's `logic` and `liberty` checks read it.", ""]
 
     # not run
     lines += ["## Not run", "", "A release run characterises the fresh tables of one cell. Its aged samples, fits "
-              "and ageing models are the work of `make ageing`, which writes a report of its own. SDF, Verilog and "
-              "the timed paths are not built yet, and each stands in `signoff/pending` with its reason.", ""]
+              "and ageing models are the work of `make ageing`, which writes a report of its own. SDF and the timed "
+              "paths are not built yet, and each stands in `signoff/pending` with its reason.", ""]
 
     return save_report(lines, reports, run)
 
