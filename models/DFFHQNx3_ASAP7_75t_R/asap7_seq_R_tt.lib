@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt) {
-  /* Written by wearsheet for run release-DFFHQNx3_ASAP7_75t_R-1fa3ba9. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run release-DFFHQNx3_ASAP7_75t_R-a0bb12a. The tables come from wearsheet's own ngspice runs. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -155,26 +155,26 @@ library (asap7_seq_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "62.5613, 67.5799, 75.3747, 87.4213, 106.603, 140.081, 203.559", \
-            "64.0229, 69.0459, 76.8274, 88.8633, 108.111, 141.576, 205.036", \
-            "67.0277, 72.0428, 79.8327, 91.912, 111.17, 144.615, 208.09", \
-            "72.7004, 77.7025, 85.4795, 97.6458, 116.892, 150.365, 213.836", \
-            "81.4519, 86.4995, 94.2988, 106.489, 125.742, 159.218, 222.673", \
-            "93.9712, 99.01, 106.805, 118.971, 138.187, 171.654, 235.144", \
-            "111.358, 116.382, 124.184, 136.352, 155.58, 189.096, 252.542" \
+            "62.5642, 67.5892, 75.3841, 87.5451, 106.813, 140.286, 203.741", \
+            "64.0246, 69.0427, 76.8436, 89.0068, 108.275, 141.74, 205.2", \
+            "67.0279, 72.0462, 79.856, 92.0152, 111.28, 144.751, 208.204", \
+            "72.7037, 77.6982, 85.5188, 97.6721, 116.908, 150.407, 213.844", \
+            "81.4517, 86.4968, 94.2934, 106.478, 125.738, 159.221, 222.666", \
+            "93.9629, 99.0013, 106.793, 118.956, 138.156, 171.652, 235.143", \
+            "111.353, 116.377, 124.178, 136.344, 155.567, 189.094, 252.535" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.334, 30.1399, 40.1603, 57.2294, 89.9464, 155.456, 289.691", \
-            "24.3389, 30.1229, 40.1563, 57.5995, 89.9542, 155.459, 289.686", \
-            "24.3458, 30.0692, 40.1527, 57.2187, 90.0278, 155.454, 289.726", \
-            "24.3426, 30.06, 40.0935, 57.5563, 89.7406, 155.459, 289.734", \
-            "24.4876, 30.1799, 40.1883, 57.4749, 90.0525, 155.46, 289.727", \
-            "24.4263, 30.2044, 40.1769, 57.4332, 89.6566, 155.385, 289.682", \
-            "24.4819, 30.1477, 40.1465, 57.627, 89.7726, 155.423, 289.715" \
+            "24.2912, 30.098, 40.0992, 57.4868, 89.9967, 155.452, 289.735", \
+            "24.3368, 30.0579, 40.1238, 57.5738, 89.9993, 155.456, 289.728", \
+            "24.3291, 30.0454, 40.1916, 57.6102, 90.0178, 155.45, 289.73", \
+            "24.2643, 30.1151, 40.1049, 57.647, 89.6859, 155.45, 289.73", \
+            "24.4871, 30.1393, 40.1034, 57.5787, 89.9942, 155.451, 289.728", \
+            "24.4268, 30.2389, 40.1056, 57.5491, 89.9039, 155.462, 289.713", \
+            "24.4805, 30.176, 40.1586, 57.615, 89.7708, 155.42, 289.72" \
           );
         }
         cell_fall (delay_template_7x7) {

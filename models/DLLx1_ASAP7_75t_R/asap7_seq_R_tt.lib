@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt) {
-  /* Written by wearsheet for run release-DLLx1_ASAP7_75t_R-1fa3ba9. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run release-DLLx1_ASAP7_75t_R-a0bb12a. The tables come from wearsheet's own ngspice runs. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
