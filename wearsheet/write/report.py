@@ -1361,8 +1361,9 @@ def aged_lines(flow, run, build, reports, run_summary):
              f"{listed(lifetime_text(lifetime) for lifetime in sorted(summary['lifetimes']))} s.", "",
              "| Work | Libraries | Time |", "| --- | --- | --- |"]
     for supply in summary["supplies"]:
-        lines.append(f"| `make aged-libs` at {supply['vdd']:.2f} V ({supply['base']}), from `{supply['model']}` of run "
-                     f"{supply['run']} | {supply['count']} | {supply['seconds']:.2f} s |")
+        lines.append(f"| `make aged-libs` at {supply['vdd']:.2f} V ({supply['base']}), from "
+                     f"`{shown_path(supply['model'])}` of run {supply['run']} | {supply['count']} | "
+                     f"{supply['seconds']:.2f} s |")
     timed = summary.get("timed", "over the whole command")
     lines.append(f"| `make aged-libs`, the whole set | {summary['count']} | {summary['seconds']:.2f} s of wall time "
                  f"{timed} |")
