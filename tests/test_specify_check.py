@@ -11,10 +11,10 @@ from wearsheet.check import specify
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "specify"
-FRESH = ROOT / "models" / "asap7_seq_R_tt.lib"
-AGED = ROOT / "models" / "asap7_seq_R_tt_rd_worst_1e8.lib"
-SDFH = ROOT / "models" / "SDFHx1_ASAP7_75t_R" / "asap7_seq_R_tt.lib"
-X3 = ROOT / "models" / "DFFHQNx3_ASAP7_75t_R" / "asap7_seq_R_tt.lib"
+FRESH = CASES / "asap7_seq_R_tt.lib"
+AGED = CASES / "asap7_seq_R_tt_rd_worst_1e8.lib"
+SDFH = CASES / "SDFHx1_asap7_seq_R_tt.lib"
+X3 = CASES / "DFFHQNx3_asap7_seq_R_tt.lib"
 NO_SETUP = CASES / "asap7_seq_R_tt_rd_worst_1e8_no_setup.lib"
 MIDPOINTS = CASES / "asap7_seq_R_tt_midpoints.lib"
 MODEL = CASES / "DFFHQNx1.v"
@@ -470,14 +470,14 @@ def test_stated_point_just_inside_and_past_the_index_tolerance(written, found):
 
 
 @pytest.mark.parametrize("library, names", [
-    (ROOT / "models" / "ICGx1_ASAP7_75t_R" / "asap7_seq_R_tt.lib",
+    (CASES / "ICGx1_asap7_seq_R_tt.lib",
      {"tsetup_ENA_CLK_rise_se_low": "42.6398", "thold_SE_CLK_fall_ena_low": "-25.2539",
       "tpd_CLK_GCLK_rise": "26.4192", "tpd_CLK_GCLK_fall": "24.8287"}),
-    (ROOT / "models" / "DHLx1_ASAP7_75t_R" / "asap7_seq_R_tt.lib",
+    (CASES / "DHLx1_asap7_seq_R_tt.lib",
      {"tsetup_D_CLK_rise": "1.83672", "tpd_CLK_Q_rise": "51.8218", "tpd_D_Q_fall": "38.932"}),
 ])
 def test_names_of_the_other_committed_libraries(library, names):
-    print(f"{library.parent.name}: the names of the shared table, with the [[state]] of each condition, and their "
+    print(f"{library.name}: the names of the shared table, with the [[state]] of each condition, and their "
           "entries at the stated point")
     read = specify.read_library(library)
     entries, = read.cells.values()

@@ -10,11 +10,11 @@ from wearsheet.cells import load_cell, load_index
 from wearsheet.write.liberty import EDGE_TABLES, constraint_groups, slowest
 
 BASES = ("tt_0p63", "tt", "tt_0p77")
-MODELS = {"rd": "reaction_diffusion", "traps": "traps"}
+MODELS = corners.MODELS
 LIFETIMES = tuple(f"1e{power}" for power in range(9))
 
-# Figures of the plots and the report: delays at index 2 on both axes, the specify point, and setup and hold
-# at index 3 on both axes, the middle of the grid, where the samples train every constraint.
+# The plots and the report take each delay at index 2 on both axes, the specify point, and setup and hold at
+# index 3 on both axes, the middle of the grid, where the samples train every constraint.
 DELAY_INDEX = 2
 CONSTRAINT_INDEX = 3
 
