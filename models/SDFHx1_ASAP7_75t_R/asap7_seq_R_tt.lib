@@ -1,5 +1,5 @@
 library (asap7_seq_R_tt) {
-  /* Written by wearsheet for run release-SDFHx1_ASAP7_75t_R-0503c1b. The tables come from wearsheet's own ngspice runs. */
+  /* Written by wearsheet for run release-SDFHx1_ASAP7_75t_R-a0bb12a. The tables come from wearsheet's own ngspice runs. */
   /* Units, thresholds and index grids follow the kit header asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib. */
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -663,26 +663,26 @@ library (asap7_seq_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "50.5416, 55.6492, 63.9206, 77.6514, 102.018, 148.988, 242.372", \
-            "51.9979, 57.1141, 65.3854, 79.1176, 103.513, 150.428, 243.801", \
-            "55.0002, 60.1063, 68.368, 82.1102, 106.462, 153.427, 246.359", \
-            "60.7067, 65.8032, 74.0877, 87.8018, 112.194, 159.138, 252.228", \
-            "69.617, 74.7283, 82.976, 96.7355, 121.063, 168.059, 261.305", \
-            "82.2487, 87.3391, 95.6155, 109.363, 133.684, 180.68, 274.01", \
-            "99.7923, 104.908, 113.182, 126.927, 151.305, 198.225, 291.563" \
+            "50.5393, 55.652, 63.913, 77.6513, 102.025, 148.971, 242.285", \
+            "51.9909, 57.1083, 65.3675, 79.1071, 103.498, 150.436, 243.751", \
+            "54.9805, 60.0945, 68.3591, 82.0977, 106.498, 153.421, 246.698", \
+            "60.6807, 65.786, 74.0657, 87.7959, 112.168, 159.122, 252.427", \
+            "69.6072, 74.7104, 82.971, 96.7291, 121.084, 168.041, 261.372", \
+            "82.2346, 87.3245, 95.5956, 109.328, 133.726, 180.663, 273.999", \
+            "99.7823, 104.898, 113.168, 126.914, 151.303, 198.209, 291.565" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.8404, 25.9749, 38.8079, 62.9783, 111.379, 210.947, 413.195", \
-            "18.8402, 25.8259, 38.7316, 62.8476, 111.4, 210.942, 413.217", \
-            "18.7983, 26.0205, 38.7112, 62.5063, 111.342, 210.935, 413.223", \
-            "18.7934, 25.8743, 38.7098, 62.9153, 111.313, 210.935, 413.219", \
-            "18.861, 25.8801, 38.7448, 62.9062, 111.439, 210.944, 413.221", \
-            "18.8298, 25.8341, 38.571, 62.6383, 111.396, 210.935, 413.198", \
-            "18.8447, 26.0657, 38.8211, 62.7313, 111.51, 210.92, 413.204" \
+            "18.7939, 25.8859, 38.7863, 62.7136, 111.438, 210.928, 413.218", \
+            "18.8145, 25.8542, 38.7209, 62.7436, 111.353, 210.941, 413.148", \
+            "18.7947, 26.0146, 38.7769, 62.8143, 111.383, 210.939, 413.178", \
+            "18.8055, 25.959, 38.7319, 62.6942, 111.48, 210.923, 413.219", \
+            "18.7951, 25.9691, 38.6276, 62.7558, 111.278, 210.933, 413.215", \
+            "18.8253, 25.8211, 38.5627, 62.4759, 111.307, 210.922, 413.218", \
+            "18.8427, 26.0584, 38.8295, 62.6651, 111.414, 210.96, 413.227" \
           );
         }
         cell_fall (delay_template_7x7) {
