@@ -669,9 +669,9 @@ plan*. A random draw at that review predicted two shift vectors within the
 reach with ``wearsheet predict`` and measured them with a deck of its own. It
 found the case of row V6, and issue 20 of the project repaired it with rows V2
 and V7 to V10. Issue 21 built the other supplies and the committed ageing
-models with rows V1 and V5. Rows V3 and V4 belong to the written formats,
-which are not built yet and stand on the pending list under
-``spec:format:sdf``, ``spec:format:verilog_specify`` and
+models with rows V1 and V5. Issue 22 built the Verilog models with row V4.
+Row V3 belongs to the SDF of the reference design, which is not built yet and
+stands on the pending list under ``spec:format:sdf`` and
 ``spec:check:icarus``. The numbers of each failing case come from the review
 and were not repeated for this page, except where a row names a run.
 
@@ -856,6 +856,38 @@ of their samples is in the fit.
        unchanged tree and every committed model.
      - Built. In run ci-9252e4a the three committed
        models' digests matched the tree.
+   * - V4
+     - medium
+     - Icarus ignores SDF ``TIMINGCHECK`` entries and ``$setuphold``, so a
+       behavioural check on the fresh specparams keeps the fresh setup under
+       an aged SDF. A falling D 1.5 ps before CLK violates the aged setup
+       (2.51 ps) and not the fresh one (0.77 ps), and the bench would store
+       it cleanly.
+     - The Verilog model of each cell carries a behavioural check whose limits
+       are module parameters, read from macros. Every library that wearsheet
+       writes has an include beside it, ``NAME.vh``, that sets them to that
+       library's own setup and hold at the stated point, and to no check
+       where the library leaves a class out. ``wearsheet check specify``
+       holds each value of each include and each specparam to its library's
+       entry at the stated point, as written.
+     - ``tests/flow/test_icarus.py`` compiles the model of DFFHQNx1 with
+       ``-gspecify`` and moves D down between the fresh and the aged setup of
+       falling D at the stated point, which must go to x under the include of
+       ``tt_traps_worst_1e8`` and store cleanly under the fresh one, and an
+       edge well before both, which stores cleanly under both.
+       ``tests/test_verilog.py`` holds the check's rule just inside and just
+       past each limit on both sides of the clock. ``tests/test_specify_check.py``
+       fails an include of another library.
+     - Built. In run ci-88c4670 the fresh setup of falling D at the stated
+       point is 0.335 ps and that of ``tt_traps_worst_1e8`` 2.212 ps. A D
+       edge 1.274 ps before CLK went to x under the aged include and stored
+       cleanly under the fresh one, and CLK to QN under ``-gspecify`` equalled
+       its specparams to 1 fs. signoff's ``logic`` and ``liberty`` checks
+       passed the model of DFFHQNx1 in that run, and the models of the other
+       five cells in their release runs at five corners
+       (release-DHLx1_ASAP7_75t_R-b9f77f6, release-ICGx1_ASAP7_75t_R-b9f77f6,
+       release-DLLx1_ASAP7_75t_R-a0bb12a, release-DFFHQNx3_ASAP7_75t_R-a0bb12a
+       and release-SDFHx1_ASAP7_75t_R-a0bb12a).
 
 The trials, in the order they were made. Runs dev20base to dev20ref measured
 samples with decks of the product in a scratch folder, and their reports were

@@ -2,24 +2,25 @@
 
 wearsheet characterises the ASAP7 sequential cells (R flavour) in ngspice with the kit's BSIM-CMG cards and writes their timing as Liberty. It gives you fresh and end-of-life timing, because the kit ships no ageing data. A bias temperature instability (BTI) model gives every transistor a threshold shift from its duty factor and a lifetime, and the shift is applied as a voltage source in series with the transistor's gate.
 
-Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts. There is one regression a supply, at 0.63, 0.70 and 0.77 V, and each is committed with the fresh tables and states of its supply as an ageing model under `models/`. From those files alone `wearsheet predict` writes the aged library of any supply, workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. CI trains the 0.70 V regression from its own samples, writes two aged libraries at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. It also checks the committed models of 0.63 and 0.77 V. In run ci-82a9c6d the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
+Today it measures DFFHQNx1_ASAP7_75t_R fresh at the typical corner, and its aged libraries are predicted by a regression trained on aged samples, each a direct ngspice run of the cell with one set of threshold shifts. There is one regression a supply, at 0.63, 0.70 and 0.77 V, and each is committed with the fresh tables and states of its supply as an ageing model under `models/`. From those files alone `wearsheet predict` writes the aged library of any supply, workload and lifetime, or of shifts that you give it, with no simulation, and names a vector outside its validated domain as an extrapolation. `make aged-libs` writes every one of them at once, 216 libraries of both models, the card's four workloads, nine lifetimes and three supplies, with their degradation plots, and every written library comes with a Verilog include of its setup and hold limits for the cell models that `make verilog` writes. CI trains the 0.70 V regression from its own samples, writes two aged libraries at 1e8 s under the worst workload with both BTI models of the reference paper, and measures the trap-based one directly as well to check the prediction at every entry. It also checks the committed models of 0.63 and 0.77 V. In run ci-82a9c6d the predicted delays, slews, setup and hold meet their bounds on every held-out source of model vectors and over the directly measured corner, and every predicted library holds all four.
 
-A release run characterises one cell fresh at tt, ss and ff, and at the TT card's 0.63 and 0.77 V, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff at the three kit corners that way. The aged tables of every cell but DFFHQNx1, the other cells at 0.63 and 0.77 V, and the SDF and Verilog formats are not built yet, and each stands in `signoff/pending` with its reason.
+A release run characterises one cell fresh at tt, ss and ff, and at the TT card's 0.63 and 0.77 V, and all six cells, DFFHQNx1, DFFHQNx3, DHLx1, DLLx1, ICGx1 and SDFHx1, have passed signoff at all five corners that way, each with its Verilog model. The aged tables of every cell but DFFHQNx1 and the SDF format are not built yet, and each stands in `signoff/pending` with its reason.
 
 On a fresh machine you need two commands.
 
 | Command | What it does |
 | --- | --- |
-| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the committed ageing models as CI does, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
-| `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the committed ageing models (their digests, a library of 0.63 and of 0.77 V predicted from them, and one held-out vector of each measured directly), checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow`, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
+| `make datasheet` | installs the Python package into `.venv`, characterises the built-in default (DFFHQNx1_ASAP7_75t_R fresh at tt), measures its aged samples with the held-out uniform vectors that CI leaves out, fits the regression, predicts the aged libraries `tt_rd_worst_1e8` and `tt_traps_worst_1e8` and measures the second directly, predicts the stress library, writes one Liberty file a corner under `build/lib/`, checks the committed ageing models as CI does, writes every aged library of the committed models with its degradation plots and the Verilog model of each cell, checks the held-out gate, the committed sample and the planted faults, reports the transient count, runs signoff on the libraries and writes a report and plots under `build/` |
+| `make test` | runs the unit tests, the CI flow of `flows/ci.toml` (the same cell and corners as the default, with its samples, fit and predicted libraries), the stress library and the planted faults' direct runs, rebuilds DHLx1, ICGx1 and SDFHx1 from the table sets of their release runs, checks the committed ageing models (their digests, a library of 0.63 and of 0.77 V predicted from them, and one held-out vector of each measured directly), writes every aged library of DFFHQNx1 from those models with its degradation plots (`make aged-libs`), writes the Verilog model of each cell and holds each model and each library's include to its library (`make verilog`), checks the transient budget, the held-out gate and the committed sample, runs the tests of `tests/flow` with the Icarus bench among them, prints the pending list, runs `signoff run signoff/wearsheet.toml`, checks the planted faults and writes `reports/RUN.md` |
 
-CI calls `.ci/run`, which checks the tools, installs and runs `make test`. The same work took 49.3, 52.8 and 61.1 minutes on 2 cores in runs ci-82a9c6d, ci-f34b4d5 and ci-f48b797, as the machine slowed, most of it the 162 aged samples. With the checks of the committed ageing models, run ci-9252e4a took 55.3 minutes up to them and 9.1 minutes after them, 64.4 in all on 2 cores, on a machine whose aged samples took 73.8 core-minutes against 56.8 in run ci-82a9c6d. Its 11,396 ngspice transients meet the ceiling of 12,800 that `wearsheet check budget` holds and miss the aim of 11,000. The plan of 45 minutes and the specification's 60 are missed on this machine, and the row `plan:ci_time` of `signoff/pending` holds all three.
+CI calls `.ci/run`, which checks the tools, installs and runs `make test`. The same work took 49.3, 52.8 and 61.1 minutes on 2 cores in runs ci-82a9c6d, ci-f34b4d5 and ci-f48b797, as the machine slowed, most of it the 162 aged samples. With the checks of the committed ageing models, run ci-9252e4a took 55.3 minutes up to them and 9.1 minutes after them, 64.4 in all on 2 cores, on a machine whose aged samples took 73.8 core-minutes against 56.8 in run ci-82a9c6d. Its 11,396 ngspice transients meet the ceiling of 12,800 that `wearsheet check budget` holds and miss the aim of 11,000. The plan of 45 minutes and the specification's 60 were missed on this machine in that run, and the row `plan:ci_time` of `signoff/pending` holds all three. Run ci-88c4670, which adds every aged library of DFFHQNx1, the Verilog models and the Icarus bench to the same ngspice work, took 32.4 minutes on 2 cores, its aged samples 34.6 core-minutes for 8,485 transients. Its unit tests took 1.7 minutes and the tests of `tests/flow` 1.8.
 
 A release runs one cell at a time. DHLx1 at its three corners took 17.9 core-minutes of ngspice jobs in run release-DHLx1_ASAP7_75t_R-1fa3ba9, under four minutes on 7 workers with signoff. SDFHx1, with 24 constraint jobs a corner, is the largest. It took 179.4 core-minutes of ngspice jobs at its three corners in run release-SDFHx1_ASAP7_75t_R-0503c1b, 32 minutes on 6 workers with signoff.
 
 | Command | What it does |
 | --- | --- |
-| `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss, ff, tt_0p63 and tt_0p77 under `build/release/CELL/`, writes one Liberty file a corner there, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
+| `make release CELL=DHLx1_ASAP7_75t_R` | characterises the cell fresh at tt, ss, ff, tt_0p63 and tt_0p77 under `build/release/CELL/`, writes one Liberty file a corner there with its Verilog include, writes the cell's Verilog model `build/verilog/CELL.v` from its tt library, runs `signoff run signoff/release.toml -D cell=CELL` and writes `reports/release-CELL-COMMIT.md` |
+| `make aged-libs CELL=DFFHQNx1_ASAP7_75t_R` | writes every aged library of the cell from its committed ageing models under `build/aged/`, with no simulation, and its degradation plots under `build/plots/` (see "Every aged library") |
 | `make ageing CELL=DFFHQNx1_ASAP7_75t_R` | measures the cell's aged samples at the three TT supplies under `build/ageing/CELL/`, fits and gates one regression a supply, writes the ageing models `models/CELL/ageing_CORNER.json` and `reports/ageing-CELL-COMMIT.md` (see "Supplies and ageing models") |
 
 Each cell's last release run, from its report under `reports/`:
@@ -27,13 +28,13 @@ Each cell's last release run, from its report under `reports/`:
 | Cell | Run | Median error against the kit at tt / ss / ff | signoff `arcs` | Verdict |
 | --- | --- | --- | --- | --- |
 | DFFHQNx1 | release-DFFHQNx1_ASAP7_75t_R-a448b4f, with tt_0p63 and tt_0p77 | 4.13% / 6.36% / 2.61% | 70 of 70 | SIGNOFF PASS |
-| DFFHQNx3 | release-DFFHQNx3_ASAP7_75t_R-1fa3ba9 | 4.31% / 6.47% / 2.89% | 42 of 42 | SIGNOFF PASS |
-| DHLx1 | release-DHLx1_ASAP7_75t_R-1fa3ba9 | 3.53% / 5.45% / 2.22% | 66 of 66 | SIGNOFF PASS |
-| DLLx1 | release-DLLx1_ASAP7_75t_R-1fa3ba9 | 3.43% / 5.09% / 2.17% | 66 of 66 | SIGNOFF PASS |
-| ICGx1 | release-ICGx1_ASAP7_75t_R-1b74c4f | 2.71% / 4.32% / 1.76% | 81 of 81 | SIGNOFF PASS |
-| SDFHx1 | release-SDFHx1_ASAP7_75t_R-0503c1b | 4.17% / 6.65% / 2.76% | 144 of 144 | SIGNOFF PASS |
+| DFFHQNx3 | release-DFFHQNx3_ASAP7_75t_R-a0bb12a, with tt_0p63, tt_0p77 and its Verilog model | 4.29% / 6.47% / 2.87% | 70 of 70 | SIGNOFF PASS |
+| DHLx1 | release-DHLx1_ASAP7_75t_R-b9f77f6, with tt_0p63, tt_0p77 and its Verilog model | 3.53% / 5.45% / 2.22% | 110 of 110 | SIGNOFF PASS |
+| DLLx1 | release-DLLx1_ASAP7_75t_R-a0bb12a, with tt_0p63, tt_0p77 and its Verilog model | 3.43% / 5.09% / 2.17% | 110 of 110 | SIGNOFF PASS |
+| ICGx1 | release-ICGx1_ASAP7_75t_R-b9f77f6, with tt_0p63, tt_0p77 and its Verilog model | 2.71% / 4.32% / 1.76% | 135 of 135 | SIGNOFF PASS |
+| SDFHx1 | release-SDFHx1_ASAP7_75t_R-a0bb12a, with tt_0p63, tt_0p77 and its Verilog model | 4.17% / 6.61% / 2.74% | 240 of 240 | SIGNOFF PASS |
 
-The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three kit corners, so a release of tt alone fails. The corners `tt_0p63` and `tt_0p77` carry `unlike_kit`, since the kit ships no tables at those supplies, and signoff holds their delays and slews to its own runs like any corner's. In run release-DFFHQNx1_ASAP7_75t_R-a448b4f, 27 minutes on 2 workers with signoff, DFFHQNx1's CLK to QN delay spans 59.0 to 350.9 ps at 0.63 V and 41.3 to 249.8 ps at 0.77 V, against 48.2 to 288.8 ps at 0.70 V, and each fresh corner took 7.7 to 11.2 core-minutes of ngspice jobs. The other five cells were released before the release flow gained those two corners. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
+The release configuration includes the locked `signoff/release.limits.toml`, whose goals bound the median error against the kit at all three kit corners, so a release of tt alone fails. The corners `tt_0p63` and `tt_0p77` carry `unlike_kit`, since the kit ships no tables at those supplies, and signoff holds their delays and slews to its own runs like any corner's. In run release-DFFHQNx1_ASAP7_75t_R-a448b4f, 27 minutes on 2 workers with signoff, DFFHQNx1's CLK to QN delay spans 59.0 to 350.9 ps at 0.63 V and 41.3 to 249.8 ps at 0.77 V, against 48.2 to 288.8 ps at 0.70 V, and each fresh corner took 7.7 to 11.2 core-minutes of ngspice jobs. The other five cells were released again at all five corners with their Verilog models, DHLx1 and ICGx1 in runs release-DHLx1_ASAP7_75t_R-b9f77f6 and release-ICGx1_ASAP7_75t_R-b9f77f6, and DLLx1, DFFHQNx3 and SDFHx1 in runs release-DLLx1_ASAP7_75t_R-a0bb12a, release-DFFHQNx3_ASAP7_75t_R-a0bb12a and release-SDFHx1_ASAP7_75t_R-a0bb12a. They took 18.8, 31.0, 17.5 and 26.2 core-minutes of ngspice jobs on 3 workers each, and SDFHx1 205.6 core-minutes, 37 minutes on 6 workers with signoff. The tt tables of both latches and the clock gate equal those of their earlier runs entry for entry, while those of DFFHQNx3 and SDFHx1 moved by up to 0.39 ps and 0.34 ps, since the flip-flop's delay point keeps the clock low for the lead time. signoff's `logic` check ran each model against the transistors at every corner, and its `liberty` check held each specify value within the tables. The cells of a release are those of `flows/release.toml`. The Liberty file of each released cell at tt is committed under `models/CELL/`, and its header names the run that made it. The files at ss and ff stay under `build/release/CELL/lib/`.
 
 ## Tools you need
 
@@ -42,6 +43,7 @@ The release configuration includes the locked `signoff/release.limits.toml`, who
 | Python 3.11 with venv | the `wearsheet` package and its tests |
 | ngspice 45 with OSDI | every simulation |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in tests and in signoff |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the Icarus bench of the Verilog models, and signoff's `logic` and `liberty` checks of them |
 | `signoff` | the project's sign-off |
 | `$PDK_ROOT/asap7` and `$FLOW_HOME/platforms/asap7` | the kit's netlists, cards, Liberty header and LEF |
 
@@ -240,6 +242,20 @@ The first command writes `build/lib/asap7_seq_R_tt_0p63_traps_worst_1e8.lib` and
 
 `doc/examples/DFFHQNx1_shifts.toml` is a shifts file for DFFHQNx1, with M0 to M23 of the kit's netlist. Its values are an example, not the output of any model. They are of the size of the trap-based shifts at the worst preset and 1e8 s, and M22 is set to -0.150 V, past the reach, so that it shows an extrapolation. The second command prints a line for each transistor beyond the reach, and one more where the vector lies outside the validated domain, and writes the library at `--out`, with its predicted tables in `build/tables/tt_0p63_shifts_STEM/` named by the file's stem. The library's header names the ageing model and the run of its fit with its number of training samples, the shifts file, the transistors beyond the reach, whether the vector lies outside the validated domain and the classes left out, and says that the pin capacitances are the fresh ones.
 
+### Every aged library
+
+`make aged-libs CELL=DFFHQNx1_ASAP7_75t_R` writes every aged library of a cell from its committed ageing models alone, as `wearsheet predict` writes one, with no simulation. It writes one library for each BTI model (`rd` and `traps`), each workload of `cards/workloads.toml` (today `best`, `mid`, `worst` and `gated`), each lifetime of 1e0 to 1e8 s by decades and each supply (0.63, 0.70 and 0.77 V), 216 for DFFHQNx1. Each file is `build/aged/asap7_seq_R_CORNER.lib`, named by its aged corner such as `tt_0p63_traps_worst_1e8` or `tt_rd_best_1e0`, with its own `library` name and `nom_voltage`, and a header that names the ageing model and its run, the workload, the lifetime and the classes left out. Beside each library stands its Verilog include (see "Verilog models"). The command prints a line a supply with its time. In run ci-88c4670 the whole set of 216 took 13.2 s of wall time from the start of the command, its imports included, where the one aged corner that CI measures directly, `tt_traps_worst_1e8`, took 3.9 core-minutes of ngspice jobs.
+
+| Output | Content |
+| --- | --- |
+| `build/aged/asap7_seq_R_CORNER.lib` and `.vh` | the aged library of each model, workload, lifetime and supply, and its Verilog include |
+| `build/aged/summary.json` | the time of each supply and of the whole set, and each library's CLK to QN rise and fall at 20 ps and 2.88 fF and setup and hold of each D edge at 40 ps and 40 ps, beside the fresh values of its supply |
+| `build/plots/degradation_CELL_BASE.png` | a plot a supply of those figures against lifetime on a log axis, one line a model and workload, with the fresh value in grey |
+
+The report of each CI run shows the plots and gives each preset's change of each figure at 1e8 s at each supply with both models, and compares the trend with the reference paper's workload and supply results. A class that a supply's ageing model leaves out, setup and hold at 0.77 V today, is in none of that supply's libraries and has no line in its plot.
+
+You can narrow the set with `wearsheet aged-libs` and its options, each a comma-separated list: `--supplies tt_0p63,tt`, `--bti rd`, `--workloads worst,gated` and `--lifetimes 1e3,3e7`. `--out DIR` and `--plots DIR` move the outputs, and `--models DIR` reads the ageing models from another folder. The command computes every library before it writes any. A workload that the card does not hold, a lifetime that is not a number of seconds above zero, a supply with no ageing model or a BTI model other than `rd` and `traps` is refused with its name, and nothing is written. Each run first clears the libraries, includes and summary that an earlier run left in its folder, so the folder holds one set.
+
 ### Special cases
 
 A shift beyond the reach is still predicted, as an extrapolation that no sample supports. The command prints each such transistor, and the library's header names it with its shift. The report of each run sets the largest loss of gate drive of each source against the reach's. A vector outside the validated domain is named the same way, with its distance and the domain's limit.
@@ -247,6 +263,32 @@ A shift beyond the reach is still predicted, as an extrapolation that no sample 
 Setup and hold are written in every predicted library, `tt_rd_worst_1e8`, `tt_traps_worst_1e8`, `tt_stress` and whatever `wearsheet predict` writes, while they meet the held-out gate of their supply, and signoff's `arcs` check runs both on the aged netlists. The trials that found the constraint form and the sample plan are in the project's *Design review*, section "Review of the supply, ageing-model and format plan", row V6.
 
 A missing, garbled or truncated ageing model, a model without its fit, states or digests, a garbled fit and a supply with no model are refused with the file's name, and nothing is written. So is a shifts file that misses a transistor, names one that the cell does not have, gives a value that is not a number, gives a shift that leaves no gate drive at its supply or names another cell. The flows themselves, `make datasheet` and `make test`, predict their 0.70 V libraries from the fit that they have just trained under `build/fit/`, not from the committed model.
+
+## Verilog models
+
+`make verilog` writes a Verilog model of each cell of a written library under `build/verilog/CELL.v`, DFFHQNx1 from the fresh library that CI writes and the other five cells from the committed tt libraries of their release runs, and `make release` writes its cell's from its own tt library. A model holds the cell's function, from its storage group, and a specify block whose values are the library's entries at the stated point, index 2 on both axes of the kit's grid: input slew 20 ps and load 2.88 fF for a delay (5.76 fF for DFFHQNx3, whose load index is doubled) and 20 ps on both slews for a setup or hold.
+
+| Part of the model | Content |
+| --- | --- |
+| `specparam tpd_R_O_rise`, `tpd_R_O_fall` | `cell_rise` and `cell_fall` of the arc from R to O |
+| path delays | one for each timed arc, `(posedge CLK => (QN : D)) = (tpd_CLK_QN_rise, tpd_CLK_QN_fall)` for a flip-flop's clock edge, `(D => Q)` for a latch's transparent arc, `(CLK => GCLK)` for the clock gate |
+| `specparam tsetup_P_R_rise`, `tsetup_P_R_fall`, `thold_P_R_rise`, `thold_P_R_fall` | setup and hold of each edge of pin P to the clock R, with the suffix `_C` of the condition's state where the constraint has a `when`, such as `tsetup_SE_CLK_rise_se_d_high` |
+| `$setuphold` | one for each edge of each constrained pin, conditions with `&&&`, and a notifier that sends the stored node to x |
+| `parameter real setup_P_R_rise` and the like, `checks_setup`, `checks_hold`, `limits` | the limits of the behavioural check, taken from macros |
+
+Icarus 13 parses `$setuphold` but does not run it ("Timing checks are not supported"), so the model carries a behavioural check that Icarus runs. For each edge of a constrained pin and the clock edge that stores it (the closing edge of a latch), with x the clock edge's time less the data edge's, the new level is stored where x reaches the setup, the level from before the data edge is kept where x is at most minus the hold, and the stored node goes to x in between. A negative hold thus keeps the old level for a data edge just before the clock, as the library says.
+
+The check's limits come from an include. Every library that wearsheet writes, fresh or aged, has one beside it, `NAME.vh` for `NAME.lib`, which defines each cell's setup and hold at the stated point from that library's own entries, and `CELL_checks_setup` and `CELL_checks_hold` as 0 where the library leaves that class out. Without an include a model takes the limits of the library it was written from. Compile the include of the library that you time with before the models:
+
+```
+iverilog -gspecify build/aged/asap7_seq_R_tt_traps_worst_1e8.vh build/verilog/DFFHQNx1_ASAP7_75t_R.v netlist.v bench.v
+```
+
+An aged timing reaches the path delays through SDF, which the next part of the project writes. The limits cannot come that way, because Icarus ignores the SDF's timing checks too, and a simulation with the fresh limits would be optimistic on just the constraints that ageing moves.
+
+`wearsheet check specify` holds each specparam of each model, and each value of each include, to the library's entry at the stated point, character for character, and names the entry of any value that differs. signoff reads the model through `verilog = "build/verilog/{cell}.v"` in `[library]` of `signoff/wearsheet.toml` and `signoff/release.toml`. Its `logic` check simulates the transistors against the model's function, and its `liberty` check holds each specify value within its tables. The Icarus bench, `tests/flow/test_icarus.py` on `tests/bench/flip_flop.v`, compiles DFFHQNx1's model with `-gspecify` after CI's flow. In run ci-88c4670 QN rose 66.676 ps and fell 66.908 ps after CLK, against specparams of 66.6761 and 66.9078 ps, and a D falling 1.274 ps before CLK, between the fresh setup of 0.335 ps and the 2.212 ps of `tt_traps_worst_1e8`, went to x under the aged include and stored cleanly under the fresh one, while a D edge 200 ps before CLK stored cleanly under both.
+
+A few limits hold for the models. Icarus rounds each delay to the models' time precision of 1 fs. One include is compiled in a run, so every instance of a cell takes the same limits. A model is written from a library that holds every setup and hold of its cell, so a library that leaves a class out gives an include and no model.
 
 ## Figures
 
@@ -282,6 +324,11 @@ A missing, garbled or truncated ageing model, a model without its fit, states or
 | ICGx1 and SDFHx1 at tt rebuilt by the writer from the table sets of their release runs, against `models/CELL/asap7_seq_R_tt.lib` | 1% or 0.5 ps, and OpenSTA and Yosys read them with no warning | signoff `rebuilt`, `tests/test_clock_gate_writer.py` |
 | One ICGx1 ENA setup and one hold entry of each data edge, and one SDFHx1 SE setup entry, against a 0.1 ps sweep of a deck of the test's own | 0.5 ps | `tests/flow` |
 | The product's deck on a stub clock gate whose GCLK pulses to 54%, 11% and 9% of the swing when disabled | the first two fail, the third passes, and a trial with no GCLK value fails its job | `tests/test_clock_gate_rule.py` |
+| Each specparam of each cell's Verilog model, and each value of the include of every written library, against the library's entry at the stated point | equal as written | `wearsheet check specify` |
+| The Verilog model of DFFHQNx1 against its transistors at each corner, and each of its specify values against the range of its tables | every step agrees, every value within its tables | signoff `logic` and `liberty` |
+| CLK to QN rise and fall of the fresh model of DFFHQNx1 in Icarus with `-gspecify` against their specparams | equal to the precision of 1 fs | `tests/flow/test_icarus.py` |
+| A falling D between the fresh and the aged setup at the stated point, under the include of `tt` and that of `tt_traps_worst_1e8` | stores cleanly under the first and goes to x under the second, and an edge well before both stores cleanly under both | `tests/flow/test_icarus.py` |
+| The degradation figure CLK to QN rise of the worst preset at 1e8 s and 0.70 V against the aged library's own entry | within 1e-5 of it, where the fall entry lies far outside that | `tests/test_aged.py` |
 
 The report also gives figures that no gate holds, among them the learning curve and the time of each prediction beside the core-minutes of the direct run of `tt_traps_worst_1e8`.
 
