@@ -1,11 +1,11 @@
 """Every aged library of a cell from its committed ageing models"""
 
 import json
-import math
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
+from test_verilog import stated
 
 from wearsheet import aged, cli, model
 
@@ -16,23 +16,6 @@ FLOW = ROOT / "flows" / "ageing.toml"
 
 def aged_libs(out, *options):
     return cli.main(["aged-libs", "--flow", str(FLOW), "--cells", CELL, "--out", str(out), *options])
-
-
-def liberty_entry(path, pin, timing_type, table, first, second):
-    """An entry of a written library at two index values, read back from its text"""
-    library = parse_liberty(Path(path).read_text())
-    (cell,) = library.get_groups("cell")
-    (found,) = [timing for group in cell.get_groups("pin") if group.args == [pin]
-                for timing in group.get_groups("timing") if str(timing["timing_type"]) == timing_type]
-    (group,) = found.get_groups(table)
-
-    def axis(key):
-        return [float(value) for value in str(group[key][0]).strip('"').split(",")]
-
-    row = [index for index, value in enumerate(axis("index_1")) if math.isclose(value, first)][0]
-    column = [index for index, value in enumerate(axis("index_2")) if math.isclose(value, second)][0]
-    values = [[float(value) for value in str(line).strip('"').split(",")] for line in group["values"]]
-    return values[row][column]
 
 
 # Names and headers
@@ -149,8 +132,8 @@ def test_clk_to_qn_rise_at_1e8_against_the_library(tmp_path, without_ngspice):
     summary = json.loads((out / "summary.json").read_text())
     assert summary["points"]["delay"] == [20.0, 2.88]
     for row in summary["corners"]:
-        rise = liberty_entry(row["path"], "QN", "rising_edge", "cell_rise", 20.0, 2.88)
-        fall = liberty_entry(row["path"], "QN", "rising_edge", "cell_fall", 20.0, 2.88)
+        rise = float(stated(row["path"], CELL, "QN", "rising_edge", "cell_rise", 20.0, 2.88))
+        fall = float(stated(row["path"], CELL, "QN", "rising_edge", "cell_fall", 20.0, 2.88))
         figure = row["figures"]["CLK to QN rise"]
         print(f"  {row['corner']}: figure {figure:.4f} ps, library cell_rise {rise} ps, cell_fall {fall} ps")
         assert figure == pytest.approx(rise, rel=1e-5)

@@ -676,14 +676,20 @@ def data_source(description, delay, where):
     return states[arcs[0]["states"][0]]["stores"]
 
 
-def render(template, context):
-    environment = jinja2.Environment(
+@functools.cache
+def environment():
+    """The templates' environment, made once, since the include of every written library renders from it"""
+    found = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         trim_blocks=True,
         lstrip_blocks=True,
         keep_trailing_newline=True,
     )
-    environment.filters["taken"] = lambda text, data: verilog_expression(
+    found.filters["taken"] = lambda text, data: verilog_expression(
         text, {pin["name"]: f"taken_{pin['name']}" for pin in data})
-    return environment.get_template(template).render(context)
+    return found
+
+
+def render(template, context):
+    return environment().get_template(template).render(context)
