@@ -71,7 +71,7 @@ The cell descriptions in `cells/` give the pins, the Liberty function and storag
 
 A latch is timed on three arcs. The opening edge (CLK rising for DHLx1, falling for DLLx1) is timed from CLK to Q after D changed while the latch was closed, and the delay deck stores a 1 and then a 0 that way in one transient. The transparent arc from D to Q (`combinational`, positive unate) holds the latch open and moves D up and then down. Setup and hold of D are to the closing edge (`setup_falling` and `hold_falling` for DHLx1, `setup_rising` and `hold_rising` for DLLx1).
 
-In a latch Q follows D while it is open, so the closing edge causes no output edge to time. A setup or hold trial is judged on the D to Q delay of the data edge that is to be stored instead. It passes when Q takes (setup) or keeps (hold) the right value and that delay is within 10% of the delay with the data edge 500 ps before the closing edge. A hold trial also fails when Q moves by more than 10% of the swing from its rail once D moves back. Because the D to Q delay follows the data slew, a latch's constraint deck runs its reference trial at every entry, where a flip-flop's runs one a clock slew.
+In a latch Q follows D while it is open, so the closing edge causes no output edge to time. A setup or hold trial is judged on the D to Q delay of the data edge that is to be stored instead. It passes when Q takes (setup) or keeps (hold) the right value and that delay is within 10% of the delay with the data edge 500 ps before the closing edge. A hold trial also fails when Q moves by more than 10% of the swing from its rail once D moves back. Before each trial a fast clock pulse closes and reopens the latch with D at its old level, as every cycle of a running clock does. A trial of DLLx1 started instead with the latch open since power-up gives a smaller setup of falling D at several entries, so the tables are on the safe side for a latch in that state. Because the D to Q delay follows the data slew, a latch's constraint deck runs its reference trial at every entry, where a flip-flop's runs one a clock slew.
 
 DFFHQNx3 drives about three times the load of DFFHQNx1, and the kit's own tables of it span twice the header's loads. Its description sets `load_factor = 2`, which multiplies the header's load index.
 
