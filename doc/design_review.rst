@@ -200,11 +200,10 @@ built names the code that holds the fix and the test that covers it.
      - A path is timed only where every cell on it is built. CI times the
        flip-flop path and a release times all three.
      - ``wearsheet check paths`` in CI on the flip-flop path.
-     - Not met. With the written libraries, a flip-flop path whose QN net
-       also drives ten INVx8 and a path whose clock net also drives six
-       INVx8 miss 10% of a transistor-level run, on the safe side. The check
-       of the reference design's three paths is not built. Pending row
-       ``spec:gate:timed_paths``.
+     - Not met. Two heavily loaded paths miss 10% on the safe side with the
+       written libraries, and the check of the reference design's three
+       paths is not built. Pending row ``spec:gate:timed_paths`` names
+       both paths.
    * - R9
      - medium
      - The kit's netlist carries extracted R and C, but signoff's
